@@ -1,0 +1,70 @@
+# Nipra build
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+TOOLS := magic klayout ngspice xschem netgen signoff
+CONFIGS := signoff/primitives.toml signoff/section4.toml
+STRINGS := triode_string_small triode_string_medium triode_string_large
+
+LAYOUTS := $(STRINGS:%=build/gds/%.gds)
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+
+.PHONY: all tools layouts netlists prototype signoff test venv unit clean
+
+all: signoff
+
+# Check tools
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH; it is needed to build and sign off" >&2; exit 1; }; \
+	done
+	@test -f $(MAGICRC) || { echo "error: no $(PDK) kit under $(PDK_ROOT)" >&2; exit 1; }
+
+# Draw layouts
+layouts: tools $(LAYOUTS)
+
+$(LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
+	@mkdir -p build/mag build/gds
+	cd build/mag && NIPRA_GDS=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/strings.tcl </dev/null
+	@for file in $(LAYOUTS); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
+
+# Netlist schematics and testbenches
+netlists: tools $(NETLISTS)
+
+$(NETLISTS) &: $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc xschem/netlist.sh
+	bash xschem/netlist.sh build/xschem
+
+# Rebuild the filter prototype
+prototype: $(PYTHON)
+	$(PYTHON) prototype/bessel.py --out build/prototype
+
+# Run sign-off on every configuration
+signoff: layouts netlists prototype
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# Set up the Python environment
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@touch $(PYTHON)
+
+# Run unit tests, then the build
+unit: $(PYTHON) netlists
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	$(MAKE) all
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+package ifneeded nipra 0.1 [list apply {{dir} {
+    source [file join $dir util.tcl]
+    source [file join $dir triode_string.tcl]
+    package provide nipra 0.1
+}} $dir]

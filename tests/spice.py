@@ -1,0 +1,55 @@
+# ngspice runner for tests
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run(deck, folder, timeout=120):
+    """Run a deck text in its own folder and return (exit code, output, figures)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.spice").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    print(f"running ngspice in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    return result.returncode, output, figures
+
+
+def bench(name):
+    """A netlisted testbench with the project root filled in."""
+    path = ROOT / "build/xschem" / f"{name}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run make netlists first")
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text())
+
+
+def with_include(deck, path):
+    """Put an include right after the title line, so that its subcircuits are defined first."""
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.include {path}\n{rest}"
+
+
+def read_params(path):
+    """The .param values of a generated file."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values

@@ -1,0 +1,82 @@
+# Nipra
+
+Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
+
+This release holds the filter prototype and the first primitive, the triode MOS-resistor string, signed off at three sizes. The other primitives, the buffer, the section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+
+## Set-up
+
+You need a machine with the ihp-sg13g2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and with these tools on the PATH:
+
+| Tool | Used for |
+| --- | --- |
+| magic | Running the layout generators and writing GDS |
+| xschem | Netlisting schematics and testbenches |
+| ngspice | Simulation |
+| klayout, netgen | Used by the sign-off |
+| signoff | The project's sign-off |
+| python3 | The prototype and the unit tests, in a local virtual environment |
+
+Two commands do everything from a fresh clone:
+
+```sh
+make        # build every layout and netlist into build/, then sign off every configuration
+make test   # install the Python packages into .venv, run the unit tests, then make
+```
+
+Both stop with a clear message when a tool is missing. `.ci/run` does the same as `make test` after installing the system packages it uses, and then prints `signoff/pending`.
+
+Other targets:
+
+| Target | What it does |
+| --- | --- |
+| `make layouts` | Runs the generators in Magic and writes `build/gds/*.gds` |
+| `make netlists` | Netlists every schematic and testbench into `build/xschem/` |
+| `make prototype` | Recomputes the Bessel sections and the Gaussian comparison into `build/prototype/` |
+| `make unit` | Runs the unit tests only |
+
+## Sign-off
+
+`signoff` is a tool that the project needs, and it is the project's sign-off. `make` runs `signoff run` on each configuration in `signoff/`. It checks DRC with the PDK's KLayout deck, matches each layout to its schematic with Magic and netgen, extracts RC parasitics, and runs the testbenches on the extracted netlists at the six corners of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+
+| Configuration | Cells | Limits |
+| --- | --- | --- |
+| `signoff/primitives.toml` | The size cells of every primitive | `signoff/primitives.limits.toml` |
+| `signoff/section4.toml` | section4, buffer and bias (none drawn yet) | `signoff/section4.limits.toml` |
+
+The limits files are equal copies of the locked specification, and are never edited here. `signoff/pending` lists what is open, one row each with its reason.
+
+## Filter prototype
+
+`prototype/bessel.py` designs the eighth-order Bessel low-pass normalised to -3 dB at 576 kHz, splits it into four second-order sections ordered by rising Q, and compares the step response of the whole filter with a Gaussian filter of BT = 0.5. It writes `sections.json` (f0 and Q of every section) and `section4.spice` (the f0 and Q targets that the testbenches include). The committed copies in `prototype/` must equal the ones that `make prototype` writes, which the sign-off checks.
+
+## Triode MOS-resistor string
+
+The string is a series of five sg13_hv_nmos devices with a common gate (VC), bodies on the substrate and a dummy at each end, inside a p+ substrate ring. Its generator and the shared layout conventions are described in `lib/nipra/README.md`. The design resistance of each size is the Sallen-Key resistance R = 1/(4 pi f0 C2 Q) of section 4 with one C2 unit of 0.5, 1 or 2 pF.
+
+| Size cell | W/L per device | Total W/L | Design resistance |
+| --- | --- | --- | --- |
+| triode_string_small | 1/2 | 1/10 | 103.0 kOhm |
+| triode_string_medium | 2/2 | 2/10 | 51.5 kOhm |
+| triode_string_large | 4/2 | 4/10 | 25.75 kOhm |
+
+The testbench `xschem/string_tb.sch` holds 10 mV across each string at 0.8 V common mode and sweeps VC from 1.0 V to 4.5 V at 0.79, 0.80 and 0.81 V of common mode. A failed search (no crossing of the design resistance inside the sweep) voids the run.
+
+| Figure | Meaning |
+| --- | --- |
+| r25_kohm_SIZE, r33_kohm_SIZE | Resistance at VC = 2.5 V and 3.3 V |
+| vc_design_SIZE | VC at which the string has its design resistance |
+| cm_pct_SIZE | Resistance change in % for +10 mV of common mode, at the design VC |
+| cgg_ff_SIZE, cgg_area_SIZE | Gate capacitance at VC = 2.5 V from a 100 kHz AC run, in fF and in fF/um2 of drawn gate |
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| prototype/ | Bessel sections and Gaussian comparison |
+| lib/nipra/ | One generator procedure per file, and the package index |
+| layout/ | Build scripts that call the generators for every size cell |
+| xschem/ | Schematics, symbols and testbenches |
+| signoff/ | Configurations, limits copies and the pending list |
+| tests/ | Unit tests, with inputs written here in tests/cases/ |
+| doc/ | The design review table |
