@@ -77,9 +77,12 @@ for schematic in "${schematics[@]}"; do
     ports=$(echo "$header" | cut -d' ' -f3- | xargs)
     pins=$(grep -m1 '^\*\.PININFO' "$netlist" | cut -d' ' -f2- | sed 's/:[A-Z]//g' | xargs)
     [ "$ports" = "$pins" ] || fail "$netlist ports ($ports) differ from the schematic pins ($pins)"
+    repeated=$(echo "$ports" | tr ' ' '\n' | sort | uniq -d | xargs)
+    [ -z "$repeated" ] || fail "$netlist has the port $repeated more than once, so two pins are shorted"
   else
     [[ $(head -n1 "$netlist") == \** ]] || fail "$netlist does not start with a title line"
     [ "$(tail -n1 "$netlist")" = .end ] || fail "$netlist is cut short"
+    grep -Eqv '^\s*(\*.*)?$|^\.end$' "$netlist" || fail "$netlist holds nothing but comments"
   fi
 done
 

@@ -5,19 +5,28 @@ namespace eval nipra {}
 proc nipra::triode_string {cellname args} {
     set opts [dict merge {w 2.0 l 2.0 units 5 gap 0.40 margin 1.00 ring 0.50} $args]
     dict with opts {}
-    if {$units < 1 || $w <= 0 || $l <= 0} {
-        error "triode_string: bad size w=$w l=$l units=$units"
+    foreach name {w l units gap margin ring} {
+        if {![string is double -strict [set $name]]} {
+            error "triode_string: $name must be a number, got '[set $name]'"
+        }
+    }
+    if {![string is integer -strict $units] || $units < 1 || $w < 1.0 || $l < 1.0} {
+        error "triode_string: bad size w=$w l=$l units=$units (w >= 1.0, l >= 1.0, units >= 1)"
     }
 
     load $cellname -silent
     units microns
-    box values 0 0 0 0
+    nipra::clear
 
-    # Device geometry about the channel centre
+    # Device geometry about the channel centre. The offsets follow the PDK
+    # generator's rules (0.16 um contacts 0.19 um from the gate, poly
+    # contacts 0.22 um from it, 0.07 um diffusion surround), so they must
+    # change with it.
     set diff_half [expr {$l / 2.0 + 0.34}]
     set column_in [expr {$l / 2.0 + 0.04}]
     set gate_lo [expr {$w / 2.0 + 0.115}]
     set gate_hi [expr {$w / 2.0 + 0.325}]
+    # Keep straps 0.4 um below the gate bar for the wide-metal rule M1.e
     set strap_half [expr {max($w / 2.0 - 0.30, 0.15)}]
     set pitch [expr {2.0 * $diff_half + $gap}]
     set count [expr {$units + 2}]

@@ -7,6 +7,14 @@ proc nipra::box_um {} {
     return [lrange [box values] 0 3]
 }
 
+proc nipra::clear {} {
+    select top cell
+    select area
+    delete
+    select clear
+    box values 0 0 0 0
+}
+
 proc nipra::snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }

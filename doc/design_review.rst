@@ -1,0 +1,103 @@
+Design review table
+===================
+
+The plan of the first release was reviewed in two rounds before any part was drawn. The first round found R1 to R11, and a second reading of the plan and the specification found R12 and R13. Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
+
+The figures quoted for R3 and R11 come from the string testbench (``xschem/string_tb.sch``) on the extracted string cells at the six corners, in ``signoff run signoff/primitives.toml`` as run by ``.ci/run`` for the commit that added the string (release step 1). ``build/signoff/primitives/spec/values.csv`` holds every value of that run.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 25 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A single folded-cascode stage drives C1 through about 1/gm, which lowers Q by 21 to 30 % at the available current.
+     - high
+     - The buffer has a source follower inside its unity-gain loop, and the sizing script models it from kit-model runs.
+     - Tune testbench on the schematic at typ_cold and slow_hot, against the sizing prediction within 1 % of Q.
+     - Open until the buffer (release step 4) and the sizing script (step 2) exist.
+   * - R2
+     - The resistor noise of a Sallen-Key with Q = 1.22 is almost twice kT/C2, so 0.5 pF leaves no noise for the buffers.
+     - high
+     - C2 is one unit of 1 pF or more and C1 six units. The sizing script computes the full noise at fast_hot.
+     - Noise testbench method on an ideal-element deck (244 uV at 0.5 pF, 173 uV at 1 pF), and the noise row at fast_hot.
+     - Open until the noise testbench and section (step 5).
+   * - R3
+     - Triode gate capacitance loads X and Y. A 40 um2 string costs about 15 % of Q and the spread after correction is over 1 %.
+     - medium
+     - Each string's total L stays near 10 um, and the sizing script corrects Q with Cgg from a kit-model run.
+     - String testbench rows cgg_small, cgg_medium and cgg_large give Cgg per um2 of drawn gate at six corners. Per-corner Q against an ideal-buffer section is still to come.
+     - Partly covered. Cgg is 4.83 to 5.22 fF/um2 (small), 4.58 to 4.97 (medium) and 4.45 to 4.84 (large), highest at fast_cold. This is above the 4.4 fF/um2 of the plan, and the sizing script (step 2) must use these figures.
+   * - R4
+     - The constant-gm current rises 1.30 to 1.45 times from typ_cold to fast_hot, so a section that draws 98 uA at 27 C draws about 130 uA.
+     - high
+     - The section draws at most about 68 uA at typ_cold, 32 uA per buffer.
+     - op testbench with the bias connected at fast_hot and typ_cold.
+     - Open until the bias (step 6). See also R12.
+   * - R5
+     - Reading f0 at the output includes the buffer's phase, so a search tuned there puts the pole 0.5 to 1 % high.
+     - medium
+     - f0 and Q are read at node Y, which is labelled in the top cell.
+     - Ideal-element deck with a one-pole 50 MHz buffer, where the testbench must report the pole at +0.94 % and Q = 1.2625 within 0.1 %.
+     - Open until the tune testbench (step 5).
+   * - R6
+     - With the buffer's input pair W quartered, Q moves only 1.5 to 2.7 % in a sound low-impedance buffer, so q_error alone misses the fault.
+     - high
+     - The buffer is its own cell with a loop-bandwidth row at the minimum that the sizing script derives, and the fault fails that row.
+     - Fault copy at typ_cold and slow_hot, with loop bandwidth and q_error before and after.
+     - Open until the buffer (step 4).
+   * - R7
+     - With one C1 unit removed from one half, the differential response averages it with the healthy half.
+     - high
+     - The unit equals C2, so one unit is a sixth of C1. q_error_pct is the worst of each half and the difference.
+     - Fault copy at six corners, q_error against the healthy copy.
+     - Open until the section (step 5).
+   * - R8
+     - A beta multiplier with K = 4 starts by itself in simulation, so a deleted start-up device shows as a late start, not a zero.
+     - high
+     - The start-up row reads the reference 2 us after the supply ramp ends.
+     - Start-up testbench on the fault copy at both ramps and six corners.
+     - Open until the bias (step 6).
+   * - R9
+     - The VC search can fail. Below about 1.2 V there is no crossing, and a failed measure voids the run.
+     - medium
+     - The search is bracketed, and a search that cannot bracket its target reports a failure, never a pass.
+     - The string testbench searches a 1.5 V to 4.5 V sweep on conductance. ``tests/test_string_bench.py`` places an ideal string's crossing 20 mV inside and 20 mV outside each end of the sweep, and the run must report the first and fail on the second. The tune testbench is still to come.
+     - Covered for the string testbench. Open for the tune testbench (step 5).
+   * - R10
+     - CI time does not close if CACE and all 18 primitive cells are left out of the budget.
+     - medium
+     - Each part has a budget on two cores, and extracted runs average about 20 s.
+     - Each part of ``.ci/run`` timed with the whole run pinned to two cores (``taskset -c 0,1``). The times are kept in the README.
+     - Covered for this release. The budget must be checked again as parts are added.
+   * - R11
+     - f0 moves about 1.7 % for each 10 mV of input common mode through the strings' body effect.
+     - low
+     - The 0.8 V common mode is a stated condition of the f0 row, and the Verilog-A model depends on common mode.
+     - String testbench rows cm_small, cm_medium and cm_large give the resistance change for 10 mV of common mode at the design VC. The tune testbench at 0.79 V and 0.81 V is still to come.
+     - Partly covered. The string changes by 1.21 to 2.26 % (small), 1.29 to 2.35 % (medium) and 1.36 to 2.43 % (large) per 10 mV, lowest at slow_hot and highest at fast_cold.
+   * - R12
+     - The section is signed off before the bias exists, so its testbenches drive IBIAS_* from ideal sources. A section that draws 80 uA passes the 100 uA row at every corner, while the real bias would make it about 116 uA at fast_hot. Q, noise and THD are judged at currents that the bias does not deliver.
+     - high
+     - From release step 6, every section testbench feeds IBIAS_* from the extracted bias cell on its own supply at the same corner, and the section rows stay pending until they pass that way.
+     - The section testbenches with the bias connected (step 6). The rule is in ``doc/section4.rst`` and in the reasons of the section rows in ``signoff/pending``.
+     - Open until the bias (step 6).
+   * - R13
+     - Current fed straight from an IBIAS_* pin into a buffer branch (an input-pair tail, say) is drawn from the bias supply, which the supply-current row excludes. A section that uses 94 uA reads 64 uA.
+     - high
+     - IBIAS_* feeds only diode-connected mirror inputs inside the section, every buffer branch draws from section VDD, and the op testbench also reports the IBIAS_* current.
+     - op testbench and the buffer schematic (steps 4 and 5). The rule is in ``doc/section4.rst`` and in the reason of the supply-current row in ``signoff/pending``.
+     - Open until the buffer and the op testbench exist.
+
+Faults of the string
+--------------------
+
+The string cells carry one planted fault of their own. ``tests/faults/string_l_double.patch`` draws and netlists every string with L doubled. It is caught by the vc_design row of each size at typ_hot, slow_cold, slow_hot and fast_hot, and missed at typ_cold and fast_cold, where the design resistance is still reached below 3.0 V. The plan's fault of the same kind in the section (MOS-resistor L doubled, caught by f0_error) stays open until the section exists.

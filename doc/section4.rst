@@ -1,0 +1,15 @@
+Section 4 and its bias
+======================
+
+Section 4 is the highest-Q section (f0 = 1260.7 kHz, Q = 1.2257) of the eighth-order Bessel pulse shaper. Each half is a unity-gain Sallen-Key low-pass with two triode MOS-resistor strings (Ra and Rb), C1 = 6 C2 from the MIM array, and a folded-cascode buffer with a source-follower output. The two halves are driven differentially. The constant-gm bias is a separate cell with its own supply. Neither the section nor the bias is drawn yet, and every one of their rows is on the pending list.
+
+Bias connection
+---------------
+
+The section draws its bias from the bias cell through the IBIAS_* pins. The following rules hold for the section and its testbenches.
+
+* An IBIAS_* pin sinks or sources a fixed nominal current only into a diode-connected mirror input inside the section. Every buffer branch, the input-pair tails included, is mirrored from that input and draws its current from the section's own VDD. The supply-current row therefore sees the whole current of both buffers.
+* The current that the IBIAS_* pins carry is reported by the op testbench beside idd_ua, so that a branch fed straight from the bias shows up.
+* While the bias cell is not drawn, the section testbenches may feed IBIAS_* from ideal current sources. A row judged that way is not met. From the release that draws the bias (release step 6) every section testbench (tune, thd, noise, op, psrr) feeds IBIAS_* from the extracted bias cell on its own supply, at the same corner as the section, and the section rows stay on the pending list until they pass that way.
+
+The constant-gm current rises 1.30 to 1.45 times from typ_cold to fast_hot, so an ideal source hides up to 45 % of the section's current at the fast and hot corner.

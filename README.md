@@ -60,7 +60,7 @@ The string is a series of five sg13_hv_nmos devices with a common gate (VC), bod
 | triode_string_medium | 2/2 | 2/10 | 51.5 kOhm |
 | triode_string_large | 4/2 | 4/10 | 25.75 kOhm |
 
-The testbench `xschem/string_tb.sch` holds 10 mV across each string at 0.8 V common mode and sweeps VC from 1.0 V to 4.5 V at 0.79, 0.80 and 0.81 V of common mode. A failed search (no crossing of the design resistance inside the sweep) voids the run.
+The testbench `xschem/string_tb.sch` holds 10 mV across each string at 0.8 V common mode and sweeps VC down from 4.5 V to 1.5 V at 0.79, 0.80 and 0.81 V of common mode. The design VC is found where the conductance crosses that of the design resistance. A failed search (no crossing inside the sweep) voids the run, so a string that needs more than 4.5 V fails rather than passes.
 
 | Figure | Meaning |
 | --- | --- |
@@ -68,6 +68,8 @@ The testbench `xschem/string_tb.sch` holds 10 mV across each string at 0.8 V com
 | vc_design_SIZE | VC at which the string has its design resistance |
 | cm_pct_SIZE | Resistance change in % for +10 mV of common mode, at the design VC |
 | cgg_ff_SIZE, cgg_area_SIZE | Gate capacitance at VC = 2.5 V from a 100 kHz AC run, in fF and in fF/um2 of drawn gate |
+
+Each size has one binding row, that its design resistance is reached with VC at or below 3.0 V at every corner, which leaves 0.3 V of the 3.3 V window for the capacitor corner and the buffer. The other figures have stretch rows. The planted fault `tests/faults/string_l_double.patch` doubles L in every string and must fail the binding row of each size.
 
 ## Repository
 
@@ -78,5 +80,5 @@ The testbench `xschem/string_tb.sch` holds 10 mV across each string at 0.8 V com
 | layout/ | Build scripts that call the generators for every size cell |
 | xschem/ | Schematics, symbols and testbenches |
 | signoff/ | Configurations, limits copies and the pending list |
-| tests/ | Unit tests, with inputs written here in tests/cases/ |
-| doc/ | The design review table |
+| tests/ | Unit tests, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | The design review table (`doc/design_review.rst`) and the bias rules of section 4 (`doc/section4.rst`) |

@@ -46,7 +46,7 @@ The string is a row of `units` sg13_hv_nmos devices in series with one dummy at 
 | VC | metal1 | Every gate |
 | VSS | metal1 | Ring and substrate |
 
-The ring is placed 1.0 um from the devices because the p+ implant of a closer ring reaches the dummies' n+ diffusion (pSD.d) and the thick-oxide gates (pSD.j1). The straps stop 0.3 um short of the gate bar to respect the wide-metal spacing rule M1.e.
+The ring is placed 1.0 um from the devices because the p+ implant of a closer ring reaches the dummies' n+ diffusion (pSD.d) and the thick-oxide gates (pSD.j1). The source-drain straps end about 0.4 um below the gate bar, because a strap and the bar run in parallel for more than 1 um and the wide-metal spacing rule M1.e then asks for 0.22 um.
 
 | Size cell | w (um) | l (um) | Units | Total W/L | Gate area (um2) |
 | --- | --- | --- | --- | --- | --- |
