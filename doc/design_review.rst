@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of the first release was reviewed in two rounds before any part was drawn. The first round found R1 to R11, and a second reading of the plan and the specification found R12 and R13. Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
+The plan of the first release went through two design reviews before any part was drawn. The first found R1 to R11, and the second, a reading of the plan and the specification without simulation, found R12 and R13. Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
 
 The figures quoted for R3 and R11 come from the string testbench (``xschem/string_tb.sch``) on the extracted string cells at the six corners, in ``signoff run signoff/primitives.toml`` as run by ``.ci/run`` for the commit that added the string (release step 1). ``build/signoff/primitives/spec/values.csv`` holds every value of that run.
 
