@@ -30,7 +30,7 @@ tools:
 layouts: tools $(LAYOUTS)
 
 $(LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
-	@rm -rf build/mag $(LAYOUTS) && mkdir -p build/mag build/gds
+	@rm -f $(LAYOUTS) && mkdir -p build/mag build/gds
 	cd build/mag && NIPRA_GDS=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/strings.tcl </dev/null
 	@for file in $(LAYOUTS); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
 

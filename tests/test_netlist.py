@@ -93,24 +93,19 @@ def test_missing_symbol_fails(tmp_path):
     assert f"xschem failed on xschem/{CELL}.sch (exit 0)" in result.stderr
 
 
-def test_garbled_cell_fails(tmp_path):
+@pytest.mark.parametrize("name, message, header", [
+    ("garbled", "has no .subckt garbled", ".subckt garbled"),
+    ("garbled_tb", "holds nothing but comments", None),
+])
+def test_garbled_schematic_fails(tmp_path, name, message, header):
+    """xschem reads nonsense text without a message, so only the script's own checks stop it."""
     folder = scratch(tmp_path)
-    (folder / "garbled.sch").write_text("this is not a schematic\nhello world 42 {{{\n")
-    result = netlist(tmp_path)
-
-    # xschem reads the text without a message and writes an empty ".subckt garbled",
-    # so only the header check stops it.
-    assert result.returncode == 1
-    assert "has no .subckt garbled" in result.stderr
-    assert subckt_line(tmp_path / "out" / "garbled.spice") == ".subckt garbled"
-
-
-def test_garbled_testbench_fails(tmp_path):
-    folder = scratch(tmp_path)
-    (folder / "garbled_tb.sch").write_text("this is not a schematic\nhello world 42 {{{\n")
+    (folder / f"{name}.sch").write_text("this is not a schematic\nhello world 42 {{{\n")
     result = netlist(tmp_path)
     assert result.returncode == 1
-    assert "holds nothing but comments" in result.stderr
+    assert message in result.stderr
+    if header:
+        assert subckt_line(tmp_path / "out" / f"{name}.spice") == header
 
 
 def test_no_schematics_fails(tmp_path):

@@ -14,9 +14,7 @@ proc nipra::triode_string {cellname args} {
         error "triode_string: bad size w=$w l=$l units=$units (w >= 1.0, l >= 1.0, units >= 1)"
     }
 
-    load $cellname -silent
-    units microns
-    nipra::clear
+    nipra::fresh $cellname
 
     # Device geometry about the channel centre. The offsets follow the PDK
     # generator's rules (0.16 um contacts 0.19 um from the gate, poly

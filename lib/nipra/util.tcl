@@ -2,12 +2,14 @@
 
 namespace eval nipra {}
 
-proc nipra::box_um {} {
+proc nipra::fresh {cellname} {
+    # Create the cell in memory rather than load it, because a .mag left on
+    # disk by an earlier build names device subcells of other sizes.
+    if {[cellname list exists $cellname] eq 0} {
+        cellname create $cellname
+    }
+    load $cellname -silent
     units microns
-    return [lrange [box values] 0 3]
-}
-
-proc nipra::clear {} {
     select top cell
     select area
     delete
