@@ -40,9 +40,10 @@ netlists: tools $(NETLISTS)
 $(NETLISTS) &: $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc xschem/netlist.sh
 	bash xschem/netlist.sh build/xschem
 
-# Rebuild the filter prototype
+# Rebuild the filter prototype and the sizing of section 4
 prototype: $(PYTHON)
 	$(PYTHON) prototype/bessel.py --out build/prototype
+	$(PYTHON) prototype/sizing.py --out build/prototype
 
 # Run sign-off on every configuration
 signoff: layouts netlists prototype
