@@ -1,5 +1,6 @@
 package ifneeded nipra 0.1 [list apply {{dir} {
     source [file join $dir util.tcl]
     source [file join $dir triode_string.tcl]
+    source [file join $dir mim_array.tcl]
     package provide nipra 0.1
 }} $dir]
