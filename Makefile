@@ -10,8 +10,11 @@ PYTHON := $(VENV)/bin/python
 TOOLS := magic klayout ngspice xschem netgen signoff
 CONFIGS := signoff/primitives.toml signoff/section4.toml
 STRINGS := triode_string_small triode_string_medium triode_string_large
+ARRAYS := mim_array_small mim_array_medium mim_array_large
 
-LAYOUTS := $(STRINGS:%=build/gds/%.gds)
+STRING_LAYOUTS := $(STRINGS:%=build/gds/%.gds)
+ARRAY_LAYOUTS := $(ARRAYS:%=build/gds/%.gds)
+LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
@@ -29,10 +32,15 @@ tools:
 # Draw layouts
 layouts: tools $(LAYOUTS)
 
-$(LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
-	@rm -f $(LAYOUTS) && mkdir -p build/mag build/gds
+$(STRING_LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
+	@rm -f $(STRING_LAYOUTS) && mkdir -p build/mag build/gds
 	cd build/mag && NIPRA_GDS=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/strings.tcl </dev/null
-	@for file in $(LAYOUTS); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
+	@for file in $(STRING_LAYOUTS); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
+
+$(ARRAY_LAYOUTS) &: layout/mim_arrays.tcl lib/nipra/*.tcl
+	@rm -f $(ARRAY_LAYOUTS) && mkdir -p build/mag/arrays build/gds
+	cd build/mag/arrays && NIPRA_GDS=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mim_arrays.tcl </dev/null
+	@for file in $(ARRAY_LAYOUTS); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
 
 # Netlist schematics and testbenches
 netlists: tools $(NETLISTS)
