@@ -34,6 +34,7 @@ Each size cell has an xschem schematic and symbol under `xschem/` with the same 
 | Procedure | File | Parameters (defaults) |
 | --- | --- | --- |
 | `triode_string` | triode_string.tcl | `w` 2.0, `l` 2.0 per unit, `units` 5, `gap` 0.40 between diffusions, `margin` 1.00 inside the ring, `ring` 0.50 |
+| `mim_array` | mim_array.tcl | `unit_w` 25.8, `unit_l` 25.8, `pattern`, `map`, `dummy` 3.0, `gap` 2.4 between MIM edges, `tracks` (capacitors in map order, then VSS), `sides` (every capacitor `top`), `pitch` 4.0 between tracks, `margin` 1.0, `ring` 0.50 |
 
 ### triode_string
 
@@ -53,3 +54,71 @@ The ring is placed 1.0 um from the devices because the p+ implant of a closer ri
 | triode_string_small | 1.0 | 2.0 | 5 | 1/10 | 10 |
 | triode_string_medium | 2.0 | 2.0 | 5 | 2/10 | 20 |
 | triode_string_large | 4.0 | 2.0 | 5 | 4/10 | 40 |
+
+### mim_array
+
+The array is a grid of cap_cmim units from the PDK generator (`magic::gencell_makecell sg13g2::cap_cmim`), placed on a pitch of `unit_w + gap` by `unit_l + gap`. The `pattern` is a list of row strings with the top row first, and each letter in it is a slot. The `map` gives every letter its capacitor and the width of its cell, for example `map {A {C1 25.8} f {C1 7.75}}`. A cell is `unit_l` long and is centred in its slot, so a fractional cell is simply a narrower unit. A `.` is a spare unit slot, drawn as a full unit with both plates on VSS, so you can remove a unit from a capacitor without moving anything else.
+
+A ring of narrow dummy units surrounds the array, one per row and column on each side plus the corners. Their Metal5 plates are joined into one band and their TopMetal1 plates into another, and a via stack at each corner ties both bands to a closed p+ substrate ring (psd with psc contacts and metal1). Every dummy therefore has both plates on VSS, so LVS drops it.
+
+Every capacitor has one track in each column, at a fixed offset from the slot centre. The tracks are `pitch` apart and centred on the slot, in the order that `tracks` lists them. Each unit's top plate drops a column of TopVia2 onto a TopMetal2 line on its track, and its bottom plate reaches a Metal4 line on the same track through a Via4 on a short Metal5 tab. The tab is needed because Via4 must stay 0.81 um clear of a MIM, and it points towards the capacitor's side. The lines run out over (or under) the dummy ring to that side, given by `sides`, where a Metal5 bus joins the bottom-plate lines and a TopMetal1 bus joins the top-plate lines of every column. A spare slot is tied to the nearer ring row by a TopMetal2 and a Metal4 line on the VSS track, which is drawn only in that column.
+
+The generator refuses, with an `error` that starts with `mim_array:`, any size that is not a number, a unit or cell outside the PDK generator's limits (2 to 30 um) or wider than `unit_w`, a `unit_l` or `dummy` under 2.3 um, a `gap` under 2.4 um, a `pitch` under 4.0 um, an empty pattern, rows of unequal length, a letter that is not in the map, and a cell too narrow to hold its track's TopVia2.
+
+| Port | Layer | Net |
+| --- | --- | --- |
+| NAME_T | TopMetal1 | Top plates of capacitor NAME (the cap_cmim PLUS pin) |
+| NAME_B | Metal5 | Bottom plates of capacitor NAME |
+| VSS | metal1 | Substrate ring, dummy ring and spare slots |
+
+Ports are numbered NAME_T, NAME_B for each capacitor in map order, then VSS. The plate ports sit at the end of their bus, on the capacitor's side. The bottom plate carries the larger parasitic (Metal5 and Metal4 over the substrate), so connect it to the low-impedance node.
+
+Note that the array is routed on Metal4 to TopMetal2 rather than on the metal1 to metal3 of the other primitives, and that its ports are on the plate layers.
+
+The gap of 2.4 um is the smallest that holds a tab. A tab ends 0.6 um beyond the plate, which is itself 0.6 um beyond the MIM, and a further 0.6 um, the wide-metal spacing of M5.f, is kept to the next plate. The pitch of 4.0 um is the TopMetal2 width plus its spacing (TM2.a, TM2.b).
+
+#### Dummy width
+
+The dummy ring is 3.0 um wide. Full-size dummy units add 22.8 um to each side: drawn with `dummy 25.8`, the large cell measures 171.06 by 190.86 um (32,650 um2) against 125.46 by 145.26 um (18,220 um2). The difference is more than a third of the 0.04 mm2 that the whole section may take. What an outer unit needs from its neighbour is the same edge environment as an inner unit, which any width gives: its MIM faces a dummy MIM at the same 2.4 um, its Metal5 plate faces the Metal5 band at 1.2 um and its TopMetal1 plate faces the TopMetal1 band at 2.8 um, exactly as between two inner units. The floor is 2.3 um, set by the TopVia2 that a spare slot's VSS line drops on the ring row (a 1.9 um via region inside a TopMetal1 plate that sits 0.2 um inside the MIM). The width of 3.0 um keeps 0.35 um of margin on each side of that via region. You can widen the ring with the `dummy` option if matching data call for it.
+
+#### Size cells
+
+The unit is 25.8 by 25.8 um (about 1.003 pF). The fraction (15.5 um wide) and half-fraction (7.75 um wide) cells are placeholders until the sizing script sets them, and they are kept at the top of `layout/mim_arrays.tcl`.
+
+| Size cell | Pattern (top row first) | Letters | tracks | sides |
+| --- | --- | --- | --- | --- |
+| mim_array_small | `AB` `BA` | A = CA, B = CB, units | CA VSS CB | both top |
+| mim_array_medium | `AAA` `fcf` `AAA` | A = C1 unit, f = C1 half-fraction, c = C2 unit | VSS C1 C2 | both top |
+| mim_array_large | `BBAA` `AGbB` `BaFA` `AABB` | A = C1P unit, F = C1P fraction, a = C2P unit, B = C1N unit, G = C1N fraction, b = C2N unit | C2P C1P VSS C1N C2N | P bottom, N top |
+
+The centroids below are taken from the MIM shapes of the built GDS, weighted by area, in slot pitches from the array centre (x to the right, y up).
+
+| Size cell | Capacitor | Cells | MIM area (um2) | Centroid x, y |
+| --- | --- | --- | --- | --- |
+| mim_array_small | CA | 2 units | 1331.3 | 0, 0 |
+| mim_array_small | CB | 2 units | 1331.3 | 0, 0 |
+| mim_array_medium | C1 | 6 units, 2 half-fractions | 4393.7 | 0, 0 |
+| mim_array_medium | C2 | 1 unit | 665.6 | 0, 0 |
+| mim_array_large | C1P | 6 units, 1 fraction | 4393.7 | +0.045, -0.045 |
+| mim_array_large | C1N | 6 units, 1 fraction | 4393.7 | -0.045, +0.045 |
+| mim_array_large | C2P | 1 unit | 665.6 | -0.5, -0.5 |
+| mim_array_large | C2N | 1 unit | 665.6 | +0.5, +0.5 |
+
+The six units of C1P and of C1N each have their centroid at the array centre, and the fractions and the C2 units fill the centre 2 by 2 point-symmetrically. No reflection or rotation of the large pattern maps the P units onto the N units, so the two halves cannot have mirror-image wiring. Both halves follow the same rule instead: one track each at the same distance from the slot centre, the same tab and via on every unit, and buses in the same order on opposite sides.
+
+
+#### Extracted wiring
+
+`signoff run signoff/primitives.toml` at commit 45b946d (parasitics "c") gives 107.4 fF of wiring capacitance for mim_array_small, 167.5 fF for mim_array_medium and 405.6 fF for mim_array_large. The couplings of the large cell that load the top plates are listed below, in fF.
+
+| Between | P half | N half |
+| --- | --- | --- |
+| C1 top plate and VSS | 33.7 | 34.4 |
+| C2 top plate and VSS | 3.9 | 3.3 |
+| C1 top plate and bottom plate (parallel to C1) | 14.4 | 14.6 |
+| C2 top plate and bottom plate (parallel to C2) | 1.95 | 1.95 |
+| C1 top plate and C2 top plate of the same half | 6.2 | 8.0 |
+| C1 top plate and C2 top plate of the other half | 6.0 | 2.2 |
+| C1P top plate and C1N top plate | 39.0 | 39.0 |
+
+Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, so the sizing script must take these figures from the extracted netlist rather than from the drawn areas.
