@@ -4,8 +4,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] .. lib
 package require nipra
 
 set unit 25.8
-set fraction 15.5
-set half_fraction 7.75
+set fraction 8.14
 set dummy 3.0
 
 set out $env(NIPRA_GDS)
@@ -18,13 +17,13 @@ set cells [list \
         map [list A [list CA $unit] B [list CB $unit]] \
         tracks {CA VSS CB}] \
     mim_array_medium [list \
-        pattern {AAA fcf AAA} \
-        map [list A [list C1 $unit] f [list C1 $half_fraction] c [list C2 $unit]] \
+        pattern {AAA Fc. AAA} \
+        map [list A [list C1 $unit] F [list C1 $unit $fraction] c [list C2 $unit]] \
         tracks {VSS C1 C2}] \
     mim_array_large [list \
         pattern {BBAA AGbB BaFA AABB} \
-        map [list A [list C1P $unit] F [list C1P $fraction] a [list C2P $unit] \
-            B [list C1N $unit] G [list C1N $fraction] b [list C2N $unit]] \
+        map [list A [list C1P $unit] F [list C1P $unit $fraction] a [list C2P $unit] \
+            B [list C1N $unit] G [list C1N $unit $fraction] b [list C2N $unit]] \
         tracks {C2P C1P VSS C1N C2N} \
         sides {C1P bottom C2P bottom C1N top C2N top}]]
 

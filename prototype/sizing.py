@@ -571,7 +571,7 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
         "section": {"index": setup["index"], "f0_hz": setup["f0"], "q": setup["q"]},
         "capacitors": {
             "unit_w_um": unit_um, "unit_l_um": unit_um, "unit_pf": unit_c * 1e12,
-            "c1_whole_units": setup["whole"], "fraction_w_um": width, "fraction_l_um": unit_um,
+            "c1_whole_units": setup["whole"], "fraction_w_um": unit_um, "fraction_l_um": width,
             "fraction_pf": fraction_c * 1e12,
             "c1_pf": (setup["whole"] * unit_c + fraction_c) * 1e12, "c2_pf": unit_c * 1e12,
             "drawn_ratio": setup["whole"] + width / unit_um,
@@ -635,7 +635,7 @@ def restructured(doc):
             fmt(["Item", "Value"], [
                 ["C2, one unit", f"{caps['unit_w_um']:g} x {caps['unit_l_um']:g} um, {caps['c2_pf']:.4g} pF"],
                 ["C1", f"{caps['c1_whole_units']} units and a fraction {caps['fraction_w_um']:g} x "
-                       f"{caps['fraction_l_um']:g} um, {caps['c1_pf']:.4g} pF"],
+                       f"{caps['fraction_l_um']:g} um, {caps['c1_pf']:.4g} pF in all"],
                 ["Drawn ratio C1/C2 (area)", f"{caps['drawn_ratio']:.4f}"],
                 ["Ra and Rb", f"{string['cell']}, W/L {string['w_um']:g}/{string['total_l_um']:g}"],
                 ["Buffer", f"{buffer['ibias_ua']:g} uA bias, {corners['typ_cold']['buffer_ua']:.1f} uA at typ_cold"],

@@ -10,6 +10,7 @@ from spice import PDK_ROOT, ROOT
 MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 SMALL = "pattern {AB BA} map {A {CA 25.8} B {CB 25.8}}"
 MEDIUM = "pattern {AAA fcf AAA} map {A {C1 25.8} f {C1 7.75} c {C2 25.8}} tracks {VSS C1 C2}"
+SHORT = "pattern {AAA Fc. AAA} map {A {C1 25.8} F {C1 25.8 8.14} c {C2 25.8}} tracks {C2 C1 VSS}"
 
 
 def draw(tmp_path, arguments):
@@ -40,7 +41,8 @@ def draw(tmp_path, arguments):
     "pattern {B. .B} map {B {CB 25.8}}",
     "unit_w 30.0 unit_l 30.0 pattern {A} map {A {CA 30.0}}",
     "unit_w 6.3 unit_l 2.3 dummy 2.3 gap 2.4 pitch 4.0 pattern {A} map {A {CA 6.3}}",
-], ids=["small", "medium", "spare_slots", "largest", "smallest"])
+    SHORT,
+], ids=["small", "medium", "spare_slots", "largest", "smallest", "short_fraction"])
 def test_accepted_arguments(tmp_path, arguments):
     written, output = draw(tmp_path, arguments)
     assert "trial.gds" in written, output[-2000:]
@@ -62,7 +64,10 @@ def test_accepted_arguments(tmp_path, arguments):
     ("unit_l 2.295 pattern {A} map {A {CA 25.8}}", "unit_l must be at least 2.3"),
     ("unit_w 6.295 pattern {A} map {A {CA 6.295}}", "'A' is too narrow to reach its track at -2.0 um"),
     ("pattern {A} map {}", "map must be a dict"),
-    ("pattern {A} map {A {CA}}", "must be {capacitor width_um}"),
+    ("pattern {A} map {A {CA}}", "must be {capacitor width_um ?length_um?}"),
+    ("pattern {A} map {A {CA 25.8 2.295}}", "length of 'A' is 2.295 um, outside 2.3 to 25.8 um"),
+    ("pattern {A} map {A {CA 25.8 25.805}}", "length of 'A' is 25.805 um, outside 2.3 to 25.8 um"),
+    ("pattern {A} map {A {CA 25.8 long}}", "length of 'A' must be a number"),
     ("pattern {A} map {A {VSS 25.8}}", "bad capacitor name 'VSS'"),
     ("pattern {A} map {A {CA 25.8} B {CB 25.8}}", "capacitor CB has no unit in the pattern"),
     ("dummy 2.295 " + SMALL, "dummy must be 2.3 to 30.0 um, got 2.295"),
@@ -77,7 +82,7 @@ def test_accepted_arguments(tmp_path, arguments):
 ], ids=["unequal_rows", "unknown_letter", "unit_over_kit", "unit_under_kit", "cell_over_unit",
         "cell_under_kit", "unit_not_numeric", "width_not_numeric", "empty_pattern", "empty_row",
         "short_plate", "narrow_unit",
-        "empty_map", "short_entry", "vss_name", "unused_capacitor", "narrow_dummy", "wide_dummy", "narrow_gap",
+        "empty_map", "short_entry", "short_length", "long_length", "length_not_numeric", "vss_name", "unused_capacitor", "narrow_dummy", "wide_dummy", "narrow_gap",
         "narrow_pitch", "tracks_incomplete", "bad_side", "track_off_cell", "missing_value"])
 def test_refused_arguments(tmp_path, arguments, message):
     written, output = draw(tmp_path, arguments)

@@ -35,7 +35,7 @@ def settings_for(name, fraction=None, buffer=None):
     row = SIZING["corners"][name]
     a0, fu, ro = buffer or (10 ** (row["a0_db"] / 20), row["fu_mhz"] * 1e6, row["ro_ohm"])
     return (f".param f0_target={SIZING['section']['f0_hz']}\n"
-            f".param unit_um={caps['unit_w_um']} fraction_um={caps['fraction_w_um'] if fraction is None else fraction} "
+            f".param unit_um={caps['unit_w_um']} fraction_um={caps['fraction_l_um'] if fraction is None else fraction} "
             f"whole={caps['c1_whole_units']}\n"
             f".param a0={a0:.6g} fu={fu:.6g} ro={ro:.6g}\n")
 

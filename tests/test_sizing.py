@@ -168,3 +168,18 @@ def test_script_stops_on_a_missing_input(tmp_path):
     assert result.returncode != 0
     assert "sizing.py: error:" in result.stderr and "Traceback" not in result.stderr
     assert not (tmp_path / "out/sizing.json").exists()
+
+
+def test_arrays_follow_the_sizing():
+    """The unit and the fraction of C1 in the array build script and schematics are the sizing's."""
+    import re
+    capacitors = json.loads((PROTOTYPE / "sizing.json").read_text())["capacitors"]
+    script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
+    assert float(re.search(r"^set unit (\S+)$", script, re.M)[1]) == capacitors["unit_w_um"]
+    assert float(re.search(r"^set fraction (\S+)$", script, re.M)[1]) == capacitors["fraction_l_um"]
+    expected = {(capacitors["unit_w_um"], capacitors["unit_l_um"]), (capacitors["fraction_w_um"], capacitors["fraction_l_um"])}
+    for size in ("medium", "large"):
+        text = (spice.ROOT / f"xschem/mim_array_{size}.sch").read_text()
+        drawn = {(float(w), float(l)) for w, l in re.findall(r"\bw=([0-9.]+)u\s+l=([0-9.]+)u", text)}
+        print(f"mim_array_{size}: cells {sorted(drawn)}")
+        assert drawn == expected

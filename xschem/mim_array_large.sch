@@ -29,8 +29,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1PF
 model=cap_cmim
-w=15.5u
-l=25.8u
+w=25.8u
+l=8.14u
 m=1
 spiceprefix=X
 }
@@ -50,8 +50,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1NF
 model=cap_cmim
-w=15.5u
-l=25.8u
+w=25.8u
+l=8.14u
 m=1
 spiceprefix=X
 }

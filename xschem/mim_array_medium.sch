@@ -21,9 +21,9 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1F
 model=cap_cmim
-w=7.75u
-l=25.8u
-m=2
+w=25.8u
+l=8.14u
+m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2

@@ -40,19 +40,23 @@ proc nipra::mim_array {cellname args} {
 
     # Check the map
     if {[catch {dict size $map}] || [dict size $map] == 0} {
-        error "mim_array: map must be a dict of letter -> {capacitor width_um}"
+        error "mim_array: map must be a dict of letter -> {capacitor width_um ?length_um?}"
     }
     set capacitors {}
     set width_of [dict create]
+    set length_of [dict create]
     set capacitor_of [dict create]
     dict for {letter entry} $map {
         if {![regexp {^[A-Za-z]$} $letter]} {
             error "mim_array: map key '$letter' must be a single letter"
         }
-        if {[llength $entry] != 2} {
-            error "mim_array: map entry for '$letter' must be {capacitor width_um}, got '$entry'"
+        if {[llength $entry] ni {2 3}} {
+            error "mim_array: map entry for '$letter' must be {capacitor width_um ?length_um?}, got '$entry'"
         }
-        lassign $entry capacitor width
+        lassign $entry capacitor width length
+        if {$length eq ""} {
+            set length $unit_l
+        }
         if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $capacitor] || $capacitor eq "VSS"} {
             error "mim_array: bad capacitor name '$capacitor' for '$letter'"
         }
@@ -62,7 +66,14 @@ proc nipra::mim_array {cellname args} {
         if {$width < $wmin || $width > $unit_w} {
             error "mim_array: width of '$letter' is $width um, outside $wmin to $unit_w um"
         }
+        if {![string is double -strict $length]} {
+            error "mim_array: length of '$letter' must be a number, got '$length'"
+        }
+        if {$length < max($lmin, 2.3) || $length > $unit_l} {
+            error "mim_array: length of '$letter' is $length um, outside [expr {max($lmin, 2.3)}] to $unit_l um"
+        }
         dict set width_of $letter $width
+        dict set length_of $letter $length
         dict set capacitor_of $letter $capacitor
         if {$capacitor ni $capacitors} {
             lappend capacitors $capacitor
@@ -173,7 +184,7 @@ proc nipra::mim_array {cellname args} {
             if {$letter eq "."} {
                 lappend slots [list $x $y $unit_w $unit_l VSS $column $row]
             } else {
-                lappend slots [list $x $y [dict get $width_of $letter] $unit_l \
+                lappend slots [list $x $y [dict get $width_of $letter] [dict get $length_of $letter] \
                     [dict get $capacitor_of $letter] $column $row]
             }
         }

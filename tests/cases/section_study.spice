@@ -3,7 +3,7 @@
 
 * set by the test
 .param f0_target=1260706.3
-.param unit_um=25.8 fraction_um=8.35 whole=6
+.param unit_um=25.8 fraction_um=8.14 whole=6
 .param a0=3000 fu=60e6 ro=8e3
 * end of the lines set by the test
 
@@ -23,7 +23,7 @@ Rout copy out {ro}
 Xra in x vc 0 triode_string_medium
 Xrb x y vc 0 triode_string_medium
 Xc1 x out cap_cmim w={unit_um*1u} l={unit_um*1u} m={whole}
-Xc1f x out cap_cmim w={fraction_um*1u} l={unit_um*1u}
+Xc1f x out cap_cmim w={unit_um*1u} l={fraction_um*1u}
 Xc2 y 0 cap_cmim w={unit_um*1u} l={unit_um*1u}
 Xbuf y out study_buffer
 .ends
