@@ -29,9 +29,10 @@ UNIT_STEP_UM = 0.1
 WIDTH_STEP_UM = 0.02
 CAP_MIN_UM, CAP_MAX_UM = 2.0, 30.0
 CAP_MISMATCH_PCT_UM = 1.0
-ARRAY_GAP_UM = 1.8
-DUMMY_UM = 5.0
-RING_UM = 3.0
+ARRAY_GAP_UM = 2.4
+ARRAY_DUMMY_UM = 3.0
+ARRAY_MARGIN_UM = 1.0
+ARRAY_RING_UM = 0.5
 
 # Existing string sizes and the C2 each was drawn for
 STRING_SIZES = {
@@ -349,13 +350,12 @@ def mismatch_parameters():
     return found
 
 
-def array_area_um2(unit_um, count):
-    """A square array of count slots with its dummy ring and substrate ring."""
-    columns = math.ceil(math.sqrt(count))
-    rows = math.ceil(count / columns)
-    pitch = unit_um + ARRAY_GAP_UM
-    width = columns * pitch + 2 * (DUMMY_UM + ARRAY_GAP_UM + RING_UM)
-    height = rows * pitch + 2 * (DUMMY_UM + ARRAY_GAP_UM + RING_UM)
+def array_area_um2(unit_um, columns, rows, buses_per_side):
+    """The drawn area of a mim_array cell: slots, dummy ring, plate buses on two sides and the substrate ring."""
+    frame = ARRAY_RING_UM + ARRAY_MARGIN_UM + ARRAY_GAP_UM + ARRAY_DUMMY_UM + 0.6
+    bus = max(2.0, 0.6 + buses_per_side * 1.6 + 0.4 + buses_per_side * 2.0 + (buses_per_side - 1) * 1.7)
+    width = columns * (unit_um + ARRAY_GAP_UM) - ARRAY_GAP_UM + 2 * frame
+    height = rows * (unit_um + ARRAY_GAP_UM) - ARRAY_GAP_UM + 2 * frame + 2 * bus
     return width * height
 
 
@@ -551,7 +551,9 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
 
     # Area
     unit_um = setup["unit_um"]
-    mim = array_area_um2(unit_um, 2 * (setup["whole"] + 2))
+    slots = 2 * (setup["whole"] + 2)
+    columns = math.ceil(math.sqrt(slots))
+    mim = array_area_um2(unit_um, columns, math.ceil(slots / columns), 2)
     string_area = 4 * STRING_AREA_UM2[setup["size"]]
     buffer_area = 2 * (LAYOUT_OVERHEAD * sum(device.area for device in devices.values()) + BUFFER_RING_UM2)
     area = {"mim_array_um2": mim, "strings_um2": string_area, "buffers_um2": buffer_area,
@@ -662,9 +664,15 @@ def restructured(doc):
     text += ["Buffer", "------", "",
              f"The buffer's loop bandwidth must be at least {buffer['fu_min_mhz']:.1f} MHz, where Q rises 2 % over "
              f"its value with the typical buffer, and its open-loop gain at least {buffer['a0_min_db']:.1f} dB. "
-             f"The pair's gm over the high-impedance node ({buffer['node_ff']:.0f} fF), times the follower's gain "
-             f"into the load ({buffer['follower_gain']:.2f}), predicts {buffer['fu_predicted_mhz']:.1f} MHz at "
-             "typ_cold.", "",
+             f"Half the pair's gm over the high-impedance node ({buffer['node_ff']:.0f} fF), times the follower's "
+             f"gain into the load ({buffer['follower_gain']:.2f}), predicts {buffer['fu_predicted_mhz']:.1f} MHz at "
+             "typ_cold, against the loop-gain crossover of the kit-model run in the table below. The model of the "
+             "section takes the buffer as a single pole at that crossover, with the loop's DC gain and the "
+             f"follower's output resistance. A run of the whole section with the transistor-level buffer at typ_cold "
+             f"gives Q = {doc['kit_section']['q']:.4f} ({doc['kit_section']['q_error_pct']:+.2f} %) at VC = "
+             f"{doc['kit_section']['vc']:.3f} V. The single-pole model reads "
+             f"{-doc['kit_section']['calibration_pct']:.2f} % of Q high against it, because it leaves out the load "
+             "mirror's pole-zero pair, so every corner's Q is scaled by that run before the fraction is centred.", "",
              fmt(["Device", "Role", "W/L (um)", "ng", "Id (uA)", "gm (uS)", "gm/Id (1/V)", "Vds - Vdsat (V)"],
                  [[device["name"], device["role"], f"{device['w_um']:g}/{device['l_um']:g}", str(device["ng"]),
                    f"{device['id_ua']:.2f}", f"{device['gm_us']:.1f}", f"{device['gm_id']:.1f}",
@@ -721,6 +729,21 @@ def main(argv=None):
     path = arguments.out / "sizing.rst"
     progress(f"writing {path}")
     path.write_text(restructured(sizing_report.tidy(doc)))
+    tidied = sizing_report.tidy(doc)
+    progress(sizing_report.console(
+        ["corner", "R kOhm", "VC kit", "VC extracted", "Q error %", "noise uV", "section uA", "rise"],
+        [[name, row["r_kohm"], row["vc_kit"], row["vc_extracted"], row["q_error_pct"], row["noise_uv"],
+          tidied["current"][name]["section_ua"], tidied["current"][name]["rise"]]
+         for name, row in tidied["corners"].items()]))
+    progress(sizing_report.console(
+        ["Q budget", "allowance %", "used %"],
+        [[entry["contribution"], entry["allowance_pct"], "open" if entry["used_pct"] is None else entry["used_pct"]]
+         for entry in tidied["q_budget"]]))
+    buffer = tidied["buffer"]
+    progress(f"buffer: loop bandwidth at least {buffer['fu_min_mhz']} MHz, gain at least {buffer['a0_min_db']} dB, "
+             f"predicted {buffer['fu_predicted_mhz']} MHz at typ_cold")
+    progress(f"offset sigma per buffer {tidied['offset']['sigma_mv']} mV of {tidied['offset']['budget_sigma_mv']} mV; "
+             f"section area {tidied['area']['section_um2']} um2 of {tidied['area']['limit_um2']} um2")
     point = doc["design_point"]
     progress("design point at fast_hot: " + ("meets Q, noise and current" if point["met"] else
              "short: " + ", ".join(f"{entry['row']} by {entry['short_by']:.3g}" for entry in point["short"])))

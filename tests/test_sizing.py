@@ -183,3 +183,8 @@ def test_arrays_follow_the_sizing():
         drawn = {(float(w), float(l)) for w, l in re.findall(r"\bw=([0-9.]+)u\s+l=([0-9.]+)u", text)}
         print(f"mim_array_{size}: cells {sorted(drawn)}")
         assert drawn == expected
+
+
+def test_array_area_against_drawn_cell():
+    """The area formula against mim_array_large as drawn, 125.46 by 145.26 um in the lvs figure of signoff."""
+    assert sizing.array_area_um2(25.8, 4, 4, 2) == pytest.approx(125.46 * 145.26, rel=0.01)
