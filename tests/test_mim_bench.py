@@ -157,6 +157,34 @@ def test_drawn_sizes_match_schematics():
             assert sorted(cells[cap]) == wanted
 
 
+def layout_cells(size):
+    """{capacitor: [(count, width parameter of the bench)]} from the pattern of the layout build script."""
+    script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
+    widths = {"unit": "unit_w", "fraction": "fraction_w", "half_fraction": "half_w"}
+    block = re.search(rf"mim_array_{size} \[list(.*?)\]\]", script, re.S)[1]
+    pattern = re.search(r"pattern \{([^}]*)\}", block)[1]
+    found = {}
+    for letter, cap, width in re.findall(r"(\w) \[list (\w+) \$(\w+)", block):
+        count = pattern.count(letter)
+        if count:
+            found.setdefault(cap.lower(), []).append((count, widths[width]))
+    return found
+
+
+def test_drawn_sizes_match_layout():
+    """The bench's fixed drawn cells and sizes are the ones in the layout build script."""
+    script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
+    values = dict(re.findall(r"(?m)^set (unit|fraction|half_fraction) ([\d.]+)$", script))
+    drawn = sizes()
+    assert float(values["unit"]) == drawn["unit_w"] == drawn["unit_l"]
+    assert float(values["fraction"]) == drawn["fraction_w"]
+    assert float(values["half_fraction"]) == drawn["half_w"]
+    for size, caps in CAPACITORS.items():
+        cells = layout_cells(size)
+        print(f"{size}: {cells}")
+        assert {cap: sorted(cells[cap]) for cap in caps} == {cap: sorted(CELLS[cap]) for cap in caps}
+
+
 def test_large_array_against_hand_values(tmp_path):
     """The schematic large array at typ against 1.5 fF/um2 of area and 0.04 fF/um of edge."""
     deck = spice.bench("mim_tb")
