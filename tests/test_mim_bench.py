@@ -18,7 +18,7 @@ CELLS = {
     "c1n": [(6, "unit_w"), (1, "fraction_w")], "c2n": [(1, "unit_w")],
 }
 
-# Kit cap_cmim terms at typ: CJ in F/um2 and CJSW in F/um
+# Kit cap_cmim area (F/um2) and edge (F/um) terms at typ
 CJ, CJSW = 1.5e-15, 40e-18
 CASE = spice.ROOT / "tests/cases/ideal_arrays.spice"
 

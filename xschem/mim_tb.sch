@@ -215,7 +215,7 @@ foreach k 1 2 3 4 5 6 7 8
   end
 end
 
-* print
+* print the figures
 foreach k 1 2 3 4 5 6 7 8
   set cap = $caps[$k]
   set size = $sizes[$k]
