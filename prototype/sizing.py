@@ -83,7 +83,12 @@ def parse_arguments(argv):
     parser.add_argument("--strings", type=Path, default=HERE / "string_figures.csv")
     parser.add_argument("--buffer", type=Path, default=HERE / "buffer_first_cut.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build/prototype")
-    return parser.parse_args(argv)
+    arguments = parser.parse_args(argv)
+
+    # Resolve every path, because the decks run in folders of their own
+    for name in ("sections", "limits", "strings", "buffer", "out"):
+        setattr(arguments, name, getattr(arguments, name).resolve())
+    return arguments
 
 
 class SizingError(Exception):

@@ -10,12 +10,13 @@ CAPACITORS = {"small": ["ca", "cb"], "medium": ["c1", "c2"], "large": ["c1p", "c
 RATIOS = {"small": ("ca", "cb", "small"), "medium": ("c1", "c2", "medium"),
           "large_p": ("c1p", "c2p", "large"), "large_n": ("c1n", "c2n", "large")}
 
-# Drawn cells of each capacitor, as (count, width parameter of the bench), all unit_l long
+# Drawn cells of each capacitor, as (count, width parameter, length parameter of the bench)
+UNIT, FRACTION = ("unit_w", "unit_l"), ("unit_w", "fraction_l")
 CELLS = {
-    "ca": [(2, "unit_w")], "cb": [(2, "unit_w")],
-    "c1": [(6, "unit_w"), (2, "half_w")], "c2": [(1, "unit_w")],
-    "c1p": [(6, "unit_w"), (1, "fraction_w")], "c2p": [(1, "unit_w")],
-    "c1n": [(6, "unit_w"), (1, "fraction_w")], "c2n": [(1, "unit_w")],
+    "ca": [(2, *UNIT)], "cb": [(2, *UNIT)],
+    "c1": [(6, *UNIT), (1, *FRACTION)], "c2": [(1, *UNIT)],
+    "c1p": [(6, *UNIT), (1, *FRACTION)], "c2p": [(1, *UNIT)],
+    "c1n": [(6, *UNIT), (1, *FRACTION)], "c2n": [(1, *UNIT)],
 }
 
 # Kit cap_cmim area (F/um2) and edge (F/um) terms at typ
@@ -31,13 +32,14 @@ def sizes():
 
 def units(cap):
     drawn = sizes()
-    return sum(count * drawn[width] for count, width in CELLS[cap]) / drawn["unit_w"]
+    return sum(count * drawn[width] * drawn[length] for count, width, length in CELLS[cap]) / (
+        drawn["unit_w"] * drawn["unit_l"])
 
 
 def kit(cap):
     drawn = sizes()
-    length = drawn["unit_l"]
-    return sum(count * (CJ * drawn[width] * length + CJSW * 2 * (drawn[width] + length)) for count, width in CELLS[cap])
+    return sum(count * (CJ * drawn[width] * drawn[length] + CJSW * 2 * (drawn[width] + drawn[length]))
+               for count, width, length in CELLS[cap])
 
 
 def own_cells_removed(deck):
@@ -153,32 +155,32 @@ def test_drawn_sizes_match_schematics():
         cells = schematic_cells(size)
         print(f"{size}: {cells}")
         for cap in caps:
-            wanted = sorted((drawn[width], drawn["unit_l"], count) for count, width in CELLS[cap])
+            wanted = sorted((drawn[width], drawn[length], count) for count, width, length in CELLS[cap])
             assert sorted(cells[cap]) == wanted
 
 
 def layout_cells(size):
-    """{capacitor: [(count, width parameter of the bench)]} from the pattern of the layout build script."""
+    """{capacitor: [(count, width and length parameters of the bench)]} from the pattern of the layout build script."""
     script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
-    widths = {"unit": "unit_w", "fraction": "fraction_w", "half_fraction": "half_w"}
+    widths = {"unit": "unit_w"}
+    lengths = {"": "unit_l", "fraction": "fraction_l"}
     block = re.search(rf"mim_array_{size} \[list(.*?)\]\]", script, re.S)[1]
     pattern = re.search(r"pattern \{([^}]*)\}", block)[1]
     found = {}
-    for letter, cap, width in re.findall(r"(\w) \[list (\w+) \$(\w+)", block):
+    for letter, cap, width, length in re.findall(r"(\w) \[list (\w+) \$(\w+)(?: \$(\w+))?", block):
         count = pattern.count(letter)
         if count:
-            found.setdefault(cap.lower(), []).append((count, widths[width]))
+            found.setdefault(cap.lower(), []).append((count, widths[width], lengths[length]))
     return found
 
 
 def test_drawn_sizes_match_layout():
     """The bench's fixed drawn cells and sizes are the ones in the layout build script."""
     script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
-    values = dict(re.findall(r"(?m)^set (unit|fraction|half_fraction) ([\d.]+)$", script))
+    values = dict(re.findall(r"(?m)^set (unit|fraction) ([\d.]+)$", script))
     drawn = sizes()
     assert float(values["unit"]) == drawn["unit_w"] == drawn["unit_l"]
-    assert float(values["fraction"]) == drawn["fraction_w"]
-    assert float(values["half_fraction"]) == drawn["half_w"]
+    assert float(values["fraction"]) == drawn["fraction_l"]
     for size, caps in CAPACITORS.items():
         cells = layout_cells(size)
         print(f"{size}: {cells}")
