@@ -3,7 +3,7 @@ Design review table
 
 The plan of the first release went through two design reviews before any part was drawn. The first found R1 to R11, and the second, a reading of the plan and the specification without simulation, found R12 and R13. Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
 
-The figures quoted for R3 and R11 come from the string testbench (``xschem/string_tb.sch``) on the extracted string cells at the six corners, in ``signoff run signoff/primitives.toml`` as run by ``.ci/run`` for the commit that added the string (release step 1). ``build/signoff/primitives/spec/values.csv`` holds every value of that run.
+The figures quoted for R3 and R11 come from the string testbench (``xschem/string_tb.sch``) on the extracted string cells at the six corners, in ``signoff run signoff/primitives.toml`` as run by ``.ci/run`` for the commit that added the string (release step 1). ``build/signoff/primitives/spec/values.csv`` holds every value of that run. The figures quoted for R1 to R4 as sizing figures come from ``make prototype`` (``prototype/sizing.py``) in the commit that added the sizing (release step 2), and ``prototype/sizing.json`` and ``doc/sizing.rst`` hold every value of that run.
 
 Findings
 --------
@@ -22,26 +22,26 @@ Findings
      - A single folded-cascode stage drives C1 through about 1/gm, which lowers Q by 21 to 30 % at the available current.
      - high
      - The buffer has a source follower inside its unity-gain loop, and the sizing script models it from kit-model runs.
-     - Tune testbench on the schematic at typ_cold and slow_hot, against the sizing prediction within 1 % of Q.
-     - Open until the buffer (release step 4) and the sizing script (step 2) exist.
+     - Tune testbench on the schematic at typ_cold and slow_hot, against the sizing prediction within 1 % of Q. For the sizing, ``tests/test_section_study.py`` runs a study deck of both halves with kit strings, kit capacitors and a single-pole buffer at the sizing's loop bandwidth, gain and output resistance at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. The sizing also runs the section with the transistor-level first-cut buffer at typ_cold.
+     - Partly covered. The study deck test passes in CI. The first-cut buffer has a loop bandwidth of 44.8 to 45.2 MHz, 67 to 68 degrees of phase margin and 75 Ohm of output impedance at f0 over the six corners, and the section with it reads Q = 1.2270 (+0.08 %) at typ_cold. The single-pole model reads Q 0.69 % high against that run. The tune testbench on the extracted section with the drawn buffer is open until release steps 4 and 5.
    * - R2
      - The resistor noise of a Sallen-Key with Q = 1.22 is almost twice kT/C2, so 0.5 pF leaves no noise for the buffers.
      - high
      - C2 is one unit of 1 pF or more and C1 six units. The sizing script computes the full noise at fast_hot.
-     - Noise testbench method on an ideal-element deck (244 uV at 0.5 pF, 173 uV at 1 pF), and the noise row at fast_hot.
-     - Open until the noise testbench and section (step 5).
+     - Noise testbench method on an ideal-element deck (244 uV at 0.5 pF, 173 uV at 1 pF), and the noise row at fast_hot. ``tests/test_sizing.py`` holds the sizing's section model to those two figures within 2 %.
+     - Partly covered. C2 is one unit of 1.002 pF and C1 six units and a fraction. The sizing predicts 205 to 244 uV, worst at fast_hot, where the strings give 184 uV and the two buffers 160 uV. The noise testbench on the section is open until step 5.
    * - R3
      - Triode gate capacitance loads X and Y. A 40 um2 string costs about 15 % of Q and the spread after correction is over 1 %.
      - medium
      - Each string's total L stays near 10 um, and the sizing script corrects Q with Cgg from a kit-model run.
-     - String testbench rows cgg_small, cgg_medium and cgg_large give Cgg per um2 of drawn gate at six corners. Per-corner Q against an ideal-buffer section is still to come.
-     - Partly covered. Cgg is 4.83 to 5.22 fF/um2 (small), 4.58 to 4.97 (medium) and 4.45 to 4.84 (large), highest at fast_cold. This is above the 4.4 fF/um2 of the plan, and the sizing script (step 2) must use these figures.
+     - String testbench rows cgg_small, cgg_medium and cgg_large give Cgg per um2 of drawn gate at six corners. The sizing takes the measured Cgg at X and Y, adds the channel's capacitance to the substrate from kit-model runs of the string, and centres the fraction of C1 over the corners. ``tests/test_section_study.py`` holds the sizing's per-corner Q within 1 % of a study deck with kit strings at three corners.
+     - Covered for the sizing. Cgg is 4.83 to 5.22 fF/um2 (small), 4.58 to 4.97 (medium) and 4.45 to 4.84 (large), highest at fast_cold, above the 4.4 fF/um2 of the plan. The two medium strings load X with 92 to 99 fF of measured gate capacitance and 112 to 117 fF of line capacitance in all, which would cost 1.9 to 3.2 % of Q with C1 of six whole units. After the fraction the Q error is -0.65 to +0.65 % over the corners, of which the strings' spread is 0.57 %.
    * - R4
      - The constant-gm current rises 1.30 to 1.45 times from typ_cold to fast_hot, so a section that draws 98 uA at 27 C draws about 130 uA.
      - high
      - The section draws at most about 68 uA at typ_cold, 32 uA per buffer.
      - op testbench with the bias connected at fast_hot and typ_cold.
-     - Open until the bias (step 6). See also R12.
+     - Open until the bias (step 6). See also R12. The sizing budgets two first-cut buffers at 67.1 uA at typ_cold and 97.1 uA under a bias rise of 1.45 times, 2.9 uA inside the limit.
    * - R5
      - Reading f0 at the output includes the buffer's phase, so a search tuned there puts the pole 0.5 to 1 % high.
      - medium
@@ -59,7 +59,7 @@ Findings
      - high
      - The unit equals C2, so one unit is a sixth of C1. q_error_pct is the worst of each half and the difference.
      - Fault copy at six corners, q_error against the healthy copy.
-     - Open until the section (step 5).
+     - Open until the section (step 5). The unit equals C2 and is a sixth of the whole units of C1, and the patch that removes one unit from the large MIM array is caught by that array's ratio row (see below).
    * - R8
      - A beta multiplier with K = 4 starts by itself in simulation, so a deleted start-up device shows as a late start, not a zero.
      - high
@@ -101,3 +101,8 @@ Faults of the string
 --------------------
 
 The string cells carry one planted fault of their own. ``tests/faults/string_l_double.patch`` draws and netlists every string with L doubled. It is caught by the vc_design row of each size at typ_hot, slow_cold, slow_hot and fast_hot, and missed at typ_cold and fast_cold, where the design resistance is still reached below 3.0 V. The plan's fault of the same kind in the section (MOS-resistor L doubled, caught by f0_error) stays open until the section exists.
+
+Faults of the MIM array
+-----------------------
+
+``tests/faults/c1_unit_removed.patch`` removes one C1P unit from the large array in the layout and the schematic alike. The MIM testbench keeps the drawn ratio of six units and a fraction, so the row ratio_err_large_p reads about -15 % at every corner and fails. The plan's entries for the same fault on the section (q_error through the faulted half, R7) stay open until the section exists.

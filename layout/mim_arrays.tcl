@@ -5,6 +5,7 @@ package require nipra
 
 set unit 25.8
 set fraction 8.14
+set half_fraction 4.07
 set dummy 3.0
 
 set out $env(NIPRA_GDS)
@@ -17,8 +18,8 @@ set cells [list \
         map [list A [list CA $unit] B [list CB $unit]] \
         tracks {CA VSS CB}] \
     mim_array_medium [list \
-        pattern {AAA Fc. AAA} \
-        map [list A [list C1 $unit] F [list C1 $unit $fraction] c [list C2 $unit]] \
+        pattern {AAA fcf AAA} \
+        map [list A [list C1 $unit] f [list C1 $unit $half_fraction] c [list C2 $unit]] \
         tracks {VSS C1 C2}] \
     mim_array_large [list \
         pattern {BBAA AGbB BaFA AABB} \

@@ -1,35 +1,15 @@
 # Triode string generator in Magic
 
-import os
-import subprocess
-
 import pytest
 
-from spice import PDK_ROOT, ROOT
-
-MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+import magic
 
 
 def draw(tmp_path, arguments):
     """Run the generator once in Magic and return (GDS written, output)."""
+    written, output = magic.draw(tmp_path, "triode_string", arguments)
     gds = tmp_path / "trial.gds"
-    script = tmp_path / "trial.tcl"
-    script.write_text(
-        f"lappend auto_path {ROOT / 'lib'}\n"
-        "package require nipra\n"
-        f"if {{[catch {{nipra::triode_string trial {arguments}}} message]}} {{\n"
-        "    puts \"generator error: $message\"\n"
-        "} else {\n"
-        "    load trial\n"
-        f"    gds write {gds}\n"
-        "}\n"
-        "quit -noprompt\n")
-    print(f"drawing triode_string {arguments}", flush=True)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
-    output = result.stdout + result.stderr
-    return gds.is_file() and gds.stat().st_size > 0, output
+    return "trial.gds" in written and gds.stat().st_size > 0, output
 
 
 @pytest.mark.parametrize("arguments", [

@@ -11,10 +11,10 @@ RATIOS = {"small": ("ca", "cb", "small"), "medium": ("c1", "c2", "medium"),
           "large_p": ("c1p", "c2p", "large"), "large_n": ("c1n", "c2n", "large")}
 
 # Drawn cells of each capacitor, as (count, width parameter, length parameter of the bench)
-UNIT, FRACTION = ("unit_w", "unit_l"), ("unit_w", "fraction_l")
+UNIT, FRACTION, HALF = ("unit_w", "unit_l"), ("unit_w", "fraction_l"), ("unit_w", "half_l")
 CELLS = {
     "ca": [(2, *UNIT)], "cb": [(2, *UNIT)],
-    "c1": [(6, *UNIT), (1, *FRACTION)], "c2": [(1, *UNIT)],
+    "c1": [(6, *UNIT), (2, *HALF)], "c2": [(1, *UNIT)],
     "c1p": [(6, *UNIT), (1, *FRACTION)], "c2p": [(1, *UNIT)],
     "c1n": [(6, *UNIT), (1, *FRACTION)], "c2n": [(1, *UNIT)],
 }
@@ -163,7 +163,7 @@ def layout_cells(size):
     """{capacitor: [(count, width and length parameters of the bench)]} from the pattern of the layout build script."""
     script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
     widths = {"unit": "unit_w"}
-    lengths = {"": "unit_l", "fraction": "fraction_l"}
+    lengths = {"": "unit_l", "fraction": "fraction_l", "half_fraction": "half_l"}
     block = re.search(rf"mim_array_{size} \[list(.*?)\]\]", script, re.S)[1]
     pattern = re.search(r"pattern \{([^}]*)\}", block)[1]
     found = {}
@@ -177,10 +177,11 @@ def layout_cells(size):
 def test_drawn_sizes_match_layout():
     """The bench's fixed drawn cells and sizes are the ones in the layout build script."""
     script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
-    values = dict(re.findall(r"(?m)^set (unit|fraction) ([\d.]+)$", script))
+    values = dict(re.findall(r"(?m)^set (unit|fraction|half_fraction) ([\d.]+)$", script))
     drawn = sizes()
     assert float(values["unit"]) == drawn["unit_w"] == drawn["unit_l"]
     assert float(values["fraction"]) == drawn["fraction_l"]
+    assert float(values["half_fraction"]) == drawn["half_l"]
     for size, caps in CAPACITORS.items():
         cells = layout_cells(size)
         print(f"{size}: {cells}")

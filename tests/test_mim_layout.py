@@ -1,38 +1,16 @@
 # MIM array generator in Magic
 
-import os
-import subprocess
-
 import pytest
 
-from spice import PDK_ROOT, ROOT
+import magic
 
-MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 SMALL = "pattern {AB BA} map {A {CA 25.8} B {CB 25.8}}"
 MEDIUM = "pattern {AAA fcf AAA} map {A {C1 25.8} f {C1 7.75} c {C2 25.8}} tracks {VSS C1 C2}"
 SHORT = "pattern {AAA Fc. AAA} map {A {C1 25.8} F {C1 25.8 8.14} c {C2 25.8}} tracks {C2 C1 VSS}"
 
 
 def draw(tmp_path, arguments):
-    """Run the generator once in Magic and return (files written, output)."""
-    gds = tmp_path / "trial.gds"
-    script = tmp_path / "trial.tcl"
-    script.write_text(
-        f"lappend auto_path {ROOT / 'lib'}\n"
-        "package require nipra\n"
-        f"if {{[catch {{nipra::mim_array trial {arguments}}} message]}} {{\n"
-        "    puts \"generator error: $message\"\n"
-        "} else {\n"
-        "    load trial\n"
-        f"    gds write {gds}\n"
-        "}\n"
-        "quit -noprompt\n")
-    print(f"drawing mim_array {arguments}", flush=True)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                            cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
-    written = sorted(path.name for path in tmp_path.iterdir() if path.suffix in (".gds", ".mag"))
-    return written, result.stdout + result.stderr
+    return magic.draw(tmp_path, "mim_array", arguments)
 
 
 @pytest.mark.parametrize("arguments", [

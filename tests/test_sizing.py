@@ -177,8 +177,11 @@ def test_arrays_follow_the_sizing():
     script = (spice.ROOT / "layout/mim_arrays.tcl").read_text()
     assert float(re.search(r"^set unit (\S+)$", script, re.M)[1]) == capacitors["unit_w_um"]
     assert float(re.search(r"^set fraction (\S+)$", script, re.M)[1]) == capacitors["fraction_l_um"]
-    expected = {(capacitors["unit_w_um"], capacitors["unit_l_um"]), (capacitors["fraction_w_um"], capacitors["fraction_l_um"])}
-    for size in ("medium", "large"):
+    assert float(re.search(r"^set half_fraction (\S+)$", script, re.M)[1]) == capacitors["fraction_l_um"] / 2
+    unit = (capacitors["unit_w_um"], capacitors["unit_l_um"])
+    fraction = (capacitors["fraction_w_um"], capacitors["fraction_l_um"])
+    half = (capacitors["fraction_w_um"], capacitors["fraction_l_um"] / 2)
+    for size, expected in (("medium", {unit, half}), ("large", {unit, fraction})):
         text = (spice.ROOT / f"xschem/mim_array_{size}.sch").read_text()
         drawn = {(float(w), float(l)) for w, l in re.findall(r"\bw=([0-9.]+)u\s+l=([0-9.]+)u", text)}
         print(f"mim_array_{size}: cells {sorted(drawn)}")

@@ -22,8 +22,8 @@ spiceprefix=X
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1F
 model=cap_cmim
 w=25.8u
-l=8.14u
-m=1
+l=4.07u
+m=2
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2

@@ -128,12 +128,12 @@ C {gnd.sym} 2040 420 0 0 {name=l51 lab=0}
 C {code_shown.sym} -400 560 0 0 {name=commands only_toplevel=false value=".lib cornerCAP.lib cap_typ
 
 * drawn sizes in um
-.param unit_w=25.8 unit_l=25.8 fraction_l=8.14
+.param unit_w=25.8 unit_l=25.8 fraction_l=8.14 half_l=4.07
 
 * drawn plate area of each capacitor in units
 .csparam units_ca_small=2
 .csparam units_cb_small=2
-.csparam units_c1_medium=\{6 + fraction_l/unit_l\}
+.csparam units_c1_medium=\{6 + 2*half_l/unit_l\}
 .csparam units_c2_medium=1
 .csparam units_c1p_large=\{6 + fraction_l/unit_l\}
 .csparam units_c2p_large=1
@@ -142,16 +142,17 @@ C {code_shown.sym} -400 560 0 0 {name=commands only_toplevel=false value=".lib c
 
 * drawn ratios, fixed here so that a unit lost from both schematic and layout still shows
 .csparam ratio_drawn_small=1
-.csparam ratio_drawn_medium=\{(6 + fraction_l/unit_l)/1\}
+.csparam ratio_drawn_medium=\{(6 + 2*half_l/unit_l)/1\}
 .csparam ratio_drawn_large=\{(6 + fraction_l/unit_l)/1\}
 
 * kit values from the cap_cmim area and edge terms at this corner
 .param edge_kit=40e-18
 .param unit_kit=\{cap_carea*unit_w*unit_l + edge_kit*2*(unit_w + unit_l)\}
 .param fraction_kit=\{cap_carea*unit_w*fraction_l + edge_kit*2*(unit_w + fraction_l)\}
+.param half_kit=\{cap_carea*unit_w*half_l + edge_kit*2*(unit_w + half_l)\}
 .csparam kit_ca_small=\{2*unit_kit\}
 .csparam kit_cb_small=\{2*unit_kit\}
-.csparam kit_c1_medium=\{6*unit_kit + fraction_kit\}
+.csparam kit_c1_medium=\{6*unit_kit + 2*half_kit\}
 .csparam kit_c2_medium=\{unit_kit\}
 .csparam kit_c1p_large=\{6*unit_kit + fraction_kit\}
 .csparam kit_c2p_large=\{unit_kit\}

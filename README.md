@@ -2,7 +2,7 @@
 
 Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
 
-This release holds the filter prototype and the first primitive, the triode MOS-resistor string, signed off at three sizes. The other primitives, the buffer, the section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+This release holds the filter prototype, the sizing of section 4 with a first-cut buffer, and two primitives signed off at three sizes each: the triode MOS-resistor string and the cap_cmim unit array. The other primitives, the buffer, the section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -32,7 +32,7 @@ Other targets:
 | --- | --- |
 | `make layouts` | Runs the generators in Magic and writes `build/gds/*.gds` |
 | `make netlists` | Netlists every schematic and testbench into `build/xschem/` |
-| `make prototype` | Recomputes the Bessel sections and the Gaussian comparison into `build/prototype/` |
+| `make prototype` | Recomputes the Bessel sections, the Gaussian comparison and the sizing of section 4 into `build/prototype/` |
 | `make unit` | Runs the unit tests only |
 
 ## Sign-off
@@ -41,7 +41,7 @@ Other targets:
 
 | Configuration | Cells | Limits |
 | --- | --- | --- |
-| `signoff/primitives.toml` | The size cells of every primitive | `signoff/primitives.limits.toml` |
+| `signoff/primitives.toml` | The size cells of the string and the MIM array | `signoff/primitives.limits.toml` |
 | `signoff/section4.toml` | section4, buffer and bias (none drawn yet) | `signoff/section4.limits.toml` |
 
 The limits files are equal copies of the locked specification, and are never edited here. `signoff/pending` lists what is open, one row each with its reason.
@@ -64,6 +64,48 @@ The limits files are equal copies of the locked specification, and are never edi
 | Largest difference from the Gaussian, 50 % points aligned | 1.31 % of the final value |
 | 10-90 % rise time, Bessel | 601.8 ns |
 | 10-90 % rise time, Gaussian | 589.6 ns |
+
+## Sizing of section 4
+
+`prototype/sizing.py` sets the design point of section 4 from kit-model runs in ngspice at the six corners of the specification. It writes `sizing.json` and `sizing.rst`, whose committed copies are `prototype/sizing.json` and `doc/sizing.rst`, and the sign-off checks that `make prototype` reproduces both. `doc/sizing.rst` has every table, and the main figures are below.
+
+The script models each half as a Sallen-Key with the strings as uniform RC lines, the capacitors at their kit values and the buffer as a single pole. The strings' resistance and capacitance come from kit-model runs of the string, with the measured gate capacitance and the small VC offset of the extracted string taken from `prototype/string_figures.csv` (the string run of commit 9b0b1b2). The buffer is the first cut in `prototype/buffer_first_cut.spice`, a folded cascode with a PMOS pair, long NMOS sinks, a slow cascoded PMOS mirror and an NMOS source follower in the unity-gain loop. Its loop bandwidth, gain, output resistance and input noise come from kit-model runs with the load that the section presents. One run of the whole section with this buffer at typ_cold corrects the single-pole model, which reads Q 0.69 % high because it leaves out the mirror's pole-zero pair.
+
+| Item | Design point |
+| --- | --- |
+| C2 | One unit, 25.8 x 25.8 um, 1.002 pF |
+| C1 | Six units and a fraction of 25.8 x 8.14 um, 6.333 pF |
+| Ra and Rb | triode_string_medium (W/L 2/10), 42.3 to 51.3 kOhm tuned |
+| Buffer | 33.5 uA each at typ_cold, 1 uA bias input |
+
+These figures come from `make prototype` in the commit that added the sizing (`prototype/sizing.json`).
+
+| Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| VC of the extracted string (V) | 2.348 | 2.608 | 2.504 | 2.839 | 2.200 | 2.399 |
+| Q error (%) | +0.07 | +0.03 | +0.65 | +0.60 | -0.61 | -0.65 |
+| Differential noise, 10 Hz to 5 MHz (uV) | 208 | 240 | 205 | 236 | 212 | 244 |
+| Section current (uA), bias rise 1.0 cold and 1.45 hot | 67.1 | 97.1 | 67.0 | 97.1 | 67.1 | 97.1 |
+| Buffer loop bandwidth (MHz) | 45.1 | 45.0 | 45.2 | 45.2 | 45.0 | 44.8 |
+| Buffer phase margin (degrees) | 67.7 | 67.7 | 67.5 | 67.6 | 67.9 | 67.7 |
+
+The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.5 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.43 mV from the kit's Pelgrom coefficients. The section is estimated at 39,000 um2 against the 40,000 um2 stretch row. The current is the tightest figure, with 2.9 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
+
+The tests hold these figures against second calculations. `tests/test_section_study.py` runs a study deck of both halves with kit strings, kit capacitors and the sizing's single-pole buffer, searches VC until f0 at Y is on target at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. It also checks f0 = 1/(2 pi R C2 sqrt(m)) on an ideal section. `tests/test_sizing_kit.py` holds the unit capacitance to the kit's area and perimeter terms, the pair's gm to a finite difference, the predicted loop bandwidth to the loop run, the supply current to the sum of its branches and the offset to 30 fixed-seed mismatch samples.
+
+## MIM unit array
+
+`lib/nipra/mim_array.tcl` places cap_cmim units from the PDK generator in a grid, assigns them to capacitors from a pattern, surrounds them with a narrow ring of dummy units on VSS inside a substrate ring, and routes each capacitor's plates to its own ports. The unit, the fraction and the three size cells are described in `lib/nipra/README.md`.
+
+| Size cell | Capacitors | Ports |
+| --- | --- | --- |
+| mim_array_small | CA and CB, two units each | CA_T CA_B CB_T CB_B VSS |
+| mim_array_medium | One half of the section, C1 of six units and two half-fractions, C2 of one unit | C1_T C1_B C2_T C2_B VSS |
+| mim_array_large | The section's array, C1P, C2P, C1N and C2N in common centroid | C1P_T C1P_B C2P_T C2P_B C1N_T C1N_B C2N_T C2N_B VSS |
+
+The testbench `xschem/mim_tb.sch` reads each capacitor as the coupling between its plates at 100 kHz, and the bottom-plate capacitance per unit area as the rest of the current into a driven bottom plate. The ratio C1/C2 is compared with the drawn area ratio, which the testbench holds as a fixed figure, so a unit lost from the layout and the schematic alike still shows. Each size has one binding row, a ratio error within 1.0 %, which keeps Q inside its 0.5 % share because Q goes with the square root of the ratio. The large array's ratios are also held to within 0.5 % over 30 fixed-seed mismatch samples (3 sigma) at the typical corners, with the kit's capacitor mismatch. The other rows (the values against the kit, the P/N match and the bottom-plate capacitance) are stretch rows.
+
+The planted fault `tests/faults/c1_unit_removed.patch` removes one C1P unit from the large array in layout and schematic, and must fail the row ratio_err_large_p.
 
 ## Triode MOS-resistor string
 
@@ -124,10 +166,10 @@ The budget is 60 minutes on two cores, of which the primitives may take 12 and s
 
 | Folder | Contents |
 | --- | --- |
-| prototype/ | Bessel sections and Gaussian comparison |
+| prototype/ | Bessel sections, Gaussian comparison, the sizing of section 4 and the first-cut buffer |
 | lib/nipra/ | One generator procedure per file, and the package index |
 | layout/ | Build scripts that call the generators for every size cell |
 | xschem/ | Schematics, symbols and testbenches |
 | signoff/ | Configurations, limits copies and the pending list |
 | tests/ | Unit tests, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | The design review table (`doc/design_review.rst`) and the bias rules of section 4 (`doc/section4.rst`) |
+| doc/ | The design review table (`doc/design_review.rst`), the bias rules of section 4 (`doc/section4.rst`) and the sizing page (`doc/sizing.rst`, generated) |

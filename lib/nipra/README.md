@@ -57,7 +57,7 @@ The ring is placed 1.0 um from the devices because the p+ implant of a closer ri
 
 ### mim_array
 
-The array is a grid of cap_cmim units from the PDK generator (`magic::gencell_makecell sg13g2::cap_cmim`), placed on a pitch of `unit_w + gap` by `unit_l + gap`. The `pattern` is a list of row strings with the top row first, and each letter in it is a slot. The `map` gives every letter its capacitor and the width of its cell, for example `map {A {C1 25.8} F {C1 8.14}}`. A cell is `unit_l` long and is centred in its slot, so a fractional cell is simply a narrower unit. A `.` is a spare unit slot, drawn as a full unit with both plates on VSS, so you can remove a unit from a capacitor without moving anything else.
+The array is a grid of cap_cmim units from the PDK generator (`magic::gencell_makecell sg13g2::cap_cmim`), placed on a pitch of `unit_w + gap` by `unit_l + gap`. The `pattern` is a list of row strings with the top row first, and each letter in it is a slot. The `map` gives every letter its capacitor, the width of its cell and, if it is shorter than a unit, its length, for example `map {A {C1 25.8} F {C1 25.8 8.14}}`. A cell is centred in its slot, so a fractional cell is simply a narrower or shorter unit. A `.` is a spare unit slot, drawn as a full unit with both plates on VSS, so you can remove a unit from a capacitor without moving anything else.
 
 A ring of narrow dummy units surrounds the array, one per row and column on each side plus the corners. Their Metal5 plates are joined into one band and their TopMetal1 plates into another, and a via stack at each corner ties both bands to a closed p+ substrate ring (psd with psc contacts and metal1). Every dummy therefore has both plates on VSS, so LVS drops it.
 
@@ -83,12 +83,12 @@ The dummy ring is 3.0 um wide. Full-size dummy units add 22.8 um to each side: d
 
 #### Size cells
 
-The unit is 25.8 by 25.8 um (about 1.002 pF), and the fraction of C1 is 8.14 um wide (about 0.317 pF). Both come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A half-fraction of 4.07 um would hold no TopVia2, so the medium cell has one fraction and a spare slot opposite it.
+The unit is 25.8 by 25.8 um (about 1.002 pF). The fraction of C1 is a cell of full width and 8.14 um length (about 0.317 pF), and the half-fraction is 4.07 um long. Both lengths come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A fraction is drawn short rather than narrow because a narrow cell cannot reach a track 4 um off the slot centre with its TopVia2.
 
 | Size cell | Pattern (top row first) | Letters | tracks | sides |
 | --- | --- | --- | --- | --- |
 | mim_array_small | `AB` `BA` | A = CA, B = CB, units | CA VSS CB | both top |
-| mim_array_medium | `AAA` `Fc.` `AAA` | A = C1 unit, F = C1 fraction, c = C2 unit, `.` spare | VSS C1 C2 | both top |
+| mim_array_medium | `AAA` `fcf` `AAA` | A = C1 unit, f = C1 half-fraction, c = C2 unit | VSS C1 C2 | both top |
 | mim_array_large | `BBAA` `AGbB` `BaFA` `AABB` | A = C1P unit, F = C1P fraction, a = C2P unit, B = C1N unit, G = C1N fraction, b = C2N unit | C2P C1P VSS C1N C2N | P bottom, N top |
 
 The centroids below are computed from the drawn MIM areas and slot positions, weighted by area, in slot pitches from the array centre (x to the right, y up).
@@ -97,7 +97,7 @@ The centroids below are computed from the drawn MIM areas and slot positions, we
 | --- | --- | --- | --- | --- |
 | mim_array_small | CA | 2 units | 1331.3 | 0, 0 |
 | mim_array_small | CB | 2 units | 1331.3 | 0, 0 |
-| mim_array_medium | C1 | 6 units, 1 fraction | 4203.9 | -0.050, 0 |
+| mim_array_medium | C1 | 6 units, 2 half-fractions | 4203.9 | 0, 0 |
 | mim_array_medium | C2 | 1 unit | 665.6 | 0, 0 |
 | mim_array_large | C1P | 6 units, 1 fraction | 4203.9 | +0.025, -0.025 |
 | mim_array_large | C1N | 6 units, 1 fraction | 4203.9 | -0.025, +0.025 |
@@ -109,7 +109,7 @@ The six units of C1P and of C1N each have their centroid at the array centre, an
 
 #### Extracted wiring
 
-`signoff run signoff/primitives.toml` at commit 45b946d (parasitics "c", with the earlier 15.5 um fraction) gives 107.4 fF of wiring capacitance for mim_array_small, 167.5 fF for mim_array_medium and 405.6 fF for mim_array_large. The couplings of the large cell that load the top plates are listed below, in fF.
+`signoff run signoff/primitives.toml` at commit 45b946d (parasitics "c", with an earlier fraction 15.5 um wide) gives 107.4 fF of wiring capacitance for mim_array_small, 167.5 fF for mim_array_medium and 405.6 fF for mim_array_large. The couplings of the large cell that load the top plates are listed below, in fF.
 
 | Between | P half | N half |
 | --- | --- | --- |
