@@ -13,7 +13,6 @@ SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
 FIGURE = re.compile(r"^([@A-Za-z_(*-]\S*)\s*=\s*([-+0-9.eE]+)(?:,\s*[-+0-9.eE]+)?\s*$")
 ERROR = re.compile(r"(?im)^\s*(error\b|.*\bfatal\b|.*timestep too small|.*simulation\(s\) aborted|"
                    r".*could not find|.*unable to open|.*no such command|.*undefined parameter)")
-TIMEOUT_STEPS = 400000
 
 
 class RunError(RuntimeError):

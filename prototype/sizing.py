@@ -55,7 +55,7 @@ BUFFER_ROLES = {
 IBIAS_A = 1e-6
 LOAD_C1_F = 6.35e-12
 LOAD_RX_OHM = 23.2e3
-PAIR_ROLE, FOLLOWER_ROLE = "pair", "follower"
+PAIR_ROLE, FOLLOWER_ROLE = buffers.PAIR_ROLE, buffers.FOLLOWER_ROLE
 LAYOUT_OVERHEAD = 3.0
 BUFFER_RING_UM2 = 1500.0
 
@@ -513,7 +513,7 @@ def q_budget(setup, rows, width, unit_um):
     mismatch = 3 * ratio_sigma / 2
     used = {
         "buffer bandwidth": spread("buffer_shift_pct"),
-        "buffer gain error": max(abs(row["gain_shift_pct"]) for row in rows.values()),
+        "buffer gain error": abs(sizing_report.worst({name: row["gain_shift_pct"] for name, row in rows.items()})[1]),
         "triode gate capacitance": spread("line_shift_pct"),
         "wiring parasitics": None,
         "unit rounding and mismatch": rounding + mismatch,
@@ -564,11 +564,14 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
     area = {"mim_array_um2": mim, "strings_um2": string_area, "buffers_um2": buffer_area,
             "section_um2": mim + string_area + buffer_area, "limit_um2": AREA_LIMIT_UM2}
 
-    # Design point at fast_hot
+    # Design point at fast_hot, with the tuning window and the typical current over every corner
     fast = rows["fast_hot"]
+    vc_corner, vc_worst = sizing_report.worst({name: row["vc_extracted"] for name, row in rows.items()}, key=float)
     limits = {"q_error_pct": (abs(fast["q_error_pct"]), Q_LIMIT_PCT, "max"),
               "noise_uv": (fast["noise_uv"], NOISE_LIMIT_UV, "max"),
-              "supply_ua": (section_current["fast_hot"]["section_ua"], CURRENT_LIMIT_UA, "max")}
+              "supply_ua": (section_current["fast_hot"]["section_ua"], CURRENT_LIMIT_UA, "max"),
+              f"vc_{vc_corner}": (vc_worst, VC_MAX, "max"),
+              "supply_ua_typ_cold": (section_current["typ_cold"]["section_ua"], CURRENT_TARGET_UA, "max")}
     short = sizing_report.verdict({name: value for name, (value, _, _) in limits.items()},
                                   {name: (limit, sense) for name, (_, limit, sense) in limits.items()})
     fraction_c = capacitance(setup["corners"]["typ_cold"]["capacitor"], width)
@@ -620,7 +623,8 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
                    "pair_area_min_um2": pair_area_min,
                    "coefficients_mv_um": {model: value * 1e3 for model, value in coefficients.items()}},
         "area": area,
-        "design_point": {"corner": "fast_hot", "short": short, "met": not short},
+        "design_point": {"corner": "fast_hot", "short": short, "met": not short, "vc_corner": vc_corner,
+                         "vc_worst": vc_worst},
         "kit_section": setup["kit_section"],
     }
 
@@ -659,7 +663,7 @@ def restructured(doc):
                  [[name, f"{row['r_kohm']:.2f}", f"{row['vc_kit']:.3f}", f"{row['vc_extracted']:.3f}",
                    f"{row['cx_gate_ff']:.1f} / {row['cy_gate_ff']:.1f}", f"{row['line_ff']:.1f}",
                    f"{row['q_uncorrected_pct']:+.2f}", f"{row['q_error_pct']:+.2f}", f"{row['noise_uv']:.1f}",
-                   f"{doc['current'][name]['section_ua']:.1f} (x{doc['current'][name]['rise']:g})"]
+                   f"{doc['current'][name]['section_ua']:.2f} (x{doc['current'][name]['rise']:g})"]
                   for name, row in corners.items()]), ""]
     text += ["Q budget", "--------", "",
              fmt(["Contribution", "Allowance (%)", "Used (%)", "How it is found"],
@@ -708,7 +712,9 @@ def restructured(doc):
                   ["Stretch limit", f"{area['limit_um2']:.0f}"]]), ""]
     point = doc["design_point"]
     if point["met"]:
-        closing = "This design point meets Q, noise and current together at fast_hot."
+        closing = (f"This design point meets Q, noise and current together at fast_hot. Its highest VC is "
+                   f"{point['vc_worst']:.3f} V at {point['vc_corner']}, inside the 3.3 V window, and the section "
+                   f"draws {doc['current']['typ_cold']['section_ua']:.2f} uA at typ_cold.")
     else:
         closing = "This design point misses at fast_hot: " + ", ".join(
             f"{entry['row']} by {entry['short_by']:.3g}" for entry in point["short"]) + "."

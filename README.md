@@ -85,7 +85,7 @@ These figures come from `make prototype` in the commit that added the sizing (`p
 | VC of the extracted string (V) | 2.348 | 2.608 | 2.504 | 2.839 | 2.200 | 2.399 |
 | Q error (%) | +0.07 | +0.03 | +0.65 | +0.60 | -0.61 | -0.65 |
 | Differential noise, 10 Hz to 5 MHz (uV) | 208 | 240 | 205 | 236 | 212 | 244 |
-| Section current (uA), bias rise 1.0 cold and 1.45 hot | 67.1 | 97.1 | 67.0 | 97.1 | 67.1 | 97.1 |
+| Section current (uA), bias rise 1.0 cold and 1.45 hot | 67.05 | 97.11 | 67.04 | 97.10 | 67.06 | 97.12 |
 | Buffer loop bandwidth (MHz) | 45.1 | 45.0 | 45.2 | 45.2 | 45.0 | 44.8 |
 | Buffer phase margin (degrees) | 67.7 | 67.7 | 67.5 | 67.6 | 67.9 | 67.7 |
 
