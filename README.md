@@ -146,19 +146,19 @@ Each size has one binding row, that its design resistance is reached with VC at 
 
 ## CI time
 
-`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The parts were timed on 2026-12-20 in a clean clone of commit 451f254 with an empty HOME, pinned to two cores (`taskset -c 0,1`).
+`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The parts were timed on 2026-12-20 in a clean clone of commit e0116e9 with an empty HOME, pinned to two cores (`taskset -c 0,1`), each part on its own, and the whole `.ci/run` in a second clean clone of the same commit.
 
 | Part | Time |
 | --- | --- |
-| System packages (apt-get, already installed) | 4 s |
-| Python environment (`make venv`, empty HOME, packages from PyPI) | 35 s |
-| Layouts (`make layouts`) | 1 s |
+| System packages (apt-get, already installed) | 5 s |
+| Python environment (`make venv`, empty HOME, packages from PyPI) | 39 s |
+| Layouts (`make layouts`, six cells) | 2 s |
 | Netlists (`make netlists`) | 1 s |
-| Prototype (`make prototype`) | 3 s |
-| Unit tests (`make unit`, 53 tests) | 18 s |
-| Sign-off of the primitives, faults included | 54 s |
+| Prototype (`make prototype`, the sizing's kit-model runs included) | 73 s |
+| Unit tests (`make unit`, 139 tests) | 60 s |
+| Sign-off of the primitives, faults and mismatch samples included | 79 s |
 | Sign-off of section 4 (nothing drawn yet) | 1 s |
-| Whole `.ci/run` | 119 s |
+| Whole `.ci/run` | 243 s |
 
 The budget is 60 minutes on two cores, of which the primitives may take 12 and section 4 with its bias 25.
 
