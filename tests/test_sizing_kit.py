@@ -109,3 +109,38 @@ def test_offset_against_mismatch_samples(tmp_path):
     print(f"offset sigma: Pelgrom {predicted:.3f} mV, {SAMPLES} samples {sampled:.3f} mV (mean {statistics.mean(offsets):.3f} mV)")
     assert len(set(offsets)) == SAMPLES
     assert 0.6 < predicted / sampled < 1.6
+
+
+def test_buffer_noise_against_hand_calculation():
+    """The buffer's input noise at 1 MHz against 8kT gamma/gm of the pair with the sinks' and loads' share.
+
+    Only the channel noise of pair, sinks and loads is counted, with gamma = 2/3, so the hand figure reads low by
+    the tail, bias and flicker noise. The bound still catches a factor of 2."""
+    kelvin = 273.15 + CORNERS["typ_cold"]["temp"]
+    gm = {role: DEVICES[name]["gm_us"] * 1e-6 for role, name in
+          (("pair", "Xpair_in"), ("sink", "Xsink_in"), ("load", "Xload_in"))}
+    hand = math.sqrt(2 * 4 * 1.380649e-23 * kelvin * 2 / 3 *
+                     (1 / gm["pair"] + (gm["sink"] + gm["load"]) / gm["pair"] ** 2))
+    measured = SIZING["buffer"]["density_nv"]["typ_cold"]["1e+06"] * 1e-9
+    print(f"buffer noise at 1 MHz, typ_cold: kit run {measured * 1e9:.2f} nV/rtHz, hand {hand * 1e9:.2f} nV/rtHz")
+    assert 0.6 < measured / hand < 1.6
+
+
+def test_minimum_bandwidth_in_the_study_deck(tmp_path):
+    """The study deck with the buffer slowed to the sizing's minimum loop bandwidth raises Q by the 2 % allowance."""
+    sys.path.insert(0, str(spice.ROOT / "tests"))
+    import test_section_study as study
+
+    row = SIZING["corners"]["typ_cold"]
+    strings = f".include {spice.ROOT / 'build/xschem/triode_string_medium.spice'}"
+    a0, ro = 10 ** (row["a0_db"] / 20), row["ro_ohm"]
+    q = {}
+    for name, fu in (("typical", row["fu_mhz"] * 1e6), ("minimum", SIZING["buffer"]["fu_min_mhz"] * 1e6)):
+        deck = study.study_deck(CORNERS["typ_cold"], study.settings_for("typ_cold", buffer=(a0, fu, ro)),
+                                study.controls_for(row["vc_kit"] - 0.3, row["vc_kit"] + 0.3), strings)
+        code, output, figures = spice.run(deck, tmp_path / name)
+        assert code == 0, output[-2000:]
+        q[name] = figures["q_p"]
+    rise = 100 * (q["minimum"] / q["typical"] - 1)
+    print(f"Q at the minimum loop bandwidth: {rise:+.2f} % over the typical buffer's")
+    assert rise == pytest.approx(2.0, abs=0.3)
