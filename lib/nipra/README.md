@@ -25,7 +25,7 @@ The procedure loads (or creates) the named cell, draws into it and saves it as a
 | Local wiring | metal1 |
 | Routing between primitives | metal2 vertical, metal3 horizontal |
 | Size cells | Named PRIMITIVE_SIZE, for example `triode_string_medium` |
-| Rings | A closed p+ substrate ring (hvpsd with hvpsc contacts and metal1) surrounds NMOS devices and is the VSS port. |
+| Rings | A closed p+ substrate ring with contacts and metal1 surrounds NMOS devices and MIM arrays and is the VSS port. The string draws it in hvpsd with hvpsc contacts, the MIM array in psd with psc contacts. |
 
 Each size cell has an xschem schematic and symbol under `xschem/` with the same name and port order.
 
