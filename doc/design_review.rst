@@ -53,7 +53,7 @@ Findings
      - high
      - The buffer is its own cell with a loop-bandwidth row at the minimum that the sizing script derives, and the fault fails that row.
      - Fault copy at typ_cold and slow_hot, with loop bandwidth and q_error before and after.
-     - Open until the buffer (step 4). The sizing's minimum loop bandwidth, where Q rises 2 % over its typical value, is 26.5 MHz. A copy of the first-cut buffer with its pair W quartered, run once with the sizing's loop bench at the six corners, still gives 29.4 to 29.8 MHz against 44.8 to 45.2 MHz, because the pair's gate capacitance falls with its W. A loop-bandwidth row at the minimum alone would therefore miss the fault, and the buffer's rows must catch it another way.
+     - Open until the buffer (step 4). The sizing's minimum loop bandwidth, where Q rises 2 % over its typical value, is 26.5 MHz. A copy of the first-cut buffer with its pair W quartered, run once with the sizing's loop bench at the six corners, still gives 29.4 to 29.8 MHz against 44.8 to 45.2 MHz. Its phase margin rises from 68 to 76 degrees, which suggests that the folding nodes' pole moves up as they lose most of the pair's drain capacitance and offsets part of the loss of gm. A loop-bandwidth row at the minimum alone would therefore miss the fault, and the buffer's rows must catch it another way.
    * - R7
      - With one C1 unit removed from one half, the differential response averages it with the healthy half.
      - high
