@@ -191,3 +191,12 @@ def test_arrays_follow_the_sizing():
 def test_array_area_against_drawn_cell():
     """The area formula against mim_array_large as drawn, 125.46 by 145.26 um in the lvs figure of signoff."""
     assert sizing.array_area_um2(25.8, 4, 4, 2) == pytest.approx(125.46 * 145.26, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_highest_q_section_in_any_order(tmp_path, order):
+    sections = [{"index": 1, "f0_hz": 1.0e6, "q": 0.51}, {"index": 4, "f0_hz": 1.26e6, "q": 1.23},
+                {"index": 3, "f0_hz": 1.12e6, "q": 0.71}]
+    path = tmp_path / "sections.json"
+    path.write_text(json.dumps({"sections": [sections[index] for index in order]}))
+    assert sizing.read_section(path) == (4, 1.26e6, 1.23)
