@@ -214,7 +214,7 @@ def centre_fraction(setup, buffer_models):
     if balance(high) < 0:
         raise SizingError("one more whole unit does not bring Q up to target, so C1 needs more units")
     if balance(low) > 0:
-        return 0.0
+        raise SizingError(f"the centred fraction lies under the kit generator's {CAP_MIN_UM} um")
     while high - low > WIDTH_STEP_UM / 2:
         middle = (low + high) / 2
         if balance(middle) < 0:
@@ -229,7 +229,7 @@ def section_deck(setup, corner, fraction_um, buffer_netlist, low, high):
     target."""
     geometry = setup["geometry"]
     unit = setup["unit_um"]
-    fraction = f"Xc1f{{}} x{{}} out{{}} cap_cmim w={fraction_um:g}u l={unit:g}u\n" if fraction_um > 0 else ""
+    fraction = f"Xc1f{{}} x{{}} out{{}} cap_cmim w={unit:g}u l={fraction_um:g}u\n" if fraction_um > 0 else ""
     halves = []
     for side in ("p", "n"):
         halves.append(
