@@ -10,6 +10,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -303,7 +304,6 @@ def min_bandwidth(setup, half, allowance_pct):
     low = 5 * setup["f0"]
     if excess(low) < 0:
         raise SizingError(f"no loop bandwidth down to {low / 1e6:.1f} MHz spends the allowance")
-    from scipy.optimize import brentq
     return brentq(excess, low, half.buffer.fu, xtol=1e3)
 
 
