@@ -46,7 +46,10 @@ def controls_for(low, high):
 
 @pytest.mark.parametrize("name", ["typ_cold", "slow_hot", "fast_cold"])
 def test_sizing_against_study_deck(tmp_path, name):
-    """The script's VC within 20 mV and its Q within 1 % of the study deck's search (design review R1 and R3)."""
+    """The script's VC within 20 mV and its Q within 1 % of the study deck's search (design review R1 and R3).
+
+    The study deck has the single-pole buffer of the script's model, so it is held to the model's Q before the
+    correction that the script takes from its run with the transistor-level buffer."""
     row = SIZING["corners"][name]
     strings = f".include {spice.ROOT / 'build/xschem/triode_string_medium.spice'}"
     deck = study_deck(CORNERS[name], settings_for(name),
@@ -54,11 +57,11 @@ def test_sizing_against_study_deck(tmp_path, name):
     code, output, figures = spice.run(deck, tmp_path)
     assert code == 0, output[-2000:]
     print(f"{name}: VC study {figures['vc_tuned']:.4f} V, script {row['vc_kit']:.4f} V; "
-          f"Q study {figures['q_p']:.4f} (P) {figures['q_d']:.4f} (difference), script {row['q']:.4f}")
+          f"Q study {figures['q_p']:.4f} (P) {figures['q_d']:.4f} (difference), script {row['q_model']:.4f}")
     assert figures["f0_p"] == pytest.approx(SIZING["section"]["f0_hz"], rel=2e-4)
     assert abs(figures["vc_tuned"] - row["vc_kit"]) <= 0.020
     for half in ("q_p", "q_n", "q_d"):
-        assert figures[half] == pytest.approx(row["q"], rel=0.01)
+        assert figures[half] == pytest.approx(row["q_model"], rel=0.01)
 
 
 def test_f0_of_ideal_section_by_hand(tmp_path):
