@@ -91,7 +91,7 @@ These figures come from `make prototype` in the commit that added the sizing (`p
 
 The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.5 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.43 mV from the kit's Pelgrom coefficients. The section is estimated at 39,000 um2 against the 40,000 um2 stretch row. The current is the tightest figure, with 2.9 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
 
-The tests hold these figures against second calculations. `tests/test_section_study.py` runs a study deck of both halves with kit strings, kit capacitors and the sizing's single-pole buffer, searches VC until f0 at Y is on target at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. It also checks f0 = 1/(2 pi R C2 sqrt(m)) on an ideal section. `tests/test_sizing_kit.py` holds the unit capacitance to the kit's area and perimeter terms, the pair's gm to a finite difference, the predicted loop bandwidth to the loop run, the buffer's noise to the channel noise of its pair, sinks and loads, the supply current to the sum of its branches and the offset to 30 fixed-seed mismatch samples. It also runs the study deck with the buffer slowed to the minimum loop bandwidth and checks that Q rises by the 2 % allowance.
+The tests hold these figures against second calculations. `tests/test_section_study.py` runs a study deck of both halves with kit strings, kit capacitors and the sizing's single-pole buffer, searches VC until f0 at Y is on target at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. In the commit that added it the study deck lands within 1.3 mV and 0.15 % of the model. It also checks f0 = 1/(2 pi R C2 sqrt(m)) on an ideal section. `tests/test_sizing_kit.py` holds the unit capacitance to the kit's area and perimeter terms, the pair's gm to a finite difference, the predicted loop bandwidth to the loop run, the buffer's noise to the channel noise of its pair, sinks and loads, the supply current to the sum of its branches and the offset to 30 fixed-seed mismatch samples. It also runs the study deck with the buffer slowed to the minimum loop bandwidth and checks that Q rises by the 2 % allowance.
 
 ## MIM unit array
 
