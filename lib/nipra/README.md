@@ -109,16 +109,16 @@ The six units of C1P and of C1N each have their centroid at the array centre, an
 
 #### Extracted wiring
 
-`signoff run signoff/primitives.toml` at commit 45b946d (parasitics "c", with an earlier fraction 15.5 um wide) gives 107.4 fF of wiring capacitance for mim_array_small, 167.5 fF for mim_array_medium and 405.6 fF for mim_array_large. The couplings of the large cell that load the top plates are listed below, in fF.
+`signoff run signoff/primitives.toml`, as `.ci/run` ran it in a clean clone of commit 1a81506 (parasitics "c"), gives 107.4 fF of wiring capacitance for mim_array_small, 169.6 fF for mim_array_medium and 404.8 fF for mim_array_large. The couplings of the large cell that load the top plates are listed below, in fF, summed from its extracted netlist.
 
 | Between | P half | N half |
 | --- | --- | --- |
-| C1 top plate and VSS | 33.7 | 34.4 |
-| C2 top plate and VSS | 3.9 | 3.3 |
-| C1 top plate and bottom plate (parallel to C1) | 14.4 | 14.6 |
+| C1 top plate and VSS | 35.6 | 36.5 |
+| C2 top plate and VSS | 4.7 | 4.1 |
+| C1 top plate and bottom plate (parallel to C1) | 14.3 | 14.3 |
 | C2 top plate and bottom plate (parallel to C2) | 1.95 | 1.95 |
-| C1 top plate and C2 top plate of the same half | 6.2 | 8.0 |
-| C1 top plate and C2 top plate of the other half | 6.0 | 2.2 |
-| C1P top plate and C1N top plate | 39.0 | 39.0 |
+| C1 top plate and C2 top plate of the same half | 6.1 | 8.0 |
+| C1 top plate and C2 top plate of the other half | 5.2 | 1.4 |
+| C1P top plate and C1N top plate | 37.0 | 37.0 |
 
 Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, so the sizing script must take these figures from the extracted netlist rather than from the drawn areas.
