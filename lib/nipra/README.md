@@ -121,4 +121,4 @@ The six units of C1P and of C1N each have their centroid at the array centre, an
 | C1 top plate and C2 top plate of the other half | 5.2 | 1.4 |
 | C1P top plate and C1N top plate | 37.0 | 37.0 |
 
-Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, so the sizing script must take these figures from the extracted netlist rather than from the drawn areas.
+Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, about 74 fF, which is of the order of the strings' own load at X. The sizing leaves the wiring share of its Q budget open, so the section must correct for these figures from its own extracted netlist.
