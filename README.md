@@ -107,6 +107,18 @@ The testbench `xschem/mim_tb.sch` reads each capacitor as the coupling between i
 
 The planted fault `tests/faults/c1_unit_removed.patch` removes one C1P unit from the large array in layout and schematic, and must fail the row ratio_err_large_p.
 
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit 1a81506 (`build/signoff/primitives/spec/values.csv` of that run).
+
+| Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| ratio_err_small (%) | 0.004 | 0.004 | 0.004 | 0.004 | 0.005 | 0.005 |
+| ratio_err_medium (%) | 0.110 | 0.110 | 0.100 | 0.100 | 0.122 | 0.122 |
+| ratio_err_large_p (%) | 0.053 | 0.053 | 0.049 | 0.049 | 0.059 | 0.059 |
+| ratio_err_large_n (%) | 0.054 | 0.054 | 0.049 | 0.049 | 0.060 | 0.060 |
+| c1p_kit_large (% over the kit value) | 0.22 | 0.25 | 0.20 | 0.23 | 0.24 | 0.27 |
+
+Over 30 mismatch samples the large array's ratio error spans -0.067 to +0.175 % (P) and -0.082 to +0.191 % (N) at 3 sigma. The bottom plate adds 18.7, 19.4 and 22.5 fF per unit area to the substrate in the small, medium and large cells, the same at every corner because the extracted wiring capacitance does not follow the kit's capacitor corner. The fault reads about -15 % on ratio_err_large_p at every corner.
+
 ## Triode MOS-resistor string
 
 The string is a series of five sg13_hv_nmos devices with a common gate (VC), bodies on the substrate and a dummy at each end, inside a p+ substrate ring. Its generator and the shared layout conventions are described in `lib/nipra/README.md`. The design resistance of each size is the Sallen-Key resistance R = 1/(4 pi f0 C2 Q) of section 4 with one C2 unit of 0.5, 1 or 2 pF.
