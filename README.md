@@ -117,7 +117,7 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted c
 | ratio_err_large_n (%) | 0.054 | 0.054 | 0.049 | 0.049 | 0.060 | 0.060 |
 | c1p_kit_large (% over the kit value) | 0.22 | 0.25 | 0.20 | 0.23 | 0.24 | 0.27 |
 
-Over 30 mismatch samples the large array's ratio error spans -0.067 to +0.175 % (P) and -0.082 to +0.191 % (N) at 3 sigma. The bottom plate adds 18.7, 19.4 and 22.5 fF per unit area to the substrate in the small, medium and large cells, the same at every corner because the extracted wiring capacitance does not follow the kit's capacitor corner. The fault reads about -15 % on ratio_err_large_p at every corner.
+Over 30 mismatch samples the large array's ratio error spans -0.067 to +0.175 % (P) and -0.082 to +0.191 % (N) at 3 sigma. The bottom plate adds 18.7, 19.4 and 22.5 fF per unit area to the substrate in the small, medium and large cells, the same at every corner because the extracted wiring capacitance does not follow the kit's capacitor corner. The fault reads -15.78 to -15.79 % on ratio_err_large_p at all six corners in the same run.
 
 ## Triode MOS-resistor string
 
