@@ -105,4 +105,4 @@ The string cells carry one planted fault of their own. ``tests/faults/string_l_d
 Faults of the MIM array
 -----------------------
 
-``tests/faults/c1_unit_removed.patch`` removes one C1P unit from the large array in the layout and the schematic alike. The MIM testbench keeps the drawn ratio of six units and a fraction, so the row ratio_err_large_p reads about -15 % at every corner and fails. The plan's entries for the same fault on the section (q_error through the faulted half, R7) stay open until the section exists.
+``tests/faults/c1_unit_removed.patch`` removes one C1P unit from the large array in the layout and the schematic alike. The MIM testbench keeps the drawn ratio of six units and a fraction, so the row ratio_err_large_p reads -15.8 % at every corner and fails (``.ci/run`` at commit 1a81506). The plan's entries for the same fault on the section (q_error through the faulted half, R7) stay open until the section exists.
