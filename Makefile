@@ -32,15 +32,18 @@ tools:
 # Draw layouts
 layouts: tools $(LAYOUTS)
 
+# Draw one group of cells with its build script in a Magic folder of its own: script, folder, cells
+define draw
+	@rm -f $(3) && mkdir -p $(2) build/gds
+	cd $(2) && NIPRA_GDS=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(1) </dev/null
+	@for file in $(3); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
+endef
+
 $(STRING_LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
-	@rm -f $(STRING_LAYOUTS) && mkdir -p build/mag build/gds
-	cd build/mag && NIPRA_GDS=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/strings.tcl </dev/null
-	@for file in $(STRING_LAYOUTS); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
+	$(call draw,layout/strings.tcl,build/mag,$(STRING_LAYOUTS))
 
 $(ARRAY_LAYOUTS) &: layout/mim_arrays.tcl lib/nipra/*.tcl
-	@rm -f $(ARRAY_LAYOUTS) && mkdir -p build/mag/arrays build/gds
-	cd build/mag/arrays && NIPRA_GDS=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mim_arrays.tcl </dev/null
-	@for file in $(ARRAY_LAYOUTS); do test -s $$file || { echo "error: $$file was not written" >&2; exit 1; }; done
+	$(call draw,layout/mim_arrays.tcl,build/mag/arrays,$(ARRAY_LAYOUTS))
 
 # Netlist schematics and testbenches
 netlists: tools $(NETLISTS)
