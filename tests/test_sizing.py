@@ -200,3 +200,15 @@ def test_highest_q_section_in_any_order(tmp_path, order):
     path = tmp_path / "sections.json"
     path.write_text(json.dumps({"sections": [sections[index] for index in order]}))
     assert sizing.read_section(path) == (4, 1.26e6, 1.23)
+
+
+@pytest.mark.parametrize("size", sorted(sizing.STRING_SIZES))
+def test_string_devices_match_the_schematic(size):
+    """The strings that the sizing simulates have the devices of the netlisted size cell."""
+    import re
+    geometry = sizing.STRING_SIZES[size][0]
+    pattern = r"(?im)^x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_hv_nmos\s+w=([\d.]+)u\s+l=([\d.]+)u"
+    schematic = re.findall(pattern, (spice.ROOT / f"build/xschem/{geometry.name}.spice").read_text())
+    own = re.findall(pattern, strings.string_devices(geometry))
+    print(f"{geometry.name}: schematic {schematic}, sizing {own}")
+    assert sorted(own) == sorted(schematic) and len(own) == geometry.units
