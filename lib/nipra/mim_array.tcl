@@ -252,7 +252,8 @@ proc nipra::mim_array {cellname args} {
     }
 
     # Tie the ring to the substrate ring through a via stack at each corner
-    nipra::ring 0 0 $xhi $yhi $ring psd psc
+    set edge [expr {$ring + 1.0}]
+    nipra::substrate_ring $edge $edge [expr {$xhi - $edge}] [expr {$yhi - $edge}] width $ring space 1.0 oxide thin
     foreach x [list [expr {$ox - $gap - $dummy / 2.0}] [expr {$ox + $width + $gap + $dummy / 2.0}]] {
         foreach direction {-1 1} {
             if {$direction > 0} {

@@ -48,7 +48,8 @@ proc nipra::triode_string {cellname args} {
     # Draw the ring
     set xhi [expr {[lindex $centres end] + $diff_half + $margin + $ring}]
     set yhi [expr {$y0 + $gate_hi + $margin + $ring}]
-    nipra::ring 0 0 $xhi $yhi $ring hvpsd hvpsc
+    set edge [expr {$ring + $margin}]
+    nipra::substrate_ring $edge $edge [expr {$xhi - $edge}] [expr {$yhi - $edge}] width $ring space $margin
 
     # Link each source to the next drain
     for {set index 1} {$index < $units} {incr index} {

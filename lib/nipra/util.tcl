@@ -33,23 +33,3 @@ proc nipra::port_um {name index x y layer} {
     port make $index
     select clear
 }
-
-proc nipra::ring {xlo ylo xhi yhi width diff contact} {
-    set cut 0.16
-    set inset [expr {($width - $cut) / 2.0}]
-    foreach {x0 y0 x1 y1} [list \
-        $xlo $ylo $xhi [expr {$ylo + $width}] \
-        $xlo [expr {$yhi - $width}] $xhi $yhi \
-        $xlo $ylo [expr {$xlo + $width}] $yhi \
-        [expr {$xhi - $width}] $ylo $xhi $yhi] {
-        nipra::paint_um $x0 $y0 $x1 $y1 $diff
-        nipra::paint_um $x0 $y0 $x1 $y1 m1
-    }
-    foreach {x0 y0 x1 y1} [list \
-        [expr {$xlo + $width}] [expr {$ylo + $inset}] [expr {$xhi - $width}] [expr {$ylo + $inset + $cut}] \
-        [expr {$xlo + $width}] [expr {$yhi - $inset - $cut}] [expr {$xhi - $width}] [expr {$yhi - $inset}] \
-        [expr {$xlo + $inset}] [expr {$ylo + $width}] [expr {$xlo + $inset + $cut}] [expr {$yhi - $width}] \
-        [expr {$xhi - $inset - $cut}] [expr {$ylo + $width}] [expr {$xhi - $inset}] [expr {$yhi - $width}]] {
-        nipra::paint_um $x0 $y0 $x1 $y1 $contact
-    }
-}
