@@ -11,10 +11,13 @@ TOOLS := magic klayout ngspice xschem netgen signoff
 CONFIGS := signoff/primitives.toml signoff/section4.toml
 STRINGS := triode_string_small triode_string_medium triode_string_large
 ARRAYS := mim_array_small mim_array_medium mim_array_large
+RINGS := substrate_ring_small substrate_ring_medium substrate_ring_large \
+	nwell_ring_small nwell_ring_medium nwell_ring_large
 
 STRING_LAYOUTS := $(STRINGS:%=build/gds/%.gds)
 ARRAY_LAYOUTS := $(ARRAYS:%=build/gds/%.gds)
-LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS)
+RING_LAYOUTS := $(RINGS:%=build/gds/%.gds)
+LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
@@ -44,6 +47,9 @@ $(STRING_LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
 
 $(ARRAY_LAYOUTS) &: layout/mim_arrays.tcl lib/nipra/*.tcl
 	$(call draw,layout/mim_arrays.tcl,build/mag/arrays,$(ARRAY_LAYOUTS))
+
+$(RING_LAYOUTS) &: layout/rings.tcl lib/nipra/*.tcl
+	$(call draw,layout/rings.tcl,build/mag/rings,$(RING_LAYOUTS))
 
 # Netlist schematics and testbenches
 netlists: tools $(NETLISTS)
