@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 TOOLS := magic klayout ngspice xschem netgen signoff
 CONFIGS := signoff/primitives.toml signoff/section4.toml
-STRINGS := triode_string_small triode_string_medium triode_string_large
+STRINGS := triode_string_small triode_string_medium triode_string_large triode_string_wide
 ARRAYS := mim_array_small mim_array_medium mim_array_large
 RINGS := substrate_ring_small substrate_ring_medium substrate_ring_large \
 	nwell_ring_small nwell_ring_medium nwell_ring_large

@@ -13,4 +13,10 @@ foreach {cell width} {triode_string_small 1.0 triode_string_medium 2.0 triode_st
     load $cell
     gds write [file join $out $cell.gds]
 }
+
+# Draw the wide geometry, which keeps the dummies' M1.f spacing in sign-off
+puts "layout: drawing triode_string_wide"
+nipra::triode_string triode_string_wide w 20.0 l 10.0 units 12
+load triode_string_wide
+gds write [file join $out triode_string_wide.gds]
 quit -noprompt

@@ -29,6 +29,14 @@ proc nipra::triode_string {cellname args} {
     set pitch [expr {2.0 * $diff_half + $gap}]
     set count [expr {$units + 2}]
 
+    # Space the dummies out to 0.6 um when their strap is wider than 5 um,
+    # because the neighbouring source-drain column then falls under the
+    # wide-metal spacing rule M1.f.
+    set dummy_gap $gap
+    if {2.0 * $diff_half > 5.0} {
+        set dummy_gap [expr {max($gap, 0.60)}]
+    }
+
     # Place every device, dummies at both ends
     set device [dict merge [sg13g2::sg13_hv_nmos_defaults] \
         [dict create w $w l $l botc 0 topc 1]]
@@ -37,7 +45,14 @@ proc nipra::triode_string {cellname args} {
     set y0 [expr {$margin + $ring + $w / 2.0 + 0.18}]
     set centres {}
     for {set index 0} {$index < $count} {incr index} {
-        set x [nipra::snap [expr {$x0 + $index * $pitch}]]
+        set x [expr {$x0 + $index * $pitch}]
+        if {$index > 0} {
+            set x [expr {$x + $dummy_gap - $gap}]
+        }
+        if {$index == $count - 1} {
+            set x [expr {$x + $dummy_gap - $gap}]
+        }
+        set x [nipra::snap $x]
         lappend centres $x
         box values $x $y0 $x $y0
         getcell $master child 0 0 parent $x $y0
