@@ -35,6 +35,8 @@ Each size cell has an xschem schematic and symbol under `xschem/` with the same 
 | --- | --- | --- |
 | `triode_string` | triode_string.tcl | `w` 2.0, `l` 2.0 per unit, `units` 5, `gap` 0.40 between diffusions, `margin` 1.00 inside the ring, `ring` 0.50 |
 | `mim_array` | mim_array.tcl | `unit_w` 25.8, `unit_l` 25.8, `pattern`, `map`, `dummy` 3.0, `gap` 2.4 between MIM edges, `tracks` (capacitors in map order, then VSS), `sides` (every capacitor `top`), `pitch` 4.0 between tracks, `margin` 1.0, `ring` 0.50 |
+| `substrate_ring` | substrate_ring.tcl | `xlo ylo xhi yhi` enclosed box, `width` 0.50, `space` 1.00 from the box, `oxide` thick |
+| `nwell_ring` | nwell_ring.tcl | `xlo ylo xhi yhi` enclosed box, `width` 0.50, `space` 1.00 from the box, `well` 0.62 beyond the ring |
 
 ### triode_string
 
@@ -54,6 +56,9 @@ The ring is placed 1.0 um from the devices because the p+ implant of a closer ri
 | triode_string_small | 1.0 | 2.0 | 5 | 1/10 | 10 |
 | triode_string_medium | 2.0 | 2.0 | 5 | 2/10 | 20 |
 | triode_string_large | 4.0 | 2.0 | 5 | 4/10 | 40 |
+| triode_string_wide | 20.0 | 10.0 | 12 | 20/120 | 2400 |
+
+When the dummies' straps are wider than 5 um (l above 4.32 um), the gap beside each dummy is widened to 0.6 um, because the neighbouring source-drain column then falls under the wide-metal spacing rule M1.f. The three size cells keep the 0.4 um gap. triode_string_wide is signed off in DRC and LVS only, to keep that geometry clean, and has no testbench.
 
 ### mim_array
 
@@ -122,3 +127,50 @@ The six units of C1P and of C1N each have their centroid at the array centre, an
 | C1P top plate and C1N top plate | 37.0 | 37.0 |
 
 Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, about 74 fF, which is of the order of the strings' own load at X. The sizing leaves the wiring share of its Q budget open, so the section must correct for these figures from its own extracted netlist.
+
+### substrate_ring and nwell_ring
+
+Each procedure draws a closed ring around a box, which is normally the extent of the enclosed diffusion. The ring's inner edge lies `space` outside the box, the ring is `width` wide, and the procedure returns the ring's outer box. The substrate ring is hvpsd with a row of hvpsc contacts under metal1 (psd and psc with `oxide thin`, for a ring that encloses no device). The n-well ring is hvnsd with hvnsc contacts under metal1, inside an n-well that reaches `well` beyond the ring and covers the whole inside. The caller labels the ring's metal1 as a port.
+
+The procedures refuse, with an `error` that starts with the procedure's name, a box corner or size that is not a number, an empty box, a `width` under 0.30 um (a 0.16 um contact with 0.07 um of diffusion on each side, Cnt.a and Cnt.c), a `space` under 0.21 um (Act.b), a `well` under 0.62 um (NW.e1) and an `oxide` other than thick or thin. Note that an option name they do not know is ignored rather than refused.
+
+#### Size cells
+
+Each size cell holds one sg13_hv_nmos (substrate ring) or sg13_hv_pmos (n-well ring) of W/L 1/0.5 um from the PDK generator, with its diffusion centred in the box. Source, drain and gate leave on metal2 to the ring's outer edge, where they are labelled, and the ring's metal1 is labelled at its lower left corner.
+
+| Port | Layer | Net |
+| --- | --- | --- |
+| D | metal2 | Drain, at the right edge |
+| G | metal2 | Gate, at the top edge |
+| S | metal2 | Source, at the left edge |
+| VSS or NW | metal1 | The ring: the substrate tie, or the n-well and so the pmos body |
+
+| Size cell | Box (um) | width (um) | space (um) | Ring outside (um) | Area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| substrate_ring_small | 1.18 x 1.00 | 0.50 | 1.00 | 4.18 x 4.00 | 21.4 |
+| substrate_ring_medium | 1.18 x 1.00 | 1.00 | 1.00 | 5.18 x 5.00 | 31.7 |
+| substrate_ring_large | 6.00 x 6.00 | 0.50 | 1.00 | 9.00 x 9.00 | 91.0 |
+| nwell_ring_small | 1.18 x 1.00 | 0.50 | 1.00 | 4.18 x 4.00 | 28.4 |
+| nwell_ring_medium | 1.18 x 1.00 | 1.00 | 1.00 | 5.18 x 5.00 | 40.1 |
+| nwell_ring_large | 6.00 x 6.00 | 0.50 | 1.00 | 9.00 x 9.00 | 104.9 |
+
+The area is the sign-off's figure, which includes the ring's thick-oxide layer or the n-well beyond the ring. The small size is the ring that a single device gets at the procedure's defaults. The medium size doubles the ring's width, which lowers the resistance along the ring's metal1 and diffusion. The large size encloses a 6 by 6 um box, the room for a few devices or a multi-finger device with its dummies, so the device sits about 2.4 um further from the ring.
+
+#### Testbench
+
+`xschem/ring_tb.py` is a command bench. For each cell and corner it reads the extracted netlist, finds the body terminal of the one device, grounds every port, drives 100 uA into the body node and prints the resistance to the ring's port as `body_ohm`. A missing or garbled netlist, a cell with other than one device, and a failed simulation stop it with an error. In the extracted netlist the body lands on a node of its own, joined to the port by the extracted resistance of the ring's metal1, contacts and diffusion, and for the n-well ring the well. The substrate's own spreading resistance is not extracted, so the figure is the ring's share of the tie only.
+
+Each size has one binding row, a body-to-port resistance of at most 50 Ohm, so that 1 mA of body current lifts the body by 50 mV at most, far below the 0.6 V at which the source junction starts to conduct. The figure is the same at every corner, because the extracted resistances do not follow the corner.
+
+These figures come from `signoff run signoff/primitives.toml --only drc,lvs,pex,spec -j 2` on the extracted cells (`build/signoff/primitives/spec/values.csv`). Every corner gave the same value.
+
+| Size cell | Body to port (Ohm) |
+| --- | --- |
+| substrate_ring_small | 8.66 |
+| substrate_ring_medium | 8.44 |
+| substrate_ring_large | 32.08 |
+| nwell_ring_small | 1.17 |
+| nwell_ring_medium | 1.08 |
+| nwell_ring_large | 0.75 |
+
+`tests/test_ring_bench.py` holds the script to a hand case of 20 Ohm and to a nodal solution of the resistors of two extracted netlists, which it matches within 0.1 %.
