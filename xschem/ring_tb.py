@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring testbench: resistance from the enclosed device's body to the ring's port."""
+"""Ring body-tie bench"""
 
 import argparse
 import os
