@@ -11,10 +11,12 @@ TOOLS := magic klayout ngspice xschem netgen signoff
 CONFIGS := signoff/primitives.toml signoff/section4.toml
 STRINGS := triode_string_small triode_string_medium triode_string_large
 ARRAYS := mim_array_small mim_array_medium mim_array_large
+PAIRS := diff_pair_small diff_pair_medium diff_pair_large
 
 STRING_LAYOUTS := $(STRINGS:%=build/gds/%.gds)
 ARRAY_LAYOUTS := $(ARRAYS:%=build/gds/%.gds)
-LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS)
+PAIR_LAYOUTS := $(PAIRS:%=build/gds/%.gds)
+LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(PAIR_LAYOUTS)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
@@ -44,6 +46,9 @@ $(STRING_LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
 
 $(ARRAY_LAYOUTS) &: layout/mim_arrays.tcl lib/nipra/*.tcl
 	$(call draw,layout/mim_arrays.tcl,build/mag/arrays,$(ARRAY_LAYOUTS))
+
+$(PAIR_LAYOUTS) &: layout/pairs.tcl lib/nipra/*.tcl
+	$(call draw,layout/pairs.tcl,build/mag/pairs,$(PAIR_LAYOUTS))
 
 # Netlist schematics and testbenches
 netlists: tools $(NETLISTS)

@@ -4,5 +4,6 @@ package ifneeded nipra 0.1 [list apply {{dir} {
     source [file join $dir nwell_ring.tcl]
     source [file join $dir triode_string.tcl]
     source [file join $dir mim_array.tcl]
+    source [file join $dir diff_pair.tcl]
     package provide nipra 0.1
 }} $dir]
