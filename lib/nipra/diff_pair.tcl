@@ -62,7 +62,7 @@ proc nipra::diff_pair {cellname args} {
         error "diff_pair: empty pattern"
     }
     if {[dict get $counts A] != [dict get $counts B]} {
-        error "diff_pair: pattern '$pattern' has [dict get $counts A] fingers of A and [dict get $counts B] of B"
+        error "diff_pair: pattern '$pattern' has unequal finger counts, [dict get $counts A] of A and [dict get $counts B] of B"
     }
 
     nipra::fresh $cellname
