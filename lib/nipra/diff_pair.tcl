@@ -169,21 +169,29 @@ proc nipra::diff_pair {cellname args} {
         }
         set lo [tcl::mathfunc::min {*}$levels]
         set hi [tcl::mathfunc::max {*}$levels]
-
-        # Run a one-track riser on past its via to give the port label room
-        if {$hi - $lo < 0.70} {
-            if {[string index $net end] eq "B"} {
-                set lo [expr {$hi - 0.70}]
-            } else {
-                set hi [expr {$lo + 0.70}]
-            }
-        }
-        dict set spans $net [list $lo $hi]
+        set side 0
         foreach x [dict get $risers $net] {
-            nipra::paint_um [expr {$x - $half}] [expr {$lo - $half}] [expr {$x + $half}] [expr {$hi + $half}] m3
+
+            # Run a one-track riser on past its via to give the port label
+            # room, upwards on the A side and downwards on the B side, so that
+            # the source riser crosses DA and DB alike.
+            set bottom $lo
+            set top $hi
+            if {$hi - $lo < 0.70} {
+                if {[string index $net end] eq "B" || $side == 1} {
+                    set bottom [expr {$hi - 0.70}]
+                } else {
+                    set top [expr {$lo + 0.70}]
+                }
+            }
+            if {$side == 0} {
+                dict set spans $net [list $bottom $top]
+            }
+            nipra::paint_um [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}] m3
             foreach y $levels {
                 nipra::via_um via2 $x $y
             }
+            incr side
         }
     }
 
@@ -195,8 +203,10 @@ proc nipra::diff_pair {cellname args} {
             set letter [string index $letters [expr {$index - 1}]]
             set x [lindex $xs $index]
 
-            # Hold the source on the outer side of the row, so each half mirrors the other
-            if {2 * $index <= $columns} {
+            # Alternate the source side. In an ABBA row every drain column then
+            # faces a drain of the other device and every source column a source
+            # or a dummy, so DA and DB see the same side coupling.
+            if {$index % 2 == 1} {
                 set source [expr {$x - $column}]
                 set drain [expr {$x + $column}]
             } else {
