@@ -35,6 +35,7 @@ Each size cell has an xschem schematic and symbol under `xschem/` with the same 
 | --- | --- | --- |
 | `triode_string` | triode_string.tcl | `w` 2.0, `l` 2.0 per unit, `units` 5, `gap` 0.40 between diffusions, `margin` 1.00 inside the ring, `ring` 0.50 |
 | `mim_array` | mim_array.tcl | `unit_w` 25.8, `unit_l` 25.8, `pattern`, `map`, `dummy` 3.0, `gap` 2.4 between MIM edges, `tracks` (capacitors in map order, then VSS), `sides` (every capacitor `top`), `pitch` 4.0 between tracks, `margin` 1.0, `ring` 0.50 |
+| `diff_pair` | diff_pair.tcl | `kind` pmos, `w` 10.0 and `l` 0.5 per finger, `pattern` {ABBA BAAB}, `gap` 0.40 between diffusions, `space` 1.00 inside the ring, `ring` 0.50 |
 
 ### triode_string
 
@@ -122,3 +123,51 @@ The six units of C1P and of C1N each have their centroid at the array centre, an
 | C1P top plate and C1N top plate | 37.0 | 37.0 |
 
 Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, about 74 fF, which is of the order of the strings' own load at X. The sizing leaves the wiring share of its Q budget open, so the section must correct for these figures from its own extracted netlist.
+
+### diff_pair
+
+The pair is two matched devices, A and B, split into single-finger sg13_hv_pmos (or, with `kind nmos`, sg13_hv_nmos) devices from the PDK generator. The `pattern` is a list of row strings of A and B with the top row first, for example `{ABBA}` for one row or `{ABBA BAAB}` for two rows cross-coupled, and a dummy is added at each row end. Every row has the same length and both devices have the same number of fingers. The pattern is passed by the build script rather than worked out in the procedure, so any order that you give is drawn as it stands.
+
+Every finger is contacted at both ends of its gate. Each row has two metal2 gate tracks above it and two below, and the order of GA and GB is reversed between the two sides, so every finger reaches one near and one far track and crosses the other gate net once. Three metal2 tracks run over the diffusion of every row, DA above S above DB, and each contact column drops a via on its own net. The source side alternates from finger to finger, so in an ABBA row every drain column faces a drain of the other device and every source column faces a source or a dummy. The tracks of each net are joined by metal3 risers outside the dummies, GA, DA and S on the left and GB, DB and S on the right, at mirrored distances. A and B therefore see the same lengths and crossings whenever each row reads the same from both ends.
+
+The dummies are covered by a metal1 strap from the bottom to the top of the ring, which ties their gate, source and drain to the body net, so LVS drops them. The pmos pair sits in an n-well closed by `nipra::nwell_ring`, and the nmos pair in `nipra::substrate_ring`.
+
+| Port | Layer | Net |
+| --- | --- | --- |
+| GA | metal3 | Gates of A (left riser) |
+| GB | metal3 | Gates of B (right riser) |
+| DA | metal3 | Drains of A (left riser) |
+| DB | metal3 | Drains of B (right riser) |
+| S | metal3 | Shared source (left riser, joined to the right one) |
+| NW | metal1 | N-well ring, body of the pmos pair and the dummies (VSS on the substrate ring for `kind nmos`) |
+
+The generator refuses, with an `error` that starts with `diff_pair:`, an unknown option or device kind, a size that is not a number, a `w` under 0.30 um or an `l` under the kit minimum (0.40 um for sg13_hv_pmos, 0.45 um for sg13_hv_nmos), a `w` or `l` that is not a multiple of 0.01 um, a `gap` under 0.40 um, an empty pattern, rows of unequal length, a letter other than A or B, and unequal finger counts. It also refuses a finger narrower than 1.55 um, because the three source and drain tracks with their vias must fit on the contact column. A dummy strap wider than 5 um raises the gap to 0.60 um for the wide-metal spacing rule M1.f.
+
+#### Size cells
+
+| Size cell | Device | Fingers per device, w by l (um) | Schematic | Pattern (top row first) |
+| --- | --- | --- | --- | --- |
+| diff_pair_small | sg13_hv_pmos | 2, 5 by 1.0 | w=10u l=1u ng=2 | `ABBA` |
+| diff_pair_medium | sg13_hv_pmos | 4, 10 by 0.5 | w=40u l=0.5u ng=4 | `ABBA` `BAAB` |
+| diff_pair_large | sg13_hv_pmos | 8, 10 by 0.5 | w=80u l=0.5u ng=8 | `ABBAABBA` `BAABBAAB` |
+
+The medium cell is the input pair of the first-cut buffer. Its fingers are placed at these channel centres, in um from the outer corner of the ring.
+
+| Row | y | Dummy | Finger 1 | Finger 2 | Finger 3 | Finger 4 | Dummy |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Top | 20.55 | 3.29 | A 4.87 | B 6.45 | B 8.03 | A 9.61 | 11.19 |
+| Bottom | 7.25 | 3.29 | B 4.87 | A 6.45 | A 8.03 | B 9.61 | 11.19 |
+
+Both centroids lie at (7.24, 13.90).
+
+#### Extracted wiring
+
+`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` on the branch that added the pair gives these figures (areas include the n-well beyond the ring).
+
+| Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA and DB (fF each) | GA, GB (fF) |
+| --- | --- | --- | --- | --- | --- |
+| diff_pair_small | 17.48 by 9.50 | 201.05 | 20.79 | 4.15 | 7.01, 6.90 |
+| diff_pair_medium | 14.48 by 27.80 | 456.51 | 49.43 | 13.17 | 13.90, 13.90 |
+| diff_pair_large | 20.80 by 27.80 | 640.04 | 78.33 | 22.29 | 23.47, 23.47 |
+
+The net totals are summed from the extracted netlists. In the single row of the small cell only A fingers stand beside the dummies, so GA carries 0.11 fF more to NW than GB. The two-row cells cancel this, because the lower row starts with B.
