@@ -162,7 +162,7 @@ Both centroids lie at (7.24, 13.90).
 
 #### Extracted wiring
 
-`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` on the branch that added the pair gives these figures (areas include the n-well beyond the ring).
+`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit bc4cb72 gives these figures (areas include the n-well beyond the ring).
 
 | Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA and DB (fF each) | GA, GB (fF) |
 | --- | --- | --- | --- | --- | --- |
