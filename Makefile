@@ -13,11 +13,13 @@ STRINGS := triode_string_small triode_string_medium triode_string_large triode_s
 ARRAYS := mim_array_small mim_array_medium mim_array_large
 RINGS := substrate_ring_small substrate_ring_medium substrate_ring_large \
 	nwell_ring_small nwell_ring_medium nwell_ring_large
+PAIRS := diff_pair_small diff_pair_medium diff_pair_large
 
 STRING_LAYOUTS := $(STRINGS:%=build/gds/%.gds)
 ARRAY_LAYOUTS := $(ARRAYS:%=build/gds/%.gds)
 RING_LAYOUTS := $(RINGS:%=build/gds/%.gds)
-LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS)
+PAIR_LAYOUTS := $(PAIRS:%=build/gds/%.gds)
+LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
@@ -50,6 +52,9 @@ $(ARRAY_LAYOUTS) &: layout/mim_arrays.tcl lib/nipra/*.tcl
 
 $(RING_LAYOUTS) &: layout/rings.tcl lib/nipra/*.tcl
 	$(call draw,layout/rings.tcl,build/mag/rings,$(RING_LAYOUTS))
+
+$(PAIR_LAYOUTS) &: layout/pairs.tcl lib/nipra/*.tcl
+	$(call draw,layout/pairs.tcl,build/mag/pairs,$(PAIR_LAYOUTS))
 
 # Netlist schematics and testbenches
 netlists: tools $(NETLISTS)
