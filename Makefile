@@ -18,7 +18,7 @@ LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all tools layouts netlists prototype signoff test venv unit clean
+.PHONY: all tools layouts netlists prototype signoff check test venv unit clean
 
 all: signoff
 
@@ -44,6 +44,17 @@ $(STRING_LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
 
 $(ARRAY_LAYOUTS) &: layout/mim_arrays.tcl lib/nipra/*.tcl
 	$(call draw,layout/mim_arrays.tcl,build/mag/arrays,$(ARRAY_LAYOUTS))
+
+# Check rings and pair centroids in every built layout. Magic's own output goes
+# to build/check/structure.out, and the run fails unless the check exits cleanly
+# after its summary line.
+check: layouts
+	@mkdir -p build/check
+	@{ NIPRA_LAYOUTS="$(LAYOUTS)" NIPRA_TABLE=check/structure.txt NIPRA_CHECK_DIR=build/check NIPRA_MAGICRC=$(MAGICRC) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) check/structure.tcl </dev/null 2>&1; echo "structure exit $$?"; } \
+	  | tee build/check/structure.out | grep --line-buffered '^structure:'; \
+	grep -q '^structure: [0-9]* cells, ' build/check/structure.out && grep -qx 'structure exit 0' build/check/structure.out \
+	  || { echo "error: the structure check failed, see build/check/structure.out" >&2; exit 1; }
 
 # Netlist schematics and testbenches
 netlists: tools $(NETLISTS)
@@ -76,6 +87,7 @@ unit: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q tests
 
 test: unit
+	$(MAKE) check
 	$(MAKE) all
 
 clean:
