@@ -547,7 +547,7 @@ proc structure::main {} {
         } elseif {[dict get [dict get $table $cell] pending]} {
             set problems [list "built but marked pending in the table"]
         } elseif {![file isfile $gds] || ![file readable $gds] || [file size $gds] == 0} {
-            set problems [list "layout $gds missing or empty"]
+            set problems [list "layout missing or empty ($gds)"]
         } else {
             set row [dict get $table $cell]
             set output [structure::run_child $gds $cell [dict get $row pairs] [file join $folder $cell]]

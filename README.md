@@ -34,6 +34,7 @@ Other targets:
 | `make netlists` | Netlists every schematic and testbench into `build/xschem/` |
 | `make prototype` | Recomputes the Bessel sections, the Gaussian comparison and the sizing of section 4 into `build/prototype/` |
 | `make unit` | Runs the unit tests only |
+| `make check` | Runs the layout structure check on every built layout |
 
 ## Sign-off
 
@@ -45,6 +46,23 @@ Other targets:
 | `signoff/section4.toml` | section4, buffer and bias (none drawn yet) | `signoff/section4.limits.toml` |
 
 The limits files are equal copies of the locked specification, and are never edited here. `signoff/pending` lists what is open, one row each with its reason.
+
+### Layout structure check
+
+`make check` (also run by `make test`) reads every layout that `make layouts` builds, flattens and extracts it in Magic, and fails when a MOS device is not enclosed by a closed ring of its kind or when the two devices of a matched pair are too far apart. Each layout is checked in a Magic run of its own under `build/check/`, so a layout that Magic cannot read fails only its own line.
+
+An nmos must be enclosed by p+ substrate tap diffusion and a pmos by n+ tap diffusion (thick or thin oxide in both cases). The device is enclosed when no path leads from its channel to the outside of the ring through anything that is not tap diffusion of that kind. Pieces of a ring that touch only at a corner leave it open, and so does a gap of one grid step (0.005 um). Metal1 is ignored, so a ring that is closed only in metal1 is open.
+
+A pair is named by its two gate nets, found by their labels in the extracted layout. The centroid of each net is the mean of the channel centres of every device that it gates, weighted by channel area, and the distance between the two centroids is held to the tolerance of the pair.
+
+`check/structure.txt` gives one row per cell: the cell, `mos` or `none`, and any pairs with their tolerances in um. A built layout without a row fails, and so does a row whose layout is not built, unless the row ends in `pending` (a cell drawn on another branch). A pending row whose layout is built fails too. The check prints one line per cell and a summary, for example:
+
+```
+structure: triode_string_small ok, 7 devices in rings
+structure: 6 cells, 0 failed, 10 pending, no pair measured
+```
+
+A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.160 um apart, over the tolerance of 0.050 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
 
 ## Filter prototype
 
