@@ -62,7 +62,7 @@ structure: triode_string_small ok, 7 devices in rings
 structure: 6 cells, 0 failed, 10 pending, no pair measured
 ```
 
-A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.160 um apart, over the tolerance of 0.050 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
+A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
 
 ## Filter prototype
 
