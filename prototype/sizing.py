@@ -54,6 +54,7 @@ BUFFER_ROLES = {
              "Xcas_p_diode"],
 }
 IBIAS_A = 1e-6
+BUFFER_VIN_V = 0.8
 LOAD_C1_F = 6.35e-12
 LOAD_RX_OHM = 23.2e3
 PAIR_ROLE, FOLLOWER_ROLE = buffers.PAIR_ROLE, buffers.FOLLOWER_ROLE
@@ -355,6 +356,26 @@ def mismatch_parameters():
     return found
 
 
+def pair_gm_minimum(gm_by_corner, fu_by_corner, fu_min):
+    """(corner, gm) of the largest pair gm at which the loop bandwidth falls to fu_min.
+
+    The loop bandwidth is taken in proportion to the pair's gm at each corner."""
+    if not gm_by_corner or set(gm_by_corner) != set(fu_by_corner):
+        raise ValueError("the pair gm and the loop bandwidth need the same corners")
+    needed = {}
+    for name, gm in gm_by_corner.items():
+        fu = fu_by_corner[name]
+        if not all(math.isfinite(value) and value > 0 for value in (gm, fu, fu_min)):
+            raise ValueError(f"{name}: pair gm {gm}, loop bandwidth {fu} and minimum {fu_min} must be positive")
+        needed[name] = gm * fu_min / fu
+    return sizing_report.worst(needed, key=float)
+
+
+def folding_node_v(point, gate_v):
+    """Drain voltage of a pmos pair device from its gate voltage and the magnitudes of VGS and VDS."""
+    return gate_v + abs(point["vgs"]) - abs(point["vds"])
+
+
 def array_area_um2(unit_um, columns, rows, buses_per_side):
     """The drawn area of a mim_array cell: slots, dummy ring, plate buses on two sides and the substrate ring."""
     frame = ARRAY_RING_UM + ARRAY_MARGIN_UM + ARRAY_GAP_UM + ARRAY_DUMMY_UM + 0.6
@@ -543,6 +564,13 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
     a0_min_db = max(GAIN_MIN_DB, 20 * math.log10(100 / gain_error_max - 1))
     coefficients = mismatch_parameters()
     sigma, sigma_parts = offset_sigma_mv(devices, point, coefficients)
+    pair_in = next(device for device in devices.values() if device.role == PAIR_ROLE and device.gate == "in")
+    pair_gm = {name: result.devices[pair_in.name]["gm"] for name, result in buffer_results.items()}
+    gm_corner, gm_min = pair_gm_minimum(pair_gm, {name: result.fu for name, result in buffer_results.items()}, fu_min)
+    pair_corners = {name: {"gm_us": pair_gm[name] * 1e6,
+                           "gm_min_us": pair_gm[name] * fu_min / result.fu * 1e6,
+                           "fold_v": folding_node_v(result.devices[pair_in.name], BUFFER_VIN_V)}
+                    for name, result in buffer_results.items()}
     sigma_budget = OFFSET_LIMIT_MV / 3 / math.sqrt(2)
     pair = [device for device in devices.values() if device.role == PAIR_ROLE]
     others = math.sqrt(max(sigma ** 2 - sigma_parts[PAIR_ROLE] ** 2, 0.0))
@@ -600,6 +628,9 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
                          "vds_margin_v": abs(point[device.name]["vds"]) - abs(point[device.name]["vdss"])}
                         for device in devices.values()],
             "gm_pair_us": point[pair[0].name]["gm"] * 1e6,
+            "gm_pair_min_us": gm_min * 1e6,
+            "gm_pair_min_corner": gm_corner,
+            "pair_corners": pair_corners,
             "gm_follower_us": point[next(d.name for d in devices.values() if d.role == FOLLOWER_ROLE)]["gm"] * 1e6,
             "node_ff": node * 1e15,
             "follower_gain": follower_gain,
@@ -682,15 +713,23 @@ def restructured(doc):
              f"{doc['kit_section']['vc']:.3f} V. The single-pole model reads "
              f"{-doc['kit_section']['calibration_pct']:.2f} % of Q high against it, because it leaves out the load "
              "mirror's pole-zero pair, so every corner's Q is scaled by that run before the fraction is centred.", "",
+             f"The input pair's gm must be at least {buffer['gm_pair_min_us']:.1f} uS at every corner. At that gm "
+             f"the loop bandwidth falls to {buffer['fu_min_mhz']:.1f} MHz at {buffer['gm_pair_min_corner']}, when "
+             "the loop bandwidth is taken in proportion to the pair's gm at each corner. The hot corners run the "
+             f"buffer at the low bias rise of {RISE[0]:g}, so their gm is the least that a constant-gm bias gives. "
+             "The pair's drains sit at the folding nodes, whose voltage is given in the table below.", "",
              fmt(["Device", "Role", "W/L (um)", "ng", "Id (uA)", "gm (uS)", "gm/Id (1/V)", "Vds - Vdsat (V)"],
                  [[device["name"], device["role"], f"{device['w_um']:g}/{device['l_um']:g}", str(device["ng"]),
                    f"{device['id_ua']:.2f}", f"{device['gm_us']:.1f}", f"{device['gm_id']:.1f}",
                    f"{device['vds_margin_v']:.2f}"] for device in buffer["devices"]]), "",
              fmt(["Corner", "Loop bandwidth (MHz)", "Gain (dB)", "Phase margin (deg)", "Zout at f0 (Ohm)",
-                  "Density 100 kHz / 1 MHz (nV/rtHz)", "Buffer current (uA)"],
+                  "Density 100 kHz / 1 MHz (nV/rtHz)", "Buffer current (uA)", "Pair gm (uS)",
+                  "Pair gm at the minimum bandwidth (uS)", "Folding node (V)"],
                  [[name, f"{row['fu_mhz']:.1f}", f"{row['a0_db']:.1f}", f"{row['phase_margin']:.1f}",
                    f"{row['zout_ohm']:.0f}", f"{buffer['density_nv'][name]['100000']:.1f} / "
-                   f"{buffer['density_nv'][name]['1e+06']:.1f}", f"{row['buffer_ua']:.1f}"]
+                   f"{buffer['density_nv'][name]['1e+06']:.1f}", f"{row['buffer_ua']:.1f}",
+                   f"{buffer['pair_corners'][name]['gm_us']:.1f}", f"{buffer['pair_corners'][name]['gm_min_us']:.1f}",
+                   f"{buffer['pair_corners'][name]['fold_v']:.3f}"]
                   for name, row in corners.items()]), ""]
     split = buffer["noise_split"]["fast_hot"]
     text += ["Noise", "-----", "",
@@ -753,6 +792,8 @@ def main(argv=None):
     buffer = tidied["buffer"]
     progress(f"buffer: loop bandwidth at least {buffer['fu_min_mhz']} MHz, gain at least {buffer['a0_min_db']} dB, "
              f"predicted {buffer['fu_predicted_mhz']} MHz at typ_cold")
+    progress(f"pair gm at least {buffer['gm_pair_min_us']} uS ({buffer['gm_pair_min_corner']}), "
+             f"{buffer['pair_corners']['typ_cold']['gm_us']} uS at typ_cold")
     progress(f"offset sigma per buffer {tidied['offset']['sigma_mv']} mV of {tidied['offset']['budget_sigma_mv']} mV; "
              f"section area {tidied['area']['section_um2']} um2 of {tidied['area']['limit_um2']} um2")
     point = doc["design_point"]

@@ -212,3 +212,39 @@ def test_string_devices_match_the_schematic(size):
     own = re.findall(pattern, strings.string_devices(geometry))
     print(f"{geometry.name}: schematic {schematic}, sizing {own}")
     assert sorted(own) == sorted(schematic) and len(own) == geometry.units
+
+
+# Pair gm that the buffer needs
+
+@pytest.mark.parametrize("order", [["cold", "hot"], ["hot", "cold"]])
+def test_pair_gm_minimum_takes_the_largest_in_any_order(order):
+    """The corner whose loop bandwidth is lowest for its gm sets the minimum, whichever comes first."""
+    gm = {"cold": 120e-6, "hot": 130e-6}
+    fu = {"cold": 45e6, "hot": 40e6}
+    corner, value = sizing.pair_gm_minimum({name: gm[name] for name in order}, {name: fu[name] for name in order}, 26.5e6)
+    assert corner == "hot"
+    assert value == pytest.approx(130e-6 * 26.5 / 40)
+
+
+def test_pair_gm_minimum_at_the_bandwidth_itself():
+    """A corner that just meets the minimum bandwidth needs exactly its own gm."""
+    assert sizing.pair_gm_minimum({"typ": 100e-6}, {"typ": 26.5e6}, 26.5e6)[1] == pytest.approx(100e-6)
+
+
+@pytest.mark.parametrize("gm, fu", [
+    ({}, {}),
+    ({"typ": 1e-4}, {"hot": 4e7}),
+    ({"typ": 1e-4}, {"typ": 0.0}),
+    ({"typ": float("nan")}, {"typ": 4e7}),
+    ({"typ": -1e-4}, {"typ": 4e7}),
+])
+def test_pair_gm_minimum_refuses_bad_input(gm, fu):
+    with pytest.raises(ValueError):
+        sizing.pair_gm_minimum(gm, fu, 26.5e6)
+
+
+def test_folding_node_from_magnitudes():
+    """A pmos at 0.8 V on its gate with |VGS| 0.666 V and |VDS| 0.777 V has its drain at 0.689 V."""
+    for signs in (1, -1):
+        point = {"vgs": signs * 0.666, "vds": signs * 0.777}
+        assert sizing.folding_node_v(point, 0.8) == pytest.approx(0.689)
