@@ -76,11 +76,12 @@ def test_refused_options(tmp_path, ring, arguments, message):
     assert "generator error" in output and message in output, output[-2000:]
 
 
-@pytest.mark.xfail(reason="the ring procedures merge any option name into their defaults, so a misspelt option is ignored", strict=True)
 @pytest.mark.parametrize("ring, arguments", [
     ("substrate_ring", "0 0 2 2 widht 0.30"),
     ("nwell_ring", "0 0 2 2 oxide thin"),
+    ("substrate_ring", "0 0 2 2 width"),
 ])
 def test_unknown_option_refused(tmp_path, ring, arguments):
     written, output = draw(tmp_path, ring, arguments)
     assert not written and "generator error" in output, output[-2000:]
+    assert "unknown option" in output or "pairs" in output, output[-2000:]

@@ -9,7 +9,7 @@ namespace eval nipra {}
 #   well  0.62  n-well beyond the ring's outer edge (NW.e1); the enclosed HV
 #               p-diffusion then lies 0.62 um or more inside the well (NW.c1)
 proc nipra::nwell_ring {xlo ylo xhi yhi args} {
-    set opts [dict merge {width 0.50 space 1.00 well 0.62} $args]
+    set opts [nipra::ring_options nwell_ring {width 0.50 space 1.00 well 0.62} $args]
     dict with opts {}
     nipra::ring_check nwell_ring $xlo $ylo $xhi $yhi $width $space
     if {![string is double -strict $well] || $well < 0.62} {

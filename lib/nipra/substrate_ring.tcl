@@ -11,7 +11,7 @@ namespace eval nipra {}
 #   oxide thick hvpsd and hvpsc, the taps of the 3.3 V devices; thin gives psd
 #               and psc for a ring that encloses no device
 proc nipra::substrate_ring {xlo ylo xhi yhi args} {
-    set opts [dict merge {width 0.50 space 1.00 oxide thick} $args]
+    set opts [nipra::ring_options substrate_ring {width 0.50 space 1.00 oxide thick} $args]
     dict with opts {}
     nipra::ring_check substrate_ring $xlo $ylo $xhi $yhi $width $space
     switch -- $oxide {
@@ -23,6 +23,19 @@ proc nipra::substrate_ring {xlo ylo xhi yhi args} {
     set outer [nipra::ring_box $xlo $ylo $xhi $yhi $width $space]
     nipra::ring_paint {*}$outer $width {*}$layers
     return $outer
+}
+
+# Merge a ring's options into its defaults, refusing names it does not know
+proc nipra::ring_options {name defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$name: options come in name and value pairs, got '$arguments'"
+    }
+    foreach key [dict keys $arguments] {
+        if {![dict exists $defaults $key]} {
+            error "$name: unknown option '$key' (known: [dict keys $defaults])"
+        }
+    }
+    return [dict merge $defaults $arguments]
 }
 
 # Check a ring's box and sizes

@@ -133,7 +133,7 @@ Most of the coupling between the two C1 top plates comes from TopMetal2 lines th
 
 Each procedure draws a closed ring around a box, which is normally the extent of the enclosed diffusion. The ring's inner edge lies `space` outside the box, the ring is `width` wide, and the procedure returns the ring's outer box. The substrate ring is hvpsd with a row of hvpsc contacts under metal1 (psd and psc with `oxide thin`, for a ring that encloses no device). The n-well ring is hvnsd with hvnsc contacts under metal1, inside an n-well that reaches `well` beyond the ring and covers the whole inside. The caller labels the ring's metal1 as a port.
 
-The procedures refuse, with an `error` that starts with the procedure's name, a box corner or size that is not a number, an empty box, a `width` under 0.30 um (a 0.16 um contact with 0.07 um of diffusion on each side, Cnt.a and Cnt.c), a `space` under 0.21 um (Act.b), a `well` under 0.62 um (NW.e1) and an `oxide` other than thick or thin. Note that an option name they do not know is ignored rather than refused.
+The procedures refuse, with an `error` that starts with the procedure's name, a box corner or size that is not a number, an empty box, a `width` under 0.30 um (a 0.16 um contact with 0.07 um of diffusion on each side, Cnt.a and Cnt.c), a `space` under 0.21 um (Act.b), a `well` under 0.62 um (NW.e1) and an `oxide` other than thick or thin. An option name that they do not know, or an option without a value, is refused too.
 
 #### Size cells
 
