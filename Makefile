@@ -13,7 +13,7 @@ STRINGS := triode_string_small triode_string_medium triode_string_large triode_s
 ARRAYS := mim_array_small mim_array_medium mim_array_large
 RINGS := substrate_ring_small substrate_ring_medium substrate_ring_large \
 	nwell_ring_small nwell_ring_medium nwell_ring_large
-PAIRS := diff_pair_small diff_pair_medium diff_pair_large
+PAIRS := diff_pair_small diff_pair_medium diff_pair_large diff_pair_nmos
 
 STRING_LAYOUTS := $(STRINGS:%=build/gds/%.gds)
 ARRAY_LAYOUTS := $(ARRAYS:%=build/gds/%.gds)

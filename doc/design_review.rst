@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of the first release went through two design reviews before any part was drawn. The first found R1 to R11, and the second, a reading of the plan and the specification without simulation, found R12 and R13. Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
+The plan of the first release went through two design reviews before any part was drawn. The first found R1 to R11, and the second, a reading of the plan and the specification without simulation, found R12 and R13. R14 was found while the differential pair's testbench was written (release step 3). Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
 
 The figures quoted for R3 and R11 come from the string testbench (``xschem/string_tb.sch``) on the extracted string cells at the six corners, in ``signoff run signoff/primitives.toml`` as run by ``.ci/run`` for the commit that added the string (release step 1). ``build/signoff/primitives/spec/values.csv`` holds every value of that run. The figures quoted for R1 to R4 as sizing figures come from ``make prototype`` (``prototype/sizing.py``) in the commit that added the sizing (release step 2), and ``prototype/sizing.json`` and ``doc/sizing.rst`` hold every value of that run.
 
@@ -53,7 +53,7 @@ Findings
      - high
      - The buffer is its own cell with a loop-bandwidth row at the minimum that the sizing script derives, and the fault fails that row.
      - Fault copy at typ_cold and slow_hot, with loop bandwidth and q_error before and after.
-     - Open until the buffer (step 4). The sizing's minimum loop bandwidth, where Q rises 2 % over its typical value, is 26.5 MHz. A copy of the first-cut buffer with its pair W quartered, run once with the sizing's loop bench at the six corners, still gives 29.4 to 29.8 MHz against 44.8 to 45.2 MHz. Its phase margin rises from 68 to 76 degrees, which suggests that the folding nodes' pole moves up as they lose most of the pair's drain capacitance and offsets part of the loss of gm. A loop-bandwidth row at the minimum alone would therefore miss the fault, and the buffer's rows must catch it another way.
+     - Open until the buffer (step 4). The sizing's minimum loop bandwidth, where Q rises 2 % over its typical value, is 26.5 MHz. A copy of the first-cut buffer with its pair W quartered, run once with the sizing's loop bench at the six corners, still gives 29.4 to 29.8 MHz against 44.8 to 45.2 MHz. Its phase margin rises from 68 to 76 degrees, which suggests that the folding nodes' pole moves up as they lose most of the pair's drain capacitance and offsets part of the loss of gm. A loop-bandwidth row at the minimum alone would therefore miss the fault, and the buffer's rows must catch it another way. The pair's own gm row (at least 76.45 uS, the pair gm at which the loop bandwidth falls to that minimum) would miss it as well: one 10/0.5 device of the quartered pair at 7 uA gives 81.0 uS at typ_cold in one kit-model run, because gm/Id rises as the device moves toward weak inversion.
    * - R7
      - With one C1 unit removed from one half, the differential response averages it with the healthy half.
      - high
@@ -96,6 +96,12 @@ Findings
      - IBIAS_* feeds only diode-connected mirror inputs inside the section, every buffer branch draws from section VDD, and the op testbench also reports the IBIAS_* current.
      - op testbench and the buffer schematic (steps 4 and 5). The rule is in ``doc/section4.rst`` and in the reason of the supply-current row in ``signoff/pending``.
      - Open until the buffer and the op testbench exist.
+   * - R14
+     - The sizing estimates the buffer's offset from the kit's threshold mismatch alone (A_VT over the square root of the gate area), which gives 1.43 mV of sigma. The kit also varies L by 3 nm per device, which is not scaled by area and adds about 1.1 mV to a pair of L = 0.5 um.
+     - low
+     - The pair testbench measures the offset over 30 fixed-seed samples with the whole mismatch model, and the hand estimate in ``tests/test_pair_bench.py`` adds the L, W and mobility terms, each turned into an input voltage by a kit-model run.
+     - Offset rows offset_small, offset_medium and offset_large of the pair testbench, within +-14.13 mV at 3 sigma, and the hand estimate within 0.7 to 1.4 times the 30-sample sigma on the schematic.
+     - Covered for the pair. On the schematic the medium pair reads 1.99 mV of sigma against 1.79 mV by the fuller estimate (A_VT alone 1.42 mV). On the extracted pair it reads 1.2 mV, because the four fingers are four devices with their own L draws. The budget of 4.71 mV holds either way. The sizing's minimum pair area of 1.8 um2 per device comes from A_VT alone, so it is optimistic, and the buffer's offset row on the section (step 5) remains the binding figure.
 
 Faults of the string
 --------------------
@@ -106,3 +112,8 @@ Faults of the MIM array
 -----------------------
 
 ``tests/faults/c1_unit_removed.patch`` removes one C1P unit from the large array in the layout and the schematic alike. The MIM testbench keeps the drawn ratio of six units and a fraction, so the row ratio_err_large_p reads -15.8 % at every corner and fails (``.ci/run`` at commit 1a81506). The plan's entries for the same fault on the section (q_error through the faulted half, R7) stay open until the section exists.
+
+Faults of the differential pair
+-------------------------------
+
+Two planted faults of the medium pair are caught by the layout structure check (``make check``), which is the command of their ``[[fault]]`` entries. ``tests/faults/guard_ring_gone.patch`` draws the medium pair without its n-well ring. The check prints ``not enclosed by an n-well ring`` for all 12 devices, and in a copy run with ``signoff run --only drc,lvs`` the same fault also fails DRC (LU.a, no n-well tie within 20 um) and LVS (the port NW has no label). ``tests/faults/pair_aabb.patch`` reorders the pair to AABB in both rows, and the check reads the centroids 3.160 um apart against its 0.050 um tolerance. That copy passes DRC and LVS. The cases that the check does not see are listed in the README under the layout structure check.

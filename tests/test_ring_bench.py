@@ -11,7 +11,7 @@ import spice
 
 SCRIPT = spice.ROOT / "xschem/ring_tb.py"
 CASE = spice.ROOT / "tests/cases/ring_body.spice"
-FIXTURES = spice.ROOT / "tests/fixtures"
+EXTRACTED = spice.ROOT / "build/extracted"
 
 
 def run(tmp_path, cell, netlist, header=None):
@@ -26,6 +26,17 @@ def run(tmp_path, cell, netlist, header=None):
     output = result.stdout + result.stderr
     match = re.search(r"^body_ohm = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE)
     return result.returncode, output, float(match[1]) if match else None
+
+
+def extract(cell):
+    """Draw the ring cells and extract one with signoff, as the sign-off run does."""
+    print(f"drawing the layouts and extracting {cell}", flush=True)
+    for command in (["make", "-s", "layouts", "netlists"], ["signoff", "extract", "signoff/primitives.toml", cell]):
+        result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=600)
+        assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"signoff extract wrote no {path}"
+    return path
 
 
 def value_of(text):
@@ -85,7 +96,7 @@ def test_hand_case(tmp_path):
 @pytest.mark.parametrize("cell", ["nwell_ring_medium", "substrate_ring_large"])
 def test_extracted_against_nodal_solution(tmp_path, cell):
     """The bench's figure equals a nodal solution of the same extracted resistors."""
-    path = FIXTURES / f"{cell}.spice"
+    path = extract(cell)
     code, output, value = run(tmp_path, cell, path)
     assert code == 0, output[-2000:]
     solved = nodal_resistance(path, cell)

@@ -2,7 +2,7 @@
 
 Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
 
-This release holds the filter prototype, the sizing of section 4 with a first-cut buffer, and two primitives signed off at three sizes each: the triode MOS-resistor string and the cap_cmim unit array. The other primitives, the buffer, the section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+This release holds the filter prototype, the sizing of section 4 with a first-cut buffer, and five primitives signed off at three sizes each: the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, and the common-centroid differential pair. A layout structure check guards the rings and the pair's centroids. The cascode mirror, the buffer, the section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -42,7 +42,7 @@ Other targets:
 
 | Configuration | Cells | Limits |
 | --- | --- | --- |
-| `signoff/primitives.toml` | The size cells of the string and the MIM array | `signoff/primitives.limits.toml` |
+| `signoff/primitives.toml` | The size cells of the string (and one wide geometry), the MIM array, the two guard rings and the differential pair | `signoff/primitives.limits.toml` |
 | `signoff/section4.toml` | section4, buffer and bias (none drawn yet) | `signoff/section4.limits.toml` |
 
 The limits files are equal copies of the locked specification, and are never edited here. `signoff/pending` lists what is open, one row each with its reason.
@@ -59,10 +59,23 @@ A pair is named by its two gate nets, found by their labels in the extracted lay
 
 ```
 structure: triode_string_small ok, 7 devices in rings
-structure: 6 cells, 0 failed, 10 pending, no pair measured
+structure: diff_pair_medium ok, 12 devices in rings, GA/GB centroids 0.000 um apart (tolerance 0.050 um)
+structure: 16 cells, 0 failed, 0 pending, worst pair offset 0.000 um in diff_pair_small (GA/GB)
 ```
 
 A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
+
+The two planted faults of the medium pair are caught only by this check, and each is a `[[fault]]` entry whose command is `make check`. `tests/faults/guard_ring_gone.patch` draws the medium pair without its n-well ring, and the check prints `not enclosed by an n-well ring`. `tests/faults/pair_aabb.patch` reorders the medium pair to AABB in both rows, and the check prints `GA/GB centroids 3.160 um apart, over the tolerance of 0.050 um`. Both were caught in the sign-off run quoted under the differential pair below.
+
+The check does not see these cases, which pass it:
+
+- a ring closed in diffusion whose metal1 is broken, or that is not connected to its port or net;
+- a device enclosed by a ring that was drawn for another device, or one ring around many devices (no spacing and no one-ring-per-device rule);
+- an nmos inside an n-well ring that lies inside a substrate ring, and a pmos whose own n-well does not join the ring's well;
+- thin-oxide tap rings (psd, nsd) around the 3.3 V devices;
+- pairs with mirrored fingers, other source and drain orientations, unequal finger counts or areas with a common centroid (three A fingers around one B), and missing dummies.
+
+On a tie the summary names the first pair in layout order. A Magic run that hangs is not stopped, because the check sets no time limit.
 
 ## Filter prototype
 
@@ -174,6 +187,59 @@ The worst design VC is 2.63 V (small string, slow_hot), 0.37 V inside the bindin
 
 Each size has one binding row, that its design resistance is reached with VC at or below 3.0 V at every corner, which leaves 0.3 V of the 3.3 V window for the capacitor corner and the buffer. The other figures have stretch rows. The planted fault `tests/faults/string_l_double.patch` doubles L in every string and must fail the binding row of each size.
 
+## Guard rings
+
+`lib/nipra/substrate_ring.tcl` and `lib/nipra/nwell_ring.tcl` each draw a closed ring around a box: p+ tap diffusion with a contact row and metal1 as the substrate tie (VSS), or n+ tap diffusion with contacts and metal1 in an n-well as the well's body tie, which is a port of its own. Their defaults (0.50 um wide, 1.00 um from the enclosed diffusion, 0.62 um of well beyond the n-well ring) follow the kit's rules for the 3.3 V devices, and each procedure names the rules that set them. Every substrate ring in the library, the string's and the MIM array's included, is drawn by `nipra::substrate_ring`. The string's geometry did not change when it moved to the procedure: a layout comparison of the three string cells before and after found no difference, and the string rows read the same values as before in the run below.
+
+| Size cell | Enclosed device | Ring, outer (um) | Ports |
+| --- | --- | --- | --- |
+| substrate_ring_small, _medium, _large | One sg13_hv_nmos of W/L 1/0.5 | 4.18 x 4.00, 5.18 x 5.00 (1.0 um wide), 9.00 x 9.00 | D G S VSS |
+| nwell_ring_small, _medium, _large | One sg13_hv_pmos of W/L 1/0.5 | as the substrate rings | D G S NW |
+
+The command bench `xschem/ring_tb.py` drives 100 uA into the body node of the enclosed device in the extracted netlist, with every port grounded, and reads the resistance to the ring's port. The binding row of each size allows 50 Ohm, so that 1 mA of body current lifts the body by 50 mV at most. The extraction holds the ring's metal1, contacts and diffusion, and the n-well, but not the substrate's spreading resistance, so the figure is the ring's share of the tie only and is the same at every corner.
+
+| Size cell | Body to port (Ohm) |
+| --- | --- |
+| substrate_ring_small | 8.66 |
+| substrate_ring_medium | 8.44 |
+| substrate_ring_large | 32.08 |
+| nwell_ring_small | 1.17 |
+| nwell_ring_medium | 1.08 |
+| nwell_ring_large | 0.75 |
+
+The string generator also draws long-L geometries clean now. With w = 20 um, l = 10 um and 12 units the dummies' metal1 straps are wider than 5 um, and two M1.f errors appeared beside them, so the gap beside a dummy grows from 0.40 to 0.60 um when its strap is wider than 5 um (l above 4.32 um). The three sizes keep their 0.40 um gap. That geometry is kept as the cell `triode_string_wide`, which the sign-off holds clean in DRC, LVS and PEX without bench rows.
+
+## Differential pair
+
+`lib/nipra/diff_pair.tcl` splits two matched devices into single-finger sg13_hv_pmos devices (sg13_hv_nmos as an option) placed in common centroid from a pattern of A and B, with a dummy at each row end, a shared source, and gates and drains routed on mirrored metal2 tracks and metal3 risers. The pmos pair is enclosed by an n-well ring, whose metal1 is the body port NW. `lib/nipra/README.md` describes the routing and the refusals.
+
+| Size cell | Per device | Pattern (top row first) | Ports |
+| --- | --- | --- | --- |
+| diff_pair_small | W/L 10/1, 2 fingers | ABBA | GA GB DA DB S NW |
+| diff_pair_medium | W/L 40/0.5, 4 fingers (the buffer's input pair) | ABBA over BAAB | GA GB DA DB S NW |
+| diff_pair_large | W/L 80/0.5, 8 fingers | ABBAABBA over BAABBAAB | GA GB DA DB S NW |
+
+The testbench `xschem/pair_tb.sch` runs the three pairs with the body on the source, the inputs at the section's 0.8 V common mode and the drains held at 0.69 V, the folding-node voltage of the sizing's typ_cold run. The tail is the buffer's 14 uA, raised 1.30 times at 50 degC and above, the low rise with which the sizing runs its hot corners. It sweeps the differential input over +-50 mV and prints gm (the slope of I_A - I_B at zero input, one device's gm), gm/Id at half the tail, and the input offset at which the drain currents are equal.
+
+The medium pair has two binding rows. Its gm must be at least 76.45 uS at every corner, the sizing's pair gm at which the buffer's loop bandwidth falls to its 26.5 MHz minimum (the largest over the corners, at fast_hot). Its offset over 30 fixed-seed mismatch samples at typ_cold and typ_hot must lie within +-14.13 mV at 3 sigma, which is three times the sizing's per-buffer sigma budget (20 mV / 3 / sqrt(2)) less the sinks' and loads' parts. The other pair sizes have the same offset rows, and gm and gm/Id have stretch rows.
+
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, COMMITRUN (`build/signoff/primitives/spec/values.csv` of that run).
+
+| Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| gm, medium (uS) | 126.7 | 127.0 | 124.5 | 124.9 | 128.8 | 129.0 |
+| gm/Id, medium (1/V) | 18.1 | 14.0 | 17.8 | 13.7 | 18.4 | 14.2 |
+| gm, small (uS) | 61.8 | 60.6 | 60.5 | 59.2 | 63.2 | 61.9 |
+| gm, large (uS) | 149.4 | 148.4 | 147.2 | 146.3 | 151.7 | 150.5 |
+
+| Offset, mean and 3 sigma over 30 samples (mV) | typ_cold | typ_hot |
+| --- | --- | --- |
+| diff_pair_small | -5.42 to +5.78 | -5.40 to +5.74 |
+| diff_pair_medium | -4.11 to +3.07 | -4.10 to +3.07 |
+| diff_pair_large | -3.70 to +3.49 | -3.68 to +3.48 |
+
+The small pair misses its gm stretch row (59.2 to 63.2 uS against 76.45 uS), because it is not drawn for the buffer. `tests/test_pair_bench.py` holds the bench's gm of each size within 3 % of one kit-model device's gm at the same bias, and its offset sigma over 30 schematic samples within 0.7 to 1.4 times a hand estimate from the kit's mismatch parameters and the gate area (design review R14). The extracted medium pair reads a sigma of 1.2 mV against 2.0 mV on the schematic, because its four fingers are four devices in the extracted netlist, and the kit's length mismatch of each averages out.
+
 ## CI time
 
 `.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The parts were timed on 2026-12-20 in a clean clone of commit e0116e9 with an empty HOME, pinned to two cores (`taskset -c 0,1`), each part on its own, and the whole `.ci/run` in a second clean clone of the same commit.
@@ -201,5 +267,6 @@ The budget is 60 minutes on two cores, of which the primitives may take 12 and s
 | layout/ | Build scripts that call the generators for every size cell |
 | xschem/ | Schematics, symbols and testbenches |
 | signoff/ | Configurations, limits copies and the pending list |
+| check/ | The layout structure check and its table of cells and pairs |
 | tests/ | Unit tests, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | The design review table (`doc/design_review.rst`), the bias rules of section 4 (`doc/section4.rst`) and the sizing page (`doc/sizing.rst`, generated) |

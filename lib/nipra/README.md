@@ -163,7 +163,7 @@ The area is the sign-off's figure, which includes the ring's thick-oxide layer o
 
 Each size has one binding row, a body-to-port resistance of at most 50 Ohm, so that 1 mA of body current lifts the body by 50 mV at most, far below the 0.6 V at which the source junction starts to conduct. The figure is the same at every corner, because the extracted resistances do not follow the corner.
 
-These figures come from `signoff run signoff/primitives.toml --only drc,lvs,pex,spec -j 2` on the extracted cells (`build/signoff/primitives/spec/values.csv`). Every corner gave the same value.
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, COMMITRUN (`build/signoff/primitives/spec/values.csv` of that run). Every corner gave the same value.
 
 | Size cell | Body to port (Ohm) |
 | --- | --- |
