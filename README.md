@@ -60,7 +60,7 @@ A pair is named by its two gate nets, found by their labels in the extracted lay
 ```
 structure: triode_string_small ok, 7 devices in rings
 structure: diff_pair_medium ok, 12 devices in rings, GA/GB centroids 0.000 um apart (tolerance 0.050 um)
-structure: 16 cells, 0 failed, 0 pending, worst pair offset 0.000 um in diff_pair_small (GA/GB)
+structure: 17 cells, 0 failed, 0 pending, worst pair offset 0.000 um in diff_pair_small (GA/GB)
 ```
 
 A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
@@ -218,6 +218,7 @@ The string generator also draws long-L geometries clean now. With w = 20 um, l =
 | diff_pair_small | W/L 10/1, 2 fingers | ABBA | GA GB DA DB S NW |
 | diff_pair_medium | W/L 40/0.5, 4 fingers (the buffer's input pair) | ABBA over BAAB | GA GB DA DB S NW |
 | diff_pair_large | W/L 80/0.5, 8 fingers | ABBAABBA over BAABBAAB | GA GB DA DB S NW |
+| diff_pair_nmos | sg13_hv_nmos, W/L 20/1, 4 fingers, in a substrate ring | ABBA over BAAB | GA GB DA DB S VSS |
 
 The testbench `xschem/pair_tb.sch` runs the three pairs with the body on the source, the inputs at the section's 0.8 V common mode and the drains held at 0.69 V, the folding-node voltage of the sizing's typ_cold run. The tail is the buffer's 14 uA, raised 1.30 times at 50 degC and above, the low rise with which the sizing runs its hot corners. It sweeps the differential input over +-50 mV and prints gm (the slope of I_A - I_B at zero input, one device's gm), gm/Id at half the tail, and the input offset at which the drain currents are equal.
 
@@ -238,7 +239,7 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted c
 | diff_pair_medium | -4.11 to +3.07 | -4.10 to +3.07 |
 | diff_pair_large | -3.70 to +3.49 | -3.68 to +3.48 |
 
-The small pair misses its gm stretch row (59.2 to 63.2 uS against 76.45 uS), because it is not drawn for the buffer. `tests/test_pair_bench.py` holds the bench's gm of each size within 3 % of one kit-model device's gm at the same bias, and its offset sigma over 30 schematic samples within 0.7 to 1.4 times a hand estimate from the kit's mismatch parameters and the gate area (design review R14). The extracted medium pair reads a sigma of 1.2 mV against 2.0 mV on the schematic, because its four fingers are four devices in the extracted netlist, and the kit's length mismatch of each averages out.
+The nmos pair has no bench rows, and the sign-off holds it clean in DRC, LVS and PEX and the layout check holds its centroids. The small pair misses its gm stretch row (59.2 to 63.2 uS against 76.45 uS), because it is not drawn for the buffer. `tests/test_pair_bench.py` holds the bench's gm of each size within 3 % of one kit-model device's gm at the same bias, and its offset sigma over 30 schematic samples within 0.7 to 1.4 times a hand estimate from the kit's mismatch parameters and the gate area (design review R14). The extracted medium pair reads a sigma of 1.2 mV against 2.0 mV on the schematic, because its four fingers are four devices in the extracted netlist, and the kit's length mismatch of each averages out.
 
 ## CI time
 

@@ -202,6 +202,7 @@ The generator refuses, with an `error` that starts with `diff_pair:`, an unknown
 | diff_pair_small | sg13_hv_pmos | 2, 5 by 1.0 | w=10u l=1u ng=2 | `ABBA` |
 | diff_pair_medium | sg13_hv_pmos | 4, 10 by 0.5 | w=40u l=0.5u ng=4 | `ABBA` `BAAB` |
 | diff_pair_large | sg13_hv_pmos | 8, 10 by 0.5 | w=80u l=0.5u ng=8 | `ABBAABBA` `BAABBAAB` |
+| diff_pair_nmos | sg13_hv_nmos | 4, 5 by 1.0 | w=20u l=1u ng=4 | `ABBA` `BAAB` |
 
 The medium cell is the input pair of the first-cut buffer. Its fingers are placed at these channel centres, in um from the outer corner of the ring.
 
@@ -221,5 +222,7 @@ Both centroids lie at (7.24, 13.90).
 | diff_pair_small | 17.48 by 9.50 | 201.05 | 20.79 | 4.15 | 7.01, 6.90 |
 | diff_pair_medium | 14.48 by 27.80 | 456.51 | 49.43 | 13.17 | 13.90, 13.90 |
 | diff_pair_large | 20.80 by 27.80 | 640.04 | 78.33 | 22.29 | 23.47, 23.47 |
+
+The nmos cell `diff_pair_nmos` was added later. In the sign-off run COMMITRUN its area is 330.49 um2 and its wiring 40.80 fF.
 
 The net totals are summed from the extracted netlists. In the single row of the small cell only A fingers stand beside the dummies, so GA carries 0.11 fF more to NW than GB. The two-row cells cancel this, because the lower row starts with B.
