@@ -189,7 +189,7 @@ Each size has one binding row, that its design resistance is reached with VC at 
 
 ## Guard rings
 
-`lib/nipra/substrate_ring.tcl` and `lib/nipra/nwell_ring.tcl` each draw a closed ring around a box: p+ tap diffusion with a contact row and metal1 as the substrate tie (VSS), or n+ tap diffusion with contacts and metal1 in an n-well as the well's body tie, which is a port of its own. Their defaults (0.50 um wide, 1.00 um from the enclosed diffusion, 0.62 um of well beyond the n-well ring) follow the kit's rules for the 3.3 V devices, and each procedure names the rules that set them. Every substrate ring in the library, the string's and the MIM array's included, is drawn by `nipra::substrate_ring`. The string's geometry did not change when it moved to the procedure: a layout comparison of the three string cells before and after found no difference, and the string rows read the same values as before in the run below.
+`lib/nipra/substrate_ring.tcl` and `lib/nipra/nwell_ring.tcl` each draw a closed ring around a box: p+ tap diffusion with a contact row and metal1 as the substrate tie (VSS), or n+ tap diffusion with contacts and metal1 in an n-well as the well's body tie, which is a port of its own. Their defaults (0.50 um wide, 1.00 um from the enclosed diffusion, 0.62 um of well beyond the n-well ring) follow the kit's rules for the 3.3 V devices, and each procedure names the rules that set them. Every substrate ring in the library, the string's and the MIM array's included, is drawn by `nipra::substrate_ring`. The string's geometry did not change when it moved to the procedure: a layout comparison of the three string cells before and after found no difference, and in the sign-off run of `.ci/run` in a clean clone of commit c01f869 every string row reads the values of the table under the triode string below, to the digits given there.
 
 | Size cell | Enclosed device | Ring, outer (um) | Ports |
 | --- | --- | --- | --- |
@@ -224,7 +224,7 @@ The testbench `xschem/pair_tb.sch` runs the three pairs with the body on the sou
 
 The medium pair has two binding rows. Its gm must be at least 76.45 uS at every corner, the sizing's pair gm at which the buffer's loop bandwidth falls to its 26.5 MHz minimum (the largest over the corners, at fast_hot). Its offset over 30 fixed-seed mismatch samples at typ_cold and typ_hot must lie within +-14.13 mV at 3 sigma, which is three times the sizing's per-buffer sigma budget (20 mV / 3 / sqrt(2)) less the sinks' and loads' parts. The other pair sizes have the same offset rows, and gm and gm/Id have stretch rows.
 
-These figures come from `signoff run signoff/primitives.toml` on the extracted cells, COMMITRUN (`build/signoff/primitives/spec/values.csv` of that run).
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit c01f869 (`build/signoff/primitives/spec/values.csv` of that run).
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -243,19 +243,19 @@ The nmos pair has no bench rows, and the sign-off holds it clean in DRC, LVS and
 
 ## CI time
 
-`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The parts were timed on 2026-12-20 in a clean clone of commit e0116e9 with an empty HOME, pinned to two cores (`taskset -c 0,1`), each part on its own, and the whole `.ci/run` in a second clean clone of the same commit.
+`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The whole `.ci/run` was timed on 2026-12-20 in a clean clone of commit c01f869 with an empty HOME, pinned to two cores (`taskset -c 0,1`). The parts were timed each on its own in a second clean clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on.
 
 | Part | Time |
 | --- | --- |
-| System packages (apt-get, already installed) | 5 s |
-| Python environment (`make venv`, empty HOME, packages from PyPI) | 39 s |
-| Layouts (`make layouts`, six cells) | 2 s |
-| Netlists (`make netlists`) | 1 s |
-| Prototype (`make prototype`, the sizing's kit-model runs included) | 73 s |
-| Unit tests (`make unit`, 139 tests at the timed commit) | 60 s |
-| Sign-off of the primitives, faults and mismatch samples included | 79 s |
-| Sign-off of section 4 (nothing drawn yet) | 1 s |
-| Whole `.ci/run` | 243 s |
+| Python environment (`make venv`, empty HOME, packages from PyPI) | 33 s |
+| Layouts (`make layouts`, 17 cells) | 4 s |
+| Netlists (`make netlists`) | 2 s |
+| Prototype (`make prototype`, the sizing's kit-model runs included) | 62 s |
+| Unit tests (`make unit`, 281 tests) | 168 s |
+| Layout structure check (`make check`) | 15 s |
+| Sign-off of the primitives, faults and mismatch samples included | 206 s |
+| Sign-off of section 4 (nothing drawn yet) | 2 s |
+| Whole `.ci/run` | 493 s |
 
 The budget is 60 minutes on two cores, of which the primitives may take 12 and section 4 with its bias 25.
 

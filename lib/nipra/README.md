@@ -163,7 +163,7 @@ The area is the sign-off's figure, which includes the ring's thick-oxide layer o
 
 Each size has one binding row, a body-to-port resistance of at most 50 Ohm, so that 1 mA of body current lifts the body by 50 mV at most, far below the 0.6 V at which the source junction starts to conduct. The figure is the same at every corner, because the extracted resistances do not follow the corner.
 
-These figures come from `signoff run signoff/primitives.toml` on the extracted cells, COMMITRUN (`build/signoff/primitives/spec/values.csv` of that run). Every corner gave the same value.
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit c01f869 (`build/signoff/primitives/spec/values.csv` of that run). Every corner gave the same value.
 
 | Size cell | Body to port (Ohm) |
 | --- | --- |
@@ -223,6 +223,6 @@ Both centroids lie at (7.24, 13.90).
 | diff_pair_medium | 14.48 by 27.80 | 456.51 | 49.43 | 13.17 | 13.90, 13.90 |
 | diff_pair_large | 20.80 by 27.80 | 640.04 | 78.33 | 22.29 | 23.47, 23.47 |
 
-The nmos cell `diff_pair_nmos` was added later. In the sign-off run COMMITRUN its area is 330.49 um2 and its wiring 40.80 fF.
+The nmos cell `diff_pair_nmos` was added later. In the sign-off run as `.ci/run` ran it in a clean clone of commit c01f869 its area is 330.49 um2 and its wiring 40.80 fF.
 
 The net totals are summed from the extracted netlists. In the single row of the small cell only A fingers stand beside the dummies, so GA carries 0.11 fF more to NW than GB. The two-row cells cancel this, because the lower row starts with B.
