@@ -39,6 +39,11 @@ def bench(name):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text())
 
 
+def cells_removed(deck, prefix):
+    """The bench without xschem's copies of the cells whose names start with prefix, as signoff runs it."""
+    return re.sub(rf"(?ims)^\.subckt {prefix}\w+ .*?^\.ends\s*$", "", deck)
+
+
 def with_include(deck, path):
     """Put an include right after the title line, so that its subcircuits are defined first."""
     title, _, rest = deck.partition("\n")

@@ -42,17 +42,12 @@ def kit(cap):
                for count, width, length in CELLS[cap])
 
 
-def own_cells_removed(deck):
-    """The bench without xschem's copies of the arrays, as signoff runs it."""
-    return re.sub(r"(?ims)^\.subckt mim_array_\w+ .*?^\.ends\s*$", "", deck)
-
-
 def ideal_deck(tmp_path, values):
     case = CASE.read_text()
     params = "".join(f".param {name}={value:.9e}\n" for name, value in values.items())
     case = re.sub(r"(?m)^\.param .*\n", "", case).replace("\n.subckt", params + "\n.subckt", 1)
     (tmp_path / "ideal.spice").write_text(case)
-    return spice.with_include(own_cells_removed(spice.bench("mim_tb")), tmp_path / "ideal.spice")
+    return spice.with_include(spice.cells_removed(spice.bench("mim_tb"), "mim_array_"), tmp_path / "ideal.spice")
 
 
 def ideal_values(errors, bottoms=None):
@@ -121,7 +116,7 @@ def test_largest_bottom_plate(tmp_path, largest):
 
 
 def test_missing_include_fails(tmp_path):
-    deck = spice.with_include(own_cells_removed(spice.bench("mim_tb")), tmp_path / "absent.spice")
+    deck = spice.with_include(spice.cells_removed(spice.bench("mim_tb"), "mim_array_"), tmp_path / "absent.spice")
     code, output, figures = spice.run(deck, tmp_path)
     assert code != 0 or "ratio_err_pct_large_p" not in figures
 
@@ -193,7 +188,7 @@ def test_large_array_against_hand_values(tmp_path):
     deck = spice.bench("mim_tb")
     for size in CAPACITORS:
         deck = spice.with_include(deck, spice.ROOT / f"build/xschem/mim_array_{size}.spice")
-    code, output, figures = spice.run(own_cells_removed(deck), tmp_path)
+    code, output, figures = spice.run(spice.cells_removed(deck, "mim_array_"), tmp_path)
     assert code == 0, output[-2000:]
     for cap, cells in schematic_cells("large").items():
         hand = sum(m * (1.5 * w * l + 0.04 * 2 * (w + l)) for w, l, m in cells) / 1e3

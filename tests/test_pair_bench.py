@@ -23,11 +23,6 @@ CASE = spice.ROOT / "tests/cases/ideal_pairs.spice"
 SAMPLES = 30
 
 
-def own_cells_removed(deck):
-    """The bench without xschem's copies of the pairs, as signoff runs it."""
-    return re.sub(r"(?ims)^\.subckt diff_pair_\w+ .*?^\.ends\s*$", "", deck)
-
-
 def bench_params():
     """The .param values of the bench's code block."""
     values = {}
@@ -49,7 +44,7 @@ def ideal_deck(tmp_path, gm=None, dv=None, temp=27):
     for size, value in (dv or {}).items():
         case = re.sub(rf"\bdv_{size}=\S+", f"dv_{size}={value:.9e}", case)
     (tmp_path / "ideal.spice").write_text(case)
-    deck = spice.with_include(own_cells_removed(spice.bench("pair_tb")), tmp_path / "ideal.spice")
+    deck = spice.with_include(spice.cells_removed(spice.bench("pair_tb"), "diff_pair_"), tmp_path / "ideal.spice")
     return at_temperature(deck, temp)
 
 
@@ -87,7 +82,7 @@ def test_tail_rises_from_the_hot_limit(tmp_path, temp, tail_ua):
 
 
 def test_missing_pair_netlist_fails(tmp_path):
-    deck = spice.with_include(own_cells_removed(spice.bench("pair_tb")), tmp_path / "absent.spice")
+    deck = spice.with_include(spice.cells_removed(spice.bench("pair_tb"), "diff_pair_"), tmp_path / "absent.spice")
     code, output, figures = spice.run(deck, tmp_path)
     assert code != 0 or "gm_us_medium" not in figures
 
