@@ -385,14 +385,9 @@ proc structure::read_table {path} {
         set cell [lindex $words 0]
         set devices [lindex $words 1]
         set words [lrange $words 2 end]
-        set pending 0
-        if {[lindex $words end] eq "pending"} {
-            set pending 1
-            set words [lrange $words 0 end-1]
-        }
         if {$devices ni {mos none} || [llength $words] % 2 != 0} {
             close $file
-            error "table line $number is not 'cell mos|none ?NET/NET tolerance_um ...? ?pending?': $line"
+            error "table line $number is not 'cell mos|none ?NET/NET tolerance_um ...?': $line"
         }
         set pairs {}
         foreach {pair tolerance} $words {
@@ -410,7 +405,7 @@ proc structure::read_table {path} {
             close $file
             error "table line $number repeats $cell"
         }
-        dict set rows $cell [dict create devices $devices pairs $pairs pending $pending]
+        dict set rows $cell [dict create devices $devices pairs $pairs]
     }
     close $file
     return $rows
@@ -535,7 +530,6 @@ proc structure::main {} {
     }
     set checked 0
     set failed 0
-    set pending 0
     set worst {}
     dict for {cell gds} $layouts {
         incr checked
@@ -544,8 +538,6 @@ proc structure::main {} {
         set found {}
         if {![dict exists $table $cell]} {
             set problems [list "built but not in the table"]
-        } elseif {[dict get [dict get $table $cell] pending]} {
-            set problems [list "built but marked pending in the table"]
         } elseif {![file isfile $gds] || ![file readable $gds] || [file size $gds] == 0} {
             set problems [list "layout missing or empty ($gds)"]
         } else {
@@ -568,14 +560,9 @@ proc structure::main {} {
     # Report table rows without a layout
     dict for {cell row} $table {
         if {![dict exists $layouts $cell]} {
-            if {[dict get $row pending]} {
-                puts "structure: $cell pending, not built on this branch"
-                incr pending
-            } else {
-                puts "structure: $cell FAIL, listed in the table but not built"
-                incr checked
-                incr failed
-            }
+            puts "structure: $cell FAIL, listed in the table but not built"
+            incr checked
+            incr failed
             flush stdout
         }
     }
@@ -587,7 +574,7 @@ proc structure::main {} {
         lassign $worst distance pair cell
         set tail [format "worst pair offset %.3f um in %s (%s)" $distance $cell $pair]
     }
-    puts "structure: $checked cells, $failed failed, $pending pending, $tail"
+    puts "structure: $checked cells, $failed failed, $tail"
     flush stdout
     exit [expr {$failed > 0 ? 1 : 0}]
 }

@@ -357,7 +357,7 @@ def mismatch_parameters():
 
 
 def pair_gm_minimum(gm_by_corner, fu_by_corner, fu_min):
-    """(corner, gm) of the largest pair gm at which the loop bandwidth falls to fu_min.
+    """(corner, gm, gm by corner) of the pair gm at which the loop bandwidth falls to fu_min, the largest first.
 
     The loop bandwidth is taken in proportion to the pair's gm at each corner."""
     if not gm_by_corner or set(gm_by_corner) != set(fu_by_corner):
@@ -368,7 +368,7 @@ def pair_gm_minimum(gm_by_corner, fu_by_corner, fu_min):
         if not all(math.isfinite(value) and value > 0 for value in (gm, fu, fu_min)):
             raise ValueError(f"{name}: pair gm {gm}, loop bandwidth {fu} and minimum {fu_min} must be positive")
         needed[name] = gm * fu_min / fu
-    return sizing_report.worst(needed, key=float)
+    return (*sizing_report.worst(needed, key=float), needed)
 
 
 def folding_node_v(point, gate_v):
@@ -566,9 +566,10 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
     sigma, sigma_parts = offset_sigma_mv(devices, point, coefficients)
     pair_in = next(device for device in devices.values() if device.role == PAIR_ROLE and device.gate == "in")
     pair_gm = {name: result.devices[pair_in.name]["gm"] for name, result in buffer_results.items()}
-    gm_corner, gm_min = pair_gm_minimum(pair_gm, {name: result.fu for name, result in buffer_results.items()}, fu_min)
+    gm_corner, gm_min, gm_needed = pair_gm_minimum(pair_gm, {name: result.fu for name, result in buffer_results.items()},
+                                                   fu_min)
     pair_corners = {name: {"gm_us": pair_gm[name] * 1e6,
-                           "gm_min_us": pair_gm[name] * fu_min / result.fu * 1e6,
+                           "gm_min_us": gm_needed[name] * 1e6,
                            "fold_v": folding_node_v(result.devices[pair_in.name], BUFFER_VIN_V)}
                     for name, result in buffer_results.items()}
     sigma_budget = OFFSET_LIMIT_MV / 3 / math.sqrt(2)

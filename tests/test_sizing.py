@@ -221,7 +221,7 @@ def test_pair_gm_minimum_takes_the_largest_in_any_order(order):
     """The corner whose loop bandwidth is lowest for its gm sets the minimum, whichever comes first."""
     gm = {"cold": 120e-6, "hot": 130e-6}
     fu = {"cold": 45e6, "hot": 40e6}
-    corner, value = sizing.pair_gm_minimum({name: gm[name] for name in order}, {name: fu[name] for name in order}, 26.5e6)
+    corner, value, _ = sizing.pair_gm_minimum({name: gm[name] for name in order}, {name: fu[name] for name in order}, 26.5e6)
     assert corner == "hot"
     assert value == pytest.approx(130e-6 * 26.5 / 40)
 

@@ -55,7 +55,7 @@ def test_closed_ring_passes(drawn, tmp_path, cell):
     status, lines = check(tmp_path, [drawn / f"{cell}.gds"], f"{cell} mos\n")
     assert status == 0, lines
     assert line_of(lines, cell) == f"structure: {cell} ok, 1 devices in rings"
-    assert lines[-1] == "structure: 1 cells, 0 failed, 0 pending, no pair measured"
+    assert lines[-1] == "structure: 1 cells, 0 failed, no pair measured"
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -134,7 +134,7 @@ def test_common_centroid_pair_has_no_offset(drawn, tmp_path):
 def test_worst_of_two_pairs_is_reported(drawn, tmp_path, cell, worst, pairs):
     status, lines = check(tmp_path, [drawn / f"{cell}.gds"], f"{cell} mos {pairs}\n")
     assert status == 0, lines
-    assert lines[-1] == f"structure: 1 cells, 0 failed, 0 pending, worst pair offset 4.000 um in {cell} ({worst})"
+    assert lines[-1] == f"structure: 1 cells, 0 failed, worst pair offset 4.000 um in {cell} ({worst})"
 
 
 @pytest.mark.parametrize("order", [["pair_apart", "pair_abba"], ["pair_abba", "pair_apart"]])
@@ -202,20 +202,8 @@ def test_table_row_not_built_fails(drawn, tmp_path):
     assert line_of(lines, "closed_pmos") == "structure: closed_pmos FAIL, listed in the table but not built"
 
 
-def test_pending_row_not_built_is_listed(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "closed_nmos.gds"], "closed_nmos mos\npair_apart mos GA/GB 5 pending\n")
-    assert status == 0, lines
-    assert line_of(lines, "pair_apart") == "structure: pair_apart pending, not built on this branch"
-    assert lines[-1] == "structure: 1 cells, 0 failed, 1 pending, no pair measured"
-
-
-def test_pending_row_built_fails(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "closed_nmos.gds"], "closed_nmos mos pending\n")
-    assert status == 1, lines
-    assert "built but marked pending" in line_of(lines, "closed_nmos")
-
-
 @pytest.mark.parametrize("table", [
+    "closed_nmos mos pending\n",
     "closed_nmos some\n",
     "closed_nmos mos GA/GB\n",
     "closed_nmos mos GA-GB 5\n",

@@ -74,10 +74,7 @@ proc nipra::diff_pair {cellname args} {
     set near [expr {$w / 2.0 + 0.60}]
     set far [expr {$near + 0.70}]
 
-    # A wide dummy strap needs the 0.6 um spacing of M1.f beside a long column
-    if {2.0 * $diff_half > 5.0 && $gap < 0.60} {
-        set gap 0.60
-    }
+    set gap [nipra::dummy_gap $diff_half $gap]
     set step [expr {2.0 * $diff_half + $gap}]
     set row_step [expr {2.0 * $far + $track + 0.40}]
 
@@ -247,14 +244,4 @@ proc nipra::diff_pair {cellname args} {
 
     save $cellname
     return $cellname
-}
-
-proc nipra::via_um {type x y} {
-    # Paint a via with 0.30 um of metal on both sides, so every edge clears its
-    # enclosure rule whichever way the wires leave it.
-    set lower [dict get {via1 m1 via2 m2} $type]
-    set upper [dict get {via1 m2 via2 m3} $type]
-    nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $lower
-    nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $upper
-    nipra::paint_um [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] $type
 }

@@ -29,13 +29,7 @@ proc nipra::triode_string {cellname args} {
     set pitch [expr {2.0 * $diff_half + $gap}]
     set count [expr {$units + 2}]
 
-    # Space the dummies out to 0.6 um when their strap is wider than 5 um,
-    # because the neighbouring source-drain column then falls under the
-    # wide-metal spacing rule M1.f.
-    set dummy_gap $gap
-    if {2.0 * $diff_half > 5.0} {
-        set dummy_gap [expr {max($gap, 0.60)}]
-    }
+    set dummy_gap [nipra::dummy_gap $diff_half $gap]
 
     # Place every device, dummies at both ends
     set device [dict merge [sg13g2::sg13_hv_nmos_defaults] \

@@ -33,3 +33,23 @@ proc nipra::port_um {name index x y layer} {
     port make $index
     select clear
 }
+
+proc nipra::via_um {type x y} {
+    # Paint a via with 0.30 um of metal on both sides, so every edge clears its
+    # enclosure rule whichever way the wires leave it.
+    set lower [dict get {via1 m1 via2 m2} $type]
+    set upper [dict get {via1 m2 via2 m3} $type]
+    nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $lower
+    nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $upper
+    nipra::paint_um [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] $type
+}
+
+proc nipra::dummy_gap {diff_half gap} {
+    # Space a dummy out to 0.6 um when its metal1 strap, as wide as its
+    # diffusion, is wider than 5 um, because the neighbouring source-drain
+    # column then falls under the wide-metal spacing rule M1.f.
+    if {2.0 * $diff_half > 5.0} {
+        return [expr {max($gap, 0.60)}]
+    }
+    return $gap
+}

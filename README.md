@@ -55,12 +55,12 @@ An nmos must be enclosed by p+ substrate tap diffusion and a pmos by n+ tap diff
 
 A pair is named by its two gate nets, found by their labels in the extracted layout. The centroid of each net is the mean of the channel centres of every device that it gates, weighted by channel area, and the distance between the two centroids is held to the tolerance of the pair.
 
-`check/structure.txt` gives one row per cell: the cell, `mos` or `none`, and any pairs with their tolerances in um. A built layout without a row fails, and so does a row whose layout is not built, unless the row ends in `pending` (a cell drawn on another branch). A pending row whose layout is built fails too. The check prints one line per cell and a summary, for example:
+`check/structure.txt` gives one row per cell: the cell, `mos` or `none`, and any pairs with their tolerances in um. A built layout without a row fails, and so does a row whose layout is not built. The check prints one line per cell and a summary, for example:
 
 ```
 structure: triode_string_small ok, 7 devices in rings
 structure: diff_pair_medium ok, 12 devices in rings, GA/GB centroids 0.000 um apart (tolerance 0.050 um)
-structure: 17 cells, 0 failed, 0 pending, worst pair offset 0.000 um in diff_pair_small (GA/GB)
+structure: 17 cells, 0 failed, worst pair offset 0.000 um in diff_pair_small (GA/GB)
 ```
 
 A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
