@@ -50,7 +50,7 @@ BUFFER_ROLES = {
     "pair": ["Xpair_in", "Xpair_fb"], "tail": ["Xtail"], "sink": ["Xsink_in", "Xsink_fb"],
     "n cascode": ["Xcasn_in", "Xcasn_fb"], "load": ["Xload_in", "Xload_fb"], "p cascode": ["Xcasp_in", "Xcasp_fb"],
     "compensation": ["Xcomp"], "follower": ["Xfollower"], "follower sink": ["Xfollower_sink"],
-    "bias": ["Xbias_in", "Xbias_n_feed", "Xbias_n", "Xcas_n_feed", "Xcas_n_top", "Xcas_n_bottom", "Xcas_p_feed",
+    "bias": ["Xbias_in", "Xbias_n_feed", "Xbias_n", "Xbias_n_cas", "Xcas_n_feed", "Xcas_n_top", "Xcas_n_bottom", "Xcas_p_feed",
              "Xcas_p_diode"],
 }
 IBIAS_A = 1e-6
