@@ -14,12 +14,14 @@ ARRAYS := mim_array_small mim_array_medium mim_array_large
 RINGS := substrate_ring_small substrate_ring_medium substrate_ring_large \
 	nwell_ring_small nwell_ring_medium nwell_ring_large
 PAIRS := diff_pair_small diff_pair_medium diff_pair_large diff_pair_nmos
+MIRRORS := cascode_mirror_small cascode_mirror_medium cascode_mirror_large
 
 STRING_LAYOUTS := $(STRINGS:%=build/gds/%.gds)
 ARRAY_LAYOUTS := $(ARRAYS:%=build/gds/%.gds)
 RING_LAYOUTS := $(RINGS:%=build/gds/%.gds)
 PAIR_LAYOUTS := $(PAIRS:%=build/gds/%.gds)
-LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS)
+MIRROR_LAYOUTS := $(MIRRORS:%=build/gds/%.gds)
+LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS) $(MIRROR_LAYOUTS)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
@@ -55,6 +57,9 @@ $(RING_LAYOUTS) &: layout/rings.tcl lib/nipra/*.tcl
 
 $(PAIR_LAYOUTS) &: layout/pairs.tcl lib/nipra/*.tcl
 	$(call draw,layout/pairs.tcl,build/mag/pairs,$(PAIR_LAYOUTS))
+
+$(MIRROR_LAYOUTS) &: layout/mirrors.tcl lib/nipra/*.tcl
+	$(call draw,layout/mirrors.tcl,build/mag/mirrors,$(MIRROR_LAYOUTS))
 
 # Check rings and pair centroids in every built layout. Magic's own output goes
 # to build/check/structure.out, and the run fails unless the check exits cleanly

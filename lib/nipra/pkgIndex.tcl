@@ -5,5 +5,6 @@ package ifneeded nipra 0.1 [list apply {{dir} {
     source [file join $dir triode_string.tcl]
     source [file join $dir mim_array.tcl]
     source [file join $dir diff_pair.tcl]
+    source [file join $dir cascode_mirror.tcl]
     package provide nipra 0.1
 }} $dir]
