@@ -67,10 +67,13 @@ proc nipra::cascode_mirror {cellname args} {
         }
     }
     set outputs [lsort [lsearch -all -inline -not -regexp [dict keys $counts] {^[RX]$}]]
-    if {[llength $outputs] == 0} {
+    set reference [dict exists $counts R]
+
+    # Draw a reference alone, which is a diode, but refuse a pattern with
+    # neither a reference nor an output
+    if {[llength $outputs] == 0 && !$reference} {
         error "cascode_mirror: pattern '$pattern' has no output letter"
     }
-    set reference [dict exists $counts R]
     set gate [expr {$reference ? "REF" : "G"}]
 
     nipra::fresh $cellname
