@@ -94,19 +94,39 @@ proc nipra::cascode_mirror {cellname args} {
     set gap [nipra::dummy_gap $diff_half $gap]
     set step [expr {2.0 * $diff_half + $gap}]
 
-    # Order the channel tracks: source next to the bottom row, then the middle
-    # nodes, then the drains next to the cascode row. The reference sits in
-    # the middle of the outputs.
-    set middle [expr {([llength $outputs] + 1) / 2}]
-    set letters [lreplace $outputs $middle -1 {*}[expr {$reference ? "R" : ""}]]
+    # Order the channel tracks. The source track must lie below every drain
+    # track, because a bottom source column can stand under a cascode drain
+    # column. Every output track then has its own middle or drain track and
+    # one bias track beside it: S MA DA REF DB MB MR for two outputs.
+    set first_half {}
+    set second_half {}
+    set index 0
+    foreach letter $outputs {
+        if {$index % 2 == 0} {
+            lappend first_half $letter
+        } else {
+            set second_half [linsert $second_half 0 $letter]
+        }
+        incr index
+    }
     set channel [list S]
-    if {$cascoded} {
-        foreach letter $letters {
+    foreach letter $first_half {
+        if {$cascoded} {
+            lappend channel M$letter
+        }
+        lappend channel D$letter
+    }
+    if {$reference} {
+        lappend channel REF
+    }
+    foreach letter $second_half {
+        lappend channel D$letter
+        if {$cascoded} {
             lappend channel M$letter
         }
     }
-    foreach letter $letters {
-        lappend channel [expr {$letter eq "R" ? "REF" : "D$letter"}]
+    if {$cascoded && $reference} {
+        lappend channel MR
     }
     set tracks_per_channel [llength $channel]
 
@@ -255,9 +275,11 @@ proc nipra::cascode_mirror {cellname args} {
         }
     }
 
-    # Run each track from its riser across every unit
-    set first [expr {[lindex $xs 1] - $diff_half}]
-    set final [expr {[lindex $xs end-1] + $diff_half}]
+    # Run every track at least over the first output risers on both sides.
+    # Each output track then runs beside its neighbours over the same length,
+    # whichever side its riser is on.
+    set first [expr {$outer_left - $riser_step - $half}]
+    set final [expr {$outer_right + $riser_step + $half}]
     foreach {net y} $tracks {
         set xs_net [dict get $risers $net]
         set from [expr {min($first, [tcl::mathfunc::min {*}$xs_net] - $half)}]

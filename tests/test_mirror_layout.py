@@ -1,0 +1,117 @@
+# Cascode mirror generator in Magic
+
+import re
+
+import pytest
+
+import magic
+
+
+def draw(tmp_path, arguments):
+    """Run the generator once in Magic and return (GDS written, files written, output)."""
+    written, output = magic.draw(tmp_path, "cascode_mirror", arguments)
+    gds = tmp_path / "trial.gds"
+    return "trial.gds" in written and gds.stat().st_size > 0, written, output
+
+
+def ports(tmp_path):
+    """Read the port labels of the saved cell in port order as (name, layer)."""
+    text = (tmp_path / "trial.mag").read_text()
+    found = re.findall(r"^rlabel (\S+) .* (\S+)\nport (\d+) ", text, re.MULTILINE)
+    return [(name, layer) for layer, name, _ in sorted(found, key=lambda item: int(item[2]))]
+
+
+def drawn_ok(tmp_path, arguments):
+    written, _, output = draw(tmp_path, arguments)
+    assert written, output[-2000:]
+    assert "generator error" not in output, output[-2000:]
+
+    # Check that every port label sits on metal
+    assert "Moving label" not in output, output[-2000:]
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}",
+    "kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}",
+    "kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+], ids=["small", "medium", "large"])
+def test_size_cells(tmp_path, arguments):
+    drawn_ok(tmp_path, arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 1.0 l 0.45 wc 1.0 lc 0.45 pattern {ARA}",
+    "kind pmos w 1.0 l 0.40 wc 1.0 lc 0.40 pattern {ARA}",
+    "kind pmos w 1.0 l 20.0 wc 0 pattern {TTNRCTT}",
+    "kind pmos w 1.0 l 16.0 wc 0 pattern {R}",
+    "kind nmos w 1.0 l 1.0 wc 1.5 lc 2.0 pattern {AXRB BRXA}",
+    "kind nmos w 1.0 l 1.0 wc 0 lc 0.1 pattern {AB}",
+], ids=["nmos_least", "pmos_least", "plain", "diode", "inner_dummy", "plain_ignores_lc"])
+def test_accepted_sizes(tmp_path, arguments):
+    drawn_ok(tmp_path, arguments)
+
+
+@pytest.mark.parametrize("arguments, expected", [
+    ("kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+     "REF MR DA MA DB MB CG S VSS"),
+    ("kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}", "REF MR DA MA CG S NW"),
+    ("kind pmos w 1.0 l 20.0 wc 0 pattern {TTNRCTT}", "REF DC DN DT S NW"),
+    ("kind nmos w 3.0 l 20.0 wc 0 pattern {FFEFF}", "G DE DF S VSS"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABBA}", "G DA MA DB MB CG S VSS"),
+    ("kind pmos w 1.0 l 16.0 wc 0 pattern {R}", "REF S NW"),
+], ids=["cascoded", "cascoded_pmos", "plain", "plain_without_reference", "cascoded_without_reference", "diode"])
+def test_ports(tmp_path, arguments, expected):
+    drawn_ok(tmp_path, arguments)
+    found = ports(tmp_path)
+    print(f"ports: {' '.join(name for name, _ in found)}")
+    assert [name for name, _ in found] == expected.split()
+    body = found[-1]
+    assert body[1] == "metal1"
+    assert all(layer == "metal3" for _, layer in found[:-1])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ("pattern {ABBA BAA}", "rows of unequal length"),
+    ("pattern {ABBA BAAB ABBAB}", "rows of unequal length"),
+    ("pattern {ADRA}", "letter 'D'"),
+    ("pattern {AGRA}", "letter 'G'"),
+    ("pattern {AMRA}", "letter 'M'"),
+    ("pattern {ASRA}", "letter 'S'"),
+    ("pattern {aRa}", "letter 'a'"),
+    ("pattern {A1RA}", "letter '1'"),
+    ("pattern {XXXX}", "no output letter"),
+    ("pattern {}", "empty pattern"),
+    ("pattern {{}}", "empty pattern"),
+    ("w abc", "w must be a number"),
+    ("l 0.5x", "l must be a number"),
+    ("wc {}", "wc must be a number"),
+    ("lc one", "lc must be a number"),
+    ("gap x", "gap must be a number"),
+    ("kind nmos w 0.99", "below the minimum for sg13_hv_nmos"),
+    ("kind pmos l 0.39", "below the minimum for sg13_hv_pmos"),
+    ("kind nmos l 0.44", "below the minimum for sg13_hv_nmos"),
+    ("wc 0.99", "cascode wc=0.99"),
+    ("wc -1.0", "cascode wc=-1.0"),
+    ("kind nmos lc 0.44", "cascode wc=1.0 lc=0.44"),
+    ("kind pmos lc 0.39", "cascode wc=1.0 lc=0.39"),
+    ("w 3.005", "w=3.005 is not a multiple of 0.01 um"),
+    ("l 20.001", "l=20.001 is not a multiple of 0.01 um"),
+    ("wc 1.005", "wc=1.005 is not a multiple of 0.01 um"),
+    ("lc 1.005", "lc=1.005 is not a multiple of 0.01 um"),
+    ("gap 0.39", "gap 0.39 is below 0.40 um"),
+    ("ring 0.29", "below the ring minimum"),
+    ("space 0.20", "below the ring minimum"),
+    ("kind npn", "unknown device kind 'npn'"),
+    ("width 5.0", "unknown option 'width'"),
+    ("w", "name and value pairs"),
+    ("w 3.0 l", "name and value pairs"),
+], ids=["short_row", "long_row", "letter_d", "letter_g", "letter_m", "letter_s", "lower_case", "digit",
+        "no_output", "empty", "empty_row", "w_text", "l_text", "wc_empty", "lc_text", "gap_text",
+        "w_small", "l_small_pmos", "l_small_nmos", "wc_small", "wc_negative", "lc_small_nmos",
+        "lc_small_pmos", "w_grid", "l_grid", "wc_grid", "lc_grid", "gap", "ring", "space", "kind",
+        "option", "missing_value", "missing_last_value"])
+def test_refused(tmp_path, arguments, message):
+    written, files, output = draw(tmp_path, arguments)
+    assert not written and not files, files
+    assert "generator error: cascode_mirror" in output, output[-2000:]
+    assert message in output, output[-2000:]
