@@ -359,10 +359,20 @@ proc nipra::cascode_mirror {cellname args} {
             # the middle node's stubs can meet in the channel
             if {$cascoded} {
                 set low_c [dict get $item low_c]
+                set x_drain [expr {$x - $side * $column}]
                 foreach {net x_column} [list M$letter [expr {$x - $side * $column_c}] $drain_net [expr {$x + $side * $column_c}]] {
                     set level [lindex $levels [lsearch -exact $channel $net]]
                     nipra::paint_um [expr {$x_column - $stub}] $level [expr {$x_column + $stub}] [expr {$low_c + 0.30}] m1
-                    nipra::via_um via1 $x_column $level
+
+                    # Join a cascode source that stands within 0.6 um of the
+                    # bottom drain on the drain's via, because two vias there
+                    # would break the via and metal1 spacing (V1.b, M1.b)
+                    if {$net eq "M$letter" && abs($x_column - $x_drain) < 0.60} {
+                        nipra::paint_um [expr {min($x_column, $x_drain) - $half}] [expr {$level - $half}] \
+                            [expr {max($x_column, $x_drain) + $half}] [expr {$level + $half}] m1
+                    } else {
+                        nipra::via_um via1 $x_column $level
+                    }
                 }
                 set level [dict get $item cg]
                 set high_c [dict get $item high_c]
