@@ -226,3 +226,74 @@ Both centroids lie at (7.24, 13.90).
 The nmos cell `diff_pair_nmos` was added later. In the sign-off run as `.ci/run` ran it in a clean clone of commit c01f869 its area is 330.49 um2 and its wiring 40.80 fF.
 
 The net totals are summed from the extracted netlists. In the single row of the small cell only A fingers stand beside the dummies, so GA carries 0.11 fF more to NW than GB. The two-row cells cancel this, because the lower row starts with B.
+
+### Cascode mirror
+
+`nipra::cascode_mirror` draws a current mirror of equal single-finger sg13_hv_nmos or sg13_hv_pmos units from the PDK generator. The `pattern` is a list of equal-length row strings, top row first, and a dummy is added at each row end. Each letter is one unit.
+
+| Letter | Unit |
+| --- | --- |
+| R | Reference |
+| X | Inner dummy |
+| Any other upper-case letter except D, G, M and S | One unit of the output of that name |
+
+The ratio of an output to the reference is the ratio of their letter counts, so `{ARRB BRRA}` mirrors 2:1:1.
+
+With `wc` above zero every unit has a cascode unit of `wc` by `lc` in the same column, in a cascode row just above its own row. The reference is a low-voltage cascode: every bottom gate is on the reference's cascode drain (REF), every cascode gate is on CG, and the node between a bottom unit and its cascode is the M port of its letter (MR for the reference). You must bias CG yourself. With `wc 0` the mirror is plain, and the reference is a diode. A pattern without an R has its bottom gates on port G instead of REF, and a pattern of R alone draws the diode by itself.
+
+Every row has a metal2 gate track below it and, when cascoded, a CG track above its cascode row. Between the two rows runs a channel of metal2 tracks with the source next to the bottom row, for example `S MA DA REF DB MB MR` for two outputs. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left and CG on the right, and the source riser stands on both sides. Every track runs at least from the first output riser on the left to the first on the right, so each output track runs beside its own middle-node track and a bias track over the same length. The mirror uses metal1 to metal3 only, so metal4 and metal5 stay free above it.
+
+The end dummies are covered by a metal1 strap from the bottom to the top of the ring, which ties them to the body net. An inner dummy X is strapped onto the source track instead, and LVS drops it because its drain and source are shorted. The pmos mirror sits in `nipra::nwell_ring`, the nmos mirror in `nipra::substrate_ring`.
+
+```tcl
+nipra::cascode_mirror cascode_mirror_small kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}
+```
+
+| Option | Default | Meaning |
+| --- | --- | --- |
+| `kind` | nmos | nmos or pmos |
+| `w`, `l` | 3.0, 20.0 | Bottom unit (um) |
+| `wc`, `lc` | 1.0, 1.0 | Cascode unit (um), `wc 0` for a plain mirror |
+| `pattern` | `{ABABABA BABRBAB ABABABA}` | Rows of letters, top row first |
+| `gap` | 0.40 | Between diffusions (um), raised to 0.60 for a dummy strap wider than 5 um (M1.f) |
+| `space` | 1.00 | From the diffusion to the ring (um), or more where the tracks need it |
+| `ring` | 0.50 | Ring width (um) |
+
+The ports are numbered in this order, and only those that the mirror has are drawn.
+
+| Port | Layer | Net |
+| --- | --- | --- |
+| REF | metal3 | Bottom gates and the reference's drain (its cascode drain when cascoded) |
+| G | metal3 | Bottom gates, when the pattern has no R |
+| MR | metal3 | Between the reference and its cascode |
+| D*letter* | metal3 | Drain of each output (its cascode drain when cascoded), in alphabetical order, each followed by its M port |
+| M*letter* | metal3 | Between the output's bottom units and their cascodes |
+| CG | metal3 | Cascode gates |
+| S | metal3 | Every bottom source |
+| VSS or NW | metal1 | The substrate ring (nmos) or the n-well ring (pmos), the body of every unit and of the end dummies |
+
+The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.30 um or a `space` under 0.21 um, an empty pattern, rows of unequal length, a letter that is not allowed, and a pattern with neither an R nor an output. `lc` is not read for a plain mirror.
+
+Where a cascode's source column stands within 0.6 um of its bottom unit's drain column (for example l 0.45 under lc 1.0), both stubs meet on one via, because two vias there would break V1.b and M1.b.
+
+#### Size cells
+
+| Size cell | Use | Device | w/l, wc/lc (um) | Pattern (top row first) | Ports |
+| --- | --- | --- | --- | --- | --- |
+| cascode_mirror_small | Bias to the two buffers, 2:1:1 | sg13_hv_nmos | 2/10, 2/1 | `ARRB` `BRRA` | REF MR DA MA DB MB CG S VSS |
+| cascode_mirror_medium | The buffer's loads, 1:1 | sg13_hv_pmos | 3/20, 2.5/1 | `RAAR` `ARRA` | REF MR DA MA CG S NW |
+| cascode_mirror_large | The buffer's folding sinks, 1:10:10 | sg13_hv_nmos | 3/20, 1/1 | `ABABABA` `BABRBAB` `ABABABA` | REF MR DA MA DB MB CG S VSS |
+
+In each size cell every output and the reference have one centroid, taken over the bottom and cascode units together and weighted by channel area. In the GDS of commit 3c1a843 it lies at (37.94, 8.33) um from the outer corner of the ring in the small cell, (67.94, 8.64) um in the medium cell and (99.86, 13.50) um in the large cell.
+
+#### Extracted wiring
+
+`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit 3c1a843 gives these figures, with the schematics of the three cells from the mirror bench branch. The net totals are summed from the extracted netlists.
+
+| Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | REF (fF) |
+| --- | --- | --- | --- | --- | --- | --- |
+| cascode_mirror_small | 75.88 by 21.90 | 1714.9 | 244.4 | 49.33, 49.01 | 50.26, 50.28 | 105.16 |
+| cascode_mirror_medium | 135.88 by 22.50 | 3255.2 | 368.0 | 89.27 | 91.66 | 209.44 |
+| cascode_mirror_large | 199.72 by 32.20 | 6556.5 | 1011 | 197.75, 196.13 | 203.53, 203.70 | 492.67 |
+
+Most of an output drain's load is the coupling to its neighbours in the channel (in the large cell 91.7 fF to MA and 89.1 fF to REF for DA), because the tracks run the whole width of a row of 20 um long units. In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 285 fF of mirror wiring.
