@@ -46,7 +46,9 @@ def test_size_cells(tmp_path, arguments):
     "kind pmos w 1.0 l 16.0 wc 0 pattern {R}",
     "kind nmos w 1.0 l 1.0 wc 1.5 lc 2.0 pattern {AXRB BRXA}",
     "kind nmos w 1.0 l 1.0 wc 0 lc 0.1 pattern {AB}",
-], ids=["nmos_least", "pmos_least", "plain", "diode", "inner_dummy", "plain_ignores_lc"])
+    "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ARB} ring 0.32 space 0.21",
+    "kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ARB} ring 1.0 space 3.0 gap 1.0",
+], ids=["nmos_least", "pmos_least", "plain", "diode", "inner_dummy", "plain_ignores_lc", "ring_least", "ring_wide"])
 def test_accepted_sizes(tmp_path, arguments):
     drawn_ok(tmp_path, arguments)
 
@@ -99,7 +101,7 @@ def test_ports(tmp_path, arguments, expected):
     ("wc 1.005", "wc=1.005 is not a multiple of 0.01 um"),
     ("lc 1.005", "lc=1.005 is not a multiple of 0.01 um"),
     ("gap 0.39", "gap 0.39 is below 0.40 um"),
-    ("ring 0.29", "below the ring minimum"),
+    ("ring 0.31", "below the ring minimum"),
     ("space 0.20", "below the ring minimum"),
     ("kind npn", "unknown device kind 'npn'"),
     ("width 5.0", "unknown option 'width'"),

@@ -45,8 +45,12 @@ proc nipra::cascode_mirror {cellname args} {
     if {$gap < 0.40} {
         error "cascode_mirror: gap $gap is below 0.40 um"
     }
-    if {$ring < 0.30 || $space < 0.21} {
-        error "cascode_mirror: ring $ring or space $space is below the ring minimum (ring >= 0.30, space >= 0.21)"
+
+    # Hold the ring to 0.32 um rather than the ring's own 0.30 um, because the
+    # thick-oxide layer over it grows 0.27 um each side and must be 0.86 um
+    # wide (TGO.f)
+    if {$ring < 0.32 || $space < 0.21} {
+        error "cascode_mirror: ring $ring or space $space is below the ring minimum (ring >= 0.32, space >= 0.21)"
     }
 
     # Check the pattern and count the letters

@@ -256,8 +256,8 @@ nipra::cascode_mirror cascode_mirror_small kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 
 | `wc`, `lc` | 1.0, 1.0 | Cascode unit (um), `wc 0` for a plain mirror |
 | `pattern` | `{ABABABA BABRBAB ABABABA}` | Rows of letters, top row first |
 | `gap` | 0.40 | Between diffusions (um), raised to 0.60 for a dummy strap wider than 5 um (M1.f) |
-| `space` | 1.00 | From the diffusion to the ring (um), or more where the tracks need it |
-| `ring` | 0.50 | Ring width (um) |
+| `space` | 1.00 | From the diffusion to the ring (um), which the gate tracks and risers keep at 1.10 um or more |
+| `ring` | 0.50 | Ring width (um), at least 0.32 so that the thick-oxide layer over it is 0.86 um wide (TGO.f) |
 
 The ports are numbered in this order, and only those that the mirror has are drawn.
 
@@ -272,7 +272,7 @@ The ports are numbered in this order, and only those that the mirror has are dra
 | S | metal3 | Every bottom source |
 | VSS or NW | metal1 | The substrate ring (nmos) or the n-well ring (pmos), the body of every unit and of the end dummies |
 
-The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.30 um or a `space` under 0.21 um, an empty pattern, rows of unequal length, a letter that is not allowed, and a pattern with neither an R nor an output. `lc` is not read for a plain mirror.
+The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.32 um or a `space` under 0.21 um, an empty pattern, rows of unequal length, a letter that is not allowed, and a pattern with neither an R nor an output. `lc` is not read for a plain mirror.
 
 Where a cascode's source column stands within 0.6 um of its bottom unit's drain column (for example l 0.45 under lc 1.0), both stubs meet on one via, because two vias there would break V1.b and M1.b.
 
