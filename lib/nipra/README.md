@@ -288,12 +288,12 @@ In each size cell every output and the reference have one centroid, taken over t
 
 #### Extracted wiring
 
-`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit 3c1a843 gives these figures, with the schematics of the three cells from the mirror bench branch. The net totals are summed from the extracted netlists.
+`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit 3c1a843 gives these figures. The net totals are summed from the extracted netlists.
 
 | Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | REF (fF) |
 | --- | --- | --- | --- | --- | --- | --- |
 | cascode_mirror_small | 75.88 by 21.90 | 1714.9 | 244.4 | 49.33, 49.01 | 50.26, 50.28 | 105.16 |
-| cascode_mirror_medium | 135.88 by 22.50 | 3255.2 | 368.0 | 89.27 | 91.66 | 209.44 |
+| cascode_mirror_medium | 135.88 by 22.50 | 3255.2 | 368 | 89.27 | 91.66 | 209.44 |
 | cascode_mirror_large | 199.72 by 32.20 | 6556.5 | 1011 | 197.75, 196.13 | 203.53, 203.70 | 492.67 |
 
 Most of an output drain's load is the coupling to its neighbours in the channel (in the large cell 91.7 fF to MA and 89.1 fF to REF for DA), because the tracks run the whole width of a row of 20 um long units. In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 285 fF of mirror wiring.
