@@ -100,27 +100,27 @@ On a tie the summary names the first pair in layout order. A Magic run that hang
 
 `prototype/sizing.py` sets the design point of section 4 from kit-model runs in ngspice at the six corners of the specification. It writes `sizing.json` and `sizing.rst`, whose committed copies are `prototype/sizing.json` and `doc/sizing.rst`, and the sign-off checks that `make prototype` reproduces both. `doc/sizing.rst` has every table, and the main figures are below.
 
-The script models each half as a Sallen-Key with the strings as uniform RC lines, the capacitors at their kit values and the buffer as a single pole. The strings' resistance and capacitance come from kit-model runs of the string, with the measured gate capacitance and the small VC offset of the extracted string taken from `prototype/string_figures.csv` (the string run of commit 9b0b1b2). The buffer is the first cut in `prototype/buffer_first_cut.spice`, a folded cascode with a PMOS pair, long NMOS sinks, a slow cascoded PMOS mirror and an NMOS source follower in the unity-gain loop. Its loop bandwidth, gain, output resistance and input noise come from kit-model runs with the load that the section presents. One run of the whole section with this buffer at typ_cold corrects the single-pole model, which reads Q 0.69 % high because it leaves out the mirror's pole-zero pair.
+The script models each half as a Sallen-Key with the strings as uniform RC lines, the capacitors at their kit values and the buffer as a single pole. The strings' resistance and capacitance come from kit-model runs of the string, with the measured gate capacitance and the small VC offset of the extracted string taken from `prototype/string_figures.csv` (the string run of commit 9b0b1b2). The buffer is the first cut in `prototype/buffer_first_cut.spice`, a folded cascode with a PMOS pair, long cascoded NMOS sinks, a slow cascoded PMOS mirror and an NMOS source follower in the unity-gain loop. Its multi-finger devices are sets of equal unit devices, as the buffer cell draws them (see Buffer below). Its loop bandwidth, gain, output resistance and input noise come from kit-model runs with the load that the section presents. One run of the whole section with this buffer at typ_cold corrects the single-pole model, which reads Q 0.74 % high because it leaves out the mirror's pole-zero pair.
 
 | Item | Design point |
 | --- | --- |
 | C2 | One unit, 25.8 x 25.8 um, 1.002 pF |
-| C1 | Six units and a fraction of 25.8 x 8.14 um, 6.333 pF |
+| C1 | Six units and a fraction of 25.8 x 8 um, 6.327 pF |
 | Ra and Rb | triode_string_medium (W/L 2/10), 42.3 to 51.3 kOhm tuned |
-| Buffer | 33.5 uA each at typ_cold, 1 uA bias input |
+| Buffer | 33.0 uA each at typ_cold, 1 uA bias input |
 
-These figures come from `make prototype` in the commit that added the sizing (`prototype/sizing.json`).
+These figures come from `make prototype` in the commit that gave the first cut its drawn unit devices (`prototype/sizing.json`).
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| VC of the extracted string (V) | 2.348 | 2.608 | 2.504 | 2.839 | 2.200 | 2.399 |
-| Q error (%) | +0.07 | +0.03 | +0.65 | +0.60 | -0.61 | -0.65 |
+| VC of the extracted string (V) | 2.348 | 2.608 | 2.505 | 2.840 | 2.200 | 2.399 |
+| Q error (%) | +0.08 | +0.02 | +0.66 | +0.60 | -0.61 | -0.66 |
 | Differential noise, 10 Hz to 5 MHz (uV) | 208 | 240 | 205 | 236 | 212 | 244 |
-| Section current (uA), bias rise 1.0 cold and 1.45 hot | 67.05 | 97.11 | 67.04 | 97.10 | 67.06 | 97.12 |
-| Buffer loop bandwidth (MHz) | 45.1 | 45.0 | 45.2 | 45.2 | 45.0 | 44.8 |
-| Buffer phase margin (degrees) | 67.7 | 67.7 | 67.5 | 67.6 | 67.9 | 67.7 |
+| Section current (uA), bias rise 1.0 cold and 1.45 hot | 66.09 | 95.83 | 66.07 | 95.79 | 66.11 | 95.88 |
+| Buffer loop bandwidth (MHz) | 44.2 | 44.2 | 44.3 | 44.3 | 44.1 | 44.0 |
+| Buffer phase margin (degrees) | 69.9 | 68.9 | 69.7 | 68.8 | 70.1 | 69.0 |
 
-The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.5 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.43 mV from the kit's Pelgrom coefficients. The section is estimated at 39,000 um2 against the 40,000 um2 stretch row. The current is the tightest figure, with 2.9 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
+The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.22 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.43 mV from the kit's Pelgrom coefficients. The section is estimated at 38,760 um2 against the 40,000 um2 stretch row. The current is the tightest figure, with 4.1 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
 
 The tests hold these figures against second calculations. `tests/test_section_study.py` runs a study deck of both halves with kit strings, kit capacitors and the sizing's single-pole buffer, searches VC until f0 at Y is on target at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. In the commit that added it the study deck lands within 1.3 mV and 0.15 % of the model. It also checks f0 = 1/(2 pi R C2 sqrt(m)) on an ideal section. `tests/test_sizing_kit.py` holds the unit capacitance to the kit's area and perimeter terms, the pair's gm to a finite difference, the predicted loop bandwidth to the loop run, the buffer's noise to the channel noise of its pair, sinks and loads, the supply current to the sum of its branches and the offset to 30 fixed-seed mismatch samples. It also runs the study deck with the buffer slowed to the minimum loop bandwidth and checks that Q rises by the 2 % allowance.
 
