@@ -182,10 +182,11 @@ proc structure::channel {regions x y} {
     return {}
 }
 
-# Read nets, aliases and MOS devices from an .ext file
+# Read nets, aliases, the number of nodes each name is on, and MOS devices from an .ext file
 proc structure::read_ext {path} {
     set scale ""
     set alias [dict create]
+    set nodes [dict create]
     set devices {}
     set file [open $path]
     set lines [split [read $file] "\n"]
@@ -198,6 +199,7 @@ proc structure::read_ext {path} {
             if {![dict exists $alias $name]} {
                 dict set alias $name $name
             }
+            dict incr nodes $name
             continue
         }
         if {[regexp {^equiv "([^"]*)" "([^"]*)"} $line -> first second]} {
@@ -205,6 +207,9 @@ proc structure::read_ext {path} {
                 if {![dict exists $alias $name]} {
                     dict set alias $name $name
                 }
+            }
+            if {$first ne $second} {
+                dict incr nodes $second
             }
             set a [structure::canonical $alias $first]
             set b [structure::canonical $alias $second]
@@ -232,13 +237,23 @@ proc structure::read_ext {path} {
             error "garbled device line: $line"
         }
         set gate [string trim [lindex $rest 1] "\""]
+        set terminals {}
+        foreach {name length attributes} [lrange $rest 4 end] {
+            if {$attributes eq ""} {
+                error "garbled device line: $line"
+            }
+            lappend terminals [string trim $name "\""]
+        }
+        if {[llength $terminals] == 0} {
+            error "device line without source or drain: $line"
+        }
         set kind [expr {[string match "*nmos*" $model] ? "substrate" : "nwell"}]
-        lappend devices [list $model $kind $x0 $y0 $gate]
+        lappend devices [list $model $kind $x0 $y0 $gate $terminals]
     }
     if {$scale eq "" || ![string is double -strict $scale]} {
         error "no scale line in $path"
     }
-    return [list [expr {$scale / 100.0}] $alias $devices]
+    return [list [expr {$scale / 100.0}] $alias $nodes $devices]
 }
 
 proc structure::canonical {alias name} {
@@ -246,6 +261,18 @@ proc structure::canonical {alias name} {
         set name [dict get $alias $name]
     }
     return $name
+}
+
+# Find a name of a net that is on more than one node. The same label on two
+# unconnected pieces gives two node lines of one name, which the aliases would
+# join, so an open between them would pass unseen.
+proc structure::split_name {alias nodes root} {
+    dict for {name count} $nodes {
+        if {$count > 1 && [structure::canonical $alias $name] eq $root} {
+            return [list $name $count]
+        }
+    }
+    return {}
 }
 
 # Check one layout in the current folder and print the findings
@@ -269,7 +296,7 @@ proc structure::check_layout {gds cell pairs} {
     if {![file exists $flat.ext]} {
         error "extraction wrote no $flat.ext"
     }
-    lassign [structure::read_ext $flat.ext] unit alias devices
+    lassign [structure::read_ext $flat.ext] unit alias nodes devices
     if {abs($unit - [cif scale out]) > 1e-6 * $unit} {
         error "the .ext unit of $unit um differs from the internal unit of [cif scale out] um"
     }
@@ -321,35 +348,54 @@ proc structure::check_layout {gds cell pairs} {
         set blocks [structure::merge ring_$kind $material]
         foreach device $members escaped [structure::escapes $blocks $points] {
             if {$escaped} {
-                lassign $device model kind - - - - cx cy
+                lassign $device model kind - - - - - cx cy
                 puts [format "check: open %s %s %.3f %.3f" $model $kind [expr {$cx * $unit}] [expr {$cy * $unit}]]
             }
         }
     }
 
-    # Measure each pair
+    # Measure each pair, by gate or by source and drain
     foreach pair $pairs {
         set centres {}
         set missing ""
-        foreach net [split $pair /] {
+        set terminal [string match "d:*" $pair]
+        foreach net [split [regsub {^d:} $pair ""] /] {
             if {![dict exists $alias $net]} {
                 set missing "net $net not found"
                 break
             }
             set root [structure::canonical $alias $net]
+            set split [structure::split_name $alias $nodes $root]
+            if {[llength $split] > 0} {
+                set missing "net $net is split, [lindex $split 0] is on [lindex $split 1] unconnected nodes"
+                break
+            }
             set area 0.0
             set sx 0.0
             set sy 0.0
             foreach device $found {
-                lassign $device model kind x y gate weight cx cy
-                if {[structure::canonical $alias $gate] eq $root} {
+                lassign $device model kind x y gate terminals weight cx cy
+                if {$terminal} {
+                    set nets {}
+                    foreach name $terminals {
+                        lappend nets [structure::canonical $alias $name]
+                    }
+                    set member [expr {$root in $nets}]
+                } else {
+                    set member [expr {[structure::canonical $alias $gate] eq $root}]
+                }
+                if {$member} {
                     set area [expr {$area + $weight}]
                     set sx [expr {$sx + $weight * $cx}]
                     set sy [expr {$sy + $weight * $cy}]
                 }
             }
             if {$area == 0.0} {
-                set missing "no device gated by $net"
+                if {$terminal} {
+                    set missing "no device with a source or drain on $net"
+                } else {
+                    set missing "no device gated by $net"
+                }
                 break
             }
             lappend centres [list $root [expr {$sx / $area}] [expr {$sy / $area}]]
@@ -362,7 +408,7 @@ proc structure::check_layout {gds cell pairs} {
         lassign $first rootA ax ay
         lassign $second rootB bx by
         if {$rootA eq $rootB} {
-            puts "check: pair $pair missing [join [split $pair /] { and }] are one net"
+            puts "check: pair $pair missing [join [split [regsub {^d:} $pair ""] /] { and }] are one net"
             continue
         }
         set distance [expr {hypot($ax - $bx, $ay - $by) * $unit}]
@@ -387,11 +433,11 @@ proc structure::read_table {path} {
         set words [lrange $words 2 end]
         if {$devices ni {mos none} || [llength $words] % 2 != 0} {
             close $file
-            error "table line $number is not 'cell mos|none ?NET/NET tolerance_um ...?': $line"
+            error "table line $number is not 'cell mos|none ?\[d:\]NET/NET tolerance_um ...?': $line"
         }
         set pairs {}
         foreach {pair tolerance} $words {
-            if {![regexp {^[^/]+/[^/]+$} $pair] || ![string is double -strict $tolerance] || $tolerance < 0} {
+            if {![regexp {^(d:)?[^/:]+/[^/:]+$} $pair] || ![string is double -strict $tolerance] || $tolerance < 0} {
                 close $file
                 error "table line $number has a bad pair '$pair $tolerance'"
             }

@@ -9,7 +9,8 @@ from magic import MAGICRC
 from spice import ROOT
 
 CELLS = ["closed_nmos", "closed_pmos", "open_nmos", "open_pmos", "pmos_in_substrate", "nmos_in_nwell",
-         "one_outside", "no_devices", "pair_apart", "pair_abba", "two_pairs_first", "two_pairs_second"]
+         "one_outside", "no_devices", "pair_apart", "pair_abba", "two_pairs_first", "two_pairs_second",
+         "mirror_abba", "mirror_aabb", "hier_abba", "hier_aabb", "hier_cancel", "hier_split"]
 
 
 @pytest.fixture(scope="module")
@@ -156,6 +157,112 @@ def test_pair_net_not_found_fails(drawn, tmp_path, pair, message):
     assert f"pair_apart FAIL, {message}" in line_of(lines, "pair_apart")
 
 
+# Source and drain pairs
+
+def test_mirror_in_abba_has_no_offset(drawn, tmp_path):
+    status, lines = check(tmp_path, [drawn / "mirror_abba.gds"], "mirror_abba mos d:DA/DB 0\n")
+    assert status == 0, lines
+    assert line_of(lines, "mirror_abba") == ("structure: mirror_abba ok, 4 devices in rings,"
+                                             " d:DA/DB centroids 0.000 um apart (tolerance 0.000 um)")
+    assert lines[-1] == "structure: 1 cells, 0 failed, worst pair offset 0.000 um in mirror_abba (d:DA/DB)"
+
+
+def test_mirror_in_aabb_fails(drawn, tmp_path):
+    status, lines = check(tmp_path, [drawn / "mirror_aabb.gds"], "mirror_aabb mos d:DA/DB 0.050\n")
+    assert status == 1, lines
+    assert line_of(lines, "mirror_aabb") == ("structure: mirror_aabb FAIL, d:DA/DB centroids 5.000 um apart,"
+                                             " over the tolerance of 0.050 um, 4 devices in rings")
+    assert lines[-1] == "structure: 1 cells, 1 failed, worst pair offset 5.000 um in mirror_aabb (d:DA/DB)"
+
+
+@pytest.mark.parametrize("cell, distance, tolerance, passes", [
+    ("pair_apart", "3.000", "3.000", True),
+    ("pair_apart", "3.000", "2.995", False),
+    ("mirror_aabb", "5.000", "5.000", True),
+    ("mirror_aabb", "5.000", "4.995", False),
+])
+def test_source_drain_offset_against_tolerance(drawn, tmp_path, cell, distance, tolerance, passes):
+    status, lines = check(tmp_path, [drawn / f"{cell}.gds"], f"{cell} mos d:DA/DB {tolerance}\n")
+    line = line_of(lines, cell)
+    if passes:
+        assert status == 0, lines
+        assert f"{cell} ok," in line
+        assert f"d:DA/DB centroids {distance} um apart (tolerance {tolerance} um)" in line
+    else:
+        assert status == 1, lines
+        assert f"{cell} FAIL, d:DA/DB centroids {distance} um apart, over the tolerance of {tolerance} um" in line
+
+
+@pytest.mark.parametrize("cell, pairs, worst", [
+    ("two_pairs_first", "PA/PB 5 d:DQA/DQB 5", "d:DQA/DQB"),
+    ("two_pairs_first", "d:DQA/DQB 5 PA/PB 5", "d:DQA/DQB"),
+    ("two_pairs_second", "PA/PB 5 d:DQA/DQB 5", "PA/PB"),
+    ("two_pairs_second", "d:DQA/DQB 5 PA/PB 5", "PA/PB"),
+    ("two_pairs_first", "d:DPA/DPB 5 QA/QB 5", "QA/QB"),
+    ("two_pairs_first", "QA/QB 5 d:DPA/DPB 5", "QA/QB"),
+    ("two_pairs_second", "d:DPA/DPB 5 QA/QB 5", "d:DPA/DPB"),
+    ("two_pairs_second", "QA/QB 5 d:DPA/DPB 5", "d:DPA/DPB"),
+])
+def test_worst_of_gate_and_source_drain_pairs_is_reported(drawn, tmp_path, cell, pairs, worst):
+    status, lines = check(tmp_path, [drawn / f"{cell}.gds"], f"{cell} mos {pairs}\n")
+    assert status == 0, lines
+    assert lines[-1] == f"structure: 1 cells, 0 failed, worst pair offset 4.000 um in {cell} ({worst})"
+
+
+@pytest.mark.parametrize("pair, message", [
+    ("d:G/DB", "d:G/DB no device with a source or drain on G"),
+    ("d:DA/G", "d:DA/G no device with a source or drain on G"),
+    ("d:DA/DX", "d:DA/DX net DX not found"),
+    ("d:DA/DA", "d:DA/DA DA and DA are one net"),
+    ("DA/DB", "DA/DB no device gated by DA"),
+])
+def test_source_drain_net_not_found_fails(drawn, tmp_path, pair, message):
+    status, lines = check(tmp_path, [drawn / "mirror_abba.gds"], f"mirror_abba mos {pair} 5\n")
+    assert status == 1, lines
+    assert f"mirror_abba FAIL, {message}" in line_of(lines, "mirror_abba")
+
+
+# Hierarchical layouts
+
+def test_pair_in_a_subcell_is_found_by_top_labels(drawn, tmp_path):
+    status, lines = check(tmp_path, [drawn / "hier_abba.gds"], "hier_abba mos IN/OUT 0 d:fold_in/fold_fb 0\n")
+    assert status == 0, lines
+    assert line_of(lines, "hier_abba") == (
+        "structure: hier_abba ok, 4 devices in rings, IN/OUT centroids 0.000 um apart (tolerance 0.000 um),"
+        " d:fold_in/fold_fb centroids 0.000 um apart (tolerance 0.000 um)")
+    extracted = (tmp_path / "check/hier_abba/hier_abba_flat.ext").read_text().splitlines()
+    for name in ["IN", "OUT", "fold_in", "fold_fb"]:
+        assert any(line.startswith(f'node "{name}" ') for line in extracted), name
+
+
+def test_pair_in_a_subcell_over_the_tolerance_fails(drawn, tmp_path):
+    status, lines = check(tmp_path, [drawn / "hier_aabb.gds"], "hier_aabb mos d:fold_in/fold_fb 0.050 IN/OUT 0.050\n")
+    assert status == 1, lines
+    assert line_of(lines, "hier_aabb") == (
+        "structure: hier_aabb FAIL, d:fold_in/fold_fb centroids 5.000 um apart, over the tolerance of 0.050 um,"
+        " IN/OUT centroids 5.000 um apart, over the tolerance of 0.050 um, 4 devices in rings")
+
+
+def test_subcell_label_is_not_a_top_net(drawn, tmp_path):
+    status, lines = check(tmp_path, [drawn / "hier_abba.gds"], "hier_abba mos d:DA/DB 5\n")
+    assert status == 1, lines
+    assert "hier_abba FAIL, d:DA/DB net DA not found" in line_of(lines, "hier_abba")
+
+
+@pytest.mark.parametrize("pair", ["d:fold_in/fold_fb", "d:fold_fb/fold_in"])
+def test_top_label_on_two_unconnected_pieces_fails(drawn, tmp_path, pair):
+    status, lines = check(tmp_path, [drawn / "hier_split.gds"], f"hier_split mos {pair} 5\n")
+    assert status == 1, lines
+    assert f"{pair} net fold_in is split, fold_in is on 2 unconnected nodes" in line_of(lines, "hier_split")
+
+
+@pytest.mark.xfail(strict=True, reason="a d: net that reaches two parts gives one centroid of both,"
+                                       " so opposite offsets of the parts cancel")
+def test_opposite_offsets_of_two_parts_on_one_net_fail(drawn, tmp_path):
+    status, lines = check(tmp_path, [drawn / "hier_cancel.gds"], "hier_cancel mos d:fold_in/fold_fb 0.050\n")
+    assert status == 1, lines
+
+
 # Layout files
 
 def test_missing_layout_fails(drawn, tmp_path):
@@ -210,6 +317,12 @@ def test_table_row_not_built_fails(drawn, tmp_path):
     "closed_nmos mos GA/GB wide\n",
     "closed_nmos none GA/GB 5\n",
     "closed_nmos mos\nclosed_nmos mos\n",
+    "closed_nmos mos d:A 5\n",
+    "closed_nmos mos d:/B 5\n",
+    "closed_nmos mos x:A/B 5\n",
+    "closed_nmos mos d:A/d:B 5\n",
+    "closed_nmos mos d:A/B/C 5\n",
+    "closed_nmos mos d:A/B\n",
 ])
 def test_garbled_table_fails(drawn, tmp_path, table):
     status, lines = check(tmp_path, [drawn / "closed_nmos.gds"], table)

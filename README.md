@@ -49,13 +49,15 @@ The limits files are equal copies of the locked specification, and are never edi
 
 ### Layout structure check
 
-`make check` (also run by `make test`) reads every layout that `make layouts` builds, flattens and extracts it in Magic, and fails when a MOS device is not enclosed by a closed ring of its kind or when the two devices of a matched pair are too far apart. Each layout is checked in a Magic run of its own under `build/check/`, so a layout that Magic cannot read fails only its own line.
+`make check` (also run by `make test`) reads every layout that `make layouts` builds, flattens and extracts it in Magic, and fails when a MOS device is not enclosed by a closed ring of its kind or when the two sides of a matched pair are too far apart. Each layout is checked in a Magic run of its own under `build/check/`, so a layout that Magic cannot read fails only its own line.
 
 An nmos must be enclosed by p+ substrate tap diffusion and a pmos by n+ tap diffusion (thick or thin oxide in both cases). The device is enclosed when no path leads from its channel to the outside of the ring through anything that is not tap diffusion of that kind. Pieces of a ring that touch only at a corner leave it open, and so does a gap of one grid step (0.005 um). Metal1 is ignored, so a ring that is closed only in metal1 is open.
 
-A pair is named by its two gate nets, found by their labels in the extracted layout. The centroid of each net is the mean of the channel centres of every device that it gates, weighted by channel area, and the distance between the two centroids is held to the tolerance of the pair.
+A pair is written in one of two ways. `GA/GB` takes the devices gated by each net. `d:MA/MB` takes the devices that have the net on a source or drain, which tells apart the outputs of a mirror whose units share one gate, and in a cascoded mirror `MA` holds both the bottom and the cascode units of output A. The centroid of each net is the mean of the channel centres of its devices, weighted by channel area, and the distance between the two centroids is held to the tolerance of the pair. A device with the net on both its source and its drain counts once.
 
-`check/structure.txt` gives one row per cell: the cell, `mos` or `none`, and any pairs with their tolerances in um. A built layout without a row fails, and so does a row whose layout is not built. The check prints one line per cell and a summary, for example:
+Nets are found by their labels in the flattened layout. A block that places pairs and mirrors as subcells must label the nets of its own pairs in its top cell, on any metal (the buffer labels IN, OUT, fold_in and the other internal nets on metal4 or metal5). Magic names each net by its top-cell label. A label of a subcell is kept only under the instance name that Magic makes up when it reads the GDS (for example `core_abba_0.DA`), which is not a name to use in the table.
+
+`check/structure.txt` gives one row per cell: the cell, `mos` or `none`, and any pairs of either kind, in any order, with their tolerances in um. A built layout without a row fails, and so does a row whose layout is not built. The check prints one line per cell and a summary, for example:
 
 ```
 structure: triode_string_small ok, 7 devices in rings
@@ -63,7 +65,7 @@ structure: diff_pair_medium ok, 12 devices in rings, GA/GB centroids 0.000 um ap
 structure: 17 cells, 0 failed, worst pair offset 0.000 um in diff_pair_small (GA/GB)
 ```
 
-A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
+A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found, that reaches no device of its kind or that is one net with the other also fail. A pair net whose name is on two unconnected pieces fails as well (`net fold_in is split, fold_in is on 2 unconnected nodes`), because the check joins nets by name and would otherwise hide the open between the pieces. Magic's own output is kept in `build/check/structure.out`.
 
 The two planted faults of the medium pair are caught only by this check, and each is a `[[fault]]` entry whose command is `make check`. `tests/faults/guard_ring_gone.patch` draws the medium pair without its n-well ring, and the check prints `not enclosed by an n-well ring`. `tests/faults/pair_aabb.patch` reorders the medium pair to AABB in both rows, and the check prints `GA/GB centroids 3.160 um apart, over the tolerance of 0.050 um`. Both were caught in the sign-off run quoted under the differential pair below.
 
@@ -73,7 +75,9 @@ The check does not see these cases, which pass it:
 - a device enclosed by a ring that was drawn for another device, or one ring around many devices (no spacing and no one-ring-per-device rule);
 - an nmos inside an n-well ring that lies inside a substrate ring, and a pmos whose own n-well does not join the ring's well;
 - thin-oxide tap rings (psd, nsd) around the 3.3 V devices;
-- pairs with mirrored fingers, other source and drain orientations, unequal finger counts or areas with a common centroid (three A fingers around one B), and missing dummies.
+- pairs with mirrored fingers, other source and drain orientations, unequal finger counts or areas with a common centroid (three A fingers around one B), and missing dummies;
+- a pair net that also reaches devices of another part of a block, which is the usual case for a `d:` net. The pair then has one centroid over every device on the net, so the part with the most channel area sets it, and opposite offsets of two parts cancel (a test case of AABB beside BBAA passes and is kept as a listed miss). In the buffer, `d:fold_in/fold_fb` takes the pair's drains with the sinks' bottom and cascode units, and at the first cut's sizes the pair has 20 um2 of the 630 um2 of channel on each side, so an offset of the pair alone is diluted about 30 times. Each part is held by the row of its own size cell instead;
+- a dummy whose source or drain is tied to a `d:` net, which counts in that net's centroid like a unit.
 
 On a tie the summary names the first pair in layout order. A Magic run that hangs is not stopped, because the check sets no time limit.
 
