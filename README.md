@@ -76,7 +76,7 @@ The check does not see these cases, which pass it:
 - an nmos inside an n-well ring that lies inside a substrate ring, and a pmos whose own n-well does not join the ring's well;
 - thin-oxide tap rings (psd, nsd) around the 3.3 V devices;
 - pairs with mirrored fingers, other source and drain orientations, unequal finger counts or areas with a common centroid (three A fingers around one B), and missing dummies;
-- a pair net that also reaches devices of another part of a block, which is the usual case for a `d:` net. The pair then has one centroid over every device on the net, so the part with the most channel area sets it, and opposite offsets of two parts cancel (a test case of AABB beside BBAA passes and is kept as a listed miss). In the buffer, `d:fold_in/fold_fb` takes the pair's drains with the sinks' bottom and cascode units, and at the first cut's sizes the pair has 20 um2 of the 630 um2 of channel on each side, so an offset of the pair alone is diluted about 30 times. Each part is held by the row of its own size cell instead;
+- a pair net that also reaches devices of another part of a block, which is the usual case for a `d:` net. The pair then has one centroid over every device on the net, so the part with the most channel area sets it, and opposite offsets of two parts cancel (a test case of AABB beside BBAA passes and is kept as a listed miss). In the buffer, `d:fold_in/fold_fb` takes the pair's drains with the sinks' bottom and cascode units, and at the first cut's sizes the pair has 20 um2 of the 630 um2 of channel on each side, so an offset of the pair alone is diluted about 30 times. A part drawn with the parameters of a size cell is held by that cell's own row instead;
 - a dummy whose source or drain is tied to a `d:` net, which counts in that net's centroid like a unit.
 
 On a tie the summary names the first pair in layout order. A Magic run that hangs is not stopped, because the check sets no time limit.
