@@ -2,6 +2,38 @@
 
 namespace eval nipra {}
 
+proc nipra::cascode_order {counts} {
+    # Interleave the outputs in one half of the row, put the reference's half
+    # next to the centre and the one letter of odd count on it, then mirror
+    set odd {}
+    foreach letter [lsort [dict keys $counts]] {
+        if {[dict get $counts $letter] % 2} {
+            lappend odd $letter
+        }
+    }
+    if {[llength $odd] > 1} {
+        error "cascode_mirror: letters [join $odd {, }] have odd counts, so the cascode row cannot read the same from both ends (at most one letter may have an odd count)"
+    }
+    set outputs [lsort [lsearch -all -inline -not -exact [dict keys $counts] R]]
+    set left [dict create]
+    foreach letter $outputs {
+        dict set left $letter [expr {[dict get $counts $letter] / 2}]
+    }
+    set half ""
+    while {[tcl::mathop::+ 0 {*}[dict values $left]] > 0} {
+        foreach letter $outputs {
+            if {[dict get $left $letter] > 0} {
+                append half $letter
+                dict incr left $letter -1
+            }
+        }
+    }
+    if {[dict exists $counts R]} {
+        append half [string repeat R [expr {[dict get $counts R] / 2}]]
+    }
+    return "$half[join $odd {}][string reverse $half]"
+}
+
 proc nipra::cascode_mirror {cellname args} {
     set defaults {kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA} gap 0.40 space 1.00 ring 0.50}
     if {[llength $args] % 2} {
@@ -80,6 +112,12 @@ proc nipra::cascode_mirror {cellname args} {
     }
     set gate [expr {$reference ? "REF" : "G"}]
 
+    # Order the cascode row from the letter counts, dummies and inner dummies
+    # left out
+    if {$cascoded} {
+        set order [nipra::cascode_order [dict remove $counts X]]
+    }
+
     nipra::fresh $cellname
 
     # Device geometry from the PDK generator's rules. With the gate contact on
@@ -89,19 +127,24 @@ proc nipra::cascode_mirror {cellname args} {
     set half [expr {$track / 2.0}]
     set pitch 0.60
     set offset 0.095
-    set diff_half [expr {max($l, $cascoded ? $lc : 0) / 2.0 + 0.34}]
+    set diff_half [expr {$l / 2.0 + 0.34}]
     set column [expr {$l / 2.0 + 0.19}]
-    set column_c [expr {$lc / 2.0 + 0.19}]
     set stub 0.13
     set to_gate 0.65
     set to_track 0.40
-    set gap [nipra::dummy_gap $diff_half $gap]
-    set step [expr {2.0 * $diff_half + $gap}]
+    set gap_row [nipra::dummy_gap $diff_half $gap]
+    set step [expr {2.0 * $diff_half + $gap_row}]
+    if {$cascoded} {
+        set diff_half_c [expr {$lc / 2.0 + 0.34}]
+        set column_c [expr {$lc / 2.0 + 0.19}]
+        set step_c [expr {2.0 * $diff_half_c + [nipra::dummy_gap $diff_half_c $gap]}]
+    }
 
-    # Order the channel tracks. The source track must lie below every drain
-    # track, because a bottom source column can stand under a cascode drain
-    # column. Every output track then has its own middle or drain track and
-    # one bias track beside it: S MA DA REF DB MB MR for two outputs.
+    # Space the tracks of a cascoded mirror 1.0 um apart, because at 0.3 um
+    # the coupling between neighbours is most of a middle node's load
+    set spread [expr {$cascoded ? 1.30 : $pitch}]
+
+    # Split the outputs between the two halves of the channel
     set first_half {}
     set second_half {}
     set index 0
@@ -113,24 +156,43 @@ proc nipra::cascode_mirror {cellname args} {
         }
         incr index
     }
+
+    # Order the channel tracks of the bottom rows: S MA DA REF DB MB for a
+    # plain mirror and S MA MR MB for a cascoded one. A cascoded mirror also
+    # has a channel under its cascode row with a short middle-node track of
+    # every letter and the cascode drain tracks, for example MA MR MB DA REF DB.
     set channel [list S]
-    foreach letter $first_half {
-        if {$cascoded} {
+    set cascode_channel {}
+    if {$cascoded} {
+        foreach letter $first_half {
             lappend channel M$letter
         }
-        lappend channel D$letter
-    }
-    if {$reference} {
-        lappend channel REF
-    }
-    foreach letter $second_half {
-        lappend channel D$letter
-        if {$cascoded} {
+        if {$reference} {
+            lappend channel MR
+        }
+        foreach letter $second_half {
             lappend channel M$letter
         }
-    }
-    if {$cascoded && $reference} {
-        lappend channel MR
+        set cascode_channel [lrange $channel 1 end]
+        foreach letter $first_half {
+            lappend cascode_channel D$letter
+        }
+        if {$reference} {
+            lappend cascode_channel REF
+        }
+        foreach letter $second_half {
+            lappend cascode_channel D$letter
+        }
+    } else {
+        foreach letter $first_half {
+            lappend channel D$letter
+        }
+        if {$reference} {
+            lappend channel REF
+        }
+        foreach letter $second_half {
+            lappend channel D$letter
+        }
     }
     set tracks_per_channel [llength $channel]
 
@@ -139,14 +201,11 @@ proc nipra::cascode_mirror {cellname args} {
     set right [list S]
     set index 0
     foreach letter $outputs {
-        set nets [list D$letter]
-        if {$cascoded} {
-            lappend nets M$letter
-        }
+        set net [expr {$cascoded ? "M$letter" : "D$letter"}]
         if {$index % 2 == 0} {
-            lappend left {*}$nets
+            lappend left $net
         } else {
-            lappend right {*}$nets
+            lappend right $net
         }
         incr index
     }
@@ -154,16 +213,13 @@ proc nipra::cascode_mirror {cellname args} {
         lappend left MR
     }
     lappend left $gate
-    if {$cascoded} {
-        lappend right CG
-    }
     set riser_in 0.50
     set riser_step 0.70
     set slots [expr {max([llength $left], [llength $right])}]
     set margin_x [expr {max($space, $riser_in + ($slots - 1) * $riser_step + $track + 0.30)}]
 
-    # Stack the rows from the bottom of the cell: the gate track, the bottom
-    # row, the channel, then the cascode row and its gate track
+    # Stack the bottom rows from the bottom of the cell: the gate track, the
+    # row and its channel
     set rows [llength $pattern]
     set clear [expr {$half + 0.30}]
     set y [expr {$ring + max($clear, $space - $to_gate)}]
@@ -177,45 +233,69 @@ proc nipra::cascode_mirror {cellname args} {
         dict set item high $high
         set levels {}
         for {set index 0} {$index < $tracks_per_channel} {incr index} {
-            lappend levels [expr {$high + $to_track + $index * $pitch}]
+            lappend levels [expr {$high + $to_track + $index * $spread}]
         }
         dict set item levels $levels
         set y [lindex $levels end]
-        set top_diff $high
-        if {$cascoded} {
-            set low_c [expr {$y + $to_track}]
-            dict set item low_c $low_c
-            dict set item cascode [expr {$low_c + $wc / 2.0 + $offset}]
-            set top_diff [expr {$low_c + $wc}]
-            dict set item high_c $top_diff
-            set y [expr {$top_diff + $to_gate}]
-            dict set item cg $y
-        }
         dict set item top $y
         lappend stacks $item
-        set y [expr {$y + $pitch}]
+        set y [expr {$y + $spread}]
     }
-    set last [lindex $stacks end]
-    set yhi [expr {max([dict get $last top] + $clear, $top_diff + $space) + $ring}]
+    set top_diff $high
 
-    set count [expr {$columns + 2}]
-    set x0 [expr {$ring + $margin_x + $diff_half}]
-    set xs {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend xs [nipra::snap [expr {$x0 + $index * $step}]]
+    # Put the cascode row above them, with its channel below it and its gate
+    # track above it
+    if {$cascoded} {
+        set cascode_levels {}
+        foreach net $cascode_channel {
+            lappend cascode_levels $y
+            set y [expr {$y + $spread}]
+        }
+        set low_c [expr {[lindex $cascode_levels end] + $to_track}]
+        set cascode_y [expr {$low_c + $wc / 2.0 + $offset}]
+        set top_diff [expr {$low_c + $wc}]
+        set cg_y [expr {$top_diff + $to_gate}]
+        set y $cg_y
+    } else {
+        set y [dict get [lindex $stacks end] top]
     }
-    set xhi [expr {[lindex $xs end] + $diff_half + $margin_x + $ring}]
+    set yhi [expr {max($y + $clear, $top_diff + $space) + $ring}]
+
+    # Centre the bottom rows and the cascode row on the cell. The middle-node
+    # jumpers stand beside the cascode row on the side of their riser.
+    set count [expr {$columns + 2}]
+    set inner [expr {($count - 1) * $step / 2.0 + $diff_half}]
+    set jumper_in 0.50
+    if {$cascoded} {
+        set count_c [expr {[string length $order] + 2}]
+        set inner_c [expr {($count_c - 1) * $step_c / 2.0 + $diff_half_c}]
+        set jumpers [expr {max([llength $left], [llength $right]) - 1}]
+        set inner [expr {max($inner, $inner_c + $jumper_in + ($jumpers - 1) * $riser_step + $half)}]
+    }
+    set centre [nipra::snap [expr {$ring + $margin_x + $inner}]]
+    set xhi [expr {$centre + $inner + $margin_x + $ring}]
+    set xs {}
+    if {$cascoded} {
+        for {set index 0} {$index < $count} {incr index} {
+            lappend xs [nipra::snap [expr {$centre + [nipra::snap [expr {($index - ($count - 1) / 2.0) * $step}]]}]]
+        }
+        set xs_c {}
+        for {set index 0} {$index < $count_c} {incr index} {
+            lappend xs_c [nipra::snap [expr {$centre + [nipra::snap [expr {($index - ($count_c - 1) / 2.0) * $step_c}]]}]]
+        }
+    } else {
+        set x0 [expr {$ring + $margin_x + $diff_half}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend xs [nipra::snap [expr {$x0 + $index * $step}]]
+        }
+        set xhi [expr {[lindex $xs end] + $diff_half + $margin_x + $ring}]
+    }
 
     # Place every unit, dummies at both row ends. The top row of the pattern
     # is the top stack.
     set device [dict merge [sg13g2::sg13_hv_${kind}_defaults] \
         [dict create w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]]
     set master [magic::gencell_makecell sg13g2::sg13_hv_$kind {*}$device]
-    if {$cascoded} {
-        set device_c [dict merge [sg13g2::sg13_hv_${kind}_defaults] \
-            [dict create w $wc l $lc nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
-        set master_c [magic::gencell_makecell sg13g2::sg13_hv_$kind {*}$device_c]
-    }
     for {set stack 0} {$stack < $rows} {incr stack} {
         set item [lindex $stacks $stack]
         set row [lindex $pattern [expr {$rows - 1 - $stack}]]
@@ -227,12 +307,19 @@ proc nipra::cascode_mirror {cellname args} {
             box values $x $y $x $y
             getcell $master child 0 0 parent $x $y
             identify ${name}${stack}_${index}
-            if {$cascoded} {
-                set y [nipra::snap [dict get $item cascode]]
-                box values $x $y $x $y
-                getcell $master_c child 0 0 parent $x $y
-                identify ${name}${stack}_${index}_cascode
-            }
+        }
+    }
+    if {$cascoded} {
+        set device_c [dict merge [sg13g2::sg13_hv_${kind}_defaults] \
+            [dict create w $wc l $lc nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
+        set master_c [magic::gencell_makecell sg13g2::sg13_hv_$kind {*}$device_c]
+        set names "D${order}D"
+        set y [nipra::snap $cascode_y]
+        for {set index 0} {$index < $count_c} {incr index} {
+            set x [lindex $xs_c $index]
+            box values $x $y $x $y
+            getcell $master_c child 0 0 parent $x $y
+            identify [string index $names $index]_cascode_$index
         }
     }
     select clear
@@ -246,16 +333,31 @@ proc nipra::cascode_mirror {cellname args} {
         nipra::substrate_ring {*}$box width $ring space $space
     }
 
-    # Tie the end dummies to the ring
+    # Tie the end dummies to the ring, those of the bottom rows downwards and
+    # those of the cascode row upwards
+    set strap_top $yhi
+    if {$cascoded} {
+        set strap_top [expr {[dict get [lindex $stacks end] top] + $half}]
+    }
     foreach index [list 0 [expr {$count - 1}]] {
         set x [lindex $xs $index]
-        nipra::paint_um [expr {$x - $diff_half}] 0 [expr {$x + $diff_half}] $yhi m1
+        nipra::paint_um [expr {$x - $diff_half}] 0 [expr {$x + $diff_half}] $strap_top m1
+    }
+    if {$cascoded} {
+        foreach index [list 0 [expr {$count_c - 1}]] {
+            set x [lindex $xs_c $index]
+            nipra::paint_um [expr {$x - $diff_half_c}] [expr {$low_c - 0.30}] [expr {$x + $diff_half_c}] $yhi m1
+        }
     }
 
     # Set the riser of every net
     set risers [dict create]
-    set outer_left [expr {[lindex $xs 0] - $diff_half - $riser_in}]
-    set outer_right [expr {[lindex $xs end] + $diff_half + $riser_in}]
+    set outer_left [expr {$centre - $inner - $riser_in}]
+    set outer_right [expr {$centre + $inner + $riser_in}]
+    if {!$cascoded} {
+        set outer_left [expr {[lindex $xs 0] - $diff_half - $riser_in}]
+        set outer_right [expr {[lindex $xs end] + $diff_half + $riser_in}]
+    }
     set slot 0
     foreach net $left {
         dict lappend risers $net [expr {$outer_left - $slot * $riser_step}]
@@ -267,15 +369,12 @@ proc nipra::cascode_mirror {cellname args} {
         incr slot
     }
 
-    # Collect the tracks of every stack: net and y
+    # Collect the tracks that the risers join: net and y
     set tracks {}
     foreach item $stacks {
         lappend tracks $gate [dict get $item gate]
         foreach net $channel level [dict get $item levels] {
             lappend tracks $net $level
-        }
-        if {$cascoded} {
-            lappend tracks CG [dict get $item cg]
         }
     }
 
@@ -291,8 +390,77 @@ proc nipra::cascode_mirror {cellname args} {
         nipra::paint_um $from [expr {$y - $half}] $to [expr {$y + $half}] m2
     }
 
-    # Join each net's tracks on its metal3 risers
+    # Find the contact columns of the cascode row: net, x of the column, and
+    # the x of the gate
     set labels [dict create]
+    if {$cascoded} {
+        set contacts {}
+        set gates {}
+        for {set index 1} {$index < $count_c - 1} {incr index} {
+            set letter [string index $order [expr {$index - 1}]]
+            set x [lindex $xs_c $index]
+            set side [expr {$index % 2 == 1 ? -1 : 1}]
+            set drain_net [expr {$letter eq "R" ? "REF" : "D$letter"}]
+            lappend contacts M$letter [expr {$x - $side * $column_c}] $drain_net [expr {$x + $side * $column_c}]
+            lappend gates $x
+        }
+
+        # Run each short track of the cascode channel only over its own
+        # contacts. A middle-node track goes on to its jumper beside the row,
+        # and the reference's drain track on to the gate riser.
+        set jumper_x [dict create]
+        foreach side_nets [list $left $right] sign {-1 1} {
+            set slot 0
+            foreach net [lrange $side_nets 1 end] {
+                if {[string index $net 0] eq "M"} {
+                    dict set jumper_x $net [expr {$centre + $sign * ($inner_c + $jumper_in + $slot * $riser_step)}]
+                    incr slot
+                }
+            }
+        }
+        set spans [dict create]
+        foreach net $cascode_channel level $cascode_levels {
+            set found {}
+            foreach {name x} $contacts {
+                if {$name eq $net} {lappend found $x}
+            }
+            if {[dict exists $jumper_x $net]} {
+                lappend found [dict get $jumper_x $net]
+            } elseif {$net eq "REF"} {
+                lappend found {*}[dict get $risers REF]
+                lappend tracks REF $level
+            } else {
+
+                # Give the drain track room for its port label beyond its
+                # last contact on the left
+                lappend found [expr {[tcl::mathfunc::min {*}$found] - 0.70}]
+                dict set labels $net [list [expr {[tcl::mathfunc::min {*}$found] + 0.10}] $level]
+            }
+            set from [expr {[tcl::mathfunc::min {*}$found] - $half}]
+            set to [expr {[tcl::mathfunc::max {*}$found] + $half}]
+            nipra::paint_um $from [expr {$level - $half}] $to [expr {$level + $half}] m2
+        }
+
+        # Join each short middle-node track to its track in the top bottom
+        # row's channel with a metal3 jumper
+        set levels [dict get [lindex $stacks end] levels]
+        foreach {net x} $jumper_x {
+            set lo [lindex $levels [lsearch -exact $channel $net]]
+            set hi [lindex $cascode_levels [lsearch -exact $cascode_channel $net]]
+            nipra::paint_um [expr {$x - $half}] [expr {$lo - $half}] [expr {$x + $half}] [expr {$hi + $half}] m3
+            nipra::via_um via2 $x $lo
+            nipra::via_um via2 $x $hi
+        }
+
+        # Run the cascode gate track over the row, and on to the left for its
+        # port label
+        set from [expr {[tcl::mathfunc::min {*}$gates] - 0.70}]
+        set to [expr {[tcl::mathfunc::max {*}$gates] + $half}]
+        nipra::paint_um [expr {$from - $half}] [expr {$cg_y - $half}] $to [expr {$cg_y + $half}] m2
+        dict set labels CG [list [expr {$from + 0.10}] $cg_y]
+    }
+
+    # Join each net's tracks on its metal3 risers
     set middle_y [expr {$yhi / 2.0}]
     foreach net [dict keys $risers] {
         set levels {}
@@ -304,16 +472,17 @@ proc nipra::cascode_mirror {cellname args} {
 
         # Run a one-track riser on past its via, towards the middle of the
         # cell, to give the port label room
+        set x [lindex [dict get $risers $net] 0]
         if {$hi - $lo < 0.70} {
             if {$lo > $middle_y} {
                 set lo [expr {$hi - 0.70}]
-                dict set labels $net [expr {$hi - 0.35}]
+                dict set labels $net [list $x [expr {$hi - 0.35}]]
             } else {
                 set hi [expr {$lo + 0.70}]
-                dict set labels $net [expr {$lo + 0.35}]
+                dict set labels $net [list $x [expr {$lo + 0.35}]]
             }
         } else {
-            dict set labels $net [expr {$lo + 0.35}]
+            dict set labels $net [list $x [expr {$lo + 0.35}]]
         }
         foreach x [dict get $risers $net] {
             nipra::paint_um [expr {$x - $half}] [expr {$lo - $half}] [expr {$x + $half}] [expr {$hi + $half}] m3
@@ -323,7 +492,17 @@ proc nipra::cascode_mirror {cellname args} {
         }
     }
 
-    # Connect every unit to its tracks
+    # Put a metal3 label pad on the short tracks that have no riser
+    foreach net [dict keys $labels] {
+        if {![dict exists $risers $net]} {
+            lassign [dict get $labels $net] x y
+            nipra::via_um via2 [expr {$x + 0.20}] $y
+            nipra::paint_um $x [expr {$y - $half}] [expr {$x + 0.70}] [expr {$y + $half}] m3
+            dict set labels $net [list [expr {$x + 0.35}] $y]
+        }
+    }
+
+    # Connect every bottom unit to its tracks
     for {set stack 0} {$stack < $rows} {incr stack} {
         set item [lindex $stacks $stack]
         set row [lindex $pattern [expr {$rows - 1 - $stack}]]
@@ -337,8 +516,7 @@ proc nipra::cascode_mirror {cellname args} {
 
             # Cover an inner dummy with a strap on the source track
             if {$letter eq "X"} {
-                set top [expr {$cascoded ? [dict get $item high_c] + 0.30 : $source_y + $half}]
-                nipra::paint_um [expr {$x - $diff_half}] [expr {$low - 0.30}] [expr {$x + $diff_half}] $top m1
+                nipra::paint_um [expr {$x - $diff_half}] [expr {$low - 0.30}] [expr {$x + $diff_half}] [expr {$source_y + $half}] m1
                 nipra::via_um via1 $x $source_y
                 continue
             }
@@ -358,35 +536,24 @@ proc nipra::cascode_mirror {cellname args} {
             set level [dict get $item gate]
             nipra::paint_um [expr {$x - $half}] $level [expr {$x + $half}] [expr {$low - 0.20}] m1
             nipra::via_um via1 $x $level
-
-            # Put the cascode source over the bottom drain, so that only
-            # the middle node's stubs can meet in the channel
-            if {$cascoded} {
-                set low_c [dict get $item low_c]
-                set x_drain [expr {$x - $side * $column}]
-                foreach {net x_column} [list M$letter [expr {$x - $side * $column_c}] $drain_net [expr {$x + $side * $column_c}]] {
-                    set level [lindex $levels [lsearch -exact $channel $net]]
-                    nipra::paint_um [expr {$x_column - $stub}] $level [expr {$x_column + $stub}] [expr {$low_c + 0.30}] m1
-
-                    # Join a cascode source that stands within 0.6 um of the
-                    # bottom drain on the drain's via, because two vias there
-                    # would break the via and metal1 spacing (V1.b, M1.b)
-                    if {$net eq "M$letter" && abs($x_column - $x_drain) < 0.60} {
-                        nipra::paint_um [expr {min($x_column, $x_drain) - $half}] [expr {$level - $half}] \
-                            [expr {max($x_column, $x_drain) + $half}] [expr {$level + $half}] m1
-                    } else {
-                        nipra::via_um via1 $x_column $level
-                    }
-                }
-                set level [dict get $item cg]
-                set high_c [dict get $item high_c]
-                nipra::paint_um [expr {$x - $half}] [expr {$high_c + 0.20}] [expr {$x + $half}] $level m1
-                nipra::via_um via1 $x $level
-            }
         }
     }
 
-    # Label the ports on their risers
+    # Connect every cascode unit: source and drain down to the cascode
+    # channel, gate up to its track
+    if {$cascoded} {
+        foreach {net x_column} $contacts {
+            set level [lindex $cascode_levels [lsearch -exact $cascode_channel $net]]
+            nipra::paint_um [expr {$x_column - $stub}] $level [expr {$x_column + $stub}] [expr {$low_c + 0.30}] m1
+            nipra::via_um via1 $x_column $level
+        }
+        foreach x $gates {
+            nipra::paint_um [expr {$x - $half}] [expr {$top_diff + 0.20}] [expr {$x + $half}] $cg_y m1
+            nipra::via_um via1 $x $cg_y
+        }
+    }
+
+    # Label the ports
     set ports [list $gate]
     if {$cascoded && $reference} {
         lappend ports MR
@@ -403,7 +570,8 @@ proc nipra::cascode_mirror {cellname args} {
     lappend ports S
     set index 0
     foreach net $ports {
-        nipra::port_um $net [incr index] [lindex [dict get $risers $net] 0] [dict get $labels $net] m3
+        lassign [dict get $labels $net] x y
+        nipra::port_um $net [incr index] $x $y m3
     }
     nipra::port_um $body [incr index] [expr {$ring / 2.0}] [expr {$ring / 2.0}] m1
 
