@@ -14,6 +14,19 @@ def draw(tmp_path, arguments):
     return "trial.gds" in written and gds.stat().st_size > 0, written, output
 
 
+def units(tmp_path):
+    """Read the unit placements of the saved cell as {instance name: x} in Magic's internal units."""
+    text = (tmp_path / "trial.mag").read_text()
+    found = re.findall(r"^use \S+ +(\S+)\n(?:.*\n)*?transform 1 0 (-?\d+) 0 1 (-?\d+)$", text, re.MULTILINE)
+    return {name: int(x) for name, x, _ in found}
+
+
+def cascode_row(placed):
+    """Return the letters of the cascode row from left to right, end dummies included."""
+    row = sorted((x, name.split("_")[0]) for name, x in placed.items() if "_cascode_" in name)
+    return "".join(letter for _, letter in row)
+
+
 def ports(tmp_path):
     """Read the port labels of the saved cell in port order as (name, layer)."""
     text = (tmp_path / "trial.mag").read_text()
@@ -46,8 +59,8 @@ def test_size_cells(tmp_path, arguments):
     "kind pmos w 1.0 l 16.0 wc 0 pattern {R}",
     "kind nmos w 1.0 l 1.0 wc 1.5 lc 2.0 pattern {AXRB BRXA}",
     "kind nmos w 1.0 l 1.0 wc 0 lc 0.1 pattern {AB}",
-    "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ARB} ring 0.32 space 0.21",
-    "kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ARB} ring 1.0 space 3.0 gap 1.0",
+    "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRBA} ring 0.32 space 0.21",
+    "kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRBA} ring 1.0 space 3.0 gap 1.0",
 ], ids=["nmos_least", "pmos_least", "plain", "diode", "inner_dummy", "plain_ignores_lc", "ring_least", "ring_wide"])
 def test_accepted_sizes(tmp_path, arguments):
     drawn_ok(tmp_path, arguments)
@@ -105,15 +118,67 @@ def test_ports(tmp_path, arguments, expected):
     ("space 0.20", "below the ring minimum"),
     ("kind npn", "unknown device kind 'npn'"),
     ("width 5.0", "unknown option 'width'"),
+    ("wc 1.0 pattern {ARB}", "letters A, B, R have odd counts"),
+    ("wc 1.0 pattern {AABR}", "letters B, R have odd counts"),
+    ("wc 1.0 pattern {AXRB BRXB}", "letters A, B have odd counts"),
     ("w", "name and value pairs"),
     ("w 3.0 l", "name and value pairs"),
 ], ids=["short_row", "long_row", "letter_d", "letter_g", "letter_m", "letter_s", "lower_case", "digit",
         "no_output", "empty", "empty_row", "w_text", "l_text", "wc_empty", "lc_text", "gap_text",
         "w_small", "l_small_pmos", "l_small_nmos", "wc_small", "wc_negative", "lc_small_nmos",
         "lc_small_pmos", "w_grid", "l_grid", "wc_grid", "lc_grid", "gap", "ring", "space", "kind",
-        "option", "missing_value", "missing_last_value"])
+        "option", "odd_three", "odd_two", "odd_two_with_dummy", "missing_value", "missing_last_value"])
 def test_refused(tmp_path, arguments, message):
     written, files, output = draw(tmp_path, arguments)
     assert not written and not files, files
     assert "generator error: cascode_mirror" in output, output[-2000:]
     assert message in output, output[-2000:]
+
+
+# Cascode row order
+
+@pytest.mark.parametrize("arguments, expected", [
+    ("kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}", "ABABABABABRBABABABABA"),
+    ("kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}", "ABRRRRBA"),
+    ("kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}", "AARRRRAA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.5 lc 2.0 pattern {AXRB BRXA}", "ABRRBA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRRBAA}", "ABRARBA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {AXRB BRRA}", "ABRRRBA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {AAAB BAAA}", "ABAAAABA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABBA}", "ABBA"),
+    ("kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {R}", "R"),
+], ids=["large", "small", "medium", "inner_dummy", "odd_output", "odd_dummy", "unequal", "no_reference",
+       "reference_alone"])
+def test_cascode_order(tmp_path, arguments, expected):
+    drawn_ok(tmp_path, arguments)
+    placed = units(tmp_path)
+    row = cascode_row(placed)
+    print(f"cascode row: {row}")
+    assert row == f"D{expected}D"
+    assert row == row[::-1]
+
+    # Check the letter counts against the bottom rows
+    bottoms = [name[0] for name in placed if "_cascode_" not in name and name[0] not in "DX"]
+    assert sorted(bottoms) == sorted(expected)
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+    "kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}",
+    "kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}",
+    "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {AAAB BAAA}",
+    "kind nmos w 1.0 l 0.45 wc 1.0 lc 4.0 pattern {ABBA}",
+], ids=["large", "small", "medium", "unequal", "cascode_row_wider"])
+def test_cascode_row_centred(tmp_path, arguments):
+    drawn_ok(tmp_path, arguments)
+    placed = units(tmp_path)
+    bottom = [x for name, x in placed.items() if "_cascode_" not in name]
+    centre = (min(bottom) + max(bottom)) / 2
+
+    # Check that every letter's cascodes share the centre of the bottom rows
+    letters = {name.split("_")[0] for name in placed if "_cascode_" in name} - {"D"}
+    for letter in sorted(letters):
+        xs = [x for name, x in placed.items() if name.startswith(f"{letter}_cascode_")]
+        mean = sum(xs) / len(xs)
+        print(f"{letter}: {len(xs)} cascodes about {mean:.1f}, bottom rows about {centre:.1f}")
+        assert abs(mean - centre) <= 1, (letter, mean, centre)

@@ -239,11 +239,15 @@ The net totals are summed from the extracted netlists. In the single row of the 
 
 The ratio of an output to the reference is the ratio of their letter counts, so `{ARRB BRRA}` mirrors 2:1:1.
 
-With `wc` above zero every unit has a cascode unit of `wc` by `lc` in the same column, in a cascode row just above its own row. The reference is a low-voltage cascode: every bottom gate is on the reference's cascode drain (REF), every cascode gate is on CG, and the node between a bottom unit and its cascode is the M port of its letter (MR for the reference). You must bias CG yourself. With `wc 0` the mirror is plain, and the reference is a diode. A pattern without an R has its bottom gates on port G instead of REF, and a pattern of R alone draws the diode by itself.
+With `wc` above zero every unit has a cascode unit of `wc` by `lc`. The reference is a low-voltage cascode: every bottom gate is on the reference's cascode drain (REF), every cascode gate is on CG, and the node between a bottom unit and its cascode is the M port of its letter (MR for the reference). You must bias CG yourself. With `wc 0` the mirror is plain, and the reference is a diode. A pattern without an R has its bottom gates on port G instead of REF, and a pattern of R alone draws the diode by itself.
 
-Every row has a metal2 gate track below it and, when cascoded, a CG track above its cascode row. Between the two rows runs a channel of metal2 tracks with the source next to the bottom row, for example `S MA DA REF DB MB MR` for two outputs. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left and CG on the right, and the source riser stands on both sides. Every track runs at least from the first output riser on the left to the first on the right, so each output track runs beside its own middle-node track and a bias track over the same length. The mirror uses metal1 to metal3 only, so metal4 and metal5 stay free above it.
+The bottom rows follow the pattern. All cascode units stand together in one cascode row above them, at the smallest pitch that their own length allows, centred on the bottom rows and with a dummy at each end. The row reads the same from both ends, so the cascodes of every letter have their centroid at the centre of the cell. The order is derived from the letter counts: one half of each output's cascodes, interleaved, then half of the reference's, then the one letter of odd count, then the same half reversed. The sinks' 1:10:10 gives `ABABABABABRBABABABABA` and the loads' 1:1 gives `AARRRRAA`. Because the bottom units of each letter share a centroid and the cascode area is the same fraction of the bottom area for every letter, each M net keeps one centroid for its bottom and cascode units together. A cascode row that would be wider than the bottom rows widens the cell, and no second cascode row is drawn.
 
-The end dummies are covered by a metal1 strap from the bottom to the top of the ring, which ties them to the body net. An inner dummy X is strapped onto the source track instead, and LVS drops it because its drain and source are shorted. The pmos mirror sits in `nipra::nwell_ring`, the nmos mirror in `nipra::substrate_ring`.
+Every bottom row has a metal2 gate track below it and a channel of metal2 tracks above it, with the source track next to the row. In a plain mirror the channel is `S MA DA REF DB MB` for two outputs, at a pitch of 0.6 um. In a cascoded mirror it holds the source and the middle nodes only (`S MA MR MB`), and its tracks are 1.0 um apart, because at 0.3 um the coupling between neighbours was most of a middle node's load. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left, and the source riser stands on both sides. Every long track runs at least from the first output riser on the left to the first on the right, so each output's track runs beside the same neighbours over the same length.
+
+Below the cascode row runs a channel of short tracks, 1.0 um apart: one middle-node track of each letter and then the cascode drain tracks, for example `MA MR MB DA REF DB`. Each runs only over its own contacts in the cascode row. A middle-node track goes on to a metal3 jumper just beyond the row's end, which joins it to the same net's track in the channel of the top bottom row. The reference's drain track goes on to the gate riser. The output drain tracks and the CG track above the row carry their port labels on a short metal3 pad at their left end. The mirror uses metal1 to metal3 only, so metal4 and metal5 stay free above it.
+
+The end dummies of the bottom rows are covered by a metal1 strap from the bottom of the ring, and those of the cascode row by a strap to the top of the ring, which ties them to the body net. A plain mirror's end dummies are strapped from the bottom to the top of the ring. An inner dummy X is strapped onto the source track instead, and LVS drops it because its drain and source are shorted. It has no cascode unit. The pmos mirror sits in `nipra::nwell_ring`, the nmos mirror in `nipra::substrate_ring`.
 
 ```tcl
 nipra::cascode_mirror cascode_mirror_small kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}
@@ -266,15 +270,13 @@ The ports are numbered in this order, and only those that the mirror has are dra
 | REF | metal3 | Bottom gates and the reference's drain (its cascode drain when cascoded) |
 | G | metal3 | Bottom gates, when the pattern has no R |
 | MR | metal3 | Between the reference and its cascode |
-| D*letter* | metal3 | Drain of each output (its cascode drain when cascoded), in alphabetical order, each followed by its M port |
+| D*letter* | metal3 | Drain of each output (its cascode drain when cascoded, labelled on a pad at the left end of its track), in alphabetical order, each followed by its M port |
 | M*letter* | metal3 | Between the output's bottom units and their cascodes |
-| CG | metal3 | Cascode gates |
+| CG | metal3 | Cascode gates, labelled on a pad at the left end of their track |
 | S | metal3 | Every bottom source |
 | VSS or NW | metal1 | The substrate ring (nmos) or the n-well ring (pmos), the body of every unit and of the end dummies |
 
-The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.32 um or a `space` under 0.21 um, an empty pattern, rows of unequal length, a letter that is not allowed, and a pattern with neither an R nor an output. `lc` is not read for a plain mirror.
-
-Where a cascode's source column stands within 0.6 um of its bottom unit's drain column (for example l 0.45 under lc 1.0), both stubs meet on one via, because two vias there would break V1.b and M1.b.
+The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.32 um or a `space` under 0.21 um, an empty pattern, rows of unequal length, a letter that is not allowed, a pattern with neither an R nor an output, and a cascoded pattern in which more than one letter has an odd count (for example `{ARB}`), because its cascode row cannot read the same from both ends. Inner dummies are not counted. `lc` is not read for a plain mirror.
 
 #### Size cells
 
@@ -284,16 +286,16 @@ Where a cascode's source column stands within 0.6 um of its bottom unit's drain 
 | cascode_mirror_medium | The buffer's loads, 1:1 | sg13_hv_pmos | 3/20, 2.5/1 | `RAAR` `ARRA` | REF MR DA MA CG S NW |
 | cascode_mirror_large | The buffer's folding sinks, 1:10:10 | sg13_hv_nmos | 3/20, 1/1 | `ABABABA` `BABRBAB` `ABABABA` | REF MR DA MA DB MB CG S VSS |
 
-In each size cell every output and the reference have one centroid, taken over the bottom and cascode units together and weighted by channel area. In the GDS of commit 3c1a843 it lies at (37.94, 8.33) um from the outer corner of the ring in the small cell, (67.94, 8.64) um in the medium cell and (99.86, 13.50) um in the large cell.
+In each size cell every output and the reference have one centroid, taken over the bottom and cascode units together and weighted by channel area. `make check` at commit 26f55a0 finds the M nets of all three cells 0.000 um apart.
 
 #### Extracted wiring
 
-`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit 3c1a843 gives these figures. The net totals are summed from the extracted netlists.
+`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit 26f55a0 gives these figures. The net totals are summed from the extracted netlists, with every capacitor counted on both of its nets.
 
-| Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | REF (fF) |
-| --- | --- | --- | --- | --- | --- | --- |
-| cascode_mirror_small | 75.88 by 21.90 | 1714.9 | 244.4 | 49.33, 49.01 | 50.26, 50.28 | 105.16 |
-| cascode_mirror_medium | 135.88 by 22.50 | 3255.2 | 368 | 89.27 | 91.66 | 209.44 |
-| cascode_mirror_large | 199.72 by 32.20 | 6556.5 | 1011 | 197.75, 196.13 | 203.53, 203.70 | 492.67 |
+| Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | MR (fF) | REF (fF) | CG (fF) | S (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| cascode_mirror_small | 75.02 by 28.49 | 2137.3 | 120.5 | 3.21, 1.92 | 25.24, 22.73 | 26.45 | 54.94 | 6.28 | 20.02 |
+| cascode_mirror_medium | 135.72 by 26.49 | 3595.2 | 200.5 | 4.23 | 40.95 | 38.20 | 114.49 | 6.97 | 33.35 |
+| cascode_mirror_large | 198.86 by 38.74 | 7703.8 | 488.7 | 9.88, 6.43 | 95.18, 90.70 | 78.97 | 270.66 | 13.74 | 72.48 |
 
-Most of an output drain's load is the coupling to its neighbours in the channel (in the large cell 91.7 fF to MA and 89.1 fF to REF for DA), because the tracks run the whole width of a row of 20 um long units. In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 285 fF of mirror wiring.
+In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. With every unit's cascode in its own column, as at commit 3c1a843, the drain tracks ran the whole width of every row and the same two nets carried 196.13 fF and 89.27 fF. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by its neighbours in the channel (28.1 fF from MA to MR) and by the substrate (27.1 fF for MA).
