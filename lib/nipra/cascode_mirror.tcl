@@ -432,7 +432,7 @@ proc nipra::cascode_mirror {cellname args} {
             } else {
 
                 # Give the drain track room for its port label beyond its
-                # last contact on the left
+                # leftmost contact
                 lappend found [expr {[tcl::mathfunc::min {*}$found] - 0.70}]
                 dict set labels $net [list [expr {[tcl::mathfunc::min {*}$found] + 0.10}] $level]
             }
