@@ -294,8 +294,8 @@ In each size cell every output and the reference have one centroid, taken over t
 
 | Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | MR (fF) | REF (fF) | CG (fF) | S (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cascode_mirror_small | 75.02 by 28.49 | 2137.3 | 120.5 | 3.21, 1.92 | 25.24, 22.73 | 26.45 | 54.94 | 6.28 | 20.02 |
-| cascode_mirror_medium | 135.72 by 26.49 | 3595.2 | 200.5 | 4.23 | 40.95 | 38.20 | 114.49 | 6.97 | 33.35 |
-| cascode_mirror_large | 198.86 by 38.74 | 7703.8 | 488.7 | 9.88, 6.43 | 95.18, 90.70 | 78.97 | 270.66 | 13.74 | 72.48 |
+| cascode_mirror_small | 74.48 by 27.95 | 2137.3 | 120.5 | 3.21, 1.92 | 25.24, 22.73 | 26.45 | 54.94 | 6.28 | 20.02 |
+| cascode_mirror_medium | 135.18 by 25.95 | 3595.2 | 200.5 | 4.23 | 40.95 | 38.20 | 114.49 | 6.97 | 33.35 |
+| cascode_mirror_large | 198.32 by 38.20 | 7703.8 | 488.7 | 9.88, 6.43 | 95.18, 90.70 | 78.97 | 270.66 | 13.74 | 72.48 |
 
 In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. With every unit's cascode in its own column, as at commit 3c1a843, the drain tracks ran the whole width of every row and the same two nets carried 196.13 fF and 89.27 fF. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by its neighbours in the channel (28.1 fF from MA to MR) and by the substrate (27.1 fF for MA).
