@@ -37,8 +37,8 @@ proc nipra::port_um {name index x y layer} {
 proc nipra::via_um {type x y} {
     # Paint a via with 0.30 um of metal on both sides, so every edge clears its
     # enclosure rule whichever way the wires leave it.
-    set lower [dict get {via1 m1 via2 m2} $type]
-    set upper [dict get {via1 m2 via2 m3} $type]
+    set lower [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $type]
+    set upper [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $type]
     nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $lower
     nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $upper
     nipra::paint_um [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] $type
@@ -52,4 +52,87 @@ proc nipra::dummy_gap {diff_half gap} {
         return [expr {max($gap, 0.60)}]
     }
     return $gap
+}
+
+proc nipra::port_spots {cellname} {
+    # Find every port label of a cell: name, x, y and metal level, in the
+    # cell's own coordinates
+    load $cellname -silent
+    units microns
+    select top cell
+    set spots [dict create]
+    set last [port last]
+    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+        set name [port $index name]
+        findlabel $name
+        lassign [box values] x y
+        select clear
+        box values $x $y $x $y
+        select area labels
+        set found [setlabel text]
+        set layer [lindex [setlabel layer] 0]
+        select clear
+        if {[lindex $found 0] ne $name || ![regexp {^metal([1-5])$} $layer -> level]} {
+            error "port_spots: port $name of $cellname has no metal label of its own"
+        }
+        dict set spots $name [list $x $y $level]
+        if {$index == $last} {
+            break
+        }
+    }
+    return $spots
+}
+
+proc nipra::stack_starts {cellname spots top} {
+    # Find the metal level at which a via stack starts on each spot, going up
+    # through any via that the cell already has there, and refuse a spot where
+    # the cell's own metal lies within 0.35 um on a level that the stack
+    # passes. The cell is probed flat, because device cells hold metal too.
+    set probe ${cellname}_probe
+    load $cellname -silent
+    flatten $probe
+    load $probe -silent
+    units microns
+    set holds {
+        1 {metal1 via1}
+        2 {metal2 via1 via2}
+        3 {metal3 via2 via3}
+        4 {metal4 via3 via4}
+        5 {metal5 via4}
+    }
+    set starts [dict create]
+    dict for {name spot} $spots {
+        lassign $spot x y level
+        while {$level < $top && "via$level" in [nipra::types_at $x $y 0.005]} {
+            incr level
+        }
+        set near [nipra::types_at $x $y 0.35]
+        for {set above [expr {$level + 1}]} {$above <= $top} {incr above} {
+            foreach type [dict get $holds $above] {
+                if {$type in $near} {
+                    error "stack_starts: $type of $cellname lies within 0.35 um of the stack on port $name"
+                }
+            }
+        }
+        dict set starts $name [list $x $y $level]
+    }
+    load $cellname -silent
+    cellname delete $probe
+    return $starts
+}
+
+proc nipra::types_at {x y half} {
+    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    select clear
+    select area
+    set types [lindex [what -list] 0]
+    select clear
+    return $types
+}
+
+proc nipra::stack_um {x y from to} {
+    # Paint vias from metal level from up to level to
+    for {set level $from} {$level < $to} {incr level} {
+        nipra::via_um via$level $x $y
+    }
 }
