@@ -12,7 +12,7 @@ nipra::diff_pair buffer_pair kind pmos w 10.0 l 0.5 pattern {ABBA BAAB}
 nipra::cascode_mirror buffer_sinks kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 \
     pattern {ABABABA BABRBAB ABABABA}
 nipra::cascode_mirror buffer_loads kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}
-nipra::cascode_mirror buffer_bias kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTRTTTT TTTNXCTTT}
+nipra::cascode_mirror buffer_bias kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTTT TNRXCT TTTTTT}
 nipra::cascode_mirror buffer_follower_sink kind nmos w 3.0 l 20.0 wc 0 pattern {FFFFF FFEFF}
 nipra::cascode_mirror buffer_cas_p kind pmos w 1.0 l 16.0 wc 0 pattern {R}
 nipra::triode_string buffer_follower w 20.0 l 1.0 units 1
@@ -104,7 +104,7 @@ proc pin {net part port} {
     set x [nipra::snap [expr {$dx + $sx * $x}]]
     set y [nipra::snap [expr {$dy + $sy * $y}]]
     nipra::stack_um $x $y $level 4
-    wire $net m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    wire $net m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     return [list $x $y]
 }
 
@@ -125,6 +125,7 @@ proc trunk {net y width points} {
     set from [expr {[tcl::mathfunc::min {*}$xs] - max($half, 0.15)}]
     set to [expr {[tcl::mathfunc::max {*}$xs] + max($half, 0.15)}]
     wire $net m4 $from [expr {$y - $half}] $to [expr {$y + $half}]
+    return [list [expr {($from + $to) / 2.0}] $y]
 }
 
 # Join points on a metal5 spine at x, reaching it from each point on metal4
@@ -142,4 +143,175 @@ proc spine {net x width points} {
     set from [expr {[tcl::mathfunc::min {*}$ys] - max($half, 0.15)}]
     set to [expr {[tcl::mathfunc::max {*}$ys] + max($half, 0.15)}]
     wire $net m5 [expr {$x - $half}] $from [expr {$x + $half}] $to
+    return [list $x [expr {($from + $to) / 2.0}]]
 }
+
+puts "layout: placing and routing buffer"
+
+# Stack the rows from the bottom: follower sink, folding sinks, the pair with
+# the small parts, loads, bias mirror. Each channel between rows holds its
+# metal4 tracks at a 0.7 um pitch.
+set pitch 0.70
+set rail 2.00
+set span [width buffer_sinks]
+set centre [expr {$span / 2.0}]
+
+set y [expr {$rail + 1.0}]
+place buffer_follower_sink 0 $y
+set y [expr {[lindex [extent buffer_follower_sink] 3] + 2.0}]
+place buffer_sinks 0 $y
+
+# Keep channel B for the folding nodes, the output, the mirror gate, the
+# n cascode bias and a VSS trunk
+set channel_b [expr {[lindex [extent buffer_sinks] 3] + 1.0}]
+set tracks_b {cas_n fold OUT mirror cas_n_low}
+set vss_b [expr {$channel_b + [llength $tracks_b] * $pitch + $rail / 2.0 + 0.2}]
+set y [expr {$vss_b + $rail / 2.0 + 1.0}]
+
+# Centre the pair over the sinks, so that fold_in and fold_fb run alike.
+# The follower and the compensation device go to the right end, next to
+# high_z, and the cascode bias parts to the left.
+set middle_y $y
+place buffer_pair [expr {$centre - [width buffer_pair] / 2.0}] $y
+set x [expr {$span - 3.0 - [width buffer_follower]}]
+place buffer_follower $x $y
+set x [expr {$x - 2.0 - [width buffer_comp]}]
+place buffer_comp $x $y
+set x 0
+place buffer_cas_p $x $y
+set x [expr {[lindex [extent buffer_cas_p] 2] + 2.0}]
+place buffer_cas_n_bottom $x $y
+set x [expr {[lindex [extent buffer_cas_n_bottom] 2] + 2.0}]
+place buffer_cas_n_top $x $y
+set top 0
+foreach part {buffer_pair buffer_comp buffer_follower buffer_cas_p buffer_cas_n_bottom buffer_cas_n_top} {
+    set top [expr {max($top, [lindex [extent $part] 3])}]
+}
+
+# Keep channel C for a VDD trunk
+set vdd_c [expr {$top + 1.0 + $rail / 2.0}]
+set y [expr {$vdd_c + $rail / 2.0 + 1.0}]
+place buffer_loads [expr {$span - [width buffer_loads]}] $y h
+
+# Keep channel D for the tail
+set channel_d [expr {[lindex [extent buffer_loads] 3] + 1.0}]
+set tracks_d {tail}
+set y [expr {$channel_d + [llength $tracks_d] * $pitch + 1.0}]
+place buffer_bias [expr {$centre - [width buffer_bias] / 2.0}] $y h
+set vdd_top [expr {[lindex [extent buffer_bias] 3] + 1.0 + $rail / 2.0}]
+set vss_bottom [expr {$rail / 2.0}]
+
+proc track {channel tracks net} {
+    return [expr {$channel + [lsearch -exact $tracks $net] * $::pitch}]
+}
+
+# Join a supply rail and a supply spine where they cross with a 3 by 3 via4 array
+proc joint {x y} {
+    foreach dx {-0.5 0 0.5} {
+        foreach dy {-0.5 0 0.5} {
+            nipra::via_um via4 [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+}
+
+proc tag {name x y layer} {
+    box values [nipra::snap $x] [nipra::snap $y] [nipra::snap $x] [nipra::snap $y]
+    label $name c $layer
+}
+
+# Set the spines outside the parts, supplies outermost
+set left_vss -6.20
+set left_vdd -3.70
+set left_bias_n -1.70
+set left_cas_p -1.00
+set right_vdd [expr {$span + 3.70}]
+set right_vss [expr {$span + 6.20}]
+
+# Folding nodes, on one track either side of the pair
+set y [track $channel_b $tracks_b fold]
+tag fold_in {*}[trunk fold_in $y 0.30 [list [pin fold_in buffer_pair DA] [pin fold_in buffer_sinks MA]]] m4
+tag fold_fb {*}[trunk fold_fb $y 0.30 [list [pin fold_fb buffer_pair DB] [pin fold_fb buffer_sinks MB]]] m4
+
+# Output
+set out_point [trunk OUT [track $channel_b $tracks_b OUT] 0.30 [list [pin OUT buffer_pair GB] \
+    [pin OUT buffer_follower B] [pin OUT buffer_follower_sink DF]]]
+
+# Load gates
+tag mirror {*}[trunk mirror [track $channel_b $tracks_b mirror] 0.30 \
+    [list [pin mirror buffer_sinks DA] [pin mirror buffer_loads REF]]] m4
+
+# N cascode bias
+tag cas_n {*}[trunk cas_n [track $channel_b $tracks_b cas_n] 0.30 [list [pin cas_n buffer_sinks CG] \
+    [pin cas_n buffer_bias DC] [pin cas_n buffer_cas_n_top A] [pin cas_n buffer_cas_n_top VC]]] m4
+tag cas_n_low {*}[trunk cas_n_low [track $channel_b $tracks_b cas_n_low] 0.30 [list [pin cas_n_low buffer_cas_n_top B] \
+    [pin cas_n_low buffer_cas_n_bottom A] [pin cas_n_low buffer_cas_n_bottom VC]]] m4
+
+# High-impedance node on a short spine at the right end
+set sinks_db [pin high_z buffer_sinks DB]
+tag high_z {*}[spine high_z [lindex $sinks_db 0] 0.30 [list $sinks_db [pin high_z buffer_loads DA] \
+    [pin high_z buffer_follower VC] [pin high_z buffer_comp VC]]] m5
+
+# Tail
+tag tail {*}[trunk tail [track $channel_d $tracks_d tail] 0.30 [list [pin tail buffer_pair S] \
+    [pin tail buffer_pair NW] [pin tail buffer_bias DT]]] m4
+
+# Mirror gates and p cascode bias on the left spines
+tag bias_n {*}[spine bias_n $left_bias_n 0.30 [list [pin bias_n buffer_sinks REF] \
+    [pin bias_n buffer_follower_sink G] [pin bias_n buffer_bias DN]]] m5
+tag cas_p {*}[spine cas_p $left_cas_p 0.30 [list [pin cas_p buffer_loads CG] \
+    [pin cas_p buffer_follower_sink DE] [pin cas_p buffer_cas_p REF]]] m5
+
+# Nodes inside the mirrors, labelled where they come up
+tag bias_n_low {*}[pin bias_n_low buffer_sinks MR] m4
+tag load_in {*}[pin load_in buffer_loads MR] m4
+tag load_fb {*}[pin load_fb buffer_loads MA] m4
+
+# VSS on the bottom rail and a trunk in channel B, joined at both ends
+set points [list [pin VSS buffer_follower_sink VSS] [pin VSS buffer_follower_sink S] \
+    [pin VSS buffer_sinks VSS] [pin VSS buffer_sinks S] [list $left_vss $vss_bottom] [list $right_vss $vss_bottom]]
+set vss_point [trunk VSS $vss_bottom $rail $points]
+set points {}
+foreach {part port} {buffer_comp A buffer_comp B buffer_comp VSS buffer_follower VSS
+    buffer_cas_n_top VSS buffer_cas_n_bottom B buffer_cas_n_bottom VSS} {
+    lappend points [pin VSS $part $port]
+}
+lappend points [list $left_vss $vss_b] [list $right_vss $vss_b]
+trunk VSS $vss_b $rail $points
+foreach x [list $left_vss $right_vss] {
+    wire VSS m5 [expr {$x - $rail / 2.0}] [expr {$vss_bottom - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vss_b + $rail / 2.0}]
+    joint $x $vss_bottom
+    joint $x $vss_b
+}
+
+# VDD on the top rail and a trunk in channel C, joined at both ends
+set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW] [list $left_vdd $vdd_top] [list $right_vdd $vdd_top]]
+set vdd_point [trunk VDD $vdd_top $rail $points]
+set points {}
+foreach {part port} {buffer_loads S buffer_loads NW buffer_cas_p S buffer_cas_p NW buffer_follower A} {
+    lappend points [pin VDD $part $port]
+}
+lappend points [list $left_vdd $vdd_c] [list $right_vdd $vdd_c]
+trunk VDD $vdd_c $rail $points
+foreach x [list $left_vdd $right_vdd] {
+    wire VDD m5 [expr {$x - $rail / 2.0}] [expr {$vdd_c - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vdd_top + $rail / 2.0}]
+    joint $x $vdd_c
+    joint $x $vdd_top
+}
+
+# Bring the bias input out over the top rail
+lassign [pin IBIAS buffer_bias REF] x y
+set ibias_top [expr {$vdd_top + $rail / 2.0 + 1.0}]
+wire IBIAS m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ibias_top
+nipra::via_um via4 $x $y
+
+# Label the ports
+set in_point [pin IN buffer_pair GA]
+set index 0
+foreach {name point layer} [list IN $in_point m4 OUT $out_point m4 IBIAS [list $x [expr {$ibias_top - 0.15}]] m5 \
+        VDD $vdd_point m4 VSS $vss_point m4] {
+    nipra::port_um $name [incr index] {*}$point $layer
+}
+
+save buffer
+gds write [file join $out buffer.gds]
+quit -noprompt

@@ -131,8 +131,10 @@ proc nipra::types_at {x y half} {
 }
 
 proc nipra::stack_um {x y from to} {
-    # Paint vias from metal level from up to level to
+    # Paint vias from metal level from up to level to, and lengthen each
+    # landing to 0.30 by 0.50 um, which clears the minimum metal area
     for {set level $from} {$level < $to} {incr level} {
         nipra::via_um via$level $x $y
+        nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] m[expr {$level + 1}]
     }
 }
