@@ -21,7 +21,8 @@ ARRAY_LAYOUTS := $(ARRAYS:%=build/gds/%.gds)
 RING_LAYOUTS := $(RINGS:%=build/gds/%.gds)
 PAIR_LAYOUTS := $(PAIRS:%=build/gds/%.gds)
 MIRROR_LAYOUTS := $(MIRRORS:%=build/gds/%.gds)
-LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS) $(MIRROR_LAYOUTS)
+BUFFER_LAYOUT := build/gds/buffer.gds
+LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS) $(MIRROR_LAYOUTS) $(BUFFER_LAYOUT)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
@@ -60,6 +61,9 @@ $(PAIR_LAYOUTS) &: layout/pairs.tcl lib/nipra/*.tcl
 
 $(MIRROR_LAYOUTS) &: layout/mirrors.tcl lib/nipra/*.tcl
 	$(call draw,layout/mirrors.tcl,build/mag/mirrors,$(MIRROR_LAYOUTS))
+
+$(BUFFER_LAYOUT): layout/buffer.tcl lib/nipra/*.tcl
+	$(call draw,layout/buffer.tcl,build/mag/buffer,$(BUFFER_LAYOUT))
 
 # Check rings and pair centroids in every built layout. Magic's own output goes
 # to build/check/structure.out, and the run fails unless the check exits cleanly

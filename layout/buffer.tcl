@@ -137,8 +137,8 @@ proc spine {net x width points} {
         lappend ys $y
         if {abs($xp - $x) > 0.001} {
             wire $net m4 [expr {min($xp, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($xp, $x) + 0.15}] [expr {$y + 0.15}]
-            nipra::via_um via4 $x $y
         }
+        nipra::via_um via4 $x $y
     }
     set from [expr {[tcl::mathfunc::min {*}$ys] - max($half, 0.15)}]
     set to [expr {[tcl::mathfunc::max {*}$ys] + max($half, 0.15)}]
