@@ -148,30 +148,35 @@ proc spine {net x width points} {
 
 puts "layout: placing and routing buffer"
 
+# Return the top of a placed part, and the lowest y above all its ports
+proc top {part} {
+    return [lindex [extent $part] 3]
+}
+
+proc clear_above {part} {
+    lassign [dict get $::offsets $part] dx dy
+    set high 0
+    dict for {port spot} [dict get $::stacks $part] {
+        set high [expr {max($high, [lindex $spot 1])}]
+    }
+    return [expr {$dy + $high + 0.70}]
+}
+
 # Stack the rows from the bottom: follower sink, folding sinks, the pair with
-# the small parts, loads, bias mirror. Each channel between rows holds its
-# metal4 tracks at a 0.7 um pitch.
+# the small parts, loads, bias mirror. The mirrors' ports all lie low in the
+# cell, so the trunks run over the rest of each mirror.
 set pitch 0.70
 set rail 2.00
 set span [width buffer_sinks]
 set centre [expr {$span / 2.0}]
 
-set y [expr {$rail + 1.0}]
-place buffer_follower_sink 0 $y
-set y [expr {[lindex [extent buffer_follower_sink] 3] + 2.0}]
-place buffer_sinks 0 $y
-
-# Keep channel B for the folding nodes, the output, the mirror gate, the
-# n cascode bias and a VSS trunk
-set channel_b [expr {[lindex [extent buffer_sinks] 3] + 1.0}]
-set tracks_b {cas_n fold OUT mirror cas_n_low}
-set vss_b [expr {$channel_b + [llength $tracks_b] * $pitch + $rail / 2.0 + 0.2}]
-set y [expr {$vss_b + $rail / 2.0 + 1.0}]
+place buffer_follower_sink 0 0
+place buffer_sinks 0 [expr {[top buffer_follower_sink] + 1.0}]
 
 # Centre the pair over the sinks, so that fold_in and fold_fb run alike.
 # The follower and the compensation device go to the right end, next to
 # high_z, and the cascode bias parts to the left.
-set middle_y $y
+set y [expr {[top buffer_sinks] + 2.0}]
 place buffer_pair [expr {$centre - [width buffer_pair] / 2.0}] $y
 set x [expr {$span - 3.0 - [width buffer_follower]}]
 place buffer_follower $x $y
@@ -183,27 +188,27 @@ set x [expr {[lindex [extent buffer_cas_p] 2] + 2.0}]
 place buffer_cas_n_bottom $x $y
 set x [expr {[lindex [extent buffer_cas_n_bottom] 2] + 2.0}]
 place buffer_cas_n_top $x $y
-set top 0
+set y 0
 foreach part {buffer_pair buffer_comp buffer_follower buffer_cas_p buffer_cas_n_bottom buffer_cas_n_top} {
-    set top [expr {max($top, [lindex [extent $part] 3])}]
+    set y [expr {max($y, [top $part])}]
 }
+place buffer_loads [expr {$span - [width buffer_loads]}] [expr {$y + 2.0}] h
+place buffer_bias [expr {$centre - [width buffer_bias] / 2.0}] [expr {[top buffer_loads] + 1.5}] h
 
-# Keep channel C for a VDD trunk
-set vdd_c [expr {$top + 1.0 + $rail / 2.0}]
-set y [expr {$vdd_c + $rail / 2.0 + 1.0}]
-place buffer_loads [expr {$span - [width buffer_loads]}] $y h
-
-# Keep channel D for the tail
-set channel_d [expr {[lindex [extent buffer_loads] 3] + 1.0}]
-set tracks_d {tail}
-set y [expr {$channel_d + [llength $tracks_d] * $pitch + 1.0}]
-place buffer_bias [expr {$centre - [width buffer_bias] / 2.0}] $y h
-set vdd_top [expr {[lindex [extent buffer_bias] 3] + 1.0 + $rail / 2.0}]
-set vss_bottom [expr {$rail / 2.0}]
-
-proc track {channel tracks net} {
-    return [expr {$channel + [lsearch -exact $tracks $net] * $::pitch}]
+# Set the tracks: a VSS rail over the follower sink; the signal tracks and a
+# VSS trunk over the sinks; a VDD trunk over the loads; the tail and the VDD
+# rail over the bias mirror
+set vss_bottom [expr {[clear_above buffer_follower_sink] + $rail / 2.0}]
+set tracks [dict create]
+set y [clear_above buffer_sinks]
+foreach net {cas_n fold OUT mirror cas_n_low} {
+    dict set tracks $net $y
+    set y [expr {$y + $pitch}]
 }
+set vss_middle [expr {[top buffer_sinks] - 0.5 - $rail / 2.0}]
+set vdd_middle [expr {[clear_above buffer_loads] + $rail / 2.0}]
+dict set tracks tail [clear_above buffer_bias]
+set vdd_top [expr {[dict get $tracks tail] + 0.15 + 0.55 + $rail / 2.0}]
 
 # Join a supply rail and a supply spine where they cross with a 3 by 3 via4 array
 proc joint {x y} {
@@ -219,31 +224,30 @@ proc tag {name x y layer} {
     label $name c $layer
 }
 
-# Set the spines outside the parts, supplies outermost
-set left_vss -6.20
-set left_vdd -3.70
+# Set the spines: mirror gate biases just left of the parts, supplies over
+# the mirrors' inner columns
 set left_bias_n -1.70
 set left_cas_p -1.00
-set right_vdd [expr {$span + 3.70}]
-set right_vss [expr {$span + 6.20}]
+set vss_spines [list 40.0 120.0]
+set vdd_spines [list 120.0 170.0]
 
 # Folding nodes, on one track either side of the pair
-set y [track $channel_b $tracks_b fold]
+set y [dict get $tracks fold]
 tag fold_in {*}[trunk fold_in $y 0.30 [list [pin fold_in buffer_pair DA] [pin fold_in buffer_sinks MA]]] m4
 tag fold_fb {*}[trunk fold_fb $y 0.30 [list [pin fold_fb buffer_pair DB] [pin fold_fb buffer_sinks MB]]] m4
 
 # Output
-set out_point [trunk OUT [track $channel_b $tracks_b OUT] 0.30 [list [pin OUT buffer_pair GB] \
+set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_pair GB] \
     [pin OUT buffer_follower B] [pin OUT buffer_follower_sink DF]]]
 
 # Load gates
-tag mirror {*}[trunk mirror [track $channel_b $tracks_b mirror] 0.30 \
+tag mirror {*}[trunk mirror [dict get $tracks mirror] 0.30 \
     [list [pin mirror buffer_sinks DA] [pin mirror buffer_loads REF]]] m4
 
 # N cascode bias
-tag cas_n {*}[trunk cas_n [track $channel_b $tracks_b cas_n] 0.30 [list [pin cas_n buffer_sinks CG] \
+tag cas_n {*}[trunk cas_n [dict get $tracks cas_n] 0.30 [list [pin cas_n buffer_sinks CG] \
     [pin cas_n buffer_bias DC] [pin cas_n buffer_cas_n_top A] [pin cas_n buffer_cas_n_top VC]]] m4
-tag cas_n_low {*}[trunk cas_n_low [track $channel_b $tracks_b cas_n_low] 0.30 [list [pin cas_n_low buffer_cas_n_top B] \
+tag cas_n_low {*}[trunk cas_n_low [dict get $tracks cas_n_low] 0.30 [list [pin cas_n_low buffer_cas_n_top B] \
     [pin cas_n_low buffer_cas_n_bottom A] [pin cas_n_low buffer_cas_n_bottom VC]]] m4
 
 # High-impedance node on a short spine at the right end
@@ -252,7 +256,7 @@ tag high_z {*}[spine high_z [lindex $sinks_db 0] 0.30 [list $sinks_db [pin high_
     [pin high_z buffer_follower VC] [pin high_z buffer_comp VC]]] m5
 
 # Tail
-tag tail {*}[trunk tail [track $channel_d $tracks_d tail] 0.30 [list [pin tail buffer_pair S] \
+tag tail {*}[trunk tail [dict get $tracks tail] 0.30 [list [pin tail buffer_pair S] \
     [pin tail buffer_pair NW] [pin tail buffer_bias DT]]] m4
 
 # Mirror gates and p cascode bias on the left spines
@@ -266,41 +270,53 @@ tag bias_n_low {*}[pin bias_n_low buffer_sinks MR] m4
 tag load_in {*}[pin load_in buffer_loads MR] m4
 tag load_fb {*}[pin load_fb buffer_loads MA] m4
 
-# VSS on the bottom rail and a trunk in channel B, joined at both ends
+# VSS on a rail over the follower sink and a trunk over the sinks, joined
+# by two spines
 set points [list [pin VSS buffer_follower_sink VSS] [pin VSS buffer_follower_sink S] \
-    [pin VSS buffer_sinks VSS] [pin VSS buffer_sinks S] [list $left_vss $vss_bottom] [list $right_vss $vss_bottom]]
+    [pin VSS buffer_sinks VSS] [pin VSS buffer_sinks S]]
+foreach x $vss_spines {
+    lappend points [list $x $vss_bottom]
+}
 set vss_point [trunk VSS $vss_bottom $rail $points]
 set points {}
 foreach {part port} {buffer_comp A buffer_comp B buffer_comp VSS buffer_follower VSS
     buffer_cas_n_top VSS buffer_cas_n_bottom B buffer_cas_n_bottom VSS} {
     lappend points [pin VSS $part $port]
 }
-lappend points [list $left_vss $vss_b] [list $right_vss $vss_b]
-trunk VSS $vss_b $rail $points
-foreach x [list $left_vss $right_vss] {
-    wire VSS m5 [expr {$x - $rail / 2.0}] [expr {$vss_bottom - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vss_b + $rail / 2.0}]
+foreach x $vss_spines {
+    lappend points [list $x $vss_middle]
+}
+trunk VSS $vss_middle $rail $points
+foreach x $vss_spines {
+    wire VSS m5 [expr {$x - $rail / 2.0}] [expr {$vss_bottom - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vss_middle + $rail / 2.0}]
     joint $x $vss_bottom
-    joint $x $vss_b
+    joint $x $vss_middle
 }
 
-# VDD on the top rail and a trunk in channel C, joined at both ends
-set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW] [list $left_vdd $vdd_top] [list $right_vdd $vdd_top]]
+# VDD on a trunk over the loads and a rail over the bias mirror, joined by
+# two spines
+set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW]]
+foreach x $vdd_spines {
+    lappend points [list $x $vdd_top]
+}
 set vdd_point [trunk VDD $vdd_top $rail $points]
 set points {}
 foreach {part port} {buffer_loads S buffer_loads NW buffer_cas_p S buffer_cas_p NW buffer_follower A} {
     lappend points [pin VDD $part $port]
 }
-lappend points [list $left_vdd $vdd_c] [list $right_vdd $vdd_c]
-trunk VDD $vdd_c $rail $points
-foreach x [list $left_vdd $right_vdd] {
-    wire VDD m5 [expr {$x - $rail / 2.0}] [expr {$vdd_c - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vdd_top + $rail / 2.0}]
-    joint $x $vdd_c
+foreach x $vdd_spines {
+    lappend points [list $x $vdd_middle]
+}
+trunk VDD $vdd_middle $rail $points
+foreach x $vdd_spines {
+    wire VDD m5 [expr {$x - $rail / 2.0}] [expr {$vdd_middle - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vdd_top + $rail / 2.0}]
+    joint $x $vdd_middle
     joint $x $vdd_top
 }
 
 # Bring the bias input out over the top rail
 lassign [pin IBIAS buffer_bias REF] x y
-set ibias_top [expr {$vdd_top + $rail / 2.0 + 1.0}]
+set ibias_top [expr {[top buffer_bias] - 0.30}]
 wire IBIAS m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ibias_top
 nipra::via_um via4 $x $y
 
