@@ -197,13 +197,15 @@ place buffer_bias [expr {$centre - [width buffer_bias] / 2.0}] [expr {[top buffe
 
 # Set the tracks: a VSS rail over the follower sink; the signal tracks and a
 # VSS trunk over the sinks; a VDD trunk over the loads; the tail and the VDD
-# rail over the bias mirror
+# rail over the bias mirror. The tracks over the sinks are spaced out and
+# fold_in and fold_fb get the same full-width neighbours, which keeps the
+# coupling between the two folding nodes and the output low and alike.
 set vss_bottom [expr {[clear_above buffer_follower_sink] + $rail / 2.0}]
 set tracks [dict create]
 set y [clear_above buffer_sinks]
-foreach net {cas_n fold OUT mirror cas_n_low} {
+foreach net {cas_n fold mirror OUT cas_n_low} {
     dict set tracks $net $y
-    set y [expr {$y + $pitch}]
+    set y [expr {$y + 2.0 * $pitch}]
 }
 set vss_middle [expr {[top buffer_sinks] - 0.5 - $rail / 2.0}]
 set vdd_middle [expr {[clear_above buffer_loads] + $rail / 2.0}]
