@@ -226,3 +226,81 @@ Both centroids lie at (7.24, 13.90).
 The nmos cell `diff_pair_nmos` was added later. In the sign-off run as `.ci/run` ran it in a clean clone of commit c01f869 its area is 330.49 um2 and its wiring 40.80 fF.
 
 The net totals are summed from the extracted netlists. In the single row of the small cell only A fingers stand beside the dummies, so GA carries 0.11 fF more to NW than GB. The two-row cells cancel this, because the lower row starts with B.
+
+## Buffer
+
+`layout/buffer.tcl` draws the section 4 buffer (cell `buffer`) from the library. It is the folded cascode with the follower of `prototype/buffer_first_cut.spice`, and every part is drawn by a procedure into a cell of its own, which the script places in `buffer` and wires on metal4 and metal5. `make layouts` writes `build/gds/buffer.gds`.
+
+| Cell | Procedure | Parameters |
+| --- | --- | --- |
+| buffer_pair | diff_pair | pmos, w 10, l 0.5, `ABBA` `BAAB` |
+| buffer_sinks | cascode_mirror | nmos, w 3, l 20, wc 1, lc 1, `ABABABA` `BABRBAB` `ABABABA` |
+| buffer_loads | cascode_mirror | pmos, w 3, l 20, wc 2.5, lc 1, `RAAR` `ARRA` |
+| buffer_bias | cascode_mirror | pmos, w 1, l 20, plain, `TTTTTT` `TNRXCT` `TTTTTT` |
+| buffer_follower_sink | cascode_mirror | nmos, w 3, l 20, plain, `FFFFF` `FFEFF` |
+| buffer_cas_p | cascode_mirror | pmos, w 1, l 16, plain, `R` |
+| buffer_follower | triode_string | w 20, l 1, units 1 |
+| buffer_comp | triode_string | w 6, l 3, units 1 |
+| buffer_cas_n_top | triode_string | w 2.5, l 1, units 1 |
+| buffer_cas_n_bottom | triode_string | w 4, l 2, units 1 |
+
+In the bias mirror T is the tail, N the feed of bias_n and C the feed of cas_n. In the follower sink F is the follower's sink and E the feed of cas_p.
+
+### Floor plan
+
+The parts are stacked in five rows. The pair is centred over the folding sinks, whose pattern reads the same from both ends, so fold_in and fold_fb run alike to the two ends of the sinks. The loads and the bias mirror are mirrored left to right, which puts the loads' drain risers above the sinks' B risers and keeps high_z at the right end, where the follower and the compensation device sit. Positions are the lower left corners of the parts' bounding boxes (wells included) in the cell, in um.
+
+| Part | x | y | Width | Height |
+| --- | --- | --- | --- | --- |
+| buffer_follower_sink | 0.00 | 0.00 | 154.36 | 13.00 |
+| buffer_sinks | 0.00 | 14.00 | 199.72 | 32.20 |
+| buffer_cas_p | 0.00 | 48.20 | 57.08 | 5.79 |
+| buffer_cas_n_bottom | 59.08 | 48.20 | 11.84 | 7.51 |
+| buffer_cas_n_top | 72.92 | 48.20 | 8.84 | 6.01 |
+| buffer_pair | 92.00 | 48.20 | 15.72 | 29.04 |
+| buffer_comp | 171.04 | 48.20 | 14.84 | 9.51 |
+| buffer_follower | 187.88 | 48.20 | 8.84 | 23.51 |
+| buffer_loads (mirrored) | 62.60 | 79.24 | 137.12 | 23.74 |
+| buffer_bias (mirrored) | 10.72 | 104.48 | 178.28 | 17.69 |
+
+The cell spans 201.70 by 122.17 um, from x = -1.85 um, where two metal5 spines run beside the parts.
+
+### Wiring
+
+Each part's ports are found from their labels in Magic and reached by a via stack from the label's layer up to metal4. A stack that lands on a via of the part goes on from the metal above it, and the script stops with an error when the part has its own metal within 0.35 um of a level that the stack passes. The parts use metal1 to metal3 only, so the buffer's own wiring is on metal4 (horizontal) and metal5 (vertical), 0.30 um wide, and crosses the parts freely. The script also stops when two nets' wires on one layer come closer than 0.30 um.
+
+Every port of a mirror lies in the lower part of its cell, so the trunks run over the upper part of the mirrors rather than in channels between the rows.
+
+| Where | Metal4 trunks, bottom to top |
+| --- | --- |
+| Over the follower sink | VSS rail (2 um) |
+| Over the sinks | cas_n, fold_in and fold_fb (one track, either side of the pair), mirror, OUT, cas_n_low, VSS trunk (2 um) |
+| Over the loads | VDD trunk (2 um) |
+| Over the bias mirror | tail, VDD rail (2 um) |
+
+high_z runs on a metal5 spine at the sinks' DB riser, and bias_n and cas_p on metal5 spines just left of the parts. The VSS rail and trunk are joined by two 2 um metal5 spines at x = 40 and 120 um, and the VDD trunk and rail at x = 120 and 170 um. The pair's n-well goes to tail, every pmos mirror's n-well and source to VDD, and every nmos ring to VSS.
+
+| Port | Layer | Where |
+| --- | --- | --- |
+| IN | metal4 | Over the pair's GA riser |
+| OUT | metal4 | On the OUT trunk over the sinks |
+| IBIAS | metal5 | At the top edge, above the bias mirror's REF riser |
+| VDD | metal4 | On the top rail |
+| VSS | metal4 | On the bottom rail |
+
+The internal nets of the first cut (tail, fold_in, fold_fb, mirror, high_z, load_in, load_fb, bias_n, bias_n_low, cas_n, cas_n_low, cas_p) are labelled on their metal4 or metal5 wires, so that you can probe them in the extracted netlist and the structure check can find them.
+
+### Sign-off figures
+
+These figures come from `signoff run` with `--only drc,lvs,pex -j 2` at commit a952941, on a configuration that holds only the buffer, against the netlist of `xschem/buffer.sch` and with the rc parasitics.
+
+| Figure | Value |
+| --- | --- |
+| DRC (kit KLayout deck) | No violation |
+| LVS | 23 devices and 5 ports match |
+| Area | 24,713 um2 |
+| Wiring capacitance | 2117.5 fF |
+
+`signoff extract` puts 195.0 fF of wiring on high_z. A flat, capacitance-only extraction in Magic gives 185.7 fF, of which 103.2 fF lies inside buffer_sinks (the DB tracks) and 72.1 fF inside buffer_loads (the DA tracks), so the top-level wiring adds about 10 fF. The sizing counts about 113 fF on this node, so the loop bandwidth must be checked on the extracted netlist.
+
+The structure check with source and drain pairs (commit 43e2b6e) puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
