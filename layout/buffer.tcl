@@ -35,7 +35,6 @@ foreach part $parts {
 
 nipra::fresh buffer
 set wires {}
-set pins [dict create]
 
 # Place a part with the lower left corner of its bounding box at x, y,
 # mirrored left to right (h) or top to bottom (v) if asked
@@ -71,11 +70,6 @@ proc extent {part} {
 proc width {part} {
     lassign [dict get $::bounds $part] x0 y0 x1 y1
     return [expr {$x1 - $x0}]
-}
-
-proc height {part} {
-    lassign [dict get $::bounds $part] x0 y0 x1 y1
-    return [expr {$y1 - $y0}]
 }
 
 # Paint a wire and refuse one that comes within 0.30 um of another net's
@@ -148,7 +142,7 @@ proc spine {net x width points} {
 
 puts "layout: placing and routing buffer"
 
-# Return the top of a placed part, and the lowest y above all its ports
+# Return the top of a placed part, and the lowest y clear of all its ports
 proc top {part} {
     return [lindex [extent $part] 3]
 }
@@ -233,47 +227,47 @@ set left_cas_p -1.00
 set vss_spines [list 40.0 120.0]
 set vdd_spines [list 120.0 170.0]
 
-# Folding nodes, on one track either side of the pair
+# Join each folding node on one track, either side of the pair
 set y [dict get $tracks fold]
 tag fold_in {*}[trunk fold_in $y 0.30 [list [pin fold_in buffer_pair DA] [pin fold_in buffer_sinks MA]]] m4
 tag fold_fb {*}[trunk fold_fb $y 0.30 [list [pin fold_fb buffer_pair DB] [pin fold_fb buffer_sinks MB]]] m4
 
-# Output
+# Join the output
 set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_pair GB] \
     [pin OUT buffer_follower B] [pin OUT buffer_follower_sink DF]]]
 
-# Load gates
+# Join the load gates
 tag mirror {*}[trunk mirror [dict get $tracks mirror] 0.30 \
     [list [pin mirror buffer_sinks DA] [pin mirror buffer_loads REF]]] m4
 
-# N cascode bias
+# Join the n cascode bias and its lower node
 tag cas_n {*}[trunk cas_n [dict get $tracks cas_n] 0.30 [list [pin cas_n buffer_sinks CG] \
     [pin cas_n buffer_bias DC] [pin cas_n buffer_cas_n_top A] [pin cas_n buffer_cas_n_top VC]]] m4
 tag cas_n_low {*}[trunk cas_n_low [dict get $tracks cas_n_low] 0.30 [list [pin cas_n_low buffer_cas_n_top B] \
     [pin cas_n_low buffer_cas_n_bottom A] [pin cas_n_low buffer_cas_n_bottom VC]]] m4
 
-# High-impedance node on a short spine at the right end
+# Run high_z on a short spine at the right end
 set sinks_db [pin high_z buffer_sinks DB]
 tag high_z {*}[spine high_z [lindex $sinks_db 0] 0.30 [list $sinks_db [pin high_z buffer_loads DA] \
     [pin high_z buffer_follower VC] [pin high_z buffer_comp VC]]] m5
 
-# Tail
+# Join the tail
 tag tail {*}[trunk tail [dict get $tracks tail] 0.30 [list [pin tail buffer_pair S] \
     [pin tail buffer_pair NW] [pin tail buffer_bias DT]]] m4
 
-# Mirror gates and p cascode bias on the left spines
+# Run bias_n and cas_p on the spines left of the parts
 tag bias_n {*}[spine bias_n $left_bias_n 0.30 [list [pin bias_n buffer_sinks REF] \
     [pin bias_n buffer_follower_sink G] [pin bias_n buffer_bias DN]]] m5
 tag cas_p {*}[spine cas_p $left_cas_p 0.30 [list [pin cas_p buffer_loads CG] \
     [pin cas_p buffer_follower_sink DE] [pin cas_p buffer_cas_p REF]]] m5
 
-# Nodes inside the mirrors, labelled where they come up
+# Label the mirrors' inner nodes at their stacks
 tag bias_n_low {*}[pin bias_n_low buffer_sinks MR] m4
 tag load_in {*}[pin load_in buffer_loads MR] m4
 tag load_fb {*}[pin load_fb buffer_loads MA] m4
 
-# VSS on a rail over the follower sink and a trunk over the sinks, joined
-# by two spines
+# Join VSS on a rail over the follower sink and a trunk over the sinks,
+# tied by two spines
 set points [list [pin VSS buffer_follower_sink VSS] [pin VSS buffer_follower_sink S] \
     [pin VSS buffer_sinks VSS] [pin VSS buffer_sinks S]]
 foreach x $vss_spines {
@@ -295,8 +289,8 @@ foreach x $vss_spines {
     joint $x $vss_middle
 }
 
-# VDD on a trunk over the loads and a rail over the bias mirror, joined by
-# two spines
+# Join VDD on a trunk over the loads and a rail over the bias mirror, tied
+# by two spines
 set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW]]
 foreach x $vdd_spines {
     lappend points [list $x $vdd_top]
@@ -316,7 +310,7 @@ foreach x $vdd_spines {
     joint $x $vdd_top
 }
 
-# Bring the bias input out over the top rail
+# Bring the bias input up to the top edge
 lassign [pin IBIAS buffer_bias REF] x y
 set ibias_top [expr {[top buffer_bias] - 0.30}]
 wire IBIAS m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ibias_top
