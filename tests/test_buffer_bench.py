@@ -178,7 +178,7 @@ def ideal_loop(frequency, a0, p1, p2, ro):
 def expected(a0, p1, p2, ro):
     """fu, phase margin, closed-loop -3 dB, gain at 10 Hz and output impedance at f0 of the ideal buffer."""
     grid = np.geomspace(1, 1e9, 200001)
-    loop = np.array([ideal_loop(f, a0, p1, p2, ro)[0] for f in grid])
+    loop = ideal_loop(grid, a0, p1, p2, ro)[0]
     crossing = np.flatnonzero(np.abs(loop) < 1)[0]
     fu = grid[crossing]
     closed = np.abs(loop / (1 + loop))
@@ -190,13 +190,13 @@ def expected(a0, p1, p2, ro):
             "f3db_mhz": f3db / 1e6, "a0_db": 20 * math.log10(abs(ideal_loop(10, a0, p1, p2, ro)[0])), "zout_ohm": zout}
 
 
-@pytest.mark.parametrize("a0, p1, p2, ro", [(1000, 40e3, 200e6, 1), (30000, 1.5e3, 60e6, 50)])
+@pytest.mark.parametrize("a0, p1, p2, ro", [(1000, 40e3, 200e6, 1), (30000, 1.5e3, 60e6, 5000)])
 def test_ideal_buffer_reads_back(tmp_path, a0, p1, p2, ro):
     """Loop gain from H/(1 - H), phase margin, bandwidth and output impedance of known two-pole buffers."""
     figures, status, text, more = run_ideal(tmp_path, a0=a0, p1=p1, p2=p2, ro=ro)
     for name, value in expected(a0, p1, p2, ro).items():
         print(f"{name}: bench {figures[name]:.5g}, expected {value:.5g}")
-        assert figures[name] == pytest.approx(value, rel=0.005, abs=0.05)
+        assert figures[name] == pytest.approx(value, rel=0.003, abs=1e-4)
 
 
 @pytest.mark.parametrize("vos", [0.004, -0.007])
