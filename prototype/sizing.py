@@ -308,10 +308,11 @@ def min_bandwidth(setup, half, allowance_pct):
     return brentq(excess, low, half.buffer.fu, xtol=1e3)
 
 
-def gain_sensitivity(setup, half):
-    """Change of Q in % for 1 % of buffer gain error."""
-    low = replace(half, buffer=replace(half.buffer, gain=0.99))
-    return 100 * (network.f0_and_q(low)[1] / network.f0_and_q(half)[1] - 1)
+def gain_sensitivity(setup, half, error_pct=0.1):
+    """Change of Q in % for 1 % of closed-loop DC gain error, from a small error on an otherwise ideal buffer."""
+    ideal = replace(half, buffer=network.Buffer())
+    lossy = replace(half, buffer=network.Buffer(a0=100 / error_pct - 1))
+    return 100 * (network.f0_and_q(lossy)[1] / network.f0_and_q(ideal)[1] - 1) / error_pct
 
 
 def noise_rms(setup, half, temperature, frequency, density):

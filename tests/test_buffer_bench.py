@@ -409,8 +409,6 @@ def test_gain_error_row_follows_the_q_budget():
         assert (rows()[name]["min"], rows()[name]["max"]) == (pytest.approx(-bound, abs=5e-4), pytest.approx(bound, abs=5e-4))
 
 
-@pytest.mark.xfail(reason="sizing.json buffer.q_per_gain_error (0.0314) is the Q change for 1 % less open-loop gain, "
-                          "not for 1 % of closed-loop gain error, which moves Q by about 2.9 %", strict=True)
 def test_sizing_q_per_gain_error_is_per_closed_loop_error():
     sensitivity = q_per_gain_error()
     print(f"sizing {SIZING['buffer']['q_per_gain_error']:.4f} % per %, section model {sensitivity:.3f} % per %")

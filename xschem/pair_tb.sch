@@ -122,8 +122,8 @@ C {code_shown.sym} -900 400 0 0 {name=commands only_toplevel=false value=".lib c
 * sizing's low constant-gm rise (1.30 from 50 degC up), at which the sizing's buffer runs set the pair gm it needs.
 .param tail_cold=14u rise_hot=1.30 hot_c=50
 
-* Drains at the folding-node voltage of the sizing's typ_cold buffer run (0.690 V)
-.param fold_v=0.69
+* Drains at the folding-node voltage of the sizing's typ_cold buffer run (0.720 V)
+.param fold_v=0.72
 
 .control
 set noaskquit
