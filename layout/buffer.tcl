@@ -13,7 +13,7 @@ nipra::cascode_mirror buffer_sinks kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 \
     pattern {ABABABA BABRBAB ABABABA}
 nipra::cascode_mirror buffer_loads kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}
 nipra::cascode_mirror buffer_bias kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTTT TNRXCT TTTTTT}
-nipra::cascode_mirror buffer_follower_sink kind nmos w 3.0 l 20.0 wc 0 pattern {FFFFF FFEFF}
+nipra::cascode_mirror buffer_follower_sink kind nmos w 3.0 l 20.0 wc 0 pattern {FF FF FE FF FF}
 nipra::cascode_mirror buffer_cas_p kind pmos w 1.0 l 16.0 wc 0 pattern {R}
 nipra::triode_string buffer_follower w 20.0 l 1.0 units 1
 nipra::triode_string buffer_comp w 6.0 l 3.0 units 1
@@ -142,71 +142,50 @@ proc spine {net x width points} {
 
 puts "layout: placing and routing buffer"
 
-# Return the top of a placed part, and the lowest y clear of all its ports
+# Return a port of a placed part in the top cell, without drawing
+proc spot {part port} {
+    lassign [dict get $::stacks $part $port] x y
+    lassign [dict get $::offsets $part] dx dy sx sy
+    return [list [nipra::snap [expr {$dx + $sx * $x}]] [nipra::snap [expr {$dy + $sy * $y}]]]
+}
+
 proc top {part} {
     return [lindex [extent $part] 3]
 }
 
-proc clear_above {part} {
-    lassign [dict get $::offsets $part] dx dy
-    set high 0
-    dict for {port spot} [dict get $::stacks $part] {
-        set high [expr {max($high, [lindex $spot 1])}]
+proc right {part} {
+    return [lindex [extent $part] 2]
+}
+
+# Return the highest port of a part below y, or below its top if no y is given
+proc highest {part {below ""}} {
+    set high [lindex [extent $part] 1]
+    foreach port [dict keys [dict get $::stacks $part]] {
+        set y [lindex [spot $part $port] 1]
+        if {($below eq "" || $y < $below) && $y > $high} {
+            set high $y
+        }
     }
-    return [expr {$dy + $high + 0.70}]
+    return $high
 }
 
-# Stack the rows from the bottom: follower sink, folding sinks, the pair with
-# the small parts, loads, bias mirror. The mirrors' ports all lie low in the
-# cell, so the trunks run over the rest of each mirror.
-set pitch 0.70
-set rail 2.00
-set span [width buffer_sinks]
-set centre [expr {$span / 2.0}]
-
-place buffer_follower_sink 0 0
-place buffer_sinks 0 [expr {[top buffer_follower_sink] + 1.0}]
-
-# Centre the pair over the sinks, so that fold_in and fold_fb run alike.
-# The follower and the compensation device go to the right end, next to
-# high_z, and the cascode bias parts to the left.
-set y [expr {[top buffer_sinks] + 2.0}]
-place buffer_pair [expr {$centre - [width buffer_pair] / 2.0}] $y
-set x [expr {$span - 3.0 - [width buffer_follower]}]
-place buffer_follower $x $y
-set x [expr {$x - 2.0 - [width buffer_comp]}]
-place buffer_comp $x $y
-set x 0
-place buffer_cas_p $x $y
-set x [expr {[lindex [extent buffer_cas_p] 2] + 2.0}]
-place buffer_cas_n_bottom $x $y
-set x [expr {[lindex [extent buffer_cas_n_bottom] 2] + 2.0}]
-place buffer_cas_n_top $x $y
-set y 0
-foreach part {buffer_pair buffer_comp buffer_follower buffer_cas_p buffer_cas_n_bottom buffer_cas_n_top} {
-    set y [expr {max($y, [top $part])}]
+proc lowest {part {above ""}} {
+    set low [top $part]
+    foreach port [dict keys [dict get $::stacks $part]] {
+        set y [lindex [spot $part $port] 1]
+        if {($above eq "" || $y > $above) && $y < $low} {
+            set low $y
+        }
+    }
+    return $low
 }
-place buffer_loads [expr {$span - [width buffer_loads]}] [expr {$y + 2.0}] h
-place buffer_bias [expr {$centre - [width buffer_bias] / 2.0}] [expr {[top buffer_loads] + 1.5}] h
 
-# Set the tracks: a VSS rail over the follower sink; the signal tracks and a
-# VSS trunk over the sinks; a VDD trunk over the loads; the tail and the VDD
-# rail over the bias mirror. The tracks over the sinks are spaced out and
-# fold_in and fold_fb get the same full-width neighbours, which keeps the
-# coupling between the two folding nodes and the output low and alike.
-set vss_bottom [expr {[clear_above buffer_follower_sink] + $rail / 2.0}]
-set tracks [dict create]
-set y [clear_above buffer_sinks]
-foreach net {cas_n fold mirror OUT cas_n_low} {
-    dict set tracks $net $y
-    set y [expr {$y + 2.0 * $pitch}]
+proc tag {name x y layer} {
+    box values [nipra::snap $x] [nipra::snap $y] [nipra::snap $x] [nipra::snap $y]
+    label $name c $layer
 }
-set vss_middle [expr {[top buffer_sinks] - 0.5 - $rail / 2.0}]
-set vdd_middle [expr {[clear_above buffer_loads] + $rail / 2.0}]
-dict set tracks tail [clear_above buffer_bias]
-set vdd_top [expr {[dict get $tracks tail] + 0.15 + 0.55 + $rail / 2.0}]
 
-# Join a supply rail and a supply spine where they cross with a 3 by 3 via4 array
+# Join a supply trunk and a supply spine where they cross with a 3 by 3 via4 array
 proc joint {x y} {
     foreach dx {-0.5 0 0.5} {
         foreach dy {-0.5 0 0.5} {
@@ -215,100 +194,158 @@ proc joint {x y} {
     }
 }
 
-proc tag {name x y layer} {
-    box values [nipra::snap $x] [nipra::snap $y] [nipra::snap $x] [nipra::snap $y]
-    label $name c $layer
+set rail 2.00
+set pitch 0.70
+set apart 2.00
+
+# Return a port of a part relative to the lower left corner of its bounding
+# box, before it is placed
+proc local {part port} {
+    lassign [dict get $::stacks $part $port] x y
+    lassign [dict get $::bounds $part] x0 y0
+    return [list [expr {$x - $x0}] [expr {$y - $y0}]]
 }
 
-# Set the spines: mirror gate biases just left of the parts, supplies over
-# the mirrors' inner columns
-set left_bias_n -1.70
-set left_cas_p -1.00
-set vss_spines [list 40.0 120.0]
-set vdd_spines [list 120.0 170.0]
+# Put the sinks at the bottom, with the pair centred between their two
+# middle-node risers so that fold_in and fold_fb run alike
+place buffer_sinks 0 0
+set sinks_top [top buffer_sinks]
+set row [expr {$sinks_top + $apart}]
+set middle [expr {([lindex [spot buffer_sinks MA] 0] + [lindex [spot buffer_sinks MB] 0]) / 2.0}]
+set x [expr {$middle - ([lindex [local buffer_pair DA] 0] + [lindex [local buffer_pair DB] 0]) / 2.0}]
+place buffer_pair $x $row
+lassign [extent buffer_pair] pair_left - pair_right
+
+# Put the follower sink right of the pair, mirrored so that its OUT riser
+# faces the pair
+place buffer_follower_sink [expr {$pair_right + $apart}] $row h
+
+# Put the follower between the high_z riser of the sinks and the pair, and
+# the compensation device left of that riser. The follower's well-less ring
+# may sit 1 um from the pair's well.
+set high_z_x [lindex [spot buffer_sinks DB] 0]
+place buffer_follower [expr {$pair_left - 1.0 - [width buffer_follower]}] $row
+place buffer_comp [expr {$high_z_x - 1.0 - [width buffer_comp]}] $row
+foreach port {A B VSS} {
+    if {abs([lindex [spot buffer_follower $port] 0] - $high_z_x) < $pitch} {
+        error "buffer: the follower's $port lies on the high_z riser"
+    }
+}
+
+# Put the cas_p diode at the left end and the cas_n diodes above it
+place buffer_cas_p 0 $row
+set y [expr {[top buffer_cas_p] + $apart}]
+place buffer_cas_n_bottom 0 $y
+place buffer_cas_n_top [expr {[right buffer_cas_n_bottom] + $apart}] $y
+if {[right buffer_cas_p] > [lindex [extent buffer_comp] 0] - $apart} {
+    error "buffer: the cas_p diode runs into the compensation device"
+}
+
+# Put the loads above with their high_z pad over that of the sinks, and the
+# bias mirror on top
+set row_top $row
+foreach part {buffer_pair buffer_follower_sink buffer_follower buffer_comp buffer_cas_n_top buffer_cas_n_bottom} {
+    set row_top [expr {max($row_top, [top $part])}]
+}
+set x [expr {$high_z_x - [lindex [local buffer_loads DA] 0]}]
+place buffer_loads $x [expr {$row_top + $apart}]
+place buffer_bias 0 [expr {[top buffer_loads] + 1.5}]
+
+# Set the tracks over the sinks, between their low ports and their pads:
+# bias_n, cas_p, the folding nodes, the VSS trunk and cas_n. Each folding
+# node has the same full-width neighbours on both sides of the pair.
+set pads [lowest buffer_sinks [expr {$sinks_top / 2.0}]]
+set y [expr {[highest buffer_sinks [expr {$sinks_top / 2.0}]] + $pitch}]
+set tracks [dict create]
+foreach {net step} [list bias_n 0 cas_p [expr {2.0 * $pitch}] fold 3.0 VSS 3.0 cas_n 3.0] {
+    set y [expr {$y + $step}]
+    dict set tracks $net $y
+}
+if {[dict get $tracks cas_n] > $pads - $pitch} {
+    error "buffer: the tracks over the sinks run into their pads at $pads"
+}
+
+# Set the tracks over the loads: mirror and OUT on one track at the
+# reference, the VDD trunk above the low ports
+set loads_low [expr {[lindex [extent buffer_loads] 1]}]
+dict set tracks mirror [lindex [spot buffer_loads REF] 1]
+dict set tracks OUT [dict get $tracks mirror]
+set vdd_loads [expr {[highest buffer_loads [lowest buffer_loads [expr {$loads_low + 12.0}]]] + $pitch + $rail / 2.0}]
+
+# Set the tracks over the bias mirror: tail, then the VDD trunk
+dict set tracks tail [expr {[highest buffer_bias] + $pitch}]
+set vdd_bias [expr {[dict get $tracks tail] + 0.15 + 0.55 + $rail / 2.0}]
+if {$vdd_bias + $rail / 2.0 > [top buffer_bias]} {
+    error "buffer: the VDD trunk runs off the bias mirror"
+}
+
+# Run the VDD spine just left of the parts
+set vdd_x [expr {-0.30 - $rail / 2.0}]
 
 # Join each folding node on one track, either side of the pair
 set y [dict get $tracks fold]
 tag fold_in {*}[trunk fold_in $y 0.30 [list [pin fold_in buffer_pair DA] [pin fold_in buffer_sinks MA]]] m4
 tag fold_fb {*}[trunk fold_fb $y 0.30 [list [pin fold_fb buffer_pair DB] [pin fold_fb buffer_sinks MB]]] m4
 
-# Join the output
-set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_pair GB] \
-    [pin OUT buffer_follower B] [pin OUT buffer_follower_sink DF]]]
+# Run high_z on a short spine from the sinks' pad to the loads' pad
+tag high_z {*}[spine high_z $high_z_x 0.30 [list [pin high_z buffer_sinks DB] [pin high_z buffer_loads DA] \
+    [pin high_z buffer_follower VC] [pin high_z buffer_comp VC]]] m5
 
-# Join the load gates
+# Join the load gates and the output on the track at the loads' reference
 tag mirror {*}[trunk mirror [dict get $tracks mirror] 0.30 \
     [list [pin mirror buffer_sinks DA] [pin mirror buffer_loads REF]]] m4
+set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_pair GB] \
+    [pin OUT buffer_follower B] [pin OUT buffer_follower_sink DF]]]
 
 # Join the n cascode bias and its lower node
 tag cas_n {*}[trunk cas_n [dict get $tracks cas_n] 0.30 [list [pin cas_n buffer_sinks CG] \
     [pin cas_n buffer_bias DC] [pin cas_n buffer_cas_n_top A] [pin cas_n buffer_cas_n_top VC]]] m4
-tag cas_n_low {*}[trunk cas_n_low [dict get $tracks cas_n_low] 0.30 [list [pin cas_n_low buffer_cas_n_top B] \
-    [pin cas_n_low buffer_cas_n_bottom A] [pin cas_n_low buffer_cas_n_bottom VC]]] m4
+set points [list [pin cas_n_low buffer_cas_n_top B] [pin cas_n_low buffer_cas_n_bottom A] \
+    [pin cas_n_low buffer_cas_n_bottom VC]]
+set y [expr {max([top buffer_cas_n_top], [top buffer_cas_n_bottom]) + $pitch}]
+tag cas_n_low {*}[trunk cas_n_low $y 0.30 $points] m4
 
-# Run high_z on a short spine at the right end
-set sinks_db [pin high_z buffer_sinks DB]
-tag high_z {*}[spine high_z [lindex $sinks_db 0] 0.30 [list $sinks_db [pin high_z buffer_loads DA] \
-    [pin high_z buffer_follower VC] [pin high_z buffer_comp VC]]] m5
+# Join bias_n over the sinks
+tag bias_n {*}[trunk bias_n [dict get $tracks bias_n] 0.30 [list [pin bias_n buffer_sinks REF] \
+    [pin bias_n buffer_follower_sink G] [pin bias_n buffer_bias DN]]] m4
 
-# Join the tail
+# Join cas_p over the sinks. The loads' pad is taken left on metal4 over the
+# top of the loads and down at the diode, away from the high_z spine.
+lassign [pin cas_p buffer_cas_p REF] x y
+lassign [pin cas_p buffer_loads CG] x_pad y_pad
+wire cas_p m4 [expr {$x - 0.15}] [expr {$y_pad - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_pad + 0.15}]
+nipra::via_um via4 $x $y_pad
+tag cas_p {*}[trunk cas_p [dict get $tracks cas_p] 0.30 [list [list $x $y] [list $x $y_pad] \
+    [pin cas_p buffer_follower_sink DE]]] m4
+
+# Join the tail over the bias mirror
 tag tail {*}[trunk tail [dict get $tracks tail] 0.30 [list [pin tail buffer_pair S] \
     [pin tail buffer_pair NW] [pin tail buffer_bias DT]]] m4
-
-# Run bias_n and cas_p on the spines left of the parts
-tag bias_n {*}[spine bias_n $left_bias_n 0.30 [list [pin bias_n buffer_sinks REF] \
-    [pin bias_n buffer_follower_sink G] [pin bias_n buffer_bias DN]]] m5
-tag cas_p {*}[spine cas_p $left_cas_p 0.30 [list [pin cas_p buffer_loads CG] \
-    [pin cas_p buffer_follower_sink DE] [pin cas_p buffer_cas_p REF]]] m5
 
 # Label the mirrors' inner nodes at their stacks
 tag bias_n_low {*}[pin bias_n_low buffer_sinks MR] m4
 tag load_in {*}[pin load_in buffer_loads MR] m4
 tag load_fb {*}[pin load_fb buffer_loads MA] m4
 
-# Join VSS on a rail over the follower sink and a trunk over the sinks,
-# tied by two spines
-set points [list [pin VSS buffer_follower_sink VSS] [pin VSS buffer_follower_sink S] \
-    [pin VSS buffer_sinks VSS] [pin VSS buffer_sinks S]]
-foreach x $vss_spines {
-    lappend points [list $x $vss_bottom]
-}
-set vss_point [trunk VSS $vss_bottom $rail $points]
+# Join VSS on one trunk over the sinks
 set points {}
-foreach {part port} {buffer_comp A buffer_comp B buffer_comp VSS buffer_follower VSS
-    buffer_cas_n_top VSS buffer_cas_n_bottom B buffer_cas_n_bottom VSS} {
+foreach {part port} {buffer_sinks S buffer_sinks VSS buffer_follower_sink S buffer_follower_sink VSS
+        buffer_comp A buffer_comp B buffer_comp VSS buffer_follower VSS
+        buffer_cas_n_top VSS buffer_cas_n_bottom B buffer_cas_n_bottom VSS} {
     lappend points [pin VSS $part $port]
 }
-foreach x $vss_spines {
-    lappend points [list $x $vss_middle]
-}
-trunk VSS $vss_middle $rail $points
-foreach x $vss_spines {
-    wire VSS m5 [expr {$x - $rail / 2.0}] [expr {$vss_bottom - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vss_middle + $rail / 2.0}]
-    joint $x $vss_bottom
-    joint $x $vss_middle
-}
+set vss_point [trunk VSS [dict get $tracks VSS] $rail $points]
 
-# Join VDD on a trunk over the loads and a rail over the bias mirror, tied
-# by two spines
-set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW]]
-foreach x $vdd_spines {
-    lappend points [list $x $vdd_top]
-}
-set vdd_point [trunk VDD $vdd_top $rail $points]
-set points {}
-foreach {part port} {buffer_loads S buffer_loads NW buffer_cas_p S buffer_cas_p NW buffer_follower A} {
-    lappend points [pin VDD $part $port]
-}
-foreach x $vdd_spines {
-    lappend points [list $x $vdd_middle]
-}
-trunk VDD $vdd_middle $rail $points
-foreach x $vdd_spines {
-    wire VDD m5 [expr {$x - $rail / 2.0}] [expr {$vdd_middle - $rail / 2.0}] [expr {$x + $rail / 2.0}] [expr {$vdd_top + $rail / 2.0}]
-    joint $x $vdd_middle
-    joint $x $vdd_top
-}
+# Join VDD on trunks over the bias mirror and the loads, tied by a spine
+# left of the parts that also takes the cas_p diode
+set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW] [list $vdd_x $vdd_bias]]
+set vdd_point [trunk VDD $vdd_bias $rail $points]
+set points [list [pin VDD buffer_loads S] [pin VDD buffer_loads NW] [pin VDD buffer_follower A] [list $vdd_x $vdd_loads]]
+trunk VDD $vdd_loads $rail $points
+spine VDD $vdd_x $rail [list [list $vdd_x $vdd_bias] [list $vdd_x $vdd_loads] \
+    [pin VDD buffer_cas_p S] [pin VDD buffer_cas_p NW]]
+joint $vdd_x $vdd_bias
+joint $vdd_x $vdd_loads
 
 # Bring the bias input up to the top edge
 lassign [pin IBIAS buffer_bias REF] x y
@@ -323,6 +360,15 @@ foreach {name point layer} [list IN $in_point m4 OUT $out_point m4 IBIAS [list $
         VDD $vdd_point m4 VSS $vss_point m4] {
     nipra::port_um $name [incr index] {*}$point $layer
 }
+
+# Report the floor plan
+foreach part $parts {
+    lassign [extent $part] x0 y0 x1 y1
+    puts [format "layout: %-22s %8.2f %8.2f %8.2f %8.2f" $part $x0 $y0 [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "layout: buffer spans %.2f by %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
 
 save buffer
 gds write [file join $out buffer.gds]
