@@ -34,7 +34,7 @@ foreach part $parts {
 }
 
 nipra::fresh buffer
-set wires {}
+nipra::wires_clear
 
 # Place a part with the lower left corner of its bounding box at x, y,
 # mirrored left to right (h) or top to bottom (v) if asked
@@ -72,33 +72,11 @@ proc width {part} {
     return [expr {$x1 - $x0}]
 }
 
-# Paint a wire and refuse one that comes within 0.30 um of another net's
-# wire on the same layer
-proc wire {net layer x0 y0 x1 y1} {
-    global wires
-    set x0 [nipra::snap $x0]
-    set y0 [nipra::snap $y0]
-    set x1 [nipra::snap $x1]
-    set y1 [nipra::snap $y1]
-    foreach {other other_layer a0 b0 a1 b1} $wires {
-        if {$other ne $net && $other_layer eq $layer
-                && $x0 < $a1 + 0.30 && $a0 < $x1 + 0.30 && $y0 < $b1 + 0.30 && $b0 < $y1 + 0.30} {
-            error "buffer: $layer of $net at $x0 $y0 $x1 $y1 runs into $other at $a0 $b0 $a1 $b1"
-        }
-    }
-    lappend wires $net $layer $x0 $y0 $x1 $y1
-    nipra::paint_um $x0 $y0 $x1 $y1 $layer
-}
-
 # Stack vias from a part's port up to metal4 and return the point
 proc pin {net part port} {
-    global stacks offsets
-    lassign [dict get $stacks $part $port] x y level
-    lassign [dict get $offsets $part] dx dy sx sy
-    set x [nipra::snap [expr {$dx + $sx * $x}]]
-    set y [nipra::snap [expr {$dy + $sy * $y}]]
+    lassign [nipra::placed_port [dict get $::stacks $part] [dict get $::offsets $part] $port] x y level
     nipra::stack_um $x $y $level 4
-    wire $net m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    nipra::wire $net m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     return [list $x $y]
 }
 
@@ -111,14 +89,14 @@ proc trunk {net y width points} {
         lassign $point x yp
         lappend xs $x
         if {abs($yp - $y) > 0.001} {
-            wire $net m5 [expr {$x - 0.15}] [expr {min($yp, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($yp, $y) + 0.15}]
+            nipra::wire $net m5 [expr {$x - 0.15}] [expr {min($yp, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($yp, $y) + 0.15}]
             nipra::via_um via4 $x $yp
             nipra::via_um via4 $x $y
         }
     }
     set from [expr {[tcl::mathfunc::min {*}$xs] - max($half, 0.15)}]
     set to [expr {[tcl::mathfunc::max {*}$xs] + max($half, 0.15)}]
-    wire $net m4 $from [expr {$y - $half}] $to [expr {$y + $half}]
+    nipra::wire $net m4 $from [expr {$y - $half}] $to [expr {$y + $half}]
     return [list [expr {($from + $to) / 2.0}] $y]
 }
 
@@ -130,13 +108,13 @@ proc spine {net x width points} {
         lassign $point xp y
         lappend ys $y
         if {abs($xp - $x) > 0.001} {
-            wire $net m4 [expr {min($xp, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($xp, $x) + 0.15}] [expr {$y + 0.15}]
+            nipra::wire $net m4 [expr {min($xp, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($xp, $x) + 0.15}] [expr {$y + 0.15}]
         }
         nipra::via_um via4 $x $y
     }
     set from [expr {[tcl::mathfunc::min {*}$ys] - max($half, 0.15)}]
     set to [expr {[tcl::mathfunc::max {*}$ys] + max($half, 0.15)}]
-    wire $net m5 [expr {$x - $half}] $from [expr {$x + $half}] $to
+    nipra::wire $net m5 [expr {$x - $half}] $from [expr {$x + $half}] $to
     return [list $x [expr {($from + $to) / 2.0}]]
 }
 
@@ -144,9 +122,7 @@ puts "layout: placing and routing buffer"
 
 # Return a port of a placed part in the top cell, without drawing
 proc spot {part port} {
-    lassign [dict get $::stacks $part $port] x y
-    lassign [dict get $::offsets $part] dx dy sx sy
-    return [list [nipra::snap [expr {$dx + $sx * $x}]] [nipra::snap [expr {$dy + $sy * $y}]]]
+    return [lrange [nipra::placed_port [dict get $::stacks $part] [dict get $::offsets $part] $port] 0 1]
 }
 
 proc top {part} {
@@ -313,7 +289,7 @@ tag bias_n {*}[trunk bias_n [dict get $tracks bias_n] 0.30 [list [pin bias_n buf
 # top of the loads and down at the diode, away from the high_z spine.
 lassign [pin cas_p buffer_cas_p REF] x y
 lassign [pin cas_p buffer_loads CG] x_pad y_pad
-wire cas_p m4 [expr {$x - 0.15}] [expr {$y_pad - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_pad + 0.15}]
+nipra::wire cas_p m4 [expr {$x - 0.15}] [expr {$y_pad - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_pad + 0.15}]
 nipra::via_um via4 $x $y_pad
 tag cas_p {*}[trunk cas_p [dict get $tracks cas_p] 0.30 [list [list $x $y] [list $x $y_pad] \
     [pin cas_p buffer_follower_sink DE]]] m4
@@ -350,7 +326,7 @@ joint $vdd_x $vdd_loads
 # Bring the bias input up to the top edge
 lassign [pin IBIAS buffer_bias REF] x y
 set ibias_top [expr {[top buffer_bias] - 0.30}]
-wire IBIAS m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ibias_top
+nipra::wire IBIAS m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ibias_top
 nipra::via_um via4 $x $y
 
 # Label the ports

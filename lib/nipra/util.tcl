@@ -138,3 +138,61 @@ proc nipra::stack_um {x y from to} {
         nipra::paint_um [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}] m[expr {$level + 1}]
     }
 }
+
+namespace eval nipra {
+    variable wires {}
+}
+
+proc nipra::wires_clear {} {
+    variable wires
+    set wires {}
+}
+
+proc nipra::wire {net layer x0 y0 x1 y1 {space 0.30}} {
+    # Paint a wire box and refuse one that comes closer than space to another
+    # net's wire on the same layer, among those painted since wires_clear
+    variable wires
+    if {$layer ni {m1 m2 m3 m4 m5}} {
+        error "wire: unknown layer '$layer' for net $net"
+    }
+    foreach name {x0 y0 x1 y1 space} {
+        if {![string is double -strict [set $name]]} {
+            error "wire: $name of net $net is not a number: '[set $name]'"
+        }
+        set $name [nipra::snap [set $name]]
+    }
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "wire: $layer of $net at $x0 $y0 $x1 $y1 is empty"
+    }
+    foreach {other other_layer a0 b0 a1 b1} $wires {
+        if {$other ne $net && $other_layer eq $layer
+                && $x0 < $a1 + $space - 0.001 && $a0 < $x1 + $space - 0.001
+                && $y0 < $b1 + $space - 0.001 && $b0 < $y1 + $space - 0.001} {
+            error "wire: $layer of $net at $x0 $y0 $x1 $y1 runs into $other at $a0 $b0 $a1 $b1"
+        }
+    }
+    lappend wires $net $layer $x0 $y0 $x1 $y1
+    nipra::paint_um $x0 $y0 $x1 $y1 $layer
+}
+
+proc nipra::placed_port {starts placement port} {
+    # Return a port's stack start (x y level) in the parent, from the part's
+    # own starts and its placement: dx dy and the signs sx sy of its mirroring
+    if {![dict exists $starts $port]} {
+        error "placed_port: no port $port (ports: [dict keys $starts])"
+    }
+    if {[llength $placement] != 4} {
+        error "placed_port: placement '$placement' is not dx dy sx sy"
+    }
+    lassign $placement dx dy sx sy
+    foreach name {dx dy} {
+        if {![string is double -strict [set $name]]} {
+            error "placed_port: $name '[set $name]' is not a number"
+        }
+    }
+    if {$sx ni {1 -1} || $sy ni {1 -1}} {
+        error "placed_port: mirror signs '$sx $sy' are not 1 or -1"
+    }
+    lassign [dict get $starts $port] x y level
+    return [list [nipra::snap [expr {$dx + $sx * $x}]] [nipra::snap [expr {$dy + $sy * $y}]] $level]
+}
