@@ -1,0 +1,171 @@
+# Buffer wiring helpers in Magic
+
+import re
+
+import pytest
+
+import magic
+
+STACK_PRELUDE = """
+proc nipra::stack_trial {cellname change} {
+    nipra::triode_string $cellname w 2.0 l 2.0 units 1
+    load $cellname
+    units microns
+    eval $change
+    save $cellname
+    puts "starts: [nipra::stack_starts $cellname [nipra::port_spots $cellname] 4]"
+}
+"""
+
+WIRE_PRELUDE = """
+proc nipra::wire_trial {cellname steps} {
+    nipra::fresh $cellname
+    nipra::wires_clear
+    foreach step $steps {
+        nipra::wire {*}$step
+    }
+    save $cellname
+    puts "wires: [expr {[llength $nipra::wires] / 6}]"
+}
+"""
+
+PORT_PRELUDE = """
+proc nipra::port_trial {cellname placement port} {
+    nipra::triode_string $cellname w 2.0 l 2.0 units 1
+    set starts [nipra::stack_starts $cellname [nipra::port_spots $cellname] 4]
+    puts "local: [dict get $starts A]"
+    puts "placed: [nipra::placed_port $starts $placement $port]"
+}
+"""
+
+
+def starts(tmp_path, change=""):
+    """Draw a one-unit string, apply a Tcl change to it, and return (levels by port, output)."""
+    _, output = magic.draw(tmp_path, "stack_trial", f"{{{change}}}", STACK_PRELUDE)
+    found = re.search(r"^starts: (.*)$", output, re.M)
+    if not found:
+        return None, output
+    fields = re.findall(r"(\w+) \{([\d.]+) ([\d.]+) (\d)\}", found.group(1))
+    return {name: int(level) for name, _, _, level in fields}, output
+
+
+def wires(tmp_path, steps):
+    """Paint wires given as (net, layer, x0, y0, x1, y1) and return (wires kept or None, output)."""
+    script = " ".join("{" + " ".join(str(item) for item in step) + "}" for step in steps)
+    _, output = magic.draw(tmp_path, "wire_trial", f"{{{script}}}", WIRE_PRELUDE)
+    found = re.search(r"^wires: (\d+)$", output, re.M)
+    return (int(found.group(1)) if found else None), output
+
+
+def placed(tmp_path, placement, port="A"):
+    """Place a one-unit string's port by a placement and return ((x, y) local, (x, y, level) placed, output)."""
+    _, output = magic.draw(tmp_path, "port_trial", f"{{{placement}}} {port}", PORT_PRELUDE)
+    local = re.search(r"^local: ([-\d.]+) ([-\d.]+) (\d)$", output, re.M)
+    found = re.search(r"^placed: ([-\d.]+) ([-\d.]+) (\d)$", output, re.M)
+    if not (local and found):
+        return None, None, output
+    return ((float(local.group(1)), float(local.group(2))),
+            (float(found.group(1)), float(found.group(2)), int(found.group(3))), output)
+
+
+# Via stacks
+
+def test_levels_follow_the_labels(tmp_path):
+    levels, output = starts(tmp_path)
+    assert levels == {"A": 2, "B": 2, "VC": 2, "VSS": 1}, output[-2000:]
+
+
+# Metal3 beside port A, whose stack passes metal3, closer than 0.35 um
+# (refused) and just beyond it (accepted)
+@pytest.mark.parametrize("offset, refused", [(0.30, True), (0.345, True), (0.36, False), (0.40, False)])
+def test_foreign_metal_near_a_stack(tmp_path, offset, refused):
+    change = ("findlabel A; lassign [box values] x y; "
+              f"nipra::paint_um [expr {{$x + {offset}}}] [expr {{$y - 0.5}}] [expr {{$x + {offset} + 0.3}}] [expr {{$y + 0.5}}] m3")
+    levels, output = starts(tmp_path, change)
+    if refused:
+        assert levels is None, output[-2000:]
+        assert "metal3 of trial lies within 0.35 um of the stack on port A" in output
+    else:
+        assert levels is not None and levels["A"] == 2, output[-2000:]
+
+
+def test_port_off_metal_is_refused(tmp_path):
+    change = ("box values 0.8 0.8 0.8 0.8; paint poly; label OFF c poly; "
+              "select area label; port make 5; select clear")
+    levels, output = starts(tmp_path, change)
+    assert levels is None
+    assert "port OFF of trial has no metal label of its own" in output
+
+
+# Wire guard
+
+@pytest.mark.parametrize("gap, refused", [(0.30, False), (0.295, True)])
+@pytest.mark.parametrize("side", ["left", "right", "below", "above"])
+def test_wire_spacing_to_another_net(tmp_path, gap, refused, side):
+    first = ("a", "m4", 0, 0, 1, 1)
+    second = {
+        "left": ("b", "m4", -1 - gap, 0, -gap, 1),
+        "right": ("b", "m4", 1 + gap, 0, 2 + gap, 1),
+        "below": ("b", "m4", 0, -1 - gap, 1, -gap),
+        "above": ("b", "m4", 0, 1 + gap, 1, 2 + gap),
+    }[side]
+    kept, output = wires(tmp_path, [first, second])
+    if refused:
+        assert kept is None, output[-2000:]
+        assert "wire: m4 of b at" in output and "runs into a at" in output
+    else:
+        assert kept == 2, output[-2000:]
+
+
+def test_wire_of_the_same_net_may_overlap(tmp_path):
+    kept, output = wires(tmp_path, [("a", "m4", 0, 0, 1, 1), ("a", "m4", 0.5, 0, 2, 1)])
+    assert kept == 2, output[-2000:]
+
+
+def test_wire_on_another_layer_may_cross(tmp_path):
+    kept, output = wires(tmp_path, [("a", "m4", 0, 0, 1, 1), ("b", "m5", 0, 0, 1, 1)])
+    assert kept == 2, output[-2000:]
+
+
+@pytest.mark.parametrize("step, message", [
+    (("b", "m6", 0, 0, 1, 1), "wire: unknown layer 'm6' for net b"),
+    (("b", "m4", 0, "1.0x", 1, 1), "wire: y0 of net b is not a number: '1.0x'"),
+    (("b", "m4", 1, 0, 1, 1), "wire: m4 of b at 1.0 0.0 1.0 1.0 is empty"),
+    (("b", "m4", 0, 0, 1), "wrong # args"),
+])
+def test_garbled_wire_is_refused(tmp_path, step, message):
+    kept, output = wires(tmp_path, [("a", "m4", 5, 5, 6, 6), step])
+    assert kept is None, output[-2000:]
+    assert message in output
+
+
+# Port finder
+
+def test_port_is_moved_by_the_placement(tmp_path):
+    local, found, output = placed(tmp_path, "10 20 1 1")
+    assert local is not None, output[-2000:]
+    assert found == (pytest.approx(local[0] + 10), pytest.approx(local[1] + 20), 2)
+
+
+def test_port_is_mirrored_by_the_placement(tmp_path):
+    local, found, output = placed(tmp_path, "10 20 -1 -1")
+    assert local is not None, output[-2000:]
+    assert found == (pytest.approx(10 - local[0]), pytest.approx(20 - local[1]), 2)
+
+
+def test_missing_port_is_refused(tmp_path):
+    _, found, output = placed(tmp_path, "0 0 1 1", port="Q")
+    assert found is None
+    assert "placed_port: no port Q (ports: A B VC VSS)" in output
+
+
+@pytest.mark.parametrize("placement, message", [
+    ("10 20 1", "placed_port: placement '10 20 1' is not dx dy sx sy"),
+    ("10 2e 1 1", "placed_port: dy '2e' is not a number"),
+    ("10 20 2 1", "placed_port: mirror signs '2 1' are not 1 or -1"),
+    ("", "placed_port: placement '' is not dx dy sx sy"),
+])
+def test_garbled_placement_is_refused(tmp_path, placement, message):
+    _, found, output = placed(tmp_path, placement)
+    assert found is None
+    assert message in output
