@@ -310,7 +310,7 @@ In the buffer the large cell's DB is high_z and the medium cell's DA joins it, s
 | buffer_sinks | cascode_mirror | nmos, w 3, l 20, wc 1, lc 1, `ABABABA` `BABRBAB` `ABABABA` |
 | buffer_loads | cascode_mirror | pmos, w 3, l 20, wc 2.5, lc 1, `RAAR` `ARRA` |
 | buffer_bias | cascode_mirror | pmos, w 1, l 20, plain, `TTTTTT` `TNRXCT` `TTTTTT` |
-| buffer_follower_sink | cascode_mirror | nmos, w 3, l 20, plain, `FFFFF` `FFEFF` |
+| buffer_follower_sink | cascode_mirror | nmos, w 3, l 20, plain, `FF` `FF` `FE` `FF` `FF` |
 | buffer_cas_p | cascode_mirror | pmos, w 1, l 16, plain, `R` |
 | buffer_follower | triode_string | w 20, l 1, units 1 |
 | buffer_comp | triode_string | w 6, l 3, units 1 |
@@ -321,59 +321,72 @@ In the bias mirror T is the tail, N the feed of bias_n and C the feed of cas_n. 
 
 ### Floor plan
 
-The parts are stacked in five rows. The pair is centred over the folding sinks, whose pattern reads the same from both ends, so fold_in and fold_fb run alike to the two ends of the sinks. The loads and the bias mirror are mirrored left to right, which puts the loads' drain risers above the sinks' B risers and keeps high_z at the right end, where the follower and the compensation device sit. Positions are the lower left corners of the parts' bounding boxes (wells included) in the cell, in um.
+The parts stand in four rows. Every position is derived from the parts' extents and port labels, so a part that changes size moves its neighbours and its tracks with it, and the script stops when a track or a part no longer fits.
+
+The folding sinks are the bottom row. The pair is centred between the sinks' MA and MB risers, so fold_in and fold_fb run alike to the two ends of the sinks. The sinks' drain and cascode-gate pads lie together near the middle of their top edge, and the loads are placed so that their high_z pad (DA) stands straight above the sinks' high_z pad (DB). The follower and the compensation device sit either side of that column. The follower sink stands in five rows of two units, which makes it narrow enough to sit right of the pair, mirrored so that its OUT riser faces the pair. Positions are the lower left corners of the parts' bounding boxes (wells included) in the cell, in um.
 
 | Part | x | y | Width | Height |
 | --- | --- | --- | --- | --- |
-| buffer_follower_sink | 0.00 | 0.00 | 154.36 | 13.00 |
-| buffer_sinks | 0.00 | 14.00 | 199.72 | 32.20 |
-| buffer_cas_p | 0.00 | 48.20 | 57.08 | 5.79 |
-| buffer_cas_n_bottom | 59.08 | 48.20 | 11.84 | 7.51 |
-| buffer_cas_n_top | 72.92 | 48.20 | 8.84 | 6.01 |
-| buffer_pair | 92.00 | 48.20 | 15.72 | 29.04 |
-| buffer_comp | 171.04 | 48.20 | 14.84 | 9.51 |
-| buffer_follower | 187.88 | 48.20 | 8.84 | 23.51 |
-| buffer_loads (mirrored) | 62.60 | 79.24 | 137.12 | 23.74 |
-| buffer_bias (mirrored) | 10.72 | 104.48 | 178.28 | 17.69 |
+| buffer_sinks | 0.00 | 0.00 | 198.32 | 38.20 |
+| buffer_cas_p | 0.00 | 40.20 | 57.08 | 5.79 |
+| buffer_cas_n_bottom | 0.00 | 47.99 | 11.84 | 7.51 |
+| buffer_cas_n_top | 13.84 | 47.99 | 8.84 | 6.01 |
+| buffer_comp | 65.04 | 40.20 | 14.84 | 9.51 |
+| buffer_follower | 81.46 | 40.20 | 8.84 | 23.50 |
+| buffer_pair | 91.30 | 40.20 | 15.72 | 29.04 |
+| buffer_follower_sink (mirrored) | 109.02 | 40.20 | 90.52 | 30.55 |
+| buffer_loads | 21.24 | 72.75 | 135.72 | 26.49 |
+| buffer_bias | 0.00 | 100.74 | 178.28 | 17.69 |
 
-The cell spans 201.70 by 122.17 um, from x = -1.85 um, where two metal5 spines run beside the parts.
+The cell spans 202.59 by 118.43 um, from x = -2.30 um, where the VDD spine runs beside the parts.
 
 ### Wiring
 
-Each part's ports are found from their labels in Magic and reached by a via stack from the label's layer up to metal4. A stack that lands on a via of the part goes on from the metal above it, and the script stops with an error when the part has its own metal within 0.35 um of a level that the stack passes. The parts use metal1 to metal3 only, so the buffer's own wiring is on metal4 (horizontal) and metal5 (vertical), 0.30 um wide, and crosses the parts freely. The script also stops when two nets' wires on one layer come closer than 0.30 um.
+Each part's ports are found from their labels in Magic and reached by a via stack from the label's layer up to metal4. A stack that lands on a via of the part goes on from the metal above it, and the script stops with an error when the part has its own metal within 0.35 um of a level that the stack passes. The parts use metal1 to metal3 only, so the buffer's own wiring is on metal4 (horizontal) and metal5 (vertical), 0.30 um wide, and crosses the parts freely. `nipra::wire` stops the script when two nets' wires on one layer come closer than 0.30 um.
 
-Every port of a mirror lies in the lower part of its cell, so the trunks run over the upper part of the mirrors rather than in channels between the rows.
+The mirrors' low ports are risers at the ends of the cell and their drain pads lie at the top, so the trunks run over the middle of each mirror.
 
 | Where | Metal4 trunks, bottom to top |
 | --- | --- |
-| Over the follower sink | VSS rail (2 um) |
-| Over the sinks | cas_n, fold_in and fold_fb (one track, either side of the pair), mirror, OUT, cas_n_low, VSS trunk (2 um) |
-| Over the loads | VDD trunk (2 um) |
-| Over the bias mirror | tail, VDD rail (2 um) |
+| Over the sinks | bias_n, cas_p, fold_in and fold_fb (one track, either side of the pair), VSS trunk (2 um), cas_n |
+| Over the cas_n diodes | cas_n_low |
+| Over the loads | mirror and OUT (one track at the loads' reference, left and right of the high_z column), VDD trunk (2 um), the cas_p pad's run to the left |
+| Over the bias mirror | tail, VDD trunk (2 um) |
 
-high_z runs on a metal5 spine at the sinks' DB riser, and bias_n and cas_p on metal5 spines just left of the parts. The VSS rail and trunk are joined by two 2 um metal5 spines at x = 40 and 120 um, and the VDD trunk and rail at x = 120 and 170 um. The pair's n-well goes to tail, every pmos mirror's n-well and source to VDD, and every nmos ring to VSS.
+high_z runs on one metal5 column from the sinks' DB pad to the loads' DA pad, and the follower and the compensation device reach it on short metal4 stubs. The loads' cas_p pad is taken left over the top of the loads before it drops, to keep cas_p from running beside the high_z column. The two VDD trunks and the cas_p diode are joined by a 2 um metal5 spine left of the parts. The pair's n-well goes to tail, every pmos mirror's n-well and source to VDD, and every nmos ring to VSS.
 
 | Port | Layer | Where |
 | --- | --- | --- |
 | IN | metal4 | Over the pair's GA riser |
-| OUT | metal4 | On the OUT trunk over the sinks |
+| OUT | metal4 | On the OUT track over the loads |
 | IBIAS | metal5 | At the top edge, above the bias mirror's REF riser |
-| VDD | metal4 | On the top rail |
-| VSS | metal4 | On the bottom rail |
+| VDD | metal4 | On the trunk over the bias mirror |
+| VSS | metal4 | On the trunk over the sinks |
 
 The internal nets of the first cut (tail, fold_in, fold_fb, mirror, high_z, load_in, load_fb, bias_n, bias_n_low, cas_n, cas_n_low, cas_p) are labelled on their metal4 or metal5 wires, so that you can probe them in the extracted netlist and the structure check can find them.
 
 ### Sign-off figures
 
-These figures come from `signoff run` with `--only drc,lvs,pex -j 2` at commit a952941, on a configuration that holds only the buffer, against the netlist of `xschem/buffer.sch` and with the rc parasitics.
+These figures come from `signoff run` with `--only drc,lvs,pex -j 2`, on a configuration that holds only the buffer, against the netlist of `xschem/buffer.sch` and with the rc parasitics.
 
 | Figure | Value |
 | --- | --- |
 | DRC (kit KLayout deck) | No violation |
 | LVS | 23 devices and 5 ports match |
-| Area | 24,713 um2 |
-| Wiring capacitance | 2117.5 fF |
+| Area | 24,047 um2 |
+| Wiring capacitance | 1785.9 fF |
 
-`signoff extract` puts 195.0 fF of wiring on high_z. A flat, capacitance-only extraction in Magic gives 185.7 fF, of which 103.2 fF lies inside buffer_sinks (the DB tracks) and 72.1 fF inside buffer_loads (the DA tracks), so the top-level wiring adds about 10 fF. The sizing counts about 113 fF on this node, so the loop bandwidth must be checked on the extracted netlist.
+The net totals below are summed from the extracted netlist, with every capacitor counted on each of its two nets, the parts' own wiring included.
 
-The structure check with source and drain pairs (commit 43e2b6e) puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
+| Net | Wiring (fF) | Largest share |
+| --- | --- | --- |
+| high_z | 23.0 | 9.6 to VSS |
+| fold_in | 121.5 | 62.1 to VSS, 28.2 to bias_n_low |
+| fold_fb | 118.3 | 41.8 to VSS, 26.7 to bias_n_low, 21.1 to bias_n |
+| mirror | 134.0 | 102.5 to VDD |
+| OUT | 167.9 | 66.8 to cas_p, 55.3 to bias_n |
+| tail | 216.1 | 83.9 to IBIAS, 80.5 to cas_n |
+
+The sizing counts about 113 fF on high_z, and the wiring now adds 23 fF to it. The two folding nodes differ by 3.2 fF, most of it inside the sinks, where MB runs beside the gate track of the row above and MA beside the source track. OUT and tail are loaded mostly inside the plain mirrors, whose drain tracks run at 0.6 um beside the other outputs' tracks. The follower sink's five rows put 136.8 fF of its own wiring on DF, against 81.2 fF for two rows of five (a flat capacitance-only extraction of the cell alone in Magic), and save 14 um of height.
+
+The structure check puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
