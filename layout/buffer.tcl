@@ -9,11 +9,11 @@ file mkdir $out
 # Draw the parts
 puts "layout: drawing the buffer's parts"
 nipra::diff_pair buffer_pair kind pmos w 10.0 l 0.5 pattern {ABBA BAAB}
-nipra::cascode_mirror buffer_sinks kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 \
+nipra::cascode_mirror buffer_sinks kind nmos w 1.5 l 10.0 wc 1.0 lc 1.0 \
     pattern {ABABABA BABRBAB ABABABA}
 nipra::cascode_mirror buffer_loads kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}
 nipra::cascode_mirror buffer_bias kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTTT TNRXCT TTTTTT}
-nipra::cascode_mirror buffer_follower_sink kind nmos w 3.0 l 20.0 wc 0 pattern {FF FF FE FF FF}
+nipra::cascode_mirror buffer_follower_sink kind nmos w 1.5 l 10.0 wc 0 pattern {FFFFF FFEFF}
 nipra::cascode_mirror buffer_cas_p kind pmos w 1.0 l 16.0 wc 0 pattern {R}
 nipra::triode_string buffer_follower w 20.0 l 1.0 units 1
 nipra::triode_string buffer_comp w 6.0 l 3.0 units 1

@@ -10,8 +10,8 @@ Xpair_fb fold_fb OUT tail tail sg13_hv_pmos w=40u l=0.5u ng=4 m=1
 Xtail tail IBIAS VDD VDD sg13_hv_pmos w=14u l=20u ng=14 m=1
 
 * Folding sinks and NMOS cascodes
-Xsink_in fold_in bias_n VSS VSS sg13_hv_nmos w=30u l=20u ng=10 m=1
-Xsink_fb fold_fb bias_n VSS VSS sg13_hv_nmos w=30u l=20u ng=10 m=1
+Xsink_in fold_in bias_n VSS VSS sg13_hv_nmos w=15u l=10u ng=10 m=1
+Xsink_fb fold_fb bias_n VSS VSS sg13_hv_nmos w=15u l=10u ng=10 m=1
 Xcasn_in mirror cas_n fold_in VSS sg13_hv_nmos w=10u l=1u ng=10 m=1
 Xcasn_fb high_z cas_n fold_fb VSS sg13_hv_nmos w=10u l=1u ng=10 m=1
 
@@ -29,12 +29,12 @@ Xcomp VSS high_z VSS VSS sg13_hv_nmos w=6u l=3u ng=1 m=1
 
 * Source follower
 Xfollower VDD high_z OUT VSS sg13_hv_nmos w=20u l=1u ng=1 m=1
-Xfollower_sink OUT bias_n VSS VSS sg13_hv_nmos w=27u l=20u ng=9 m=1
+Xfollower_sink OUT bias_n VSS VSS sg13_hv_nmos w=13.5u l=10u ng=9 m=1
 
 * Bias input and NMOS mirror reference, cascoded as the sinks are
 Xbias_in IBIAS IBIAS VDD VDD sg13_hv_pmos w=1u l=20u ng=1 m=1
 Xbias_n_feed bias_n IBIAS VDD VDD sg13_hv_pmos w=1u l=20u ng=1 m=1
-Xbias_n bias_n_low bias_n VSS VSS sg13_hv_nmos w=3u l=20u ng=1 m=1
+Xbias_n bias_n_low bias_n VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 m=1
 Xbias_n_cas bias_n cas_n bias_n_low VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 * NMOS cascode bias
@@ -43,7 +43,7 @@ Xcas_n_top cas_n cas_n cas_n_low VSS sg13_hv_nmos w=2.5u l=1u ng=1 m=1
 Xcas_n_bottom cas_n_low cas_n_low VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
 
 * PMOS cascode bias
-Xcas_p_feed cas_p bias_n VSS VSS sg13_hv_nmos w=3u l=20u ng=1 m=1
+Xcas_p_feed cas_p bias_n VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 m=1
 Xcas_p_diode cas_p cas_p VDD VDD sg13_hv_pmos w=1u l=16u ng=1 m=1
 
 .ends buffer_first_cut

@@ -137,8 +137,8 @@ C {lab_pin.sym} 1220 -60 0 1 {name=l14 sig_type=std_logic lab=fold_in}
 C {lab_pin.sym} 1220 60 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Msink_in
-l=20u
-w=30u
+l=10u
+w=15u
 ng=10
 m=1
 model=sg13_hv_nmos
@@ -149,8 +149,8 @@ C {lab_pin.sym} 1620 -60 0 1 {name=l18 sig_type=std_logic lab=fold_fb}
 C {lab_pin.sym} 1620 60 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=Msink_fb
-l=20u
-w=30u
+l=10u
+w=15u
 ng=10
 m=1
 model=sg13_hv_nmos
@@ -257,8 +257,8 @@ C {lab_pin.sym} 420 420 0 1 {name=l54 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 540 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 480 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=Mfollower_sink
-l=20u
-w=27u
+l=10u
+w=13.5u
 ng=9
 m=1
 model=sg13_hv_nmos
@@ -293,8 +293,8 @@ C {lab_pin.sym} 1620 420 0 1 {name=l66 sig_type=std_logic lab=bias_n_low}
 C {lab_pin.sym} 1620 540 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 480 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=Mbias_n
-l=20u
-w=3u
+l=10u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -353,8 +353,8 @@ C {lab_pin.sym} 1220 660 0 1 {name=l86 sig_type=std_logic lab=cas_p}
 C {lab_pin.sym} 1220 780 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 720 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 720 0 0 {name=Mcas_p_feed
-l=20u
-w=3u
+l=10u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos

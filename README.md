@@ -109,7 +109,7 @@ The script models each half as a Sallen-Key with the strings as uniform RC lines
 | Item | Design point |
 | --- | --- |
 | C2 | One unit, 25.8 x 25.8 um, 1.002 pF |
-| C1 | Six units and a fraction of 25.8 x 8 um, 6.327 pF |
+| C1 | Six units and a fraction of 25.8 x 7.48 um, 6.307 pF |
 | Ra and Rb | triode_string_medium (W/L 2/10), 42.3 to 51.3 kOhm tuned |
 | Buffer | 33.0 uA each at typ_cold, 1 uA bias input |
 

@@ -89,7 +89,7 @@ The dummy ring is 3.0 um wide. Full-size dummy units add 22.8 um to each side: d
 
 #### Size cells
 
-The unit is 25.8 by 25.8 um (about 1.002 pF). The fraction of C1 is a cell of full width and 8.0 um length (about 0.31 pF), and the half-fraction is 4.0 um long. Both lengths come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A fraction is drawn short rather than narrow because a narrow cell cannot reach a track 4 um off the slot centre with its TopVia2.
+The unit is 25.8 by 25.8 um (about 1.002 pF). The fraction of C1 is a cell of full width and 7.48 um length (about 0.29 pF), and the half-fraction is 3.74 um long. Both lengths come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A fraction is drawn short rather than narrow because a narrow cell cannot reach a track 4 um off the slot centre with its TopVia2.
 
 | Size cell | Pattern (top row first) | Letters | tracks | sides |
 | --- | --- | --- | --- | --- |
