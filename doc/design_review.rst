@@ -100,7 +100,7 @@ Findings
      - The sizing estimates the buffer's offset from the kit's threshold mismatch alone (A_VT over the square root of the gate area), which gives 1.43 mV of sigma. The kit also varies L by 3 nm per device, which is not scaled by area and adds about 1.1 mV to a pair of L = 0.5 um.
      - low
      - The pair testbench measures the offset over 30 fixed-seed samples with the whole mismatch model, and the hand estimate in ``tests/test_pair_bench.py`` adds the L, W and mobility terms, each turned into an input voltage by a kit-model run.
-     - Offset rows offset_small, offset_medium and offset_large of the pair testbench, within +-14.13 mV at 3 sigma, and the hand estimate within 0.7 to 1.4 times the 30-sample sigma on the schematic.
+     - Offset rows offset_small, offset_medium and offset_large of the pair testbench, within +-14.10 mV at 3 sigma, and the hand estimate within 0.7 to 1.4 times the 30-sample sigma on the schematic.
      - Covered for the pair. On the schematic the medium pair reads 1.99 mV of sigma against 1.79 mV by the fuller estimate (A_VT alone 1.42 mV). On the extracted pair it reads 1.2 mV, because the four fingers are four devices with their own L draws. The budget of 4.71 mV holds either way. The sizing's minimum pair area of 1.8 um2 per device comes from A_VT alone, so it is optimistic, and the buffer's offset row on the section (step 5) remains the binding figure.
 
 Faults of the string

@@ -104,7 +104,7 @@ def test_schematic_holds_the_first_cut():
 def test_changed_schematic_differs(change):
     text = NETLIST.read_text()
     edits = {
-        "w": (r"(XMsink_fb .* w=)30u", r"\g<1>31u"),
+        "w": (r"(XMsink_fb .* w=)15u", r"\g<1>16u"),
         "l": (r"(XMpair_in .* l=)0.5u", r"\g<1>0.6u"),
         "ng": (r"(XMtail .* ng=)14", r"\g<1>13"),
         "net": (r"XMcasn_fb high_z", "XMcasn_fb mirror"),
@@ -135,14 +135,14 @@ def test_garbled_schematic_fails(damage):
 
 # Testbench on ideal buffers
 
-def ideal_deck(tmp_path, temp=0, **values):
-    """The bench on the ideal buffer with the given parameters."""
+def ideal_deck(tmp_path, temp=0, bench="buffer_tb", **values):
+    """A bench on the ideal buffer with the given parameters."""
     case = CASE.read_text()
     for name, value in values.items():
         case, count = re.subn(rf"\b{name}=\S+", f"{name}={value:.9g}", case)
         assert count == 1, name
     (tmp_path / "ideal.spice").write_text(case)
-    deck = re.sub(r"(?ims)^\.subckt buffer .*?^\.ends\s*$", "", spice.bench("buffer_tb"))
+    deck = re.sub(r"(?ims)^\.subckt buffer .*?^\.ends\s*$", "", spice.bench(bench))
     deck = spice.with_include(deck, tmp_path / "ideal.spice")
     return deck.replace("\n.lib cornerMOShv.lib", f"\n.param vdd=3.3\n.temp {temp}\n.lib cornerMOShv.lib", 1)
 
@@ -165,6 +165,26 @@ def run_ideal(tmp_path, temp=0, **values):
     status, text, more = post(tmp_path)
     print(text)
     return figures, status, text, more
+
+
+def run_ideal_op(tmp_path, **values):
+    code, output, figures = spice.run(ideal_deck(tmp_path, bench="buffer_op_tb", **values), tmp_path)
+    assert code == 0, output[-2000:]
+    return figures
+
+
+def stimulus(bench):
+    """The bench's instance, sources and load lines, without the output probe."""
+    lines = spice.bench(bench).split("\n")
+    start = next(index for index, line in enumerate(lines) if line.startswith("Xbuf "))
+    stop = next(index for index, line in enumerate(lines) if line.startswith(".lib"))
+    return sorted(line for line in lines[start:stop] if line.strip() and not line.startswith("Iprobe"))
+
+
+def test_operating_point_bench_drives_the_buffer_alike():
+    """The mismatch samples run the operating-point bench, so it must hold the buffer as the main bench does."""
+    print("\n".join(stimulus("buffer_op_tb")))
+    assert stimulus("buffer_op_tb") == stimulus("buffer_tb")
 
 
 def ideal_loop(frequency, a0, p1, p2, ro):
@@ -203,7 +223,7 @@ def test_ideal_buffer_reads_back(tmp_path, a0, p1, p2, ro):
 def test_ideal_offset_reads_back(tmp_path, vos):
     """An input offset less the gain error of a0 = 1000 at 0.8 V."""
     a0 = 1000
-    figures, status, text, more = run_ideal(tmp_path, a0=a0, vos=vos)
+    figures = run_ideal_op(tmp_path, a0=a0, vos=vos)
     wanted = 1000 * (a0 * (0.8 + vos) / (1 + a0) - 0.8)
     print(f"offset: bench {figures['offset_mv']:.4f} mV, expected {wanted:.4f} mV")
     assert figures["offset_mv"] == pytest.approx(wanted, rel=1e-4)
@@ -405,8 +425,10 @@ def test_gain_error_row_follows_the_q_budget():
     sensitivity = q_per_gain_error()
     bound = allowance / abs(sensitivity)
     print(f"Q moves {sensitivity:.3f} % per 1 % of gain error, so {allowance} % of Q allows {bound:.4f} % of gain error")
+    # A row once written is never eased, so it may stay a little inside a bound that the sizing later widens
     for name in ("buffer_err_055", "buffer_err_080", "buffer_err_105"):
-        assert (rows()[name]["min"], rows()[name]["max"]) == (pytest.approx(-bound, abs=5e-4), pytest.approx(bound, abs=5e-4))
+        assert rows()[name]["min"] == -rows()[name]["max"]
+        assert 0.97 * bound <= rows()[name]["max"] <= bound + 5e-4
 
 
 def test_sizing_q_per_gain_error_is_per_closed_loop_error():
@@ -423,7 +445,7 @@ def test_zout_row_follows_the_q_budget():
     typical = SIZING["corners"]["typ_cold"]["zout_ohm"]
     print(f"Q moves {100 * per_ohm:.4f} % per 100 Ohm at f0, so {allowance / 4} % of Q allows {bound:.1f} Ohm; "
           f"the sizing's {typical:.1f} Ohm spends {per_ohm * typical:.3f} %")
-    assert bound - 2 <= rows()["buffer_zout"]["max"] <= bound
+    assert 0.97 * bound <= rows()["buffer_zout"]["max"] <= bound
     assert per_ohm * typical < allowance / 4
 
 

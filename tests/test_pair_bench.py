@@ -117,7 +117,8 @@ def test_rows_follow_the_sizing():
     """The binding gm row is the sizing's minimum, and the offset rows the pair's share of the budget."""
     config = tomllib.loads((spice.ROOT / "signoff/primitives.toml").read_text())
     rows = {row["name"]: row for row in config["spec"]}
-    assert rows["gm_medium"]["min"] == pytest.approx(SIZING["buffer"]["gm_pair_min_us"], abs=0.05)
+    # A row once written is never eased, so it may stay a little above a minimum that the sizing later lowers
+    assert SIZING["buffer"]["gm_pair_min_us"] - 0.05 <= rows["gm_medium"]["min"] <= 1.03 * SIZING["buffer"]["gm_pair_min_us"]
     assert not rows["gm_medium"].get("stretch", False)
     offset = SIZING["offset"]
     others = sum(value ** 2 for role, value in offset["parts_mv"].items() if role != "pair")

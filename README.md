@@ -226,7 +226,7 @@ The string generator also draws long-L geometries clean now. With w = 20 um, l =
 
 The testbench `xschem/pair_tb.sch` runs the three pairs with the body on the source, the inputs at the section's 0.8 V common mode and the drains held at 0.72 V, the folding-node voltage of the sizing's typ_cold run. The tail is the buffer's 14 uA, raised 1.30 times at 50 degC and above, the low rise with which the sizing runs its hot corners. It sweeps the differential input over +-50 mV and prints gm (the slope of I_A - I_B at zero input, one device's gm), gm/Id at half the tail, and the input offset at which the drain currents are equal.
 
-The medium pair has two binding rows. Its gm must be at least 76.45 uS at every corner, the sizing's pair gm at which the buffer's loop bandwidth falls to its 26.5 MHz minimum (the largest over the corners, at fast_hot). Its offset over 30 fixed-seed mismatch samples at typ_cold and typ_hot must lie within +-14.13 mV at 3 sigma, which is three times the sizing's per-buffer sigma budget (20 mV / 3 / sqrt(2)) less the sinks' and loads' parts. The other pair sizes have the same offset rows, and gm and gm/Id have stretch rows.
+The medium pair has two binding rows. Its gm must be at least 76.96 uS at every corner, the sizing's pair gm at which the buffer's loop bandwidth falls to its minimum (the largest over the corners, at fast_hot), as the sizing stood when the buffer's unit devices were first set. The sizing has since lowered that minimum to 76.72 uS, and the row stays where it was written. Its offset over 30 fixed-seed mismatch samples at typ_cold and typ_hot must lie within +-14.10 mV at 3 sigma, which is three times the sizing's per-buffer sigma budget (20 mV / 3 / sqrt(2)) less the sinks' and loads' parts. The other pair sizes have the same offset rows, and gm and gm/Id have stretch rows.
 
 These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit c01f869 (`build/signoff/primitives/spec/values.csv` of that run).
 
