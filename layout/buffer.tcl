@@ -175,65 +175,81 @@ set pitch 0.70
 set apart 2.00
 
 # Return a port of a part relative to the lower left corner of its bounding
-# box, before it is placed
-proc local {part port} {
+# box, before it is placed, mirrored left to right if asked
+proc local {part port {orient ""}} {
     lassign [dict get $::stacks $part $port] x y
-    lassign [dict get $::bounds $part] x0 y0
+    lassign [dict get $::bounds $part] x0 y0 x1
+    if {[string first h $orient] >= 0} {
+        return [list [expr {$x1 - $x}] [expr {$y - $y0}]]
+    }
     return [list [expr {$x - $x0}] [expr {$y - $y0}]]
 }
 
-# Put the sinks at the bottom, with the pair centred between their two
-# middle-node risers so that fold_in and fold_fb run alike
-place buffer_sinks 0 0
+# Put the sinks at the bottom, mirrored so that their high_z pad lies right
+# of the middle, and the pair above them, also mirrored, centred between the
+# two middle-node risers so that fold_in and fold_fb run alike
+place buffer_sinks 0 0 h
 set sinks_top [top buffer_sinks]
 set row [expr {$sinks_top + $apart}]
 set middle [expr {([lindex [spot buffer_sinks MA] 0] + [lindex [spot buffer_sinks MB] 0]) / 2.0}]
-set x [expr {$middle - ([lindex [local buffer_pair DA] 0] + [lindex [local buffer_pair DB] 0]) / 2.0}]
-place buffer_pair $x $row
+set x [expr {$middle - ([lindex [local buffer_pair DA h] 0] + [lindex [local buffer_pair DB h] 0]) / 2.0}]
+place buffer_pair $x $row h
 lassign [extent buffer_pair] pair_left - pair_right
+if {[lindex [spot buffer_pair DA] 0] < [lindex [spot buffer_pair DB] 0]} {
+    error "buffer: the pair's DA lies left of its DB, so the folding nodes would cross"
+}
 
-# Put the follower sink right of the pair, mirrored so that its OUT riser
-# faces the pair
-place buffer_follower_sink [expr {$pair_right + $apart}] $row h
-
-# Put the follower between the high_z riser of the sinks and the pair, and
-# the compensation device left of that riser. The follower's well-less ring
+# Put the follower between the pair and the high_z riser of the sinks, and
+# the compensation device right of that riser. The follower's well-less ring
 # may sit 1 um from the pair's well.
 set high_z_x [lindex [spot buffer_sinks DB] 0]
-place buffer_follower [expr {$pair_left - 1.0 - [width buffer_follower]}] $row
-place buffer_comp [expr {$high_z_x - 1.0 - [width buffer_comp]}] $row
-foreach port {A B VSS} {
-    if {abs([lindex [spot buffer_follower $port] 0] - $high_z_x) < $pitch} {
-        error "buffer: the follower's $port lies on the high_z riser"
+place buffer_follower [expr {$pair_right + 1.0}] $row
+if {[right buffer_follower] > $high_z_x - 0.30} {
+    error "buffer: the follower runs into the high_z riser"
+}
+place buffer_comp [expr {$high_z_x + 1.0}] $row
+foreach part {buffer_follower buffer_comp} {
+    foreach port {A B VC VSS} {
+        if {abs([lindex [spot $part $port] 0] - $high_z_x) < $pitch} {
+            error "buffer: port $port of $part lies on the high_z riser"
+        }
     }
 }
 
-# Put the cas_p diode at the left end and the cas_n diodes above it
-place buffer_cas_p 0 $row
-set y [expr {[top buffer_cas_p] + $apart}]
-place buffer_cas_n_bottom 0 $y
-place buffer_cas_n_top [expr {[right buffer_cas_n_bottom] + $apart}] $y
-if {[right buffer_cas_p] > [lindex [extent buffer_comp] 0] - $apart} {
-    error "buffer: the cas_p diode runs into the compensation device"
+# Put the follower sink right of them, mirrored so that its OUT riser faces
+# the follower, and the cas_p diode above it, mirrored so that its
+# reference faces the follower sink's cas_p riser
+place buffer_follower_sink [expr {[right buffer_comp] + $apart}] $row h
+set x [expr {[right buffer_follower_sink] - [width buffer_cas_p]}]
+place buffer_cas_p $x [expr {[top buffer_follower_sink] + $apart}] h
+
+# Put the cas_n diodes at the left end, clear of the pair
+place buffer_cas_n_bottom 0 $row
+place buffer_cas_n_top [expr {[right buffer_cas_n_bottom] + $apart}] $row
+if {[right buffer_cas_n_top] > $pair_left - $apart} {
+    error "buffer: the cas_n diodes run into the pair"
 }
 
 # Put the loads above with their high_z pad over that of the sinks, and the
 # bias mirror on top
 set row_top $row
-foreach part {buffer_pair buffer_follower_sink buffer_follower buffer_comp buffer_cas_n_top buffer_cas_n_bottom} {
+foreach part {buffer_pair buffer_follower_sink buffer_cas_p buffer_follower buffer_comp
+        buffer_cas_n_top buffer_cas_n_bottom} {
     set row_top [expr {max($row_top, [top $part])}]
 }
 set x [expr {$high_z_x - [lindex [local buffer_loads DA] 0]}]
+if {$x < 0} {
+    error "buffer: the loads stand left of the sinks"
+}
 place buffer_loads $x [expr {$row_top + $apart}]
-place buffer_bias 0 [expr {[top buffer_loads] + 1.5}]
+place buffer_bias 0 [expr {[top buffer_loads] + $apart}]
 
 # Set the tracks over the sinks, between their low ports and their pads:
-# bias_n, cas_p, the folding nodes, the VSS trunk and cas_n. Each folding
-# node has the same full-width neighbours on both sides of the pair.
+# bias_n, the folding nodes, the VSS trunk and cas_n
 set pads [lowest buffer_sinks [expr {$sinks_top / 2.0}]]
 set y [expr {[highest buffer_sinks [expr {$sinks_top / 2.0}]] + $pitch}]
 set tracks [dict create]
-foreach {net step} [list bias_n 0 cas_p [expr {2.0 * $pitch}] fold 3.0 VSS 3.0 cas_n 3.0] {
+foreach {net step} {bias_n 0 fold 4.0 VSS 3.0 cas_n 3.0} {
     set y [expr {$y + $step}]
     dict set tracks $net $y
 }
@@ -241,16 +257,20 @@ if {[dict get $tracks cas_n] > $pads - $pitch} {
     error "buffer: the tracks over the sinks run into their pads at $pads"
 }
 
-# Set the tracks over the loads: mirror and OUT on one track at the
-# reference, the VDD trunk above the low ports
-set loads_low [expr {[lindex [extent buffer_loads] 1]}]
+# Set the tracks over the loads: mirror at the reference, the VDD trunk
+# above the low ports. OUT runs below the loads at the pair's GB pad.
+set loads_low [lindex [extent buffer_loads] 1]
 dict set tracks mirror [lindex [spot buffer_loads REF] 1]
-dict set tracks OUT [dict get $tracks mirror]
+dict set tracks OUT [lindex [spot buffer_pair GB] 1]
+if {[dict get $tracks OUT] > $loads_low - $pitch} {
+    error "buffer: the OUT track runs into the loads"
+}
 set vdd_loads [expr {[highest buffer_loads [lowest buffer_loads [expr {$loads_low + 12.0}]]] + $pitch + $rail / 2.0}]
 
-# Set the tracks over the bias mirror: tail, then the VDD trunk
-dict set tracks tail [expr {[highest buffer_bias] + $pitch}]
-set vdd_bias [expr {[dict get $tracks tail] + 0.15 + 0.55 + $rail / 2.0}]
+# Run tail between the loads and the bias mirror, and the VDD trunk over the
+# bias mirror
+dict set tracks tail [expr {([top buffer_loads] + [lindex [extent buffer_bias] 1]) / 2.0}]
+set vdd_bias [expr {[highest buffer_bias] + $pitch + $rail / 2.0}]
 if {$vdd_bias + $rail / 2.0 > [top buffer_bias]} {
     error "buffer: the VDD trunk runs off the bias mirror"
 }
@@ -267,7 +287,8 @@ tag fold_fb {*}[trunk fold_fb $y 0.30 [list [pin fold_fb buffer_pair DB] [pin fo
 tag high_z {*}[spine high_z $high_z_x 0.30 [list [pin high_z buffer_sinks DB] [pin high_z buffer_loads DA] \
     [pin high_z buffer_follower VC] [pin high_z buffer_comp VC]]] m5
 
-# Join the load gates and the output on the track at the loads' reference
+# Join the load gates at the loads' reference, and the output below the
+# loads
 tag mirror {*}[trunk mirror [dict get $tracks mirror] 0.30 \
     [list [pin mirror buffer_sinks DA] [pin mirror buffer_loads REF]]] m4
 set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_pair GB] \
@@ -281,20 +302,19 @@ set points [list [pin cas_n_low buffer_cas_n_top B] [pin cas_n_low buffer_cas_n_
 set y [expr {max([top buffer_cas_n_top], [top buffer_cas_n_bottom]) + $pitch}]
 tag cas_n_low {*}[trunk cas_n_low $y 0.30 $points] m4
 
-# Join bias_n over the sinks
+# Join bias_n right of the sinks, away from OUT and tail
 tag bias_n {*}[trunk bias_n [dict get $tracks bias_n] 0.30 [list [pin bias_n buffer_sinks REF] \
     [pin bias_n buffer_follower_sink G] [pin bias_n buffer_bias DN]]] m4
 
-# Join cas_p over the sinks. The loads' pad is taken left on metal4 over the
-# top of the loads and down at the diode, away from the high_z spine.
-lassign [pin cas_p buffer_cas_p REF] x y
+# Join cas_p on a spine at the follower sink's riser. The loads' pad is
+# taken right over the top of the loads, away from the high_z spine.
+lassign [pin cas_p buffer_follower_sink DE] x_cas_p y
 lassign [pin cas_p buffer_loads CG] x_pad y_pad
-nipra::wire cas_p m4 [expr {$x - 0.15}] [expr {$y_pad - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_pad + 0.15}]
-nipra::via_um via4 $x $y_pad
-tag cas_p {*}[trunk cas_p [dict get $tracks cas_p] 0.30 [list [list $x $y] [list $x $y_pad] \
-    [pin cas_p buffer_follower_sink DE]]] m4
+nipra::wire cas_p m4 [expr {$x_pad - 0.15}] [expr {$y_pad - 0.15}] [expr {$x_cas_p + 0.15}] [expr {$y_pad + 0.15}]
+tag cas_p {*}[spine cas_p $x_cas_p 0.30 [list [list $x_cas_p $y] [list $x_cas_p $y_pad] \
+    [pin cas_p buffer_cas_p REF]]] m5
 
-# Join the tail over the bias mirror
+# Join the tail between the loads and the bias mirror
 tag tail {*}[trunk tail [dict get $tracks tail] 0.30 [list [pin tail buffer_pair S] \
     [pin tail buffer_pair NW] [pin tail buffer_bias DT]]] m4
 
@@ -313,13 +333,13 @@ foreach {part port} {buffer_sinks S buffer_sinks VSS buffer_follower_sink S buff
 set vss_point [trunk VSS [dict get $tracks VSS] $rail $points]
 
 # Join VDD on trunks over the bias mirror and the loads, tied by a spine
-# left of the parts that also takes the cas_p diode
+# left of the parts. The loads' trunk runs on right to the cas_p diode.
 set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW] [list $vdd_x $vdd_bias]]
 set vdd_point [trunk VDD $vdd_bias $rail $points]
-set points [list [pin VDD buffer_loads S] [pin VDD buffer_loads NW] [pin VDD buffer_follower A] [list $vdd_x $vdd_loads]]
+set points [list [pin VDD buffer_loads S] [pin VDD buffer_loads NW] [pin VDD buffer_follower A] \
+    [pin VDD buffer_cas_p S] [pin VDD buffer_cas_p NW] [list $vdd_x $vdd_loads]]
 trunk VDD $vdd_loads $rail $points
-spine VDD $vdd_x $rail [list [list $vdd_x $vdd_bias] [list $vdd_x $vdd_loads] \
-    [pin VDD buffer_cas_p S] [pin VDD buffer_cas_p NW]]
+spine VDD $vdd_x $rail [list [list $vdd_x $vdd_bias] [list $vdd_x $vdd_loads]]
 joint $vdd_x $vdd_bias
 joint $vdd_x $vdd_loads
 

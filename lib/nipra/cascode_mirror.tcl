@@ -125,7 +125,6 @@ proc nipra::cascode_mirror {cellname args} {
     # the contact.
     set track 0.30
     set half [expr {$track / 2.0}]
-    set pitch 0.60
     set offset 0.095
     set diff_half [expr {$l / 2.0 + 0.34}]
     set column [expr {$l / 2.0 + 0.19}]
@@ -140,9 +139,9 @@ proc nipra::cascode_mirror {cellname args} {
         set step_c [expr {2.0 * $diff_half_c + [nipra::dummy_gap $diff_half_c $gap]}]
     }
 
-    # Space the tracks of a cascoded mirror 1.0 um apart, because at 0.3 um
-    # the coupling between neighbours is most of a middle node's load
-    set spread [expr {$cascoded ? 1.30 : $pitch}]
+    # Space the tracks 1.0 um apart, because at 0.3 um the coupling between
+    # neighbours is most of a middle node's or an output's load
+    set spread 1.30
 
     # Split the outputs between the two halves of the channel
     set first_half {}
@@ -157,10 +156,10 @@ proc nipra::cascode_mirror {cellname args} {
         incr index
     }
 
-    # Order the channel tracks of the bottom rows: S MA DA REF DB MB for a
-    # plain mirror and S MA MR MB for a cascoded one. A cascoded mirror also
-    # has a channel under its cascode row with a short middle-node track of
-    # every letter and the cascode drain tracks, for example MA MR MB DA REF DB.
+    # Order the channel tracks of the bottom rows: S MA MR MB for a cascoded
+    # mirror and DA REF DB S for a plain one. A cascoded mirror also has a
+    # channel under its cascode row with a short middle-node track of every
+    # letter and the cascode drain tracks, for example MA MR MB DA REF DB.
     set channel [list S]
     set cascode_channel {}
     if {$cascoded} {
@@ -184,6 +183,7 @@ proc nipra::cascode_mirror {cellname args} {
             lappend cascode_channel D$letter
         }
     } else {
+        set channel {}
         foreach letter $first_half {
             lappend channel D$letter
         }
@@ -193,8 +193,8 @@ proc nipra::cascode_mirror {cellname args} {
         foreach letter $second_half {
             lappend channel D$letter
         }
+        lappend channel S
     }
-    set tracks_per_channel [llength $channel]
 
     # Assign the risers: outputs alternate left and right at mirrored slots
     set left [list S]
@@ -226,13 +226,29 @@ proc nipra::cascode_mirror {cellname args} {
     set stacks {}
     for {set stack 0} {$stack < $rows} {incr stack} {
         set item [dict create gate $y]
+
+        # Give a plain row only the drain tracks of its own letters, and put
+        # its source track last, so that the next row's gate track faces the
+        # source rather than an output
+        set row_channel $channel
+        if {!$cascoded} {
+            set row [lindex $pattern [expr {$rows - 1 - $stack}]]
+            set row_channel {}
+            foreach net $channel {
+                set letter [expr {$net eq "REF" ? "R" : [string range $net 1 end]}]
+                if {$net eq "S" || [string first $letter $row] >= 0} {
+                    lappend row_channel $net
+                }
+            }
+        }
+        dict set item channel $row_channel
         set low [expr {$y + $to_gate}]
         dict set item low $low
         dict set item bottom [expr {$low + $w / 2.0 - $offset}]
         set high [expr {$low + $w}]
         dict set item high $high
         set levels {}
-        for {set index 0} {$index < $tracks_per_channel} {incr index} {
+        for {set index 0} {$index < [llength $row_channel]} {incr index} {
             lappend levels [expr {$high + $to_track + $index * $spread}]
         }
         dict set item levels $levels
@@ -373,7 +389,7 @@ proc nipra::cascode_mirror {cellname args} {
     set tracks {}
     foreach item $stacks {
         lappend tracks $gate [dict get $item gate]
-        foreach net $channel level [dict get $item levels] {
+        foreach net [dict get $item channel] level [dict get $item levels] {
             lappend tracks $net $level
         }
     }
@@ -509,7 +525,8 @@ proc nipra::cascode_mirror {cellname args} {
         set levels [dict get $item levels]
         set low [dict get $item low]
         set high [dict get $item high]
-        set source_y [lindex $levels [lsearch -exact $channel S]]
+        set row_channel [dict get $item channel]
+        set source_y [lindex $levels [lsearch -exact $row_channel S]]
         for {set index 1} {$index <= $columns} {incr index} {
             set letter [string index $row [expr {$index - 1}]]
             set x [lindex $xs $index]
@@ -527,7 +544,7 @@ proc nipra::cascode_mirror {cellname args} {
             set drain_net [expr {$letter eq "R" ? "REF" : "D$letter"}]
             set upper_net [expr {$cascoded ? "M$letter" : $drain_net}]
             foreach {net x_column} [list S [expr {$x + $side * $column}] $upper_net [expr {$x - $side * $column}]] {
-                set level [lindex $levels [lsearch -exact $channel $net]]
+                set level [lindex $levels [lsearch -exact $row_channel $net]]
                 nipra::paint_um [expr {$x_column - $stub}] [expr {$high - 0.30}] [expr {$x_column + $stub}] $level m1
                 nipra::via_um via1 $x_column $level
             }
