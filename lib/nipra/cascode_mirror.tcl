@@ -227,18 +227,31 @@ proc nipra::cascode_mirror {cellname args} {
     for {set stack 0} {$stack < $rows} {incr stack} {
         set item [dict create gate $y]
 
-        # Give a plain row only the drain tracks of its own letters, and put
+        # Give each row only the tracks of its own letters. A plain row puts
         # its source track last, so that the next row's gate track faces the
-        # source rather than an output
-        set row_channel $channel
-        if {!$cascoded} {
-            set row [lindex $pattern [expr {$rows - 1 - $stack}]]
-            set row_channel {}
-            foreach net $channel {
-                set letter [expr {$net eq "REF" ? "R" : [string range $net 1 end]}]
-                if {$net eq "S" || [string first $letter $row] >= 0} {
-                    lappend row_channel $net
+        # source rather than an output. A cascoded row puts it between the
+        # two halves' middle nodes, reversed in every other row, so that
+        # the two halves never run side by side and meet the next row's gate
+        # track equally often.
+        set row [lindex $pattern [expr {$rows - 1 - $stack}]]
+        set row_channel {}
+        foreach net $channel {
+            set letter [expr {$net eq "REF" ? "R" : [string range $net 1 end]}]
+            if {$net eq "S" || [string first $letter $row] >= 0} {
+                lappend row_channel $net
+            }
+        }
+        if {$cascoded} {
+            set nets [lrange $row_channel 1 end]
+            set first_count 0
+            foreach letter [concat $first_half [expr {$reference ? "R" : ""}]] {
+                if {[string first $letter $row] >= 0} {
+                    incr first_count
                 }
+            }
+            set row_channel [concat [lrange $nets 0 [expr {$first_count - 1}]] S [lrange $nets $first_count end]]
+            if {$stack % 2} {
+                set row_channel [lreverse $row_channel]
             }
         }
         dict set item channel $row_channel
@@ -457,11 +470,15 @@ proc nipra::cascode_mirror {cellname args} {
             nipra::paint_um $from [expr {$level - $half}] $to [expr {$level + $half}] m2
         }
 
-        # Join each short middle-node track to its track in the top bottom
-        # row's channel with a metal3 jumper
-        set levels [dict get [lindex $stacks end] levels]
+        # Join each short middle-node track to its track in the highest
+        # bottom row that has one, with a metal3 jumper
         foreach {net x} $jumper_x {
-            set lo [lindex $levels [lsearch -exact $channel $net]]
+            foreach item $stacks {
+                set at [lsearch -exact [dict get $item channel] $net]
+                if {$at >= 0} {
+                    set lo [lindex [dict get $item levels] $at]
+                }
+            }
             set hi [lindex $cascode_levels [lsearch -exact $cascode_channel $net]]
             nipra::paint_um [expr {$x - $half}] [expr {$lo - $half}] [expr {$x + $half}] [expr {$hi + $half}] m3
             nipra::via_um via2 $x $lo
