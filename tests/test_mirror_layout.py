@@ -182,3 +182,98 @@ def test_cascode_row_centred(tmp_path, arguments):
         mean = sum(xs) / len(xs)
         print(f"{letter}: {len(xs)} cascodes about {mean:.1f}, bottom rows about {centre:.1f}")
         assert abs(mean - centre) <= 1, (letter, mean, centre)
+
+
+# Channel tracks
+
+TRACK_PRELUDE = """
+proc nipra::track_trial {cellname args} {
+    nipra::cascode_mirror $cellname {*}$args
+    load $cellname
+    units microns
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0 + 0.30}]
+    set inside 0
+    for {set y $y0} {$y < $y1} {set y [expr {$y + 0.05}]} {
+        box values $x $y [expr {$x + 0.01}] [expr {$y + 0.01}]
+        select clear
+        select area metal2
+        set on [expr {"metal2" in [lindex [what -list] 0]}]
+        if {$on && !$inside} {
+            set start $y
+        }
+        if {!$on && $inside} {
+            set middle [expr {($start + $y) / 2.0}]
+            box values $x $middle [expr {$x + 0.01}] [expr {$middle + 0.01}]
+            select clear
+            select area metal2
+            puts [format "track: %.2f %.2f %s" $start $y [getnode]]
+        }
+        set inside $on
+    }
+    select clear
+}
+"""
+
+
+def tracks(tmp_path, arguments):
+    """Draw a mirror and return its metal2 tracks across the middle column, bottom to top, as (low, high, net)."""
+    _, output = magic.draw(tmp_path, "track_trial", arguments, TRACK_PRELUDE)
+    found = [(float(low), float(high), net)
+             for low, high, net in re.findall(r"^track: ([\d.]+) ([\d.]+) (\S+)$", output, re.M)]
+    assert found, output[-2000:]
+
+    # Merge pieces of one net that lie next to each other, such as a via landing
+    merged = [found[0]]
+    for low, high, net in found[1:]:
+        if net == merged[-1][2]:
+            merged[-1] = (merged[-1][0], high, net)
+        else:
+            merged.append((low, high, net))
+    print("tracks: " + " ".join(net for _, _, net in merged))
+    return merged
+
+
+@pytest.mark.parametrize("arguments, expected", [
+    ("kind nmos w 1.5 l 10.0 wc 0 pattern {FFFFF FFEFF}", "G DE DF S G DF S"),
+    ("kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTTT TNRXCT TTTTTT}",
+     "REF DT S REF DC DT REF DN S REF DT S"),
+    ("kind pmos w 1.0 l 16.0 wc 0 pattern {R}", "REF S"),
+    ("kind nmos w 1.0 l 1.0 wc 0 pattern {AB BA}", "G DA DB S G DA DB S"),
+], ids=["follower_sink", "bias", "diode", "two_outputs"])
+def test_plain_rows_carry_their_own_tracks(tmp_path, arguments, expected):
+    found = tracks(tmp_path, arguments)
+    assert [net for _, _, net in found] == expected.split()
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 1.5 l 10.0 wc 0 pattern {FFFFF FFEFF}",
+    "kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTTT TNRXCT TTTTTT}",
+    "kind nmos w 1.0 l 1.0 wc 0 pattern {AB BA}",
+    "kind nmos w 1.5 l 10.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+], ids=["follower_sink", "bias", "two_outputs", "sinks"])
+def test_tracks_of_different_nets_are_apart(tmp_path, arguments):
+    found = tracks(tmp_path, arguments)
+    for (_, high, net), (low, _, other) in zip(found, found[1:]):
+        if net != other:
+            assert low - high >= 1.0 - 0.05, (net, other, high, low)
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 1.5 l 10.0 wc 0 pattern {FFFFF FFEFF}",
+    "kind nmos w 1.0 l 1.0 wc 0 pattern {AB BA AB}",
+], ids=["follower_sink", "three_rows"])
+def test_gate_track_faces_the_source(tmp_path, arguments):
+    found = [net for _, _, net in tracks(tmp_path, arguments)]
+    below = [found[index - 1] for index, net in enumerate(found) if net == "G" and index > 0]
+    assert below and set(below) == {"S"}, found
+
+
+def test_cascoded_halves_never_side_by_side(tmp_path):
+    arguments = "kind nmos w 1.5 l 10.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}"
+    found = [net for _, _, net in tracks(tmp_path, arguments)]
+    bottom = found[:found.index("DA")]
+    assert bottom[:13] == "REF MB S MA REF MA MR S MB REF MB S MA".split(), found
+    for net, other in zip(bottom, bottom[1:]):
+        assert {net, other} != {"MA", "MB"}, found

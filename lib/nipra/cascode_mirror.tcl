@@ -230,9 +230,10 @@ proc nipra::cascode_mirror {cellname args} {
         # Give each row only the tracks of its own letters. A plain row puts
         # its source track last, so that the next row's gate track faces the
         # source rather than an output. A cascoded row puts it between the
-        # two halves' middle nodes, reversed in every other row, so that
-        # the two halves never run side by side and meet the next row's gate
-        # track equally often.
+        # two halves' middle nodes, reversed in every other row from the top
+        # one down, so that the two halves never run side by side, meet the
+        # next row's gate track equally often, and the top row ends on the
+        # first middle node of the cascode channel.
         set row [lindex $pattern [expr {$rows - 1 - $stack}]]
         set row_channel {}
         foreach net $channel {
@@ -250,7 +251,7 @@ proc nipra::cascode_mirror {cellname args} {
                 }
             }
             set row_channel [concat [lrange $nets 0 [expr {$first_count - 1}]] S [lrange $nets $first_count end]]
-            if {$stack % 2} {
+            if {($rows - 1 - $stack) % 2 == 0} {
                 set row_channel [lreverse $row_channel]
             }
         }
