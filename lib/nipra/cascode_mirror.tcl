@@ -223,17 +223,15 @@ proc nipra::cascode_mirror {cellname args} {
     set rows [llength $pattern]
     set clear [expr {$half + 0.30}]
     set y [expr {$ring + max($clear, $space - $to_gate)}]
-    set stacks {}
+    # Give each row only the tracks of its own letters. A plain row puts its
+    # source track last, so that the next row's gate track faces the source
+    # rather than an output. A cascoded row puts it between the two halves'
+    # middle nodes, reversed in every other row from the top one down, so
+    # that the two halves never run side by side, meet the next row's gate
+    # track equally often, and the top row ends on the first middle node of
+    # the cascode channel.
+    set row_channels {}
     for {set stack 0} {$stack < $rows} {incr stack} {
-        set item [dict create gate $y]
-
-        # Give each row only the tracks of its own letters. A plain row puts
-        # its source track last, so that the next row's gate track faces the
-        # source rather than an output. A cascoded row puts it between the
-        # two halves' middle nodes, reversed in every other row from the top
-        # one down, so that the two halves never run side by side, meet the
-        # next row's gate track equally often, and the top row ends on the
-        # first middle node of the cascode channel.
         set row [lindex $pattern [expr {$rows - 1 - $stack}]]
         set row_channel {}
         foreach net $channel {
@@ -255,6 +253,20 @@ proc nipra::cascode_mirror {cellname args} {
                 set row_channel [lreverse $row_channel]
             }
         }
+        lappend row_channels $row_channel
+    }
+
+    # Keep the rows at one pitch, so that every letter's centroid stays at
+    # the middle row whatever tracks each row carries. A shorter channel
+    # leaves its spare room above its last track.
+    set depth 1
+    foreach row_channel [lrange $row_channels 0 end-1] {
+        set depth [expr {max($depth, [llength $row_channel])}]
+    }
+    set stacks {}
+    for {set stack 0} {$stack < $rows} {incr stack} {
+        set item [dict create gate $y]
+        set row_channel [lindex $row_channels $stack]
         dict set item channel $row_channel
         set low [expr {$y + $to_gate}]
         dict set item low $low
@@ -267,6 +279,9 @@ proc nipra::cascode_mirror {cellname args} {
         }
         dict set item levels $levels
         set y [lindex $levels end]
+        if {$stack < $rows - 1} {
+            set y [expr {$high + $to_track + ($depth - 1) * $spread}]
+        }
         dict set item top $y
         lappend stacks $item
         set y [expr {$y + $spread}]

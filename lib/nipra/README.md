@@ -243,9 +243,9 @@ With `wc` above zero every unit has a cascode unit of `wc` by `lc`. The referenc
 
 The bottom rows follow the pattern. All cascode units stand together in one cascode row above them, at the smallest pitch that their own length allows, centred on the bottom rows and with a dummy at each end. The row reads the same from both ends, so the cascodes of every letter have their centroid at the centre of the cell. The order is derived from the letter counts: one half of each output's cascodes, interleaved, then half of the reference's, then the one letter of odd count, then the same half reversed. The sinks' 1:10:10 gives `ABABABABABRBABABABABA` and the loads' 1:1 gives `AARRRRAA`. Because the bottom units of each letter share a centroid and the cascode area is the same fraction of the bottom area for every letter, each M net keeps one centroid for its bottom and cascode units together. A cascode row that would be wider than the bottom rows widens the cell, and no second cascode row is drawn.
 
-Every bottom row has a metal2 gate track below it and a channel of metal2 tracks above it, with the source track next to the row. In a plain mirror the channel is `S MA DA REF DB MB` for two outputs, at a pitch of 0.6 um. In a cascoded mirror it holds the source and the middle nodes only (`S MA MR MB`), and its tracks are 1.0 um apart, because at 0.3 um the coupling between neighbours was most of a middle node's load. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left, and the source riser stands on both sides. Every long track runs at least from the first output riser on the left to the first on the right, so each output's track runs beside the same neighbours over the same length.
+Every bottom row has a metal2 gate track below it and a channel of metal2 tracks above it. A row carries only the tracks of the letters that it holds, and every track is 1.0 um from its neighbours, because at 0.3 um the coupling between neighbours was most of a middle node's or an output's load. In a plain mirror the channel is the drains and REF in the order `DA REF DB` for two outputs, with the source track last, so the next row's gate track faces the source rather than an output (in the follower sink, OUT no longer runs beside bias_n). In a cascoded mirror the channel holds the middle nodes and the source only. The source track stands between the first half's middle nodes (with MR) and the second half's, and the order is reversed in every other row, starting with the top row, so the sinks' rows read `MB S MA`, `MA MR S MB` and `MB S MA` from the top. The two halves therefore never run side by side, each meets the next row's gate track once, and the top row ends on MA, the first track of the cascode channel above it. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left, and the source riser stands on both sides. Every long track runs at least from the first output riser on the left to the first on the right, so each output's track runs beside the same neighbours over the same length.
 
-Below the cascode row runs a channel of short tracks, 1.0 um apart: one middle-node track of each letter and then the cascode drain tracks, for example `MA MR MB DA REF DB`. Each runs only over its own contacts in the cascode row. A middle-node track goes on to a metal3 jumper just beyond the row's end, which joins it to the same net's track in the channel of the top bottom row. The reference's drain track goes on to the gate riser. The output drain tracks and the CG track above the row carry their port labels on a short metal3 pad at their left end. The mirror uses metal1 to metal3 only, so metal4 and metal5 stay free above it.
+Below the cascode row runs a channel of short tracks, 1.0 um apart: one middle-node track of each letter and then the cascode drain tracks, for example `MA MR MB DA REF DB`. Each runs only over its own contacts in the cascode row. A middle-node track goes on to a metal3 jumper just beyond the row's end, which joins it to the same net's track in the highest bottom row that has one. The reference's drain track goes on to the gate riser. The output drain tracks and the CG track above the row carry their port labels on a short metal3 pad at their left end. The mirror uses metal1 to metal3 only, so metal4 and metal5 stay free above it.
 
 The end dummies of the bottom rows are covered by a metal1 strap from the bottom of the ring, and those of the cascode row by a strap to the top of the ring, which ties them to the body net. A plain mirror's end dummies are strapped from the bottom to the top of the ring. An inner dummy X is strapped onto the source track instead, and LVS drops it because its drain and source are shorted. It has no cascode unit. The pmos mirror sits in `nipra::nwell_ring`, the nmos mirror in `nipra::substrate_ring`.
 
@@ -284,21 +284,21 @@ The generator refuses, with an `error` that starts with `cascode_mirror:`, an un
 | --- | --- | --- | --- | --- | --- |
 | cascode_mirror_small | Bias to the two buffers, 2:1:1 | sg13_hv_nmos | 2/10, 2/1 | `ARRB` `BRRA` | REF MR DA MA DB MB CG S VSS |
 | cascode_mirror_medium | The buffer's loads, 1:1 | sg13_hv_pmos | 3/20, 2.5/1 | `RAAR` `ARRA` | REF MR DA MA CG S NW |
-| cascode_mirror_large | The buffer's folding sinks, 1:10:10 | sg13_hv_nmos | 3/20, 1/1 | `ABABABA` `BABRBAB` `ABABABA` | REF MR DA MA DB MB CG S VSS |
+| cascode_mirror_large | The buffer's folding sinks, 1:10:10 | sg13_hv_nmos | 1.5/10, 1/1 | `ABABABA` `BABRBAB` `ABABABA` | REF MR DA MA DB MB CG S VSS |
 
 In each size cell every output and the reference have one centroid, taken over the bottom and cascode units together and weighted by channel area. `make check` at commit 26f55a0 finds the M nets of all three cells 0.000 um apart.
 
 #### Extracted wiring
 
-`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit 26f55a0 gives these figures. The net totals are summed from the extracted netlists, with every capacitor counted on both of its nets.
+`signoff run --only drc,lvs,pex` on the three size cells gives these figures, DRC clean and with LVS matched against schematics of the sizes above. The net totals are summed from the extracted netlists, with every capacitor counted on both of its nets.
 
-| Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | MR (fF) | REF (fF) | CG (fF) | S (fF) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cascode_mirror_small | 74.48 by 27.95 | 2137.3 | 120.5 | 3.21, 1.92 | 25.24, 22.73 | 26.45 | 54.94 | 6.28 | 20.02 |
-| cascode_mirror_medium | 135.18 by 25.95 | 3595.2 | 200.5 | 4.23 | 40.95 | 38.20 | 114.49 | 6.97 | 33.35 |
-| cascode_mirror_large | 198.32 by 38.20 | 7703.8 | 488.7 | 9.88, 6.43 | 95.18, 90.70 | 78.97 | 270.66 | 13.74 | 72.48 |
+| Size cell | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | MR (fF) | REF (fF) | CG (fF) | S (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| cascode_mirror_small | 2137.3 | 121.1 | 3.2, 1.9 | 21.8, 22.9 | 26.4 | 55.0 | 6.3 | 23.4 |
+| cascode_mirror_medium | 3595.2 | 200.0 | 4.2 | 34.8 | 40.6 | 114.5 | 7.0 | 35.8 |
+| cascode_mirror_large | 3444.3 | 238.0 | 9.9, 6.4 | 53.7, 55.2 | 18.4 | 113.1 | 13.7 | 48.8 |
 
-In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. With every unit's cascode in its own column, as at commit 3c1a843, the drain tracks ran the whole width of every row and the same two nets carried 196.13 fF and 89.27 fF. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by its neighbours in the channel (28.1 fF from MA to MR) and by the substrate (27.1 fF for MA).
+In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by the substrate and the source track (19.1 and 10.9 fF for MA) and by the gate tracks (9.7 fF to REF).
 
 ## Buffer
 
@@ -307,10 +307,10 @@ In the buffer the large cell's DB is high_z and the medium cell's DA joins it, s
 | Cell | Procedure | Parameters |
 | --- | --- | --- |
 | buffer_pair | diff_pair | pmos, w 10, l 0.5, `ABBA` `BAAB` |
-| buffer_sinks | cascode_mirror | nmos, w 3, l 20, wc 1, lc 1, `ABABABA` `BABRBAB` `ABABABA` |
+| buffer_sinks | cascode_mirror | nmos, w 1.5, l 10, wc 1, lc 1, `ABABABA` `BABRBAB` `ABABABA` |
 | buffer_loads | cascode_mirror | pmos, w 3, l 20, wc 2.5, lc 1, `RAAR` `ARRA` |
 | buffer_bias | cascode_mirror | pmos, w 1, l 20, plain, `TTTTTT` `TNRXCT` `TTTTTT` |
-| buffer_follower_sink | cascode_mirror | nmos, w 3, l 20, plain, `FF` `FF` `FE` `FF` `FF` |
+| buffer_follower_sink | cascode_mirror | nmos, w 1.5, l 10, plain, `FFFFF` `FFEFF` |
 | buffer_cas_p | cascode_mirror | pmos, w 1, l 16, plain, `R` |
 | buffer_follower | triode_string | w 20, l 1, units 1 |
 | buffer_comp | triode_string | w 6, l 3, units 1 |
@@ -323,42 +323,42 @@ In the bias mirror T is the tail, N the feed of bias_n and C the feed of cas_n. 
 
 The parts stand in four rows. Every position is derived from the parts' extents and port labels, so a part that changes size moves its neighbours and its tracks with it, and the script stops when a track or a part no longer fits.
 
-The folding sinks are the bottom row. The pair is centred between the sinks' MA and MB risers, so fold_in and fold_fb run alike to the two ends of the sinks. The sinks' drain and cascode-gate pads lie together near the middle of their top edge, and the loads are placed so that their high_z pad (DA) stands straight above the sinks' high_z pad (DB). The follower and the compensation device sit either side of that column. The follower sink stands in five rows of two units, which makes it narrow enough to sit right of the pair, mirrored so that its OUT riser faces the pair. Positions are the lower left corners of the parts' bounding boxes (wells included) in the cell, in um.
+The folding sinks are the bottom row, mirrored left to right so that their drain and cascode-gate pads lie right of the middle of their top edge. The pair stands above them, also mirrored, and is centred between the sinks' MA and MB risers, so fold_in and fold_fb run alike to the two ends of the sinks. The loads are placed so that their high_z pad (DA) stands straight above the sinks' high_z pad (DB). The follower sits between the pair and that column and the compensation device right of it. The follower sink keeps two rows of five units and stands right of the compensation device, mirrored so that its OUT riser faces the follower, with the cas_p diode above it. The cas_n diodes take the left end of the second row. Positions are the lower left corners of the parts' bounding boxes (wells included) in the cell, in um.
 
 | Part | x | y | Width | Height |
 | --- | --- | --- | --- | --- |
-| buffer_sinks | 0.00 | 0.00 | 198.32 | 38.20 |
-| buffer_cas_p | 0.00 | 40.20 | 57.08 | 5.79 |
-| buffer_cas_n_bottom | 0.00 | 47.99 | 11.84 | 7.51 |
-| buffer_cas_n_top | 13.84 | 47.99 | 8.84 | 6.01 |
-| buffer_comp | 65.04 | 40.20 | 14.84 | 9.51 |
-| buffer_follower | 81.46 | 40.20 | 8.84 | 23.50 |
-| buffer_pair | 91.30 | 40.20 | 15.72 | 29.04 |
-| buffer_follower_sink (mirrored) | 109.02 | 40.20 | 90.52 | 30.55 |
-| buffer_loads | 21.24 | 72.75 | 135.72 | 26.49 |
-| buffer_bias | 0.00 | 100.74 | 178.28 | 17.69 |
+| buffer_sinks (mirrored) | 0.00 | 0.00 | 108.32 | 31.10 |
+| buffer_cas_n_bottom | 0.00 | 33.10 | 11.84 | 7.51 |
+| buffer_cas_n_top | 13.84 | 33.10 | 8.84 | 6.01 |
+| buffer_pair (mirrored) | 46.30 | 33.10 | 15.72 | 29.04 |
+| buffer_follower | 63.02 | 33.10 | 8.84 | 23.51 |
+| buffer_comp | 73.44 | 33.10 | 14.84 | 9.51 |
+| buffer_follower_sink (mirrored) | 90.28 | 33.10 | 84.36 | 12.20 |
+| buffer_cas_p (mirrored) | 117.56 | 47.30 | 57.08 | 6.49 |
+| buffer_loads | 12.80 | 64.14 | 135.72 | 26.49 |
+| buffer_bias | 0.00 | 92.63 | 178.28 | 19.69 |
 
-The cell spans 202.59 by 118.43 um, from x = -2.30 um, where the VDD spine runs beside the parts.
+The cell spans 180.58 by 112.32 um, from x = -2.30 um, where the VDD spine runs beside the parts. The bias mirror sets the width, and the space right of the sinks is left empty.
 
 ### Wiring
 
 Each part's ports are found from their labels in Magic and reached by a via stack from the label's layer up to metal4. A stack that lands on a via of the part goes on from the metal above it, and the script stops with an error when the part has its own metal within 0.35 um of a level that the stack passes. The parts use metal1 to metal3 only, so the buffer's own wiring is on metal4 (horizontal) and metal5 (vertical), 0.30 um wide, and crosses the parts freely. `nipra::wire` stops the script when two nets' wires on one layer come closer than 0.30 um.
 
-The mirrors' low ports are risers at the ends of the cell and their drain pads lie at the top, so the trunks run over the middle of each mirror.
-
 | Where | Metal4 trunks, bottom to top |
 | --- | --- |
-| Over the sinks | bias_n, cas_p, fold_in and fold_fb (one track, either side of the pair), VSS trunk (2 um), cas_n |
+| Over the sinks and right of them | bias_n (from the sinks' REF riser to the right), fold_in and fold_fb (one track, either side of the pair), VSS trunk (2 um), cas_n |
 | Over the cas_n diodes | cas_n_low |
-| Over the loads | mirror and OUT (one track at the loads' reference, left and right of the high_z column), VDD trunk (2 um), the cas_p pad's run to the left |
-| Over the bias mirror | tail, VDD trunk (2 um) |
+| Below the loads | OUT, at the pair's GB pad |
+| Over the loads | mirror (at the loads' reference), VDD trunk (2 um, on to the cas_p diode), the cas_p pad's run to the right |
+| Between the loads and the bias mirror | tail |
+| Over the bias mirror | VDD trunk (2 um) |
 
-high_z runs on one metal5 column from the sinks' DB pad to the loads' DA pad, and the follower and the compensation device reach it on short metal4 stubs. The loads' cas_p pad is taken left over the top of the loads before it drops, to keep cas_p from running beside the high_z column. The two VDD trunks and the cas_p diode are joined by a 2 um metal5 spine left of the parts. The pair's n-well goes to tail, every pmos mirror's n-well and source to VDD, and every nmos ring to VSS.
+high_z runs on one metal5 column from the sinks' DB pad to the loads' DA pad, and the follower and the compensation device reach it on short metal4 stubs. bias_n stays at the right end, where the sinks' REF riser, the follower sink's gate riser and the bias mirror's N riser stand, away from OUT and tail. cas_p runs on a metal5 spine at the follower sink's E riser, which takes the cas_p diode and the loads' cas_p pad. That pad is taken right over the top of the loads, to keep cas_p from running beside the high_z column. tail runs in the 2 um gap between the loads and the bias mirror, where no track of a part lies under it. The two VDD trunks are joined by a 2 um metal5 spine left of the parts. The pair's n-well goes to tail, every pmos mirror's n-well and source to VDD, and every nmos ring to VSS.
 
 | Port | Layer | Where |
 | --- | --- | --- |
 | IN | metal4 | Over the pair's GA riser |
-| OUT | metal4 | On the OUT track over the loads |
+| OUT | metal4 | On the OUT track below the loads |
 | IBIAS | metal5 | At the top edge, above the bias mirror's REF riser |
 | VDD | metal4 | On the trunk over the bias mirror |
 | VSS | metal4 | On the trunk over the sinks |
@@ -371,22 +371,24 @@ These figures come from `signoff run` with `--only drc,lvs,pex -j 2`, on a confi
 
 | Figure | Value |
 | --- | --- |
-| DRC (kit KLayout deck) | No violation |
+| DRC (kit KLayout deck) | @DRC@ |
 | LVS | 23 devices and 5 ports match |
-| Area | 24,047 um2 |
-| Wiring capacitance | 1785.9 fF |
+| Area | @AREA@ um2 |
+| Wiring capacitance | @WIRING@ fF |
 
-The net totals below are summed from the extracted netlist, with every capacitor counted on each of its two nets, the parts' own wiring included.
+The net totals below are summed from the extracted netlist, with every capacitor counted on each of its two nets, the parts' own wiring included. The earlier figures are those of the layout on the 3/20 sinks, with the plain mirrors' tracks at 0.6 um.
 
-| Net | Wiring (fF) | Largest share |
-| --- | --- | --- |
-| high_z | 23.0 | 9.6 to VSS |
-| fold_in | 121.5 | 62.1 to VSS, 28.2 to bias_n_low |
-| fold_fb | 118.3 | 41.8 to VSS, 26.7 to bias_n_low, 21.1 to bias_n |
-| mirror | 134.0 | 102.5 to VDD |
-| OUT | 167.9 | 66.8 to cas_p, 55.3 to bias_n |
-| tail | 216.1 | 83.9 to IBIAS, 80.5 to cas_n |
+| Net | Earlier (fF) | Now (fF) | Largest share now |
+| --- | --- | --- | --- |
+| high_z | 23.0 | 22.8 | 9.3 to VSS |
+| fold_in | 121.5 | 76.9 | 37.1 to VSS, 10.6 to bias_n, 9.5 to fold_fb |
+| fold_fb | 118.3 | 76.5 | 37.8 to VSS, 13.0 to bias_n, 9.5 to fold_in |
+| mirror | 134.0 | 136.6 | 107.3 to VDD |
+| OUT | 167.9 | 47.7 | 23.0 to VSS, 6.7 to tail |
+| tail | 216.1 | 104.9 | 39.0 to VDD, 23.1 to IBIAS, 8.4 to cas_n |
+| bias_n | | 206.8 | 148.7 to VSS, 17.0 to VDD |
+| cas_p | | 46.9 | 27.7 to VDD, 9.7 to VSS |
 
-The sizing counts about 113 fF on high_z, and the wiring now adds 23 fF to it. The two folding nodes differ by 3.2 fF, most of it inside the sinks, where MB runs beside the gate track of the row above and MA beside the source track. OUT and tail are loaded mostly inside the plain mirrors, whose drain tracks run at 0.6 um beside the other outputs' tracks. The follower sink's five rows put 136.8 fF of its own wiring on DF, against 81.2 fF for two rows of five (a flat capacitance-only extraction of the cell alone in Magic), and save 14 um of height.
+The sizing counts about 113 fF on high_z, and the wiring adds 23 fF to it. Most of the folding nodes' wiring lies inside the sinks: a flat capacitance-only extraction of the sinks alone in Magic puts about 53 fF on each M net, and the pair adds about 7 fF. Two trials on the previous row order of the sinks are not kept: moving the folding trunks into the gap above the sinks changed them by at most 1.3 fF, and spacing the sinks' tracks 1.5 um apart took at most 2.7 fF off them for 12 um more height. Note that the folding nodes still couple to each other by 9.5 fF, and to bias_n by 10.6 and 13.0 fF through the gate tracks of the sinks.
 
-The structure check puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
+The structure check puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb @CHECK@.
