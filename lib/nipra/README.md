@@ -243,7 +243,7 @@ With `wc` above zero every unit has a cascode unit of `wc` by `lc`. The referenc
 
 The bottom rows follow the pattern. All cascode units stand together in one cascode row above them, at the smallest pitch that their own length allows, centred on the bottom rows and with a dummy at each end. The row reads the same from both ends, so the cascodes of every letter have their centroid at the centre of the cell. The order is derived from the letter counts: one half of each output's cascodes, interleaved, then half of the reference's, then the one letter of odd count, then the same half reversed. The sinks' 1:10:10 gives `ABABABABABRBABABABABA` and the loads' 1:1 gives `AARRRRAA`. Because the bottom units of each letter share a centroid and the cascode area is the same fraction of the bottom area for every letter, each M net keeps one centroid for its bottom and cascode units together. A cascode row that would be wider than the bottom rows widens the cell, and no second cascode row is drawn.
 
-Every bottom row has a metal2 gate track below it and a channel of metal2 tracks above it. A row carries only the tracks of the letters that it holds, and every track is 1.0 um from its neighbours, because at 0.3 um the coupling between neighbours was most of a middle node's or an output's load. In a plain mirror the channel is the drains and REF in the order `DA REF DB` for two outputs, with the source track last, so the next row's gate track faces the source rather than an output (in the follower sink, OUT no longer runs beside bias_n). In a cascoded mirror the channel holds the middle nodes and the source only. The source track stands between the first half's middle nodes (with MR) and the second half's, and the order is reversed in every other row, starting with the top row, so the sinks' rows read `MB S MA`, `MA MR S MB` and `MB S MA` from the top. The two halves therefore never run side by side, each meets the next row's gate track once, and the top row ends on MA, the first track of the cascode channel above it. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left, and the source riser stands on both sides. Every long track runs at least from the first output riser on the left to the first on the right, so each output's track runs beside the same neighbours over the same length.
+Every bottom row has a metal2 gate track below it and a channel of metal2 tracks above it. A row carries only the tracks of the letters that it holds, and every track is 1.0 um from its neighbours, because at 0.3 um the coupling between neighbours was most of a middle node's or an output's load. In a plain mirror the channel is the drains and REF in the order `DA REF DB` for two outputs, with the source track last, so the next row's gate track faces the source rather than an output (in the follower sink, OUT no longer runs beside bias_n). In a cascoded mirror the channel holds the middle nodes and the source only. The source track stands between the first half's middle nodes (with MR) and the second half's, and the order is reversed in every other row, starting with the top row, so the sinks' rows read `MB S MA`, `MA MR S MB` and `MB S MA` from the top. The two halves therefore never run side by side, each meets the next row's gate track once, and the top row ends on MA, the first track of the cascode channel above it. The rows keep one pitch, set by the longest channel below the top row, and a shorter channel leaves its spare room above its last track, so every letter's centroid stays on the middle row. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left, and the source riser stands on both sides. Every long track runs at least from the first output riser on the left to the first on the right, so each output's track runs beside the same neighbours over the same length.
 
 Below the cascode row runs a channel of short tracks, 1.0 um apart: one middle-node track of each letter and then the cascode drain tracks, for example `MA MR MB DA REF DB`. Each runs only over its own contacts in the cascode row. A middle-node track goes on to a metal3 jumper just beyond the row's end, which joins it to the same net's track in the highest bottom row that has one. The reference's drain track goes on to the gate riser. The output drain tracks and the CG track above the row carry their port labels on a short metal3 pad at their left end. The mirror uses metal1 to metal3 only, so metal4 and metal5 stay free above it.
 
@@ -286,7 +286,7 @@ The generator refuses, with an `error` that starts with `cascode_mirror:`, an un
 | cascode_mirror_medium | The buffer's loads, 1:1 | sg13_hv_pmos | 3/20, 2.5/1 | `RAAR` `ARRA` | REF MR DA MA CG S NW |
 | cascode_mirror_large | The buffer's folding sinks, 1:10:10 | sg13_hv_nmos | 1.5/10, 1/1 | `ABABABA` `BABRBAB` `ABABABA` | REF MR DA MA DB MB CG S VSS |
 
-In each size cell every output and the reference have one centroid, taken over the bottom and cascode units together and weighted by channel area. `make check` at commit 26f55a0 finds the M nets of all three cells 0.000 um apart.
+In each size cell every output and the reference have one centroid, taken over the bottom and cascode units together and weighted by channel area. `make check` finds the M nets of all three cells 0.000 um apart.
 
 #### Extracted wiring
 
@@ -296,9 +296,9 @@ In each size cell every output and the reference have one centroid, taken over t
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | cascode_mirror_small | 2137.3 | 121.1 | 3.2, 1.9 | 21.8, 22.9 | 26.4 | 55.0 | 6.3 | 23.4 |
 | cascode_mirror_medium | 3595.2 | 200.0 | 4.2 | 34.8 | 40.6 | 114.5 | 7.0 | 35.8 |
-| cascode_mirror_large | 3444.3 | 238.0 | 9.9, 6.4 | 53.7, 55.2 | 18.4 | 113.1 | 13.7 | 48.8 |
+| cascode_mirror_large | 3585.8 | 238.0 | 9.9, 6.4 | 52.1, 55.3 | 18.4 | 111.7 | 13.7 | 49.2 |
 
-In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by the substrate and the source track (19.1 and 10.9 fF for MA) and by the gate tracks (9.7 fF to REF).
+In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by the substrate and the source track (20.0 and 11.1 fF for MA) and by the gate tracks (7.1 fF to REF for MA, 12.3 fF for MB).
 
 ## Buffer
 
@@ -327,18 +327,18 @@ The folding sinks are the bottom row, mirrored left to right so that their drain
 
 | Part | x | y | Width | Height |
 | --- | --- | --- | --- | --- |
-| buffer_sinks (mirrored) | 0.00 | 0.00 | 108.32 | 31.10 |
-| buffer_cas_n_bottom | 0.00 | 33.10 | 11.84 | 7.51 |
-| buffer_cas_n_top | 13.84 | 33.10 | 8.84 | 6.01 |
-| buffer_pair (mirrored) | 46.30 | 33.10 | 15.72 | 29.04 |
-| buffer_follower | 63.02 | 33.10 | 8.84 | 23.51 |
-| buffer_comp | 73.44 | 33.10 | 14.84 | 9.51 |
-| buffer_follower_sink (mirrored) | 90.28 | 33.10 | 84.36 | 12.20 |
-| buffer_cas_p (mirrored) | 117.56 | 47.30 | 57.08 | 6.49 |
-| buffer_loads | 12.80 | 64.14 | 135.72 | 26.49 |
-| buffer_bias | 0.00 | 92.63 | 178.28 | 19.69 |
+| buffer_sinks (mirrored) | 0.00 | 0.00 | 108.32 | 32.40 |
+| buffer_cas_n_bottom | 0.00 | 34.40 | 11.84 | 7.51 |
+| buffer_cas_n_top | 13.84 | 34.40 | 8.84 | 6.01 |
+| buffer_pair (mirrored) | 46.30 | 34.40 | 15.72 | 29.04 |
+| buffer_follower | 63.02 | 34.40 | 8.84 | 23.51 |
+| buffer_comp | 73.44 | 34.40 | 14.84 | 9.51 |
+| buffer_follower_sink (mirrored) | 90.28 | 34.40 | 84.36 | 12.20 |
+| buffer_cas_p (mirrored) | 117.56 | 48.60 | 57.08 | 6.49 |
+| buffer_loads | 12.80 | 65.44 | 135.72 | 26.49 |
+| buffer_bias | 0.00 | 93.93 | 178.28 | 23.59 |
 
-The cell spans 180.58 by 112.32 um, from x = -2.30 um, where the VDD spine runs beside the parts. The bias mirror sets the width, and the space right of the sinks is left empty.
+The cell spans 180.58 by 117.52 um, from x = -2.30 um, where the VDD spine runs beside the parts. The bias mirror sets the width, and the space right of the sinks is left empty.
 
 ### Wiring
 
@@ -371,24 +371,26 @@ These figures come from `signoff run` with `--only drc,lvs,pex -j 2`, on a confi
 
 | Figure | Value |
 | --- | --- |
-| DRC (kit KLayout deck) | @DRC@ |
+| DRC (kit KLayout deck) | No violation |
 | LVS | 23 devices and 5 ports match |
-| Area | @AREA@ um2 |
-| Wiring capacitance | @WIRING@ fF |
+| Area | 21,271 um2 |
+| Wiring capacitance | 921.3 fF |
 
 The net totals below are summed from the extracted netlist, with every capacitor counted on each of its two nets, the parts' own wiring included. The earlier figures are those of the layout on the 3/20 sinks, with the plain mirrors' tracks at 0.6 um.
 
 | Net | Earlier (fF) | Now (fF) | Largest share now |
 | --- | --- | --- | --- |
 | high_z | 23.0 | 22.8 | 9.3 to VSS |
-| fold_in | 121.5 | 76.9 | 37.1 to VSS, 10.6 to bias_n, 9.5 to fold_fb |
-| fold_fb | 118.3 | 76.5 | 37.8 to VSS, 13.0 to bias_n, 9.5 to fold_in |
+| fold_in | 121.5 | 75.6 | 38.2 to VSS, 9.5 to fold_fb, 8.2 to bias_n |
+| fold_fb | 118.3 | 76.7 | 38.1 to VSS, 13.0 to bias_n, 9.5 to fold_in |
 | mirror | 134.0 | 136.6 | 107.3 to VDD |
 | OUT | 167.9 | 47.7 | 23.0 to VSS, 6.7 to tail |
-| tail | 216.1 | 104.9 | 39.0 to VDD, 23.1 to IBIAS, 8.4 to cas_n |
-| bias_n | | 206.8 | 148.7 to VSS, 17.0 to VDD |
+| tail | 216.1 | 105.5 | 39.3 to VDD, 23.4 to IBIAS, 8.4 to cas_n |
+| bias_n | | 205.9 | 150.1 to VSS, 17.2 to VDD |
 | cas_p | | 46.9 | 27.7 to VDD, 9.7 to VSS |
 
-The sizing counts about 113 fF on high_z, and the wiring adds 23 fF to it. Most of the folding nodes' wiring lies inside the sinks: a flat capacitance-only extraction of the sinks alone in Magic puts about 53 fF on each M net, and the pair adds about 7 fF. Two trials on the previous row order of the sinks are not kept: moving the folding trunks into the gap above the sinks changed them by at most 1.3 fF, and spacing the sinks' tracks 1.5 um apart took at most 2.7 fF off them for 12 um more height. Note that the folding nodes still couple to each other by 9.5 fF, and to bias_n by 10.6 and 13.0 fF through the gate tracks of the sinks.
+The sizing counts about 113 fF on high_z, and the wiring adds 23 fF to it. Most of the folding nodes' wiring lies inside the sinks, which are drawn as cascode_mirror_large (52.1 and 55.3 fF on MA and MB above). A flat capacitance-only extraction of the pair alone in Magic puts 6.7 fF on each of its drains, and the buffer's own wiring adds the rest, roughly 15 fF. Two trials on the previous row order of the sinks are not kept: moving the folding trunks into the gap above the sinks changed them by at most 1.3 fF, and spacing the sinks' tracks 1.5 um apart took at most 2.7 fF off them for 12 um more height. Note that the folding nodes still couple to each other by 9.5 fF, and to bias_n by 8.2 and 13.0 fF, mostly through the gate tracks of the sinks.
 
-The structure check puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb @CHECK@.
+`signoff sim signoff/section4.toml buffer --corner typ_cold --samples 0` on this layout gives a loop bandwidth of 31.53 MHz and a phase margin of 64.72 degrees, against 26.3 MHz and 59.3 degrees on the earlier layout.
+
+The structure check puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
