@@ -277,3 +277,18 @@ def test_cascoded_halves_never_side_by_side(tmp_path):
     assert bottom[:13] == "REF MB S MA REF MA MR S MB REF MB S MA".split(), found
     for net, other in zip(bottom, bottom[1:]):
         assert {net, other} != {"MA", "MB"}, found
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 1.5 l 10.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+    "kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTTT TNRXCT TTTTTT}",
+    "kind nmos w 1.0 l 1.0 wc 0 pattern {ABAB BRXA ABAB BABA}",
+], ids=["sinks", "bias", "four_rows"])
+def test_rows_keep_one_pitch(tmp_path, arguments):
+    drawn_ok(tmp_path, arguments)
+    text = (tmp_path / "trial.mag").read_text()
+    found = re.findall(r"^use \S+ +(\S+)\n(?:.*\n)*?transform 1 0 -?\d+ 0 1 (-?\d+)$", text, re.MULTILINE)
+    rows = sorted({int(y) for name, y in found if "_cascode_" not in name})
+    steps = {upper - lower for lower, upper in zip(rows, rows[1:])}
+    print(f"bottom rows at {rows}")
+    assert len(rows) == len(arguments.split("{")[1].split()) and len(steps) == 1, rows
