@@ -125,7 +125,6 @@ proc nipra::cascode_mirror {cellname args} {
     # the contact.
     set track 0.30
     set half [expr {$track / 2.0}]
-    set pitch 0.60
     set offset 0.095
     set diff_half [expr {$l / 2.0 + 0.34}]
     set column [expr {$l / 2.0 + 0.19}]
@@ -140,9 +139,9 @@ proc nipra::cascode_mirror {cellname args} {
         set step_c [expr {2.0 * $diff_half_c + [nipra::dummy_gap $diff_half_c $gap]}]
     }
 
-    # Space the tracks of a cascoded mirror 1.0 um apart, because at 0.3 um
-    # the coupling between neighbours is most of a middle node's load
-    set spread [expr {$cascoded ? 1.30 : $pitch}]
+    # Space the tracks 1.0 um apart, because at 0.3 um the coupling between
+    # neighbours is most of a middle node's or an output's load
+    set spread 1.30
 
     # Split the outputs between the two halves of the channel
     set first_half {}
@@ -157,10 +156,10 @@ proc nipra::cascode_mirror {cellname args} {
         incr index
     }
 
-    # Order the channel tracks of the bottom rows: S MA DA REF DB MB for a
-    # plain mirror and S MA MR MB for a cascoded one. A cascoded mirror also
-    # has a channel under its cascode row with a short middle-node track of
-    # every letter and the cascode drain tracks, for example MA MR MB DA REF DB.
+    # Order the channel tracks of the bottom rows: S MA MR MB for a cascoded
+    # mirror and DA REF DB S for a plain one. A cascoded mirror also has a
+    # channel under its cascode row with a short middle-node track of every
+    # letter and the cascode drain tracks, for example MA MR MB DA REF DB.
     set channel [list S]
     set cascode_channel {}
     if {$cascoded} {
@@ -184,6 +183,7 @@ proc nipra::cascode_mirror {cellname args} {
             lappend cascode_channel D$letter
         }
     } else {
+        set channel {}
         foreach letter $first_half {
             lappend channel D$letter
         }
@@ -193,8 +193,8 @@ proc nipra::cascode_mirror {cellname args} {
         foreach letter $second_half {
             lappend channel D$letter
         }
+        lappend channel S
     }
-    set tracks_per_channel [llength $channel]
 
     # Assign the risers: outputs alternate left and right at mirrored slots
     set left [list S]
@@ -223,20 +223,65 @@ proc nipra::cascode_mirror {cellname args} {
     set rows [llength $pattern]
     set clear [expr {$half + 0.30}]
     set y [expr {$ring + max($clear, $space - $to_gate)}]
+    # Give each row only the tracks of its own letters. A plain row puts its
+    # source track last, so that the next row's gate track faces the source
+    # rather than an output. A cascoded row puts it between the two halves'
+    # middle nodes, reversed in every other row from the top one down, so
+    # that the two halves never run side by side, meet the next row's gate
+    # track equally often, and the top row ends on the first middle node of
+    # the cascode channel.
+    set row_channels {}
+    for {set stack 0} {$stack < $rows} {incr stack} {
+        set row [lindex $pattern [expr {$rows - 1 - $stack}]]
+        set row_channel {}
+        foreach net $channel {
+            set letter [expr {$net eq "REF" ? "R" : [string range $net 1 end]}]
+            if {$net eq "S" || [string first $letter $row] >= 0} {
+                lappend row_channel $net
+            }
+        }
+        if {$cascoded} {
+            set nets [lrange $row_channel 1 end]
+            set first_count 0
+            foreach letter [concat $first_half [expr {$reference ? "R" : ""}]] {
+                if {[string first $letter $row] >= 0} {
+                    incr first_count
+                }
+            }
+            set row_channel [concat [lrange $nets 0 [expr {$first_count - 1}]] S [lrange $nets $first_count end]]
+            if {($rows - 1 - $stack) % 2 == 0} {
+                set row_channel [lreverse $row_channel]
+            }
+        }
+        lappend row_channels $row_channel
+    }
+
+    # Keep the rows at one pitch, so that every letter's centroid stays at
+    # the middle row whatever tracks each row carries. A shorter channel
+    # leaves its spare room above its last track.
+    set depth 1
+    foreach row_channel [lrange $row_channels 0 end-1] {
+        set depth [expr {max($depth, [llength $row_channel])}]
+    }
     set stacks {}
     for {set stack 0} {$stack < $rows} {incr stack} {
         set item [dict create gate $y]
+        set row_channel [lindex $row_channels $stack]
+        dict set item channel $row_channel
         set low [expr {$y + $to_gate}]
         dict set item low $low
         dict set item bottom [expr {$low + $w / 2.0 - $offset}]
         set high [expr {$low + $w}]
         dict set item high $high
         set levels {}
-        for {set index 0} {$index < $tracks_per_channel} {incr index} {
+        for {set index 0} {$index < [llength $row_channel]} {incr index} {
             lappend levels [expr {$high + $to_track + $index * $spread}]
         }
         dict set item levels $levels
         set y [lindex $levels end]
+        if {$stack < $rows - 1} {
+            set y [expr {$high + $to_track + ($depth - 1) * $spread}]
+        }
         dict set item top $y
         lappend stacks $item
         set y [expr {$y + $spread}]
@@ -373,7 +418,7 @@ proc nipra::cascode_mirror {cellname args} {
     set tracks {}
     foreach item $stacks {
         lappend tracks $gate [dict get $item gate]
-        foreach net $channel level [dict get $item levels] {
+        foreach net [dict get $item channel] level [dict get $item levels] {
             lappend tracks $net $level
         }
     }
@@ -441,11 +486,15 @@ proc nipra::cascode_mirror {cellname args} {
             nipra::paint_um $from [expr {$level - $half}] $to [expr {$level + $half}] m2
         }
 
-        # Join each short middle-node track to its track in the top bottom
-        # row's channel with a metal3 jumper
-        set levels [dict get [lindex $stacks end] levels]
+        # Join each short middle-node track to its track in the highest
+        # bottom row that has one, with a metal3 jumper
         foreach {net x} $jumper_x {
-            set lo [lindex $levels [lsearch -exact $channel $net]]
+            foreach item $stacks {
+                set at [lsearch -exact [dict get $item channel] $net]
+                if {$at >= 0} {
+                    set lo [lindex [dict get $item levels] $at]
+                }
+            }
             set hi [lindex $cascode_levels [lsearch -exact $cascode_channel $net]]
             nipra::paint_um [expr {$x - $half}] [expr {$lo - $half}] [expr {$x + $half}] [expr {$hi + $half}] m3
             nipra::via_um via2 $x $lo
@@ -509,7 +558,8 @@ proc nipra::cascode_mirror {cellname args} {
         set levels [dict get $item levels]
         set low [dict get $item low]
         set high [dict get $item high]
-        set source_y [lindex $levels [lsearch -exact $channel S]]
+        set row_channel [dict get $item channel]
+        set source_y [lindex $levels [lsearch -exact $row_channel S]]
         for {set index 1} {$index <= $columns} {incr index} {
             set letter [string index $row [expr {$index - 1}]]
             set x [lindex $xs $index]
@@ -527,7 +577,7 @@ proc nipra::cascode_mirror {cellname args} {
             set drain_net [expr {$letter eq "R" ? "REF" : "D$letter"}]
             set upper_net [expr {$cascoded ? "M$letter" : $drain_net}]
             foreach {net x_column} [list S [expr {$x + $side * $column}] $upper_net [expr {$x - $side * $column}]] {
-                set level [lindex $levels [lsearch -exact $channel $net]]
+                set level [lindex $levels [lsearch -exact $row_channel $net]]
                 nipra::paint_um [expr {$x_column - $stub}] [expr {$high - 0.30}] [expr {$x_column + $stub}] $level m1
                 nipra::via_um via1 $x_column $level
             }
