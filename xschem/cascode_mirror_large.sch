@@ -36,8 +36,8 @@ spiceprefix=X
 C {lab_pin.sym} -60 -80 0 0 {name=l1 sig_type=std_logic lab=CG}
 C {lab_pin.sym} 60 -80 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MR_bottom
-l=20u
-w=3u
+l=10u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -59,8 +59,8 @@ spiceprefix=X
 C {lab_pin.sym} 180 -80 0 0 {name=l8 sig_type=std_logic lab=CG}
 C {lab_pin.sym} 300 -80 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 80 0 0 {name=MA_bottom
-l=20u
-w=30u
+l=10u
+w=15u
 ng=10
 m=1
 model=sg13_hv_nmos
@@ -82,8 +82,8 @@ spiceprefix=X
 C {lab_pin.sym} 420 -80 0 0 {name=l15 sig_type=std_logic lab=CG}
 C {lab_pin.sym} 540 -80 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 80 0 0 {name=MB_bottom
-l=20u
-w=30u
+l=10u
+w=15u
 ng=10
 m=1
 model=sg13_hv_nmos
