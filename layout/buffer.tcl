@@ -261,7 +261,13 @@ if {[dict get $tracks cas_n] > $pads - $pitch} {
 # above the low ports. OUT runs below the loads at the pair's GB pad.
 set loads_low [lindex [extent buffer_loads] 1]
 dict set tracks mirror [lindex [spot buffer_loads REF] 1]
-dict set tracks OUT [lindex [spot buffer_pair GB] 1]
+# Keep OUT above the follower's and the compensation device's ports that it
+# passes, which a shorter pair would otherwise bring it down onto.
+set out_y [lindex [spot buffer_pair GB] 1]
+foreach part {buffer_follower buffer_comp} {
+    set out_y [expr {max($out_y, [highest $part] + $pitch)}]
+}
+dict set tracks OUT $out_y
 if {[dict get $tracks OUT] > $loads_low - $pitch} {
     error "buffer: the OUT track runs into the loads"
 }
