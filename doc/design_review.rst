@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of the first release went through two design reviews before any part was drawn. The first found R1 to R11, and the second, a reading of the plan and the specification without simulation, found R12 and R13. R14 was found while the differential pair's testbench was written (release step 3). Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
+The plan of the first release went through two design reviews before any part was drawn. The first found R1 to R11, and the second, a reading of the plan and the specification without simulation, found R12 and R13. R14 was found while the differential pair's testbench was written (release step 3), and R15 when the buffer was first extracted (release step 4). Each finding is kept here with the test or run that covers it. A finding is covered only when that test or run exists and passes in CI. Until then it is open, and the part that will cover it is named.
 
 The figures quoted for R3 and R11 come from the string testbench (``xschem/string_tb.sch``) on the extracted string cells at the six corners, in ``signoff run signoff/primitives.toml`` as run by ``.ci/run`` for the commit that added the string (release step 1). ``build/signoff/primitives/spec/values.csv`` holds every value of that run. The figures quoted for R1 to R4 as sizing figures come from ``make prototype`` (``prototype/sizing.py``) in the commit that added the sizing (release step 2), and ``prototype/sizing.json`` and ``doc/sizing.rst`` hold every value of that run.
 
@@ -23,7 +23,7 @@ Findings
      - high
      - The buffer has a source follower inside its unity-gain loop, and the sizing script models it from kit-model runs.
      - Tune testbench on the schematic at typ_cold and slow_hot, against the sizing prediction within 1 % of Q. For the sizing, ``tests/test_section_study.py`` runs a study deck of both halves with kit strings, kit capacitors and a single-pole buffer at the sizing's loop bandwidth, gain and output resistance at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. The sizing also runs the section with the transistor-level first-cut buffer at typ_cold.
-     - Partly covered. The study deck test passes in CI. The first-cut buffer has a loop bandwidth of 44.8 to 45.2 MHz, 67 to 68 degrees of phase margin and 75 Ohm of output impedance at f0 over the six corners, and the section with it reads Q = 1.2270 (+0.08 %) at typ_cold. The single-pole model reads Q 0.69 % high against that run. The tune testbench on the extracted section with the drawn buffer is open until release steps 4 and 5.
+     - Partly covered. The study deck test passes in CI. The sizing's first cut, which now has the drawn buffer's unit devices, has a loop bandwidth of 44.2 to 44.5 MHz, 70.8 to 71.9 degrees of phase margin and 82 to 83 Ohm of output impedance at f0 over the six corners, and the section with it reads Q = 1.2270 (+0.09 %) at typ_cold (``make prototype``). The drawn buffer is a signed-off cell (release step 4). Its testbench on the extracted cell with the section's load gives 31.2 to 31.7 MHz, 63.5 to 65.0 degrees and 95 to 98 Ohm at f0 over the six corners, and every buffer row holds (@RUN@). The extracted buffer is slower than the sizing's schematic first cut, and on the sizing's single-pole model at typ_cold the difference raises Q by 1.22 % (44.2 against 31.5 MHz), so the section (release step 5) must centre Q on the extracted buffer. The tune testbench on the extracted section is open until then.
    * - R2
      - The resistor noise of a Sallen-Key with Q = 1.22 is almost twice kT/C2, so 0.5 pF leaves no noise for the buffers.
      - high
@@ -53,7 +53,7 @@ Findings
      - high
      - The buffer is its own cell with a loop-bandwidth row at the minimum that the sizing script derives, and the fault fails that row.
      - Fault copy at typ_cold and slow_hot, with loop bandwidth and q_error before and after.
-     - Open until the buffer (step 4). The sizing's minimum loop bandwidth, where Q rises 2 % over its typical value, is 26.5 MHz. A copy of the first-cut buffer with its pair W quartered, run once with the sizing's loop bench at the six corners, still gives 29.4 to 29.8 MHz against 44.8 to 45.2 MHz. Its phase margin rises from 68 to 76 degrees, which suggests that the folding nodes' pole moves up as they lose most of the pair's drain capacitance and offsets part of the loss of gm. A loop-bandwidth row at the minimum alone would therefore miss the fault, and the buffer's rows must catch it another way. The pair's own gm row (at least 76.45 uS, the pair gm at which the loop bandwidth falls to that minimum) would miss it as well: one 10/0.5 device of the quartered pair at 7 uA gives 81.0 uS at typ_cold in one kit-model run, because gm/Id rises as the device moves toward weak inversion.
+     - Partly covered. ``tests/faults/buffer_pair_w.patch`` quarters the pair's W in the schematic and the layout alike. On the extracted buffer the loop bandwidth falls from 31.53 to 21.17 MHz at typ_cold and from 31.24 to 21.10 MHz at slow_hot. Over the six corners it falls from 31.2 to 31.7 MHz to 21.0 to 21.5 MHz against the row of 26.27 MHz, so buffer_fu catches the fault at every corner (@RUN@). The phase margin rises from 63.5 to 65.0 degrees to 69.7 to 70.5 degrees. A second entry holds that the noise row at 100 kHz catches the fault too (33.6 to 41.8 nV/rtHz against 30 nV/rtHz), because a quarter of the gate area raises the pair's flicker noise. On the schematic the same copy still gives 28.9 MHz at typ_cold and 29.1 MHz at slow_hot (``signoff sim --schematic``), above the row, so it is the extracted wiring of the folding nodes and the tail, which does not scale with the pair, that makes the loop-bandwidth row catch it. The pair's own gm row (76.96 uS) misses the fault: one 10/0.5 device of the quartered pair at 7 uA gives 81.0 uS at typ_cold in one kit-model run. The q_error entry for the fault on the section is open until the section exists.
    * - R7
      - With one C1 unit removed from one half, the differential response averages it with the healthy half.
      - high
@@ -95,13 +95,19 @@ Findings
      - high
      - IBIAS_* feeds only diode-connected mirror inputs inside the section, every buffer branch draws from section VDD, and the op testbench also reports the IBIAS_* current.
      - op testbench and the buffer schematic (steps 4 and 5). The rule is in ``doc/section4.rst`` and in the reason of the supply-current row in ``signoff/pending``.
-     - Open until the buffer and the op testbench exist.
+     - Partly covered. The buffer cell (release step 4) feeds IBIAS only into the diode-connected input of its pmos bias mirror, and every branch, the tail included, is mirrored from it and draws from VDD. Its testbench reads the supply current with the 1 uA of IBIAS included, 33.1 uA at typ_cold. The section's op testbench is open until release step 5.
    * - R14
      - The sizing estimates the buffer's offset from the kit's threshold mismatch alone (A_VT over the square root of the gate area), which gives 1.43 mV of sigma. The kit also varies L by 3 nm per device, which is not scaled by area and adds about 1.1 mV to a pair of L = 0.5 um.
      - low
      - The pair testbench measures the offset over 30 fixed-seed samples with the whole mismatch model, and the hand estimate in ``tests/test_pair_bench.py`` adds the L, W and mobility terms, each turned into an input voltage by a kit-model run.
      - Offset rows offset_small, offset_medium and offset_large of the pair testbench, within +-14.10 mV at 3 sigma, and the hand estimate within 0.7 to 1.4 times the 30-sample sigma on the schematic.
      - Covered for the pair. On the schematic the medium pair reads 1.99 mV of sigma against 1.79 mV by the fuller estimate (A_VT alone 1.42 mV). On the extracted pair it reads 1.2 mV, because the four fingers are four devices with their own L draws. The budget of 4.71 mV holds either way. The sizing's minimum pair area of 1.8 um2 per device comes from A_VT alone, so it is optimistic, and the buffer's offset row on the section (step 5) remains the binding figure.
+   * - R15
+     - The drawn buffer's wiring loads nodes that the schematic leaves bare. In the first layout, with every cascode in its own unit's column, the sinks of 3/20 units and the plain mirrors' tracks 0.6 um apart, the extracted buffer gave 26.1 to 26.5 MHz and 58.1 to 59.5 degrees against 43.3 MHz and 71 degrees on the schematic. Scaling one net's extracted wiring at a time showed the folding nodes (121 and 118 fF) cost 12 degrees, the tail (216 fF) and OUT (168 fF) most of the rest, and the cascode drains at high_z had carried 175 to 285 fF before the cascodes were gathered.
+     - high
+     - The mirror's cascodes sit in one compact palindromic row, so the high-impedance drain tracks are short. The plain mirrors' tracks are 1.0 um apart with each row's own tracks only. The sinks and the follower sink use 1.5/10 units instead of 3/20, which halves the folding nodes' tracks at the cost of 13 uV of section noise in the sizing (257 against 244 uV at fast_hot).
+     - Buffer rows buffer_fu and buffer_pm on the extracted buffer at the six corners.
+     - Covered. high_z carries 22.8 fF of wiring, fold_in and fold_fb 75.6 and 76.7 fF, OUT 47.7 fF and tail 105.5 fF, and the rows hold with 31.2 to 31.7 MHz and 63.5 to 65.0 degrees (@RUN@).
 
 Faults of the string
 --------------------
@@ -117,3 +123,8 @@ Faults of the differential pair
 -------------------------------
 
 Two planted faults of the medium pair are caught by the layout structure check (``make check``), which is the command of their ``[[fault]]`` entries. ``tests/faults/guard_ring_gone.patch`` draws the medium pair without its n-well ring. The check prints ``not enclosed by an n-well ring`` for all 12 devices, and in a copy run with ``signoff run --only drc,lvs`` the same fault also fails DRC (LU.a, no n-well tie within 20 um) and LVS (the port NW has no label). ``tests/faults/pair_aabb.patch`` reorders the pair to AABB in both rows, and the check reads the centroids 3.160 um apart against its 0.050 um tolerance. That copy passes DRC and LVS. The cases that the check does not see are listed in the README under the layout structure check.
+
+Faults of the buffer
+--------------------
+
+``tests/faults/buffer_pair_w.patch`` quarters the W of the buffer's input pair in the schematic and the layout alike (R6). Its entry buffer_pair_w is caught by the loop-bandwidth row buffer_fu at every corner, and a second entry, buffer_pair_w_noise, by the noise row at 100 kHz. The figures are in R6. The plan's q_error entry for the same fault on the section stays open until the section exists.
