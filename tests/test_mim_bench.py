@@ -90,7 +90,9 @@ def compare(figures, wanted):
 def test_ideal_arrays_read_back(tmp_path, sign):
     """Ratio errors just past the 1 % rows, with both signs, and the P/N match that they give."""
     errors = {"small": 1.05 * sign, "medium": -1.05 * sign, "large_p": 1.05 * sign, "large_n": -1.05 * sign}
-    values = ideal_values(errors)
+
+    # Give every capacitor its own bottom plate, because a tie leaves the worst one to rounding
+    values = ideal_values(errors, {cap: 12.0 - 0.5 * place for place, cap in enumerate(CELLS)})
     code, output, figures = spice.run(ideal_deck(tmp_path, values), tmp_path)
     assert code == 0, output[-2000:]
     assert not re.search(r"(?m)^(Error|Warning from checkvalid)", output), output[-2000:]

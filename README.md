@@ -245,6 +245,48 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted c
 
 The nmos pair has no bench rows, and the sign-off holds it clean in DRC, LVS and PEX and the layout check holds its centroids. The small pair misses its gm stretch row (59.2 to 63.2 uS against 76.45 uS), because it is not drawn for the buffer. `tests/test_pair_bench.py` holds the bench's gm of each size within 3 % of one kit-model device's gm at the same bias, and its offset sigma over 30 schematic samples within 0.7 to 1.4 times a hand estimate from the kit's mismatch parameters and the gate area (design review R14). The extracted medium pair reads a sigma of 1.2 mV against 2.0 mV on the schematic, because its four fingers are four devices in the extracted netlist, and the kit's length mismatch of each averages out.
 
+## Buffer
+
+The buffer of section 4 is a cell of its own, `buffer`, with ports IN, OUT, IBIAS, VDD and VSS. It is a folded cascode with a PMOS input pair, cascoded NMOS folding sinks and cascoded PMOS loads, followed by an NMOS source follower whose output is fed back to the pair, so the cell is a unity-gain voltage buffer. Its devices are those of `prototype/buffer_first_cut.spice`, which the sizing runs, and `tests/test_buffer_bench.py` holds `xschem/buffer.sch` to that netlist device by device. IBIAS sinks 1 uA from the diode-connected input of a PMOS mirror, and every branch, the tail included, is mirrored from it and draws from VDD (design review R13). The cascode gates are biased inside the cell from the same current.
+
+`layout/buffer.tcl` draws every part with the library's procedures (the pair with `diff_pair`, the sinks, the loads and the three bias mirrors with `cascode_mirror`, the follower, the compensation device and the two cascode-bias diodes as one-unit `triode_string` cells), places them and wires them on metal4 and metal5. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 180.6 by 117.5 um (21,271 um2). The layout check holds the pair's IN/OUT centroids, the folding sinks (fold_in against fold_fb) and the loads (load_in against load_fb) within 0.050 um.
+
+The testbench `xschem/buffer_tb.sch` runs the extracted buffer in unity gain with the section's load at OUT (C1 of 6.35 pF in series with node X, 23.2 kOhm and 95.7 fF to ground). IBIAS comes from an ideal source of 1 uA, times 1.30 from 50 degC up, the low rise of a constant-gm bias where the pair's gm is least. The feedback is inside the cell, so the loop gain is taken from the closed loop as L = H/(1 - H), where H is the response from IN to OUT. This is the single-loop gain that gives the measured closed loop, which is what the section's Q sees. The loop bandwidth is the crossover of L, and the phase margin is read there. The testbench also reads the gain at 10 Hz, the output impedance at f0 with an AC current into OUT, the gain error 1 - dVout/dVin from a DC sweep of IN (with `xschem/buffer_tb.py`), the input-referred noise density, and the supply current at the low rise and again at the high rise of 1.45. The offset over 30 fixed-seed samples comes from the operating-point testbench `xschem/buffer_op_tb.sch`, which holds the buffer as the main testbench does.
+
+The rows are the project's own and are named buffer_ROW in `signoff/section4.toml`. Each row's `about` gives its derivation.
+
+| Row | Limit |
+| --- | --- |
+| buffer_fu | at least 26.27 MHz, the sizing's minimum, where Q rises by the 2 % buffer-bandwidth allowance |
+| buffer_a0 | at least 60 dB |
+| buffer_pm | at least 60 degrees |
+| buffer_zout | at most 219 Ohm at f0, a quarter of the buffer-bandwidth allowance |
+| buffer_err_055, _080, _105 | within +-0.174 % at 0.55, 0.80 and 1.05 V, the 0.5 % gain-error allowance of Q |
+| buffer_swing_lo, _hi | the gain error stays in its row from at most 0.55 V to at least 1.05 V |
+| buffer_offset | within +-14.14 mV at 3 sigma over 30 samples at typ_cold and typ_hot |
+| buffer_noise_100k, _1m | at most 30 nV/rtHz |
+| buffer_idd | at most 34 uA at typ_cold |
+| buffer_idd_max | at most 50 uA at every corner with the high rise |
+
+These figures come from `signoff run signoff/section4.toml` on the extracted buffer, @RUN@ (`build/signoff/section4/spec/values.csv` of that run). Every buffer row holds.
+
+| Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| Loop bandwidth (MHz) | 31.5 | 31.4 | 31.3 | 31.2 | 31.7 | 31.6 |
+| Phase margin (degrees) | 64.7 | 63.7 | 64.5 | 63.5 | 65.0 | 64.0 |
+| Gain at 10 Hz (dB) | 85.2 | 83.4 | 85.5 | 83.9 | 85.0 | 82.9 |
+| Output impedance at f0 (Ohm) | 97 | 96 | 98 | 97 | 96 | 95 |
+| Gain error at 0.55 V (%) | 0.0088 | 0.0138 | 0.0083 | 0.0123 | 0.0094 | 0.0154 |
+| Swing, gain error in its row (V) | 0.24 to 1.77 | 0.31 to 1.67 | 0.23 to 1.72 | 0.29 to 1.61 | 0.26 to 1.83 | 0.32 to 1.72 |
+| Noise at 100 kHz / 1 MHz (nV/rtHz) | 20.8 / 21.4 | 24.2 / 24.9 | 21.2 / 21.6 | 24.7 / 25.1 | 20.4 / 21.2 | 23.8 / 24.7 |
+| Supply current at the high rise (uA) | 33.1 | 48.0 | 33.1 | 48.0 | 33.1 | 48.1 |
+
+The supply current is 33.1 uA at typ_cold, and the offset over 30 samples lies within -3.49 to +4.30 mV at 3 sigma. The schematic reads 43.3 MHz and 71 degrees at typ_cold. The extracted wiring of the folding nodes, the tail and OUT takes the difference (design review R15), and the sizing, which centres Q on the schematic first cut, will have to take the extracted buffer when the section is drawn (R1).
+
+`tests/test_buffer_bench.py` checks the testbench on ideal two-pole buffers of known loop gain, output resistance, offset, noise and supply current, and compares the schematic figures at typ_cold with second calculations. The loop bandwidth is 1.37 times below half the pair's gm over the high-impedance node's capacitance times the follower's gain, because the load mirror's pole-zero pair and the folding nodes' pole are left out of that estimate, and within 2 % of the sizing's own loop-break run. The gain is within 1.07 times gm times the cascoded output resistance times the follower's gain, and the noise at 1 MHz 1.22 times the channel noise of the pair with the sinks' and loads' shares (gamma 2/3).
+
+The planted fault `tests/faults/buffer_pair_w.patch` quarters the pair's W in the schematic and the layout. It is caught by buffer_fu at every corner (21.0 to 21.5 MHz) and, in a second entry, by buffer_noise_100k (33.6 to 41.8 nV/rtHz). Design review R6 has the figures.
+
 ## CI time
 
 `.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The whole `.ci/run` was timed on 2026-12-20 in a clean clone of commit c01f869 with an empty HOME, pinned to two cores (`taskset -c 0,1`). The parts were timed each on its own in a second clean clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on.
