@@ -1,0 +1,184 @@
+# Cascode mirror generator in Magic
+
+import re
+
+import pytest
+
+import magic
+
+
+def draw(tmp_path, arguments):
+    """Run the generator once in Magic and return (GDS written, files written, output)."""
+    written, output = magic.draw(tmp_path, "cascode_mirror", arguments)
+    gds = tmp_path / "trial.gds"
+    return "trial.gds" in written and gds.stat().st_size > 0, written, output
+
+
+def units(tmp_path):
+    """Read the unit placements of the saved cell as {instance name: x} in Magic's internal units."""
+    text = (tmp_path / "trial.mag").read_text()
+    found = re.findall(r"^use \S+ +(\S+)\n(?:.*\n)*?transform 1 0 (-?\d+) 0 1 (-?\d+)$", text, re.MULTILINE)
+    return {name: int(x) for name, x, _ in found}
+
+
+def cascode_row(placed):
+    """Return the letters of the cascode row from left to right, end dummies included."""
+    row = sorted((x, name.split("_")[0]) for name, x in placed.items() if "_cascode_" in name)
+    return "".join(letter for _, letter in row)
+
+
+def ports(tmp_path):
+    """Read the port labels of the saved cell in port order as (name, layer)."""
+    text = (tmp_path / "trial.mag").read_text()
+    found = re.findall(r"^rlabel (\S+) .* (\S+)\nport (\d+) ", text, re.MULTILINE)
+    return [(name, layer) for layer, name, _ in sorted(found, key=lambda item: int(item[2]))]
+
+
+def drawn_ok(tmp_path, arguments):
+    written, _, output = draw(tmp_path, arguments)
+    assert written, output[-2000:]
+    assert "generator error" not in output, output[-2000:]
+
+    # Check that every port label sits on metal
+    assert "Moving label" not in output, output[-2000:]
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}",
+    "kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}",
+    "kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+], ids=["small", "medium", "large"])
+def test_size_cells(tmp_path, arguments):
+    drawn_ok(tmp_path, arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 1.0 l 0.45 wc 1.0 lc 0.45 pattern {ARA}",
+    "kind pmos w 1.0 l 0.40 wc 1.0 lc 0.40 pattern {ARA}",
+    "kind pmos w 1.0 l 20.0 wc 0 pattern {TTNRCTT}",
+    "kind pmos w 1.0 l 16.0 wc 0 pattern {R}",
+    "kind nmos w 1.0 l 1.0 wc 1.5 lc 2.0 pattern {AXRB BRXA}",
+    "kind nmos w 1.0 l 1.0 wc 0 lc 0.1 pattern {AB}",
+    "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRBA} ring 0.32 space 0.21",
+    "kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRBA} ring 1.0 space 3.0 gap 1.0",
+], ids=["nmos_least", "pmos_least", "plain", "diode", "inner_dummy", "plain_ignores_lc", "ring_least", "ring_wide"])
+def test_accepted_sizes(tmp_path, arguments):
+    drawn_ok(tmp_path, arguments)
+
+
+@pytest.mark.parametrize("arguments, expected", [
+    ("kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+     "REF MR DA MA DB MB CG S VSS"),
+    ("kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}", "REF MR DA MA CG S NW"),
+    ("kind pmos w 1.0 l 20.0 wc 0 pattern {TTNRCTT}", "REF DC DN DT S NW"),
+    ("kind nmos w 3.0 l 20.0 wc 0 pattern {FFEFF}", "G DE DF S VSS"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABBA}", "G DA MA DB MB CG S VSS"),
+    ("kind pmos w 1.0 l 16.0 wc 0 pattern {R}", "REF S NW"),
+], ids=["cascoded", "cascoded_pmos", "plain", "plain_without_reference", "cascoded_without_reference", "diode"])
+def test_ports(tmp_path, arguments, expected):
+    drawn_ok(tmp_path, arguments)
+    found = ports(tmp_path)
+    print(f"ports: {' '.join(name for name, _ in found)}")
+    assert [name for name, _ in found] == expected.split()
+    body = found[-1]
+    assert body[1] == "metal1"
+    assert all(layer == "metal3" for _, layer in found[:-1])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ("pattern {ABBA BAA}", "rows of unequal length"),
+    ("pattern {ABBA BAAB ABBAB}", "rows of unequal length"),
+    ("pattern {ADRA}", "letter 'D'"),
+    ("pattern {AGRA}", "letter 'G'"),
+    ("pattern {AMRA}", "letter 'M'"),
+    ("pattern {ASRA}", "letter 'S'"),
+    ("pattern {aRa}", "letter 'a'"),
+    ("pattern {A1RA}", "letter '1'"),
+    ("pattern {XXXX}", "no output letter"),
+    ("pattern {}", "empty pattern"),
+    ("pattern {{}}", "empty pattern"),
+    ("w abc", "w must be a number"),
+    ("l 0.5x", "l must be a number"),
+    ("wc {}", "wc must be a number"),
+    ("lc one", "lc must be a number"),
+    ("gap x", "gap must be a number"),
+    ("kind nmos w 0.99", "below the minimum for sg13_hv_nmos"),
+    ("kind pmos l 0.39", "below the minimum for sg13_hv_pmos"),
+    ("kind nmos l 0.44", "below the minimum for sg13_hv_nmos"),
+    ("wc 0.99", "cascode wc=0.99"),
+    ("wc -1.0", "cascode wc=-1.0"),
+    ("kind nmos lc 0.44", "cascode wc=1.0 lc=0.44"),
+    ("kind pmos lc 0.39", "cascode wc=1.0 lc=0.39"),
+    ("w 3.005", "w=3.005 is not a multiple of 0.01 um"),
+    ("l 20.001", "l=20.001 is not a multiple of 0.01 um"),
+    ("wc 1.005", "wc=1.005 is not a multiple of 0.01 um"),
+    ("lc 1.005", "lc=1.005 is not a multiple of 0.01 um"),
+    ("gap 0.39", "gap 0.39 is below 0.40 um"),
+    ("ring 0.31", "below the ring minimum"),
+    ("space 0.20", "below the ring minimum"),
+    ("kind npn", "unknown device kind 'npn'"),
+    ("width 5.0", "unknown option 'width'"),
+    ("wc 1.0 pattern {ARB}", "letters A, B, R have odd counts"),
+    ("wc 1.0 pattern {AABR}", "letters B, R have odd counts"),
+    ("wc 1.0 pattern {AXRB BRXB}", "letters A, B have odd counts"),
+    ("w", "name and value pairs"),
+    ("w 3.0 l", "name and value pairs"),
+], ids=["short_row", "long_row", "letter_d", "letter_g", "letter_m", "letter_s", "lower_case", "digit",
+        "no_output", "empty", "empty_row", "w_text", "l_text", "wc_empty", "lc_text", "gap_text",
+        "w_small", "l_small_pmos", "l_small_nmos", "wc_small", "wc_negative", "lc_small_nmos",
+        "lc_small_pmos", "w_grid", "l_grid", "wc_grid", "lc_grid", "gap", "ring", "space", "kind",
+        "option", "odd_three", "odd_two", "odd_two_with_dummy", "missing_value", "missing_last_value"])
+def test_refused(tmp_path, arguments, message):
+    written, files, output = draw(tmp_path, arguments)
+    assert not written and not files, files
+    assert "generator error: cascode_mirror" in output, output[-2000:]
+    assert message in output, output[-2000:]
+
+
+# Cascode row order
+
+@pytest.mark.parametrize("arguments, expected", [
+    ("kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}", "ABABABABABRBABABABABA"),
+    ("kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}", "ABRRRRBA"),
+    ("kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}", "AARRRRAA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.5 lc 2.0 pattern {AXRB BRXA}", "ABRRBA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRRBAA}", "ABRARBA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {AXRB BRRA}", "ABRRRBA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {AAAB BAAA}", "ABAAAABA"),
+    ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABBA}", "ABBA"),
+    ("kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {R}", "R"),
+], ids=["large", "small", "medium", "inner_dummy", "odd_output", "odd_dummy", "unequal", "no_reference",
+       "reference_alone"])
+def test_cascode_order(tmp_path, arguments, expected):
+    drawn_ok(tmp_path, arguments)
+    placed = units(tmp_path)
+    row = cascode_row(placed)
+    print(f"cascode row: {row}")
+    assert row == f"D{expected}D"
+    assert row == row[::-1]
+
+    # Check the letter counts against the bottom rows
+    bottoms = [name[0] for name in placed if "_cascode_" not in name and name[0] not in "DX"]
+    assert sorted(bottoms) == sorted(expected)
+
+
+@pytest.mark.parametrize("arguments", [
+    "kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
+    "kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}",
+    "kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}",
+    "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {AAAB BAAA}",
+    "kind nmos w 1.0 l 0.45 wc 1.0 lc 4.0 pattern {ABBA}",
+], ids=["large", "small", "medium", "unequal", "cascode_row_wider"])
+def test_cascode_row_centred(tmp_path, arguments):
+    drawn_ok(tmp_path, arguments)
+    placed = units(tmp_path)
+    bottom = [x for name, x in placed.items() if "_cascode_" not in name]
+    centre = (min(bottom) + max(bottom)) / 2
+
+    # Check that every letter's cascodes share the centre of the bottom rows
+    letters = {name.split("_")[0] for name in placed if "_cascode_" in name} - {"D"}
+    for letter in sorted(letters):
+        xs = [x for name, x in placed.items() if name.startswith(f"{letter}_cascode_")]
+        mean = sum(xs) / len(xs)
+        print(f"{letter}: {len(xs)} cascodes about {mean:.1f}, bottom rows about {centre:.1f}")
+        assert abs(mean - centre) <= 1, (letter, mean, centre)

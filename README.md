@@ -49,13 +49,15 @@ The limits files are equal copies of the locked specification, and are never edi
 
 ### Layout structure check
 
-`make check` (also run by `make test`) reads every layout that `make layouts` builds, flattens and extracts it in Magic, and fails when a MOS device is not enclosed by a closed ring of its kind or when the two devices of a matched pair are too far apart. Each layout is checked in a Magic run of its own under `build/check/`, so a layout that Magic cannot read fails only its own line.
+`make check` (also run by `make test`) reads every layout that `make layouts` builds, flattens and extracts it in Magic, and fails when a MOS device is not enclosed by a closed ring of its kind or when the two sides of a matched pair are too far apart. Each layout is checked in a Magic run of its own under `build/check/`, so a layout that Magic cannot read fails only its own line.
 
 An nmos must be enclosed by p+ substrate tap diffusion and a pmos by n+ tap diffusion (thick or thin oxide in both cases). The device is enclosed when no path leads from its channel to the outside of the ring through anything that is not tap diffusion of that kind. Pieces of a ring that touch only at a corner leave it open, and so does a gap of one grid step (0.005 um). Metal1 is ignored, so a ring that is closed only in metal1 is open.
 
-A pair is named by its two gate nets, found by their labels in the extracted layout. The centroid of each net is the mean of the channel centres of every device that it gates, weighted by channel area, and the distance between the two centroids is held to the tolerance of the pair.
+A pair is written in one of two ways. `GA/GB` takes the devices gated by each net. `d:MA/MB` takes the devices that have the net on a source or drain, which tells apart the outputs of a mirror whose units share one gate, and in a cascoded mirror `MA` holds both the bottom and the cascode units of output A. The centroid of each net is the mean of the channel centres of its devices, weighted by channel area, and the distance between the two centroids is held to the tolerance of the pair. A device with the net on both its source and its drain counts once.
 
-`check/structure.txt` gives one row per cell: the cell, `mos` or `none`, and any pairs with their tolerances in um. A built layout without a row fails, and so does a row whose layout is not built. The check prints one line per cell and a summary, for example:
+Nets are found by their labels in the flattened layout. A block that places pairs and mirrors as subcells must label the nets of its own pairs in its top cell, on any metal (the buffer labels IN, OUT, fold_in and the other internal nets on metal4 or metal5). Magic names each net by its top-cell label. A label of a subcell is kept only under the instance name that Magic makes up when it reads the GDS (for example `core_abba_0.DA`), which is not a name to use in the table.
+
+`check/structure.txt` gives one row per cell: the cell, `mos` or `none`, and any pairs of either kind, in any order, with their tolerances in um. A built layout without a row fails, and so does a row whose layout is not built. The check prints one line per cell and a summary, for example:
 
 ```
 structure: triode_string_small ok, 7 devices in rings
@@ -63,7 +65,7 @@ structure: diff_pair_medium ok, 12 devices in rings, GA/GB centroids 0.000 um ap
 structure: 17 cells, 0 failed, worst pair offset 0.000 um in diff_pair_small (GA/GB)
 ```
 
-A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found or that is one net with the other also fail. Magic's own output is kept in `build/check/structure.out`.
+A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found, that reaches no device of its kind or that is one net with the other also fail. A pair net whose name is on two unconnected pieces fails as well (`net fold_in is split, fold_in is on 2 unconnected nodes`), because the check joins nets by name and would otherwise hide the open between the pieces. Magic's own output is kept in `build/check/structure.out`.
 
 The two planted faults of the medium pair are caught only by this check, and each is a `[[fault]]` entry whose command is `make check`. `tests/faults/guard_ring_gone.patch` draws the medium pair without its n-well ring, and the check prints `not enclosed by an n-well ring`. `tests/faults/pair_aabb.patch` reorders the medium pair to AABB in both rows, and the check prints `GA/GB centroids 3.160 um apart, over the tolerance of 0.050 um`. Both were caught in the sign-off run quoted under the differential pair below.
 
@@ -73,7 +75,9 @@ The check does not see these cases, which pass it:
 - a device enclosed by a ring that was drawn for another device, or one ring around many devices (no spacing and no one-ring-per-device rule);
 - an nmos inside an n-well ring that lies inside a substrate ring, and a pmos whose own n-well does not join the ring's well;
 - thin-oxide tap rings (psd, nsd) around the 3.3 V devices;
-- pairs with mirrored fingers, other source and drain orientations, unequal finger counts or areas with a common centroid (three A fingers around one B), and missing dummies.
+- pairs with mirrored fingers, other source and drain orientations, unequal finger counts or areas with a common centroid (three A fingers around one B), and missing dummies;
+- a pair net that also reaches devices of another part of a block, which is the usual case for a `d:` net. The pair then has one centroid over every device on the net, so the part with the most channel area sets it, and opposite offsets of two parts cancel (a test case of AABB beside BBAA passes and is kept as a listed miss). In the buffer, `d:fold_in/fold_fb` takes the pair's drains with the sinks' bottom and cascode units, and at the first cut's sizes the pair has 20 um2 of the 630 um2 of channel on each side, so an offset of the pair alone is diluted about 30 times. A part drawn with the parameters of a size cell is held by that cell's own row instead;
+- a dummy whose source or drain is tied to a `d:` net, which counts in that net's centroid like a unit.
 
 On a tie the summary names the first pair in layout order. A Magic run that hangs is not stopped, because the check sets no time limit.
 
@@ -100,27 +104,27 @@ On a tie the summary names the first pair in layout order. A Magic run that hang
 
 `prototype/sizing.py` sets the design point of section 4 from kit-model runs in ngspice at the six corners of the specification. It writes `sizing.json` and `sizing.rst`, whose committed copies are `prototype/sizing.json` and `doc/sizing.rst`, and the sign-off checks that `make prototype` reproduces both. `doc/sizing.rst` has every table, and the main figures are below.
 
-The script models each half as a Sallen-Key with the strings as uniform RC lines, the capacitors at their kit values and the buffer as a single pole. The strings' resistance and capacitance come from kit-model runs of the string, with the measured gate capacitance and the small VC offset of the extracted string taken from `prototype/string_figures.csv` (the string run of commit 9b0b1b2). The buffer is the first cut in `prototype/buffer_first_cut.spice`, a folded cascode with a PMOS pair, long NMOS sinks, a slow cascoded PMOS mirror and an NMOS source follower in the unity-gain loop. Its loop bandwidth, gain, output resistance and input noise come from kit-model runs with the load that the section presents. One run of the whole section with this buffer at typ_cold corrects the single-pole model, which reads Q 0.69 % high because it leaves out the mirror's pole-zero pair.
+The script models each half as a Sallen-Key with the strings as uniform RC lines, the capacitors at their kit values and the buffer as a single pole. The strings' resistance and capacitance come from kit-model runs of the string, with the measured gate capacitance and the small VC offset of the extracted string taken from `prototype/string_figures.csv` (the string run of commit 9b0b1b2). The buffer is the first cut in `prototype/buffer_first_cut.spice`, a folded cascode with a PMOS pair, long cascoded NMOS sinks, a slow cascoded PMOS mirror and an NMOS source follower in the unity-gain loop. Its multi-finger devices are sets of equal unit devices, as the buffer cell draws them (see Buffer below). Its loop bandwidth, gain, output resistance and input noise come from kit-model runs with the load that the section presents. One run of the whole section with this buffer at typ_cold corrects the single-pole model, which reads Q 0.74 % high because it leaves out the mirror's pole-zero pair.
 
 | Item | Design point |
 | --- | --- |
 | C2 | One unit, 25.8 x 25.8 um, 1.002 pF |
-| C1 | Six units and a fraction of 25.8 x 8.14 um, 6.333 pF |
+| C1 | Six units and a fraction of 25.8 x 8 um, 6.327 pF |
 | Ra and Rb | triode_string_medium (W/L 2/10), 42.3 to 51.3 kOhm tuned |
-| Buffer | 33.5 uA each at typ_cold, 1 uA bias input |
+| Buffer | 33.0 uA each at typ_cold, 1 uA bias input |
 
-These figures come from `make prototype` in the commit that added the sizing (`prototype/sizing.json`).
+These figures come from `make prototype` in the commit that gave the first cut its drawn unit devices (`prototype/sizing.json`).
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| VC of the extracted string (V) | 2.348 | 2.608 | 2.504 | 2.839 | 2.200 | 2.399 |
-| Q error (%) | +0.07 | +0.03 | +0.65 | +0.60 | -0.61 | -0.65 |
+| VC of the extracted string (V) | 2.348 | 2.608 | 2.505 | 2.840 | 2.200 | 2.399 |
+| Q error (%) | +0.08 | +0.02 | +0.66 | +0.60 | -0.61 | -0.66 |
 | Differential noise, 10 Hz to 5 MHz (uV) | 208 | 240 | 205 | 236 | 212 | 244 |
-| Section current (uA), bias rise 1.0 cold and 1.45 hot | 67.05 | 97.11 | 67.04 | 97.10 | 67.06 | 97.12 |
-| Buffer loop bandwidth (MHz) | 45.1 | 45.0 | 45.2 | 45.2 | 45.0 | 44.8 |
-| Buffer phase margin (degrees) | 67.7 | 67.7 | 67.5 | 67.6 | 67.9 | 67.7 |
+| Section current (uA), bias rise 1.0 cold and 1.45 hot | 66.09 | 95.83 | 66.07 | 95.79 | 66.11 | 95.88 |
+| Buffer loop bandwidth (MHz) | 44.2 | 44.2 | 44.3 | 44.3 | 44.1 | 44.0 |
+| Buffer phase margin (degrees) | 69.9 | 68.9 | 69.7 | 68.8 | 70.1 | 69.0 |
 
-The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.5 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.43 mV from the kit's Pelgrom coefficients. The section is estimated at 39,000 um2 against the 40,000 um2 stretch row. The current is the tightest figure, with 2.9 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
+The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.22 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.43 mV from the kit's Pelgrom coefficients. The section is estimated at 38,760 um2 against the 40,000 um2 stretch row. The current is the tightest figure, with 4.1 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
 
 The tests hold these figures against second calculations. `tests/test_section_study.py` runs a study deck of both halves with kit strings, kit capacitors and the sizing's single-pole buffer, searches VC until f0 at Y is on target at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. In the commit that added it the study deck lands within 1.3 mV and 0.15 % of the model. It also checks f0 = 1/(2 pi R C2 sqrt(m)) on an ideal section. `tests/test_sizing_kit.py` holds the unit capacitance to the kit's area and perimeter terms, the pair's gm to a finite difference, the predicted loop bandwidth to the loop run, the buffer's noise to the channel noise of its pair, sinks and loads, the supply current to the sum of its branches and the offset to 30 fixed-seed mismatch samples. It also runs the study deck with the buffer slowed to the minimum loop bandwidth and checks that Q rises by the 2 % allowance.
 

@@ -89,7 +89,7 @@ The dummy ring is 3.0 um wide. Full-size dummy units add 22.8 um to each side: d
 
 #### Size cells
 
-The unit is 25.8 by 25.8 um (about 1.002 pF). The fraction of C1 is a cell of full width and 8.14 um length (about 0.317 pF), and the half-fraction is 4.07 um long. Both lengths come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A fraction is drawn short rather than narrow because a narrow cell cannot reach a track 4 um off the slot centre with its TopVia2.
+The unit is 25.8 by 25.8 um (about 1.002 pF). The fraction of C1 is a cell of full width and 8.0 um length (about 0.31 pF), and the half-fraction is 4.0 um long. Both lengths come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A fraction is drawn short rather than narrow because a narrow cell cannot reach a track 4 um off the slot centre with its TopVia2.
 
 | Size cell | Pattern (top row first) | Letters | tracks | sides |
 | --- | --- | --- | --- | --- |
@@ -226,3 +226,76 @@ Both centroids lie at (7.24, 13.90).
 The nmos cell `diff_pair_nmos` was added later. In the sign-off run as `.ci/run` ran it in a clean clone of commit c01f869 its area is 330.49 um2 and its wiring 40.80 fF.
 
 The net totals are summed from the extracted netlists. In the single row of the small cell only A fingers stand beside the dummies, so GA carries 0.11 fF more to NW than GB. The two-row cells cancel this, because the lower row starts with B.
+
+### Cascode mirror
+
+`nipra::cascode_mirror` draws a current mirror of equal single-finger sg13_hv_nmos or sg13_hv_pmos units from the PDK generator. The `pattern` is a list of equal-length row strings, top row first, and a dummy is added at each row end. Each letter is one unit.
+
+| Letter | Unit |
+| --- | --- |
+| R | Reference |
+| X | Inner dummy |
+| Any other upper-case letter except D, G, M and S | One unit of the output of that name |
+
+The ratio of an output to the reference is the ratio of their letter counts, so `{ARRB BRRA}` mirrors 2:1:1.
+
+With `wc` above zero every unit has a cascode unit of `wc` by `lc`. The reference is a low-voltage cascode: every bottom gate is on the reference's cascode drain (REF), every cascode gate is on CG, and the node between a bottom unit and its cascode is the M port of its letter (MR for the reference). You must bias CG yourself. With `wc 0` the mirror is plain, and the reference is a diode. A pattern without an R has its bottom gates on port G instead of REF, and a pattern of R alone draws the diode by itself.
+
+The bottom rows follow the pattern. All cascode units stand together in one cascode row above them, at the smallest pitch that their own length allows, centred on the bottom rows and with a dummy at each end. The row reads the same from both ends, so the cascodes of every letter have their centroid at the centre of the cell. The order is derived from the letter counts: one half of each output's cascodes, interleaved, then half of the reference's, then the one letter of odd count, then the same half reversed. The sinks' 1:10:10 gives `ABABABABABRBABABABABA` and the loads' 1:1 gives `AARRRRAA`. Because the bottom units of each letter share a centroid and the cascode area is the same fraction of the bottom area for every letter, each M net keeps one centroid for its bottom and cascode units together. A cascode row that would be wider than the bottom rows widens the cell, and no second cascode row is drawn.
+
+Every bottom row has a metal2 gate track below it and a channel of metal2 tracks above it, with the source track next to the row. In a plain mirror the channel is `S MA DA REF DB MB` for two outputs, at a pitch of 0.6 um. In a cascoded mirror it holds the source and the middle nodes only (`S MA MR MB`), and its tracks are 1.0 um apart, because at 0.3 um the coupling between neighbours was most of a middle node's load. The source and drain contacts drop straight onto their tracks on metal1, and the gates are contacted at the end away from the channel. The source side alternates from column to column, so every drain column faces a drain or a dummy. The tracks of each net are joined by a metal3 riser outside the dummies. Outputs take the left and the right side in turn at mirrored distances, the reference, MR and the gate on the left, and the source riser stands on both sides. Every long track runs at least from the first output riser on the left to the first on the right, so each output's track runs beside the same neighbours over the same length.
+
+Below the cascode row runs a channel of short tracks, 1.0 um apart: one middle-node track of each letter and then the cascode drain tracks, for example `MA MR MB DA REF DB`. Each runs only over its own contacts in the cascode row. A middle-node track goes on to a metal3 jumper just beyond the row's end, which joins it to the same net's track in the channel of the top bottom row. The reference's drain track goes on to the gate riser. The output drain tracks and the CG track above the row carry their port labels on a short metal3 pad at their left end. The mirror uses metal1 to metal3 only, so metal4 and metal5 stay free above it.
+
+The end dummies of the bottom rows are covered by a metal1 strap from the bottom of the ring, and those of the cascode row by a strap to the top of the ring, which ties them to the body net. A plain mirror's end dummies are strapped from the bottom to the top of the ring. An inner dummy X is strapped onto the source track instead, and LVS drops it because its drain and source are shorted. It has no cascode unit. The pmos mirror sits in `nipra::nwell_ring`, the nmos mirror in `nipra::substrate_ring`.
+
+```tcl
+nipra::cascode_mirror cascode_mirror_small kind nmos w 2.0 l 10.0 wc 2.0 lc 1.0 pattern {ARRB BRRA}
+```
+
+| Option | Default | Meaning |
+| --- | --- | --- |
+| `kind` | nmos | nmos or pmos |
+| `w`, `l` | 3.0, 20.0 | Bottom unit (um) |
+| `wc`, `lc` | 1.0, 1.0 | Cascode unit (um), `wc 0` for a plain mirror |
+| `pattern` | `{ABABABA BABRBAB ABABABA}` | Rows of letters, top row first |
+| `gap` | 0.40 | Between diffusions (um), raised to 0.60 for a dummy strap wider than 5 um (M1.f) |
+| `space` | 1.00 | From the diffusion to the ring (um), which the gate tracks and risers keep at 1.10 um or more |
+| `ring` | 0.50 | Ring width (um), at least 0.32 so that the thick-oxide layer over it is 0.86 um wide (TGO.f) |
+
+The ports are numbered in this order, and only those that the mirror has are drawn.
+
+| Port | Layer | Net |
+| --- | --- | --- |
+| REF | metal3 | Bottom gates and the reference's drain (its cascode drain when cascoded) |
+| G | metal3 | Bottom gates, when the pattern has no R |
+| MR | metal3 | Between the reference and its cascode |
+| D*letter* | metal3 | Drain of each output (its cascode drain when cascoded, labelled on a pad at the left end of its track), in alphabetical order, each followed by its M port |
+| M*letter* | metal3 | Between the output's bottom units and their cascodes |
+| CG | metal3 | Cascode gates, labelled on a pad at the left end of their track |
+| S | metal3 | Every bottom source |
+| VSS or NW | metal1 | The substrate ring (nmos) or the n-well ring (pmos), the body of every unit and of the end dummies |
+
+The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.32 um or a `space` under 0.21 um, an empty pattern, rows of unequal length, a letter that is not allowed, a pattern with neither an R nor an output, and a cascoded pattern in which more than one letter has an odd count (for example `{ARB}`), because its cascode row cannot read the same from both ends. Inner dummies are not counted. `lc` is not read for a plain mirror.
+
+#### Size cells
+
+| Size cell | Use | Device | w/l, wc/lc (um) | Pattern (top row first) | Ports |
+| --- | --- | --- | --- | --- | --- |
+| cascode_mirror_small | Bias to the two buffers, 2:1:1 | sg13_hv_nmos | 2/10, 2/1 | `ARRB` `BRRA` | REF MR DA MA DB MB CG S VSS |
+| cascode_mirror_medium | The buffer's loads, 1:1 | sg13_hv_pmos | 3/20, 2.5/1 | `RAAR` `ARRA` | REF MR DA MA CG S NW |
+| cascode_mirror_large | The buffer's folding sinks, 1:10:10 | sg13_hv_nmos | 3/20, 1/1 | `ABABABA` `BABRBAB` `ABABABA` | REF MR DA MA DB MB CG S VSS |
+
+In each size cell every output and the reference have one centroid, taken over the bottom and cascode units together and weighted by channel area. `make check` at commit 26f55a0 finds the M nets of all three cells 0.000 um apart.
+
+#### Extracted wiring
+
+`signoff run signoff/primitives.toml --only drc,lvs,pex -j 2` at commit 26f55a0 gives these figures. The net totals are summed from the extracted netlists, with every capacitor counted on both of its nets.
+
+| Size cell | Ring, outer (um) | Area (um2) | Wiring (fF) | DA, DB (fF) | MA, MB (fF) | MR (fF) | REF (fF) | CG (fF) | S (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| cascode_mirror_small | 74.48 by 27.95 | 2137.3 | 120.5 | 3.21, 1.92 | 25.24, 22.73 | 26.45 | 54.94 | 6.28 | 20.02 |
+| cascode_mirror_medium | 135.18 by 25.95 | 3595.2 | 200.5 | 4.23 | 40.95 | 38.20 | 114.49 | 6.97 | 33.35 |
+| cascode_mirror_large | 198.32 by 38.20 | 7703.8 | 488.7 | 9.88, 6.43 | 95.18, 90.70 | 78.97 | 270.66 | 13.74 | 72.48 |
+
+In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. With every unit's cascode in its own column, as at commit 3c1a843, the drain tracks ran the whole width of every row and the same two nets carried 196.13 fF and 89.27 fF. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by its neighbours in the channel (28.1 fF from MA to MR) and by the substrate (27.1 fF for MA).
