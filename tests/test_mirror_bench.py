@@ -29,7 +29,11 @@ OUTPUTS = {"a_small": ("a", "small", "nmos", 2 / 4), "b_small": ("b", "small", "
 # Unit sizes and letter counts of the plan's size cells
 CELLS = {"small": ("nmos", 2, 10, 2, 1, {"R": 4, "A": 2, "B": 2}),
          "medium": ("pmos", 3, 20, 2.5, 1, {"R": 4, "A": 4}),
-         "large": ("nmos", 3, 20, 1, 1, {"R": 1, "A": 10, "B": 10})}
+         "large": ("nmos", 1.5, 10, 1, 1, {"R": 1, "A": 10, "B": 10})}
+
+
+# The testbench sweeps each output in 2 mV steps and interpolates the knee linearly
+KNEE_V = 3e-3
 
 
 def figure(name, out):
@@ -118,7 +122,7 @@ def test_ideal_mirrors_read_back(tmp_path, sign):
             print(f"{figure(name, out)}: bench {got:.6g}, expected {value:.6g}")
         assert figures[figure("ratio_err_pct", out)] == pytest.approx(expected["ratio_err_pct"], abs=1e-4)
         assert figures[figure("rout_mohm", out)] == pytest.approx(expected["rout_mohm"], rel=1e-4)
-        assert figures[figure("compliance_v", out)] == pytest.approx(expected["compliance_v"], abs=1e-3)
+        assert figures[figure("compliance_v", out)] == pytest.approx(expected["compliance_v"], abs=KNEE_V)
 
 
 @pytest.mark.parametrize("dipped, other", [("a_large", "b_large"), ("b_large", "a_large")])
@@ -130,7 +134,7 @@ def test_compliance_is_the_highest_exit(tmp_path, dipped, other):
     got, clean = figures[figure("compliance_v", dipped)], figures[figure("compliance_v", other)]
     print(f"dip on {dipped}: compliance {got:.4f} V; {other} {clean:.4f} V")
     assert 1.4 <= got <= 1.405
-    assert clean == pytest.approx(knee_compliance(other, values), abs=1e-3)
+    assert clean == pytest.approx(knee_compliance(other, values), abs=KNEE_V)
 
 
 @pytest.mark.parametrize("out", ["b_large", "a_medium", "a_small"])
@@ -147,7 +151,7 @@ def test_band_edge_at_the_top(tmp_path, out, past):
         assert name not in figures
         assert f"{name} failed" in output
     else:
-        assert figures[name] == pytest.approx(knee_compliance(out, values, e), abs=1e-3)
+        assert figures[name] == pytest.approx(knee_compliance(out, values, e), abs=KNEE_V)
 
 
 @pytest.mark.parametrize("out", list(OUTPUTS))
@@ -162,7 +166,7 @@ def test_compliance_just_past_the_row(tmp_path, out, side):
     output, figures = run(ideal_deck(tmp_path, **{f"k_{out}": target / (1 - band)}), tmp_path)
     got = figures[figure("compliance_v", out)]
     print(f"{out}: compliance {got:.4f} V against the row's {bound} V")
-    assert got == pytest.approx(target, abs=1e-3)
+    assert got == pytest.approx(target, abs=KNEE_V)
     assert (got > bound) == (side > 0)
 
 
@@ -267,15 +271,18 @@ def test_rows_follow_the_sizing():
     sink, load = currents["sink"], currents["load"]
 
     # systematic offset of 0.5 mV per buffer, from two sinks at opposite limits or one load
+    # A row once written is never eased, so it may stay a little inside a bound that the sizing later widens
     allowance = 0.5e-3
-    assert rows["ratio_err_large_b"]["max"] == math.floor(1e4 * allowance * gm / (2 * sink)) / 100
-    assert rows["ratio_err_medium_a"]["max"] == math.floor(1e4 * allowance * gm / load) / 100
+    for name, bound in (("ratio_err_large_b", 100 * allowance * gm / (2 * sink)),
+                        ("ratio_err_medium_a", 100 * allowance * gm / load)):
+        print(f"{name}: bound {bound:.4f} %, row {rows[name]['max']} %")
+        assert 0.97 * bound <= rows[name]["max"] <= bound
 
     # resistance for 60 dB with 6 dB of margin, shared by the sink and the load
     needed = 10 ** (buffer_figures["a0_min_db"] / 20) / (gm * buffer_figures["follower_gain"])
     print(f"R(high_z) for {buffer_figures['a0_min_db']} dB: {needed / 1e6:.2f} MOhm")
     for name in ("rout_large_b", "rout_medium_a"):
-        assert rows[name]["min"] == pytest.approx(4 * needed / 1e6, abs=0.01)
+        assert 4 * needed / 1e6 <= rows[name]["min"] <= 1.03 * 4 * needed / 1e6
         assert not rows[name].get("stretch", False)
 
     # mismatch shares of the offset budget, as the pair's rows take theirs
@@ -287,8 +294,8 @@ def test_rows_follow_the_sizing():
         print(f"{role}: share {share * 1e3:.3f} mV sigma, ratio error 3 sigma {bound:.3f} %")
         for letter in "ab"[:outputs]:
             row = rows[f"ratio_err_{name}_{letter}_mismatch"]
-            assert row["max"] == -row["min"] == pytest.approx(bound, abs=0.01)
-            assert row["max"] <= bound
+            assert row["max"] == -row["min"]
+            assert 0.97 * bound <= row["max"] <= bound
             assert row["samples"] == 30 and row["statistic"] == "3sigma"
             assert row["corners"] == ["typ_cold", "typ_hot"]
             assert not row.get("stretch", False)

@@ -167,7 +167,7 @@ C {code_shown.sym} -900 500 0 0 {name=commands only_toplevel=false value=".lib c
 
 * Output holds 0.1 V past the first-cut buffer's extreme node voltages over the six corners.
 * The pmos output is held at its drop from VDD.
-.param hold_a_small=0.88 hold_b_small=0.88 hold_a_large=1.72 hold_b_large=1.17 hold_a_medium=1.15
+.param hold_a_small=0.88 hold_b_small=0.88 hold_a_large=1.71 hold_b_large=1.17 hold_a_medium=1.15
 .csparam at_a_small=\{hold_a_small\}
 .csparam at_b_small=\{hold_b_small\}
 .csparam at_a_large=\{hold_a_large\}
@@ -216,9 +216,9 @@ foreach k 1 2 3 4 5
   print rout_mohm_\{$size\}_\{$letter\}
   alter vd\{$out\} ac = 0
 
-* sweep the output from its top down to 0 V in 1 mV steps
+* sweep the output from its top down to 0 V in 2 mV steps
   let top = top_\{$out\}
-  dc vd\{$out\} $&top 0 -0.001
+  dc vd\{$out\} $&top 0 -0.002
   let hold = at_\{$out\}
   let iout = -i(vd\{$out\})
   let err = 100*(iout/want_\{$out\} - 1)
