@@ -321,6 +321,8 @@ def test_cell_sizes_match_the_plan():
 
 def one_output_deck(values, hold):
     """The large mirror's B output with its reference and the bench's cascode stack, in kit devices."""
+    kind, w, l, wc, lc, counts = CELLS["large"]
+    count = counts["B"]
     return f"""* one cascoded output
 .lib {kitruns.MODELS}/cornerMOShv.lib mos_tt
 .temp 0
@@ -329,11 +331,11 @@ ICAS vdd cas_n {values['cas_feed']:.6g}
 XSTACK_TOP cas_n cas_n cas_n_low 0 sg13_hv_nmos w=2.5u l=1u ng=1 m=1
 XSTACK_BOTTOM cas_n_low cas_n_low 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 IREF vdd ref {values['iref_large']:.6g}
-XREF_CASCODE ref cas_n mr 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
-XREF_BOTTOM mr ref 0 0 sg13_hv_nmos w=3u l=20u ng=1 m=1
+XREF_CASCODE ref cas_n mr 0 sg13_hv_nmos w={wc:g}u l={lc:g}u ng=1 m=1
+XREF_BOTTOM mr ref 0 0 sg13_hv_nmos w={w:g}u l={l:g}u ng=1 m=1
 VOUT d 0 {hold}
-XCASCODE d cas_n m 0 sg13_hv_nmos w=10u l=1u ng=10 m=1
-XBOTTOM m ref 0 0 sg13_hv_nmos w=30u l=20u ng=10 m=1
+XCASCODE d cas_n m 0 sg13_hv_nmos w={wc * count:g}u l={lc:g}u ng={count} m=1
+XBOTTOM m ref 0 0 sg13_hv_nmos w={w * count:g}u l={l:g}u ng={count} m=1
 .control
 set noaskquit
 option abstol=1e-15
