@@ -245,6 +245,31 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted c
 
 The nmos pair has no bench rows, and the sign-off holds it clean in DRC, LVS and PEX and the layout check holds its centroids. The small pair misses its gm stretch row (59.2 to 63.2 uS against 76.45 uS), because it is not drawn for the buffer. `tests/test_pair_bench.py` holds the bench's gm of each size within 3 % of one kit-model device's gm at the same bias, and its offset sigma over 30 schematic samples within 0.7 to 1.4 times a hand estimate from the kit's mismatch parameters and the gate area (design review R14). The extracted medium pair reads a sigma of 1.2 mV against 2.0 mV on the schematic, because its four fingers are four devices in the extracted netlist, and the kit's length mismatch of each averages out.
 
+## Cascode mirror
+
+`lib/nipra/cascode_mirror.tcl` draws a current mirror of equal single-finger sg13_hv_nmos or sg13_hv_pmos units from a pattern of letters: R for the reference, X for an inner dummy and any other letter for one unit of that output. The ratio of an output to the reference is the ratio of their letter counts. With a cascode size the reference is a low-voltage cascode: the bottom gates join the reference's cascode drain (REF), the cascode gates join CG, and every cascode sits in one compact row of its own whose order reads the same from both ends, so the high-impedance drain tracks stay short. Without one the mirror is plain and the reference is a diode, and without an R the bottom gates are the port G. The pmos mirror sits in an n-well ring and the nmos mirror in a substrate ring. `lib/nipra/README.md` gives the options, the ports and the routing.
+
+| Size cell | Use | Unit, cascode (W/L um) | Pattern (top row first) | Ports |
+| --- | --- | --- | --- | --- |
+| cascode_mirror_small | bias distribution to two IBIAS pins, 2:1:1 | nmos 2/10, 2/1 | ARRB over BRRA | REF MR DA MA DB MB CG S VSS |
+| cascode_mirror_medium | the buffer's loads, 1:1 | pmos 3/20, 2.5/1 | RAAR over ARRA | REF MR DA MA CG S NW |
+| cascode_mirror_large | the buffer's folding sinks, 1:10:10 | nmos 1.5/10, 1/1 | ABABABA, BABRBAB, ABABABA | REF MR DA MA DB MB CG S VSS |
+
+The testbench `xschem/mirror_tb.sch` forces the design reference current into REF (2, 3 and 1 uA), biases CG with the buffer's own cascode-bias devices, and holds each output 0.1 V past the worst voltage that the buffer's first cut puts on it over the six corners. It prints the ratio error at the hold, the output resistance from an AC run at the hold, and the compliance, the lowest output voltage (for the pmos cell the least drop from VDD) at which the ratio error stays inside its row, from a DC sweep in 2 mV steps. The mismatch samples run the operating-point testbench `xschem/mirror_op_tb.sch`, which reads the ratio errors at the holds. The binding rows state what the buffer needs: the sinks' and loads' ratio errors within 0.5 mV of systematic offset at the least pair gm, their output resistance at least four times what 60 dB of gain needs at high_z, the compliance down to the hold, and the ratio error over 30 samples inside each part's share of the buffer's offset budget. The small cell's ratio rows hold the bias distribution within 1 %, and its resistance and mismatch rows are stretch rows.
+
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, @RUN@.
+
+| Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| Ratio error, large A / B (%) | 0.027 / 0.013 | 0.029 / 0.013 | 0.025 / 0.011 | 0.026 / 0.011 | 0.030 / 0.015 | 0.035 / 0.017 |
+| Output resistance, large B (MOhm) | 486 | 390 | 502 | 437 | 462 | 328 |
+| Compliance, large B (V) | 0.574 | 0.550 | 0.606 | 0.575 | 0.540 | 0.525 |
+| Output resistance, medium A (MOhm) | 47,100 | 32,470 | 46,410 | 30,840 | 47,720 | 33,810 |
+| Compliance, medium A, drop from VDD (V) | 0.384 | 0.450 | 0.389 | 0.457 | 0.379 | 0.445 |
+| Ratio error, small A (%) | 0.005 | 0.006 | 0.003 | 0.005 | 0.007 | 0.008 |
+
+Over 30 samples the ratio error lies within 3.33 % at 3 sigma for the large cell's outputs (row 7.30 %), 0.49 % for the medium cell (row 34.22 %) and 2.77 % for the small cell (stretch row 3 %). `tests/test_mirror_bench.py` reads known ratio errors, resistances and knees back from ideal mirrors, and holds the large cell's B output resistance at typ_cold (487 MOhm) to gm ro ro of its cascode and bottom devices from the kit model (394 MOhm, 480 MOhm with the body term). The layout check holds the centroids of A against B and of R against A within 0.050 um in each cell.
+
 ## Buffer
 
 The buffer of section 4 is a cell of its own, `buffer`, with ports IN, OUT, IBIAS, VDD and VSS. It is a folded cascode with a PMOS input pair, cascoded NMOS folding sinks and cascoded PMOS loads, followed by an NMOS source follower whose output is fed back to the pair, so the cell is a unity-gain voltage buffer. Its devices are those of `prototype/buffer_first_cut.spice`, which the sizing runs, and `tests/test_buffer_bench.py` holds `xschem/buffer.sch` to that netlist device by device. IBIAS sinks 1 uA from the diode-connected input of a PMOS mirror, and every branch, the tail included, is mirrored from it and draws from VDD (design review R13). The cascode gates are biased inside the cell from the same current.
