@@ -371,12 +371,7 @@ proc nipra::cascode_mirror {cellname args} {
 
     # Draw the ring
     set edge [expr {$ring + $space}]
-    set box [list $edge $edge [expr {$xhi - $edge}] [expr {$yhi - $edge}]]
-    if {$kind eq "pmos"} {
-        nipra::nwell_ring {*}$box width $ring space $space
-    } else {
-        nipra::substrate_ring {*}$box width $ring space $space
-    }
+    nipra::device_ring $kind $edge $edge [expr {$xhi - $edge}] [expr {$yhi - $edge}] $ring $space
 
     # Tie the end dummies to the ring, those of the bottom rows downwards and
     # those of the cascode row upwards

@@ -117,12 +117,7 @@ proc nipra::diff_pair {cellname args} {
 
     # Draw the ring
     set edge [expr {$ring + $space}]
-    set box [list $edge $edge [expr {$xhi - $edge}] [expr {$yhi - $edge}]]
-    if {$kind eq "pmos"} {
-        nipra::nwell_ring {*}$box width $ring space $space
-    } else {
-        nipra::substrate_ring {*}$box width $ring space $space
-    }
+    nipra::device_ring $kind $edge $edge [expr {$xhi - $edge}] [expr {$yhi - $edge}] $ring $space
 
     # Tie the dummies to the ring
     foreach index [list 0 [expr {$count - 1}]] {

@@ -196,3 +196,11 @@ proc nipra::placed_port {starts placement port} {
     lassign [dict get $starts $port] x y level
     return [list [nipra::snap [expr {$dx + $sx * $x}]] [nipra::snap [expr {$dy + $sy * $y}]] $level]
 }
+
+proc nipra::device_ring {kind xlo ylo xhi yhi width space} {
+    # Enclose pmos devices in an n-well ring and nmos devices in a substrate ring
+    if {$kind eq "pmos"} {
+        return [nipra::nwell_ring $xlo $ylo $xhi $yhi width $width space $space]
+    }
+    return [nipra::substrate_ring $xlo $ylo $xhi $yhi width $width space $space]
+}
