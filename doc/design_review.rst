@@ -23,7 +23,7 @@ Findings
      - high
      - The buffer has a source follower inside its unity-gain loop, and the sizing script models it from kit-model runs.
      - Tune testbench on the schematic at typ_cold and slow_hot, against the sizing prediction within 1 % of Q. For the sizing, ``tests/test_section_study.py`` runs a study deck of both halves with kit strings, kit capacitors and a single-pole buffer at the sizing's loop bandwidth, gain and output resistance at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. The sizing also runs the section with the transistor-level first-cut buffer at typ_cold.
-     - Partly covered. The study deck test passes in CI. The sizing's first cut, which now has the drawn buffer's unit devices, has a loop bandwidth of 44.2 to 44.5 MHz, 70.8 to 71.9 degrees of phase margin and 82 to 83 Ohm of output impedance at f0 over the six corners, and the section with it reads Q = 1.2270 (+0.09 %) at typ_cold (``make prototype``). The drawn buffer is a signed-off cell (release step 4). Its testbench on the extracted cell with the section's load gives 31.2 to 31.7 MHz, 63.5 to 65.0 degrees and 95 to 98 Ohm at f0 over the six corners, and every buffer row holds (@RUN@). The extracted buffer is slower than the sizing's schematic first cut, and on the sizing's single-pole model at typ_cold the difference raises Q by 1.22 % (44.2 against 31.5 MHz), so the section (release step 5) must centre Q on the extracted buffer. The tune testbench on the extracted section is open until then.
+     - Partly covered. The study deck test passes in CI. The sizing's first cut, which now has the drawn buffer's unit devices, has a loop bandwidth of 44.2 to 44.5 MHz, 70.8 to 71.9 degrees of phase margin and 82 to 83 Ohm of output impedance at f0 over the six corners, and the section with it reads Q = 1.2270 (+0.09 %) at typ_cold (``make prototype``). The drawn buffer is a signed-off cell (release step 4). Its testbench on the extracted cell with the section's load gives 31.2 to 31.7 MHz, 63.5 to 65.0 degrees and 95 to 98 Ohm at f0 over the six corners, and every buffer row holds (``.ci/run`` in a clean clone of commit 2e480f1). The extracted buffer is slower than the sizing's schematic first cut, and on the sizing's single-pole model at typ_cold the difference raises Q by 1.22 % (44.2 against 31.5 MHz), so the section (release step 5) must centre Q on the extracted buffer. The tune testbench on the extracted section is open until then.
    * - R2
      - The resistor noise of a Sallen-Key with Q = 1.22 is almost twice kT/C2, so 0.5 pF leaves no noise for the buffers.
      - high
@@ -53,7 +53,7 @@ Findings
      - high
      - The buffer is its own cell with a loop-bandwidth row at the minimum that the sizing script derives, and the fault fails that row.
      - Fault copy at typ_cold and slow_hot, with loop bandwidth and q_error before and after.
-     - Partly covered. ``tests/faults/buffer_pair_w.patch`` quarters the pair's W in the schematic and the layout alike. On the extracted buffer the loop bandwidth falls from 31.53 to 21.17 MHz at typ_cold and from 31.24 to 21.10 MHz at slow_hot. Over the six corners it falls from 31.2 to 31.7 MHz to 21.0 to 21.5 MHz against the row of 26.27 MHz, so buffer_fu catches the fault at every corner (@RUN@). The phase margin rises from 63.5 to 65.0 degrees to 69.7 to 70.5 degrees. A second entry holds that the noise row at 100 kHz catches the fault too (33.6 to 41.8 nV/rtHz against 30 nV/rtHz), because a quarter of the gate area raises the pair's flicker noise. On the schematic the same copy still gives 28.9 MHz at typ_cold and 29.1 MHz at slow_hot (``signoff sim --schematic``), above the row, so it is the extracted wiring of the folding nodes and the tail, which does not scale with the pair, that makes the loop-bandwidth row catch it. The pair's own gm row (76.96 uS) misses the fault: one 10/0.5 device of the quartered pair at 7 uA gives 81.0 uS at typ_cold in one kit-model run. The q_error entry for the fault on the section is open until the section exists.
+     - Partly covered. ``tests/faults/buffer_pair_w.patch`` quarters the pair's W in the schematic and the layout alike. On the extracted buffer the loop bandwidth falls from 31.53 to 21.17 MHz at typ_cold and from 31.24 to 21.10 MHz at slow_hot. Over the six corners it falls from 31.2 to 31.7 MHz to 21.0 to 21.5 MHz against the row of 26.27 MHz, so buffer_fu catches the fault at every corner (``.ci/run`` in a clean clone of commit 2e480f1). The phase margin rises from 63.5 to 65.0 degrees to 69.7 to 70.5 degrees. A second entry holds that the noise row at 100 kHz catches the fault too (33.6 to 41.8 nV/rtHz against 30 nV/rtHz), because a quarter of the gate area raises the pair's flicker noise. On the schematic the same copy still gives 28.9 MHz at typ_cold and 29.1 MHz at slow_hot (``signoff sim --schematic``), above the row, so it is the extracted wiring of the folding nodes and the tail, which does not scale with the pair, that makes the loop-bandwidth row catch it. The pair's own gm row (76.96 uS) misses the fault: one 10/0.5 device of the quartered pair at 7 uA gives 81.0 uS at typ_cold in one kit-model run. The q_error entry for the fault on the section is open until the section exists.
    * - R7
      - With one C1 unit removed from one half, the differential response averages it with the healthy half.
      - high
@@ -107,7 +107,7 @@ Findings
      - high
      - The mirror's cascodes sit in one compact palindromic row, so the high-impedance drain tracks are short. The plain mirrors' tracks are 1.0 um apart with each row's own tracks only. The sinks and the follower sink use 1.5/10 units instead of 3/20, which halves the folding nodes' tracks at the cost of 13 uV of section noise in the sizing (257 against 244 uV at fast_hot).
      - Buffer rows buffer_fu and buffer_pm on the extracted buffer at the six corners.
-     - Covered. high_z carries 22.8 fF of wiring, fold_in and fold_fb 75.6 and 76.7 fF, OUT 47.7 fF and tail 105.5 fF, and the rows hold with 31.2 to 31.7 MHz and 63.5 to 65.0 degrees (@RUN@).
+     - Covered. high_z carries 22.8 fF of wiring, fold_in and fold_fb 75.6 and 76.7 fF, OUT 47.7 fF and tail 105.5 fF, and the rows hold with 31.2 to 31.7 MHz and 63.5 to 65.0 degrees (``.ci/run`` in a clean clone of commit 2e480f1).
 
 Faults of the string
 --------------------

@@ -2,7 +2,7 @@
 
 Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
 
-This release holds the filter prototype, the sizing of section 4 with a first-cut buffer, and five primitives signed off at three sizes each: the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, and the common-centroid differential pair. A layout structure check guards the rings and the pair's centroids. The cascode mirror, the buffer, the section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. A layout structure check guards the rings and the centroids of the pairs and mirrors. The section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -42,8 +42,8 @@ Other targets:
 
 | Configuration | Cells | Limits |
 | --- | --- | --- |
-| `signoff/primitives.toml` | The size cells of the string (and one wide geometry), the MIM array, the two guard rings and the differential pair | `signoff/primitives.limits.toml` |
-| `signoff/section4.toml` | section4, buffer and bias (none drawn yet) | `signoff/section4.limits.toml` |
+| `signoff/primitives.toml` | The size cells of the string (and one wide geometry), the MIM array, the two guard rings, the differential pair and the cascode mirror | `signoff/primitives.limits.toml` |
+| `signoff/section4.toml` | section4, buffer and bias (only the buffer drawn yet) | `signoff/section4.limits.toml` |
 
 The limits files are equal copies of the locked specification, and are never edited here. `signoff/pending` lists what is open, one row each with its reason.
 
@@ -62,7 +62,7 @@ Nets are found by their labels in the flattened layout. A block that places pair
 ```
 structure: triode_string_small ok, 7 devices in rings
 structure: diff_pair_medium ok, 12 devices in rings, GA/GB centroids 0.000 um apart (tolerance 0.050 um)
-structure: 17 cells, 0 failed, worst pair offset 0.000 um in diff_pair_small (GA/GB)
+structure: 21 cells, 0 failed, worst pair offset 0.000 um in diff_pair_small (GA/GB)
 ```
 
 A failing line gives the first device outside its ring (`... not enclosed by an n-well ring`) or the pair over its tolerance (`GA/GB centroids 3.000 um apart, over the tolerance of 2.995 um`). A missing, empty or unreadable layout, a cell without MOS devices where they are expected, and a pair net that is not found, that reaches no device of its kind or that is one net with the other also fail. A pair net whose name is on two unconnected pieces fails as well (`net fold_in is split, fold_in is on 2 unconnected nodes`), because the check joins nets by name and would otherwise hide the open between the pieces. Magic's own output is kept in `build/check/structure.out`.
@@ -228,14 +228,14 @@ The testbench `xschem/pair_tb.sch` runs the three pairs with the body on the sou
 
 The medium pair has two binding rows. Its gm must be at least 76.96 uS at every corner, the sizing's pair gm at which the buffer's loop bandwidth falls to its minimum (the largest over the corners, at fast_hot), as the sizing stood when the buffer's unit devices were first set. The sizing has since lowered that minimum to 76.72 uS, and the row stays where it was written. Its offset over 30 fixed-seed mismatch samples at typ_cold and typ_hot must lie within +-14.10 mV at 3 sigma, which is three times the sizing's per-buffer sigma budget (20 mV / 3 / sqrt(2)) less the sinks' and loads' parts. The other pair sizes have the same offset rows, and gm and gm/Id have stretch rows.
 
-These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit c01f869 (`build/signoff/primitives/spec/values.csv` of that run).
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit 2e480f1 (`build/signoff/primitives/spec/values.csv` of that run).
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| gm, medium (uS) | 126.7 | 127.0 | 124.5 | 124.9 | 128.8 | 129.0 |
+| gm, medium (uS) | 126.7 | 126.9 | 124.5 | 124.9 | 128.8 | 129.0 |
 | gm/Id, medium (1/V) | 18.1 | 14.0 | 17.8 | 13.7 | 18.4 | 14.2 |
 | gm, small (uS) | 61.8 | 60.6 | 60.5 | 59.2 | 63.2 | 61.9 |
-| gm, large (uS) | 149.4 | 148.4 | 147.2 | 146.3 | 151.7 | 150.5 |
+| gm, large (uS) | 149.4 | 148.4 | 147.2 | 146.3 | 151.6 | 150.4 |
 
 | Offset, mean and 3 sigma over 30 samples (mV) | typ_cold | typ_hot |
 | --- | --- | --- |
@@ -243,7 +243,7 @@ These figures come from `signoff run signoff/primitives.toml` on the extracted c
 | diff_pair_medium | -4.11 to +3.07 | -4.10 to +3.07 |
 | diff_pair_large | -3.70 to +3.49 | -3.68 to +3.48 |
 
-The nmos pair has no bench rows, and the sign-off holds it clean in DRC, LVS and PEX and the layout check holds its centroids. The small pair misses its gm stretch row (59.2 to 63.2 uS against 76.45 uS), because it is not drawn for the buffer. `tests/test_pair_bench.py` holds the bench's gm of each size within 3 % of one kit-model device's gm at the same bias, and its offset sigma over 30 schematic samples within 0.7 to 1.4 times a hand estimate from the kit's mismatch parameters and the gate area (design review R14). The extracted medium pair reads a sigma of 1.2 mV against 2.0 mV on the schematic, because its four fingers are four devices in the extracted netlist, and the kit's length mismatch of each averages out.
+The nmos pair has no bench rows, and the sign-off holds it clean in DRC, LVS and PEX and the layout check holds its centroids. The small pair misses its gm stretch row (59.2 to 63.2 uS against 76.96 uS), because it is not drawn for the buffer. `tests/test_pair_bench.py` holds the bench's gm of each size within 3 % of one kit-model device's gm at the same bias, and its offset sigma over 30 schematic samples within 0.7 to 1.4 times a hand estimate from the kit's mismatch parameters and the gate area (design review R14). The extracted medium pair reads a sigma of 1.2 mV against 2.0 mV on the schematic, because its four fingers are four devices in the extracted netlist, and the kit's length mismatch of each averages out.
 
 ## Cascode mirror
 
@@ -257,7 +257,7 @@ The nmos pair has no bench rows, and the sign-off holds it clean in DRC, LVS and
 
 The testbench `xschem/mirror_tb.sch` forces the design reference current into REF (2, 3 and 1 uA), biases CG with the buffer's own cascode-bias devices, and holds each output 0.1 V past the worst voltage that the buffer's first cut puts on it over the six corners. It prints the ratio error at the hold, the output resistance from an AC run at the hold, and the compliance, the lowest output voltage (for the pmos cell the least drop from VDD) at which the ratio error stays inside its row, from a DC sweep in 2 mV steps. The mismatch samples run the operating-point testbench `xschem/mirror_op_tb.sch`, which reads the ratio errors at the holds. The binding rows state what the buffer needs: the sinks' and loads' ratio errors within 0.5 mV of systematic offset at the least pair gm, their output resistance at least four times what 60 dB of gain needs at high_z, the compliance down to the hold, and the ratio error over 30 samples inside each part's share of the buffer's offset budget. The small cell's ratio rows hold the bias distribution within 1 %, and its resistance and mismatch rows are stretch rows.
 
-These figures come from `signoff run signoff/primitives.toml` on the extracted cells, @RUN@.
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit 2e480f1.
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -293,7 +293,7 @@ The rows are the project's own and are named buffer_ROW in `signoff/section4.tom
 | buffer_idd | at most 34 uA at typ_cold |
 | buffer_idd_max | at most 50 uA at every corner with the high rise |
 
-These figures come from `signoff run signoff/section4.toml` on the extracted buffer, @RUN@ (`build/signoff/section4/spec/values.csv` of that run). Every buffer row holds.
+These figures come from `signoff run signoff/section4.toml` on the extracted buffer, as `.ci/run` ran it in a clean clone of commit 2e480f1 (`build/signoff/section4/spec/values.csv` of that run). Every buffer row holds.
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -314,21 +314,21 @@ The planted fault `tests/faults/buffer_pair_w.patch` quarters the pair's W in th
 
 ## CI time
 
-`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The whole `.ci/run` was timed on 2026-12-20 in a clean clone of commit c01f869 with an empty HOME, pinned to two cores (`taskset -c 0,1`). The parts were timed each on its own in a second clean clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on.
+`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The whole `.ci/run` was timed on 2026-12-20 in a clean clone of commit 2e480f1 with an empty HOME, pinned to two cores (`taskset -c 0,1`). The parts were timed each on its own in a second clean clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on.
 
 | Part | Time |
 | --- | --- |
-| Python environment (`make venv`, empty HOME, packages from PyPI) | 33 s |
-| Layouts (`make layouts`, 17 cells) | 4 s |
-| Netlists (`make netlists`) | 2 s |
-| Prototype (`make prototype`, the sizing's kit-model runs included) | 62 s |
-| Unit tests (`make unit`, 281 tests) | 168 s |
-| Layout structure check (`make check`) | 15 s |
-| Sign-off of the primitives, faults and mismatch samples included | 206 s |
-| Sign-off of section 4 (nothing drawn yet) | 2 s |
-| Whole `.ci/run` | 493 s |
+| Python environment (`make venv`, empty HOME, packages from PyPI) | 44 s |
+| Layouts (`make layouts`, 21 cells) | 6 s |
+| Netlists (`make netlists`) | 4 s |
+| Prototype (`make prototype`, the sizing's kit-model runs included) | 66 s |
+| Unit tests (`make unit`, 502 tests) | 317 s |
+| Layout structure check (`make check`, 21 cells) | 22 s |
+| Sign-off of the primitives, faults and mismatch samples included | 372 s |
+| Sign-off of section 4 (the buffer, its faults and mismatch samples) | 382 s |
+| Whole `.ci/run` | 1201 s |
 
-The budget is 60 minutes on two cores, of which the primitives may take 12 and section 4 with its bias 25.
+The budget is 60 minutes on two cores, of which the unit tests and the builds may take 5, the primitives 12 and section 4 with its bias 25. The unit tests and the builds (the first six rows) take 459 s, over their 5 minutes. Most of the unit tests' time goes to starting Magic once or twice for every generator and structure-check case (the structure check's tests take about 77 s and the mirror generator's about 61 s), and they have not been batched into fewer Magic runs yet. A run of the same tests with pytest-xdist and two workers took 993 s, three times the single run, so it is not used.
 
 ## Repository
 
@@ -336,7 +336,7 @@ The budget is 60 minutes on two cores, of which the primitives may take 12 and s
 | --- | --- |
 | prototype/ | Bessel sections, Gaussian comparison, the sizing of section 4 and the first-cut buffer |
 | lib/nipra/ | One generator procedure per file, and the package index |
-| layout/ | Build scripts that call the generators for every size cell |
+| layout/ | Build scripts that call the generators for every size cell, and the buffer's placement and wiring |
 | xschem/ | Schematics, symbols and testbenches |
 | signoff/ | Configurations, limits copies and the pending list |
 | check/ | The layout structure check and its table of cells and pairs |
