@@ -23,7 +23,8 @@ The procedure loads (or creates) the named cell, draws into it and saves it as a
 | Units | Parameters and coordinates are in um. |
 | Ports | Labelled on metal in the top cell and made Magic ports, numbered in the schematic's port order. |
 | Local wiring | metal1 |
-| Routing between primitives | metal2 vertical, metal3 horizontal |
+| Wiring inside a primitive | metal2 and metal3 tracks and risers (the MIM array uses Metal4 to TopMetal2) |
+| Routing between primitives | metal4 horizontal, metal5 vertical, over the primitives, as the buffer does |
 | Size cells | Named PRIMITIVE_SIZE, for example `triode_string_medium` |
 | Rings | A closed p+ substrate ring with contacts and metal1 surrounds NMOS devices and MIM arrays and is the VSS port. The string draws it in hvpsd with hvpsc contacts, the MIM array in psd with psc contacts. |
 
