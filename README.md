@@ -306,9 +306,9 @@ These figures come from `signoff run signoff/section4.toml` on the extracted buf
 | Noise at 100 kHz / 1 MHz (nV/rtHz) | 20.8 / 21.4 | 24.2 / 24.9 | 21.2 / 21.6 | 24.7 / 25.1 | 20.4 / 21.2 | 23.8 / 24.7 |
 | Supply current at the high rise (uA) | 33.1 | 48.0 | 33.1 | 48.0 | 33.1 | 48.1 |
 
-The supply current is 33.1 uA at typ_cold, and the offset over 30 samples lies within -3.49 to +4.30 mV at 3 sigma. The schematic reads 43.3 MHz and 71 degrees at typ_cold. The extracted wiring of the folding nodes, the tail and OUT takes the difference (design review R15), and the sizing, which centres Q on the schematic first cut, will have to take the extracted buffer when the section is drawn (R1).
+The supply current is 33.1 uA at typ_cold, and the offset over 30 samples lies within -3.49 to +4.30 mV at 3 sigma. The schematic reads 43.5 MHz and 73.0 degrees at typ_cold. The extracted wiring of the folding nodes, the tail and OUT takes the difference (design review R15), and the sizing, which centres Q on the schematic first cut, will have to take the extracted buffer when the section is drawn (R1).
 
-`tests/test_buffer_bench.py` checks the testbench on ideal two-pole buffers of known loop gain, output resistance, offset, noise and supply current, and compares the schematic figures at typ_cold with second calculations. The loop bandwidth is 1.37 times below half the pair's gm over the high-impedance node's capacitance times the follower's gain, because the load mirror's pole-zero pair and the folding nodes' pole are left out of that estimate, and within 2 % of the sizing's own loop-break run. The gain is within 1.07 times gm times the cascoded output resistance times the follower's gain, and the noise at 1 MHz 1.22 times the channel noise of the pair with the sinks' and loads' shares (gamma 2/3).
+`tests/test_buffer_bench.py` checks the testbench on ideal two-pole buffers of known loop gain, output resistance, offset, noise and supply current, and compares the schematic figures at typ_cold with second calculations. The loop bandwidth (43.5 MHz) is 1.37 times below half the pair's gm over the high-impedance node's capacitance times the follower's gain (59.4 MHz), because the load mirror's pole-zero pair and the folding nodes' pole are left out of that estimate, and within 2 % of the sizing's own loop-break run. The gain is within 1.06 times gm times the cascoded output resistance times the follower's gain (85.3 against 85.8 dB), and the noise at 1 MHz is 1.41 times the channel noise of the pair with the sinks' and loads' shares (21.7 against 15.4 nV/rtHz, gamma 2/3), which leaves out the sinks' flicker noise that the 1.5/10 units raise.
 
 The planted fault `tests/faults/buffer_pair_w.patch` quarters the pair's W in the schematic and the layout. It is caught by buffer_fu at every corner (21.0 to 21.5 MHz) and, in a second entry, by buffer_noise_100k (33.6 to 41.8 nV/rtHz). Design review R6 has the figures.
 
