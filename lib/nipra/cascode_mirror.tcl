@@ -2,38 +2,6 @@
 
 namespace eval nipra {}
 
-proc nipra::cascode_order {counts} {
-    # Interleave the outputs in one half of the row, put the reference's half
-    # next to the centre and the one letter of odd count on it, then mirror
-    set odd {}
-    foreach letter [lsort [dict keys $counts]] {
-        if {[dict get $counts $letter] % 2} {
-            lappend odd $letter
-        }
-    }
-    if {[llength $odd] > 1} {
-        error "cascode_mirror: letters [join $odd {, }] have odd counts, so the cascode row cannot read the same from both ends (at most one letter may have an odd count)"
-    }
-    set outputs [lsort [lsearch -all -inline -not -exact [dict keys $counts] R]]
-    set left [dict create]
-    foreach letter $outputs {
-        dict set left $letter [expr {[dict get $counts $letter] / 2}]
-    }
-    set half ""
-    while {[tcl::mathop::+ 0 {*}[dict values $left]] > 0} {
-        foreach letter $outputs {
-            if {[dict get $left $letter] > 0} {
-                append half $letter
-                dict incr left $letter -1
-            }
-        }
-    }
-    if {[dict exists $counts R]} {
-        append half [string repeat R [expr {[dict get $counts R] / 2}]]
-    }
-    return "$half[join $odd {}][string reverse $half]"
-}
-
 proc nipra::cascode_mirror {cellname args} {
     set defaults {kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA} gap 0.40 space 1.00 ring 0.50}
     if {[llength $args] % 2} {

@@ -204,3 +204,96 @@ proc nipra::device_ring {kind xlo ylo xhi yhi width space} {
     }
     return [nipra::substrate_ring $xlo $ylo $xhi $yhi width $width space $space]
 }
+
+# Merge a ring's options into its defaults, refusing names it does not know
+proc nipra::ring_options {name defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$name: options come in name and value pairs, got '$arguments'"
+    }
+    foreach key [dict keys $arguments] {
+        if {![dict exists $defaults $key]} {
+            error "$name: unknown option '$key' (known: [dict keys $defaults])"
+        }
+    }
+    return [dict merge $defaults $arguments]
+}
+
+# Check a ring's box and sizes
+proc nipra::ring_check {name xlo ylo xhi yhi width space} {
+    foreach item {xlo ylo xhi yhi width space} {
+        if {![string is double -strict [set $item]]} {
+            error "$name: $item must be a number, got '[set $item]'"
+        }
+    }
+    if {$xhi <= $xlo || $yhi <= $ylo} {
+        error "$name: empty box $xlo $ylo $xhi $yhi"
+    }
+    if {$width < 0.30} {
+        error "$name: width $width is below 0.30 um, a 0.16 um contact with 0.07 um of diffusion each side (Cnt.a, Cnt.c)"
+    }
+    if {$space < 0.21} {
+        error "$name: space $space is below the 0.21 um diffusion spacing (Act.b)"
+    }
+}
+
+# Find the ring's outer box around an enclosed box
+proc nipra::ring_box {xlo ylo xhi yhi width space} {
+    set margin [expr {$width + $space}]
+    return [list [nipra::snap [expr {$xlo - $margin}]] [nipra::snap [expr {$ylo - $margin}]] \
+                [nipra::snap [expr {$xhi + $margin}]] [nipra::snap [expr {$yhi + $margin}]]]
+}
+
+# Paint diffusion, metal1 and a contact row on the four sides of a ring
+proc nipra::ring_paint {xlo ylo xhi yhi width diff contact} {
+    set cut 0.16
+    set inset [expr {($width - $cut) / 2.0}]
+    foreach {x0 y0 x1 y1} [list \
+        $xlo $ylo $xhi [expr {$ylo + $width}] \
+        $xlo [expr {$yhi - $width}] $xhi $yhi \
+        $xlo $ylo [expr {$xlo + $width}] $yhi \
+        [expr {$xhi - $width}] $ylo $xhi $yhi] {
+        nipra::paint_um $x0 $y0 $x1 $y1 $diff
+        nipra::paint_um $x0 $y0 $x1 $y1 m1
+    }
+
+    # Keep the contact rows out of the corners, where two rows would cross
+    foreach {x0 y0 x1 y1} [list \
+        [expr {$xlo + $width}] [expr {$ylo + $inset}] [expr {$xhi - $width}] [expr {$ylo + $inset + $cut}] \
+        [expr {$xlo + $width}] [expr {$yhi - $inset - $cut}] [expr {$xhi - $width}] [expr {$yhi - $inset}] \
+        [expr {$xlo + $inset}] [expr {$ylo + $width}] [expr {$xlo + $inset + $cut}] [expr {$yhi - $width}] \
+        [expr {$xhi - $inset - $cut}] [expr {$ylo + $width}] [expr {$xhi - $inset}] [expr {$yhi - $width}]] {
+        nipra::paint_um $x0 $y0 $x1 $y1 $contact
+    }
+}
+
+proc nipra::cascode_order {counts} {
+    # Interleave the outputs in one half of the row, put the reference's half
+    # next to the centre and the one letter of odd count on it, then mirror
+    set odd {}
+    foreach letter [lsort [dict keys $counts]] {
+        if {[dict get $counts $letter] % 2} {
+            lappend odd $letter
+        }
+    }
+    if {[llength $odd] > 1} {
+        error "cascode_mirror: letters [join $odd {, }] have odd counts, so the cascode row cannot read the same from both ends (at most one letter may have an odd count)"
+    }
+    set outputs [lsort [lsearch -all -inline -not -exact [dict keys $counts] R]]
+    set left [dict create]
+    foreach letter $outputs {
+        dict set left $letter [expr {[dict get $counts $letter] / 2}]
+    }
+    set half ""
+    while {[tcl::mathop::+ 0 {*}[dict values $left]] > 0} {
+        foreach letter $outputs {
+            if {[dict get $left $letter] > 0} {
+                append half $letter
+                dict incr left $letter -1
+            }
+        }
+    }
+    if {[dict exists $counts R]} {
+        append half [string repeat R [expr {[dict get $counts R] / 2}]]
+    }
+    return "$half[join $odd {}][string reverse $half]"
+}

@@ -1,0 +1,50 @@
+# Layout of the generator library
+
+import re
+
+import pytest
+
+from spice import ROOT
+
+LIBRARY = ROOT / "lib/nipra"
+SHARED = {"util.tcl", "pkgIndex.tcl"}
+PROCEDURE = re.compile(r"^\s*proc\s+(\S+)", re.MULTILINE)
+
+
+def procedures(text):
+    """Names of the procedures that a Tcl text defines."""
+    return PROCEDURE.findall(text)
+
+
+def generator_files():
+    return sorted(path for path in LIBRARY.glob("*.tcl") if path.name not in SHARED)
+
+
+def test_every_generator_has_a_file():
+    names = [path.stem for path in generator_files()]
+    print(f"generator files: {' '.join(names)}")
+    assert set(names) >= {"triode_string", "mim_array", "substrate_ring", "nwell_ring", "diff_pair",
+                          "cascode_mirror"}
+
+
+@pytest.mark.parametrize("path", generator_files(), ids=lambda path: path.name)
+def test_one_procedure_per_file(path):
+    found = procedures(path.read_text())
+    print(f"{path.name}: {' '.join(found)}")
+    assert found == [f"nipra::{path.stem}"]
+
+
+def test_package_sources_every_file():
+    index = (LIBRARY / "pkgIndex.tcl").read_text()
+    for path in generator_files() + [LIBRARY / "util.tcl"]:
+        assert f"source [file join $dir {path.name}]" in index, path.name
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("proc nipra::one {} {}\n", ["nipra::one"]),
+    ("proc nipra::one {} {}\n  proc nipra::two {a} {\n}\n", ["nipra::one", "nipra::two"]),
+    ("# proc in a comment is not one\nset proc 1\n", []),
+    ("", []),
+], ids=["one", "two", "comment", "empty"])
+def test_procedures_are_counted(text, expected):
+    assert procedures(text) == expected
