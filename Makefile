@@ -53,7 +53,7 @@ $(STRING_LAYOUTS) &: layout/strings.tcl lib/nipra/*.tcl
 $(ARRAY_LAYOUTS) &: layout/mim_arrays.tcl lib/nipra/*.tcl
 	$(call draw,layout/mim_arrays.tcl,build/mag/arrays,$(ARRAY_LAYOUTS))
 
-$(RING_LAYOUTS) &: layout/rings.tcl lib/nipra/*.tcl
+$(RING_LAYOUTS) &: layout/rings.tcl layout/ring_cell.tcl lib/nipra/*.tcl
 	$(call draw,layout/rings.tcl,build/mag/rings,$(RING_LAYOUTS))
 
 $(PAIR_LAYOUTS) &: layout/pairs.tcl lib/nipra/*.tcl

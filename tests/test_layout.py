@@ -31,7 +31,8 @@ def test_accepted_sizes(tmp_path, arguments):
     ("w 1.0 l 2.0 units 0", "bad size"),
     ("w 1.0 l 2.0 units 2.5", "bad size"),
     ("w abc l 2.0 units 5", "w must be a number"),
-    ("w 1.0 l 2.0 units", "missing value"),
+    ("w 1.0 l 2.0 units", "name and value pairs"),
+    ("w 1.0 l 2.0 widht 5", "unknown option 'widht'"),
 ])
 def test_refused_sizes(tmp_path, arguments, message):
     written, output = draw(tmp_path, arguments)

@@ -56,12 +56,13 @@ def test_accepted_arguments(tmp_path, arguments):
     (SMALL + " sides {CA left}", "bad side 'left' for 'CA'"),
     ("pattern {AAA fcf AAA} map {A {C1 25.8} f {C1 7.75} c {C2 25.8}} tracks {C1 C2 VSS}",
      "'f' is too narrow to reach its track at -4.0 um"),
-    ("pattern {AB BA} map {A {CA 25.8} B {CB 25.8}} unit_w", "missing value"),
+    ("pattern {AB BA} map {A {CA 25.8} B {CB 25.8}} unit_w", "name and value pairs"),
+    (SMALL + " rings 0.5", "unknown option 'rings'"),
 ], ids=["unequal_rows", "unknown_letter", "unit_over_kit", "unit_under_kit", "cell_over_unit",
         "cell_under_kit", "unit_not_numeric", "width_not_numeric", "empty_pattern", "empty_row",
         "short_plate", "narrow_unit",
         "empty_map", "short_entry", "short_length", "long_length", "length_not_numeric", "vss_name", "unused_capacitor", "narrow_dummy", "wide_dummy", "narrow_gap",
-        "narrow_pitch", "tracks_incomplete", "bad_side", "track_off_cell", "missing_value"])
+        "narrow_pitch", "tracks_incomplete", "bad_side", "track_off_cell", "missing_value", "option"])
 def test_refused_arguments(tmp_path, arguments, message):
     written, output = draw(tmp_path, arguments)
     assert written == []

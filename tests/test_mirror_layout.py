@@ -114,7 +114,7 @@ def test_ports(tmp_path, arguments, expected):
     ("wc 1.005", "wc=1.005 is not a multiple of 0.01 um"),
     ("lc 1.005", "lc=1.005 is not a multiple of 0.01 um"),
     ("gap 0.39", "gap 0.39 is below 0.40 um"),
-    ("ring 0.31", "below the ring minimum"),
+    ("ring 0.31", "ring 0.31 is below 0.32 um"),
     ("space 0.20", "below the ring minimum"),
     ("kind npn", "unknown device kind 'npn'"),
     ("width 5.0", "unknown option 'width'"),

@@ -18,8 +18,8 @@ def draw(tmp_path, arguments):
     "kind pmos w 10.0 l 0.5 pattern {ABBAABBA BAABBAAB}",
     "kind pmos w 10.0 l 0.5 pattern {AABB AABB}",
     "kind nmos w 5.0 l 1.0 pattern {ABBA BAAB}",
-    "kind pmos w 1.55 l 0.40 pattern AB",
-    "kind nmos w 1.55 l 0.45 pattern BA",
+    "kind pmos w 1.56 l 0.40 pattern AB",
+    "kind nmos w 1.56 l 0.45 pattern BA",
     "w 10.0 l 6.0 pattern ABBA",
 ], ids=["small", "medium", "large", "aabb", "nmos", "pmos_least", "nmos_least", "wide_dummy"])
 def test_accepted_sizes(tmp_path, arguments):
@@ -45,7 +45,7 @@ def test_accepted_sizes(tmp_path, arguments):
     ("kind pmos w 0.29", "below the kit minimum"),
     ("kind pmos l 0.39", "below the kit minimum of sg13_hv_pmos"),
     ("kind nmos l 0.44", "below the kit minimum of sg13_hv_nmos"),
-    ("w 1.54", "holds the three drain and source tracks"),
+    ("w 1.55", "holds the three drain and source tracks"),
     ("w 5.005", "not a multiple of 0.01 um"),
     ("gap 0.39", "gap 0.39 is below 0.40 um"),
     ("kind npn", "unknown device kind 'npn'"),

@@ -30,10 +30,11 @@ def ring_box(output):
 
 @pytest.mark.parametrize("ring, arguments, outer", [
     ("substrate_ring", "0 0 2 2", [-1.5, -1.5, 3.5, 3.5]),
-    ("substrate_ring", "1 2 4 3 width 0.30 space 0.21", [0.49, 1.49, 4.51, 3.51]),
+    ("substrate_ring", "1 2 4 3 width 0.32 space 0.21", [0.47, 1.47, 4.53, 3.53]),
+    ("substrate_ring", "1 2 4 3 width 0.30 space 0.21 oxide thin", [0.49, 1.49, 4.51, 3.51]),
     ("substrate_ring", "0 0 2 2 oxide thin", [-1.5, -1.5, 3.5, 3.5]),
     ("nwell_ring", "0 0 2 2", [-1.5, -1.5, 3.5, 3.5]),
-    ("nwell_ring", "0 0 2 2 width 0.30 space 0.21 well 0.62", [-0.51, -0.51, 2.51, 2.51]),
+    ("nwell_ring", "0 0 2 2 width 0.32 space 0.21 well 0.62", [-0.53, -0.53, 2.53, 2.53]),
     ("nwell_ring", "-3 -3 3 3 width 1.0 well 2.0", [-5.0, -5.0, 5.0, 5.0]),
 ])
 def test_accepted_boxes(tmp_path, ring, arguments, outer):
@@ -52,7 +53,7 @@ REFUSED_BOTH = [
     ("0 0 2 2 space {}", "space must be a number"),
     ("0 0 0 2", "empty box"),
     ("0 3 2 2", "empty box"),
-    ("0 0 2 2 width 0.295", "below 0.30 um"),
+    ("0 0 2 2 width 0.315", "below 0.32 um"),
     ("0 0 2 2 space 0.205", "below the 0.21 um"),
 ]
 
@@ -69,6 +70,7 @@ def test_refused_boxes(tmp_path, ring, arguments, message):
     ("nwell_ring", "0 0 2 2 well 0.615", "well must be a number of at least 0.62"),
     ("nwell_ring", "0 0 2 2 well deep", "well must be a number of at least 0.62"),
     ("substrate_ring", "0 0 2 2 oxide medium", "oxide must be thick or thin"),
+    ("substrate_ring", "0 0 2 2 width 0.295 oxide thin", "below 0.30 um"),
 ])
 def test_refused_options(tmp_path, ring, arguments, message):
     written, output = draw(tmp_path, ring, arguments)

@@ -4,15 +4,7 @@ namespace eval nipra {}
 
 proc nipra::cascode_mirror {cellname args} {
     set defaults {kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA} gap 0.40 space 1.00 ring 0.50}
-    if {[llength $args] % 2} {
-        error "cascode_mirror: options come in name and value pairs, got '$args'"
-    }
-    foreach key [dict keys $args] {
-        if {![dict exists $defaults $key]} {
-            error "cascode_mirror: unknown option '$key' (known: [dict keys $defaults])"
-        }
-    }
-    set opts [dict merge $defaults $args]
+    set opts [nipra::options cascode_mirror $defaults $args]
     dict with opts {}
 
     # Check the device kind and sizes
@@ -46,11 +38,9 @@ proc nipra::cascode_mirror {cellname args} {
         error "cascode_mirror: gap $gap is below 0.40 um"
     }
 
-    # Hold the ring to 0.32 um rather than the ring's own 0.30 um, because the
-    # thick-oxide layer over it grows 0.27 um each side and must be 0.86 um
-    # wide (TGO.f)
-    if {$ring < 0.32 || $space < 0.21} {
-        error "cascode_mirror: ring $ring or space $space is below the ring minimum (ring >= 0.32, space >= 0.21)"
+    nipra::ring_width_check cascode_mirror ring $ring thick
+    if {$space < 0.21} {
+        error "cascode_mirror: space $space is below the ring minimum of 0.21 um (Act.b)"
     }
 
     # Check the pattern and count the letters
@@ -303,6 +293,19 @@ proc nipra::cascode_mirror {cellname args} {
         }
         set xhi [expr {[lindex $xs end] + $diff_half + $margin_x + $ring}]
     }
+
+    # Check the latch-up distance of every row to the ring
+    set rects {}
+    foreach item $stacks {
+        lappend rects [list [expr {[lindex $xs 0] - $diff_half}] [dict get $item low] \
+            [expr {[lindex $xs end] + $diff_half}] [dict get $item high]]
+    }
+    if {$cascoded} {
+        lappend rects [list [expr {[lindex $xs_c 0] - $diff_half_c}] $low_c \
+            [expr {[lindex $xs_c end] + $diff_half_c}] $top_diff]
+    }
+    nipra::latchup_check cascode_mirror [list $ring $ring [expr {$xhi - $ring}] [expr {$yhi - $ring}]] $rects \
+        "pattern '$pattern' with w=$w"
 
     # Place every unit, dummies at both row ends. The top row of the pattern
     # is the top stack.

@@ -31,15 +31,18 @@ proc nipra::diff_pair {cellname args} {
 
     # The drain and source tracks run over the diffusion, so a finger must be
     # wide enough to take three of them, each with a via on a contact column.
+    # At 1.55 um a drain via's metal1 comes within 0.18 um of the gate pad
+    # beside it (M1.b), so the floor is 1.56 um.
     set track 0.30
     set pitch 0.60
-    set wmin [expr {2.0 * ($pitch + 0.175)}]
+    set wmin [expr {2.0 * ($pitch + 0.18)}]
     if {$w < $wmin} {
         error "diff_pair: w=$w is below [format %.2f $wmin] um, the finger width that holds the three drain and source tracks"
     }
     if {$gap < 0.40} {
         error "diff_pair: gap $gap is below 0.40 um"
     }
+    nipra::ring_width_check diff_pair ring $ring thick
 
     # Check the pattern
     if {[llength $pattern] == 0} {
@@ -98,6 +101,15 @@ proc nipra::diff_pair {cellname args} {
     }
     set xhi [expr {[lindex $xs end] + $diff_half + $margin_x + $ring}]
     set yhi [expr {[lindex $ys 0] + $w / 2.0 + $margin_y + $ring}]
+
+    # Check the latch-up distance of every finger to the ring
+    set rects {}
+    foreach y $ys {
+        lappend rects [list [expr {[lindex $xs 0] - $diff_half}] [expr {$y - $w / 2.0}] \
+            [expr {[lindex $xs end] + $diff_half}] [expr {$y + $w / 2.0}]]
+    }
+    nipra::latchup_check diff_pair [list $ring $ring [expr {$xhi - $ring}] [expr {$yhi - $ring}]] $rects \
+        "w=$w in $rows rows of $count fingers"
 
     # Place every finger, dummies at both row ends
     set device [dict merge [sg13g2::sg13_hv_${kind}_defaults] \

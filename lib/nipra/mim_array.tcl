@@ -3,7 +3,7 @@
 namespace eval nipra {}
 
 proc nipra::mim_array {cellname args} {
-    set opts [dict merge {unit_w 25.8 unit_l 25.8 pattern {} map {} dummy 3.0 gap 2.4
+    set opts [nipra::options mim_array {unit_w 25.8 unit_l 25.8 pattern {} map {} dummy 3.0 gap 2.4
         tracks {} sides {} pitch 4.0 margin 1.0 ring 0.50} $args]
     foreach name {unit_w unit_l pattern map dummy gap tracks sides pitch margin ring} {
         set $name [dict get $opts $name]

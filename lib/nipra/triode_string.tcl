@@ -3,7 +3,7 @@
 namespace eval nipra {}
 
 proc nipra::triode_string {cellname args} {
-    set opts [dict merge {w 2.0 l 2.0 units 5 gap 0.40 margin 1.00 ring 0.50} $args]
+    set opts [nipra::options triode_string {w 2.0 l 2.0 units 5 gap 0.40 margin 1.00 ring 0.50} $args]
     dict with opts {}
     foreach name {w l units gap margin ring} {
         if {![string is double -strict [set $name]]} {
@@ -12,6 +12,14 @@ proc nipra::triode_string {cellname args} {
     }
     if {![string is integer -strict $units] || $units < 1 || $w < 1.0 || $l < 1.0} {
         error "triode_string: bad size w=$w l=$l units=$units (w >= 1.0, l >= 1.0, units >= 1)"
+    }
+    nipra::ring_width_check triode_string ring $ring thick
+
+    # Keep the ring its room from the gates, whose poly ends 0.095 um below
+    # the box that the ring is drawn around
+    set least [expr {$::nipra::ring_room + 0.095}]
+    if {$margin < $least - 1e-9} {
+        error "triode_string: margin $margin is below $least um, which keeps the ring $::nipra::ring_room um from the gates' poly (M1.e, pSD.j1)"
     }
 
     nipra::fresh $cellname
@@ -31,12 +39,20 @@ proc nipra::triode_string {cellname args} {
 
     set dummy_gap [nipra::dummy_gap $diff_half $gap]
 
+    # Check the latch-up distance of every device to the ring
+    set x0 [expr {$margin + $ring + $diff_half}]
+    set y0 [expr {$margin + $ring + $w / 2.0 + 0.18}]
+    set xlast [expr {$x0 + ($count - 1) * $pitch + 2.0 * ($dummy_gap - $gap)}]
+    set xhi [expr {$xlast + $diff_half + $margin + $ring}]
+    set yhi [expr {$y0 + $gate_hi + $margin + $ring}]
+    nipra::latchup_check triode_string [list $ring $ring [expr {$xhi - $ring}] [expr {$yhi - $ring}]] \
+        [list [list [expr {$x0 - $diff_half}] [expr {$y0 - $w / 2.0}] [expr {$xlast + $diff_half}] [expr {$y0 + $w / 2.0}]]] \
+        "w=$w"
+
     # Place every device, dummies at both ends
     set device [dict merge [sg13g2::sg13_hv_nmos_defaults] \
         [dict create w $w l $l botc 0 topc 1]]
     set master [magic::gencell_makecell sg13g2::sg13_hv_nmos {*}$device]
-    set x0 [expr {$margin + $ring + $diff_half}]
-    set y0 [expr {$margin + $ring + $w / 2.0 + 0.18}]
     set centres {}
     for {set index 0} {$index < $count} {incr index} {
         set x [expr {$x0 + $index * $pitch}]

@@ -205,8 +205,8 @@ proc nipra::device_ring {kind xlo ylo xhi yhi width space} {
     return [nipra::substrate_ring $xlo $ylo $xhi $yhi width $width space $space]
 }
 
-# Merge a ring's options into its defaults, refusing names it does not know
-proc nipra::ring_options {name defaults arguments} {
+# Merge a generator's options into its defaults, refusing names it does not know
+proc nipra::options {name defaults arguments} {
     if {[llength $arguments] % 2} {
         error "$name: options come in name and value pairs, got '$arguments'"
     }
@@ -219,7 +219,7 @@ proc nipra::ring_options {name defaults arguments} {
 }
 
 # Check a ring's box and sizes
-proc nipra::ring_check {name xlo ylo xhi yhi width space} {
+proc nipra::ring_check {name xlo ylo xhi yhi width space {oxide thick}} {
     foreach item {xlo ylo xhi yhi width space} {
         if {![string is double -strict [set $item]]} {
             error "$name: $item must be a number, got '[set $item]'"
@@ -228,12 +228,96 @@ proc nipra::ring_check {name xlo ylo xhi yhi width space} {
     if {$xhi <= $xlo || $yhi <= $ylo} {
         error "$name: empty box $xlo $ylo $xhi $yhi"
     }
-    if {$width < 0.30} {
-        error "$name: width $width is below 0.30 um, a 0.16 um contact with 0.07 um of diffusion each side (Cnt.a, Cnt.c)"
-    }
+    nipra::ring_width_check $name width $width $oxide
     if {$space < 0.21} {
         error "$name: space $space is below the 0.21 um diffusion spacing (Act.b)"
     }
+}
+
+# Refuse a ring narrower than its oxide allows. A thick-oxide ring needs 0.32 um,
+# because the thick-oxide layer over it grows 0.27 um each side and must be
+# 0.86 um wide (TGO.f).
+proc nipra::ring_width_check {name parameter width oxide} {
+    set least [expr {$oxide eq "thick" ? 0.32 : 0.30}]
+    if {![string is double -strict $width]} {
+        error "$name: $parameter must be a number, got '$width'"
+    }
+    if {$width < $least - 1e-9} {
+        if {$oxide eq "thick"} {
+            error "$name: $parameter $width is below 0.32 um, the thick-oxide ring whose oxide layer is 0.86 um wide (TGO.f)"
+        }
+        error "$name: $parameter $width is below 0.30 um, a 0.16 um contact with 0.07 um of diffusion each side (Cnt.a, Cnt.c)"
+    }
+}
+
+# Refuse a ring that comes within 0.25 um of what it encloses. The room is
+# measured on the cell as drawn so far, flattened, so that a device's gate
+# head or a pad beside the given box counts. It holds M1.e between the ring's
+# wide metal1 and other metal1, and pSD.j1, which keeps the ring's p+ implant
+# 0.40 um from a thick-oxide nmos gate whose poly ends 0.18 um past its
+# diffusion. Wells and metal2 and above may cross a ring.
+namespace eval nipra {
+    variable ring_room 0.25
+}
+
+proc nipra::ring_room_check {name outer width space} {
+    variable ring_room
+    set cell [cellname list self]
+    set probe ${cell}_ring_room
+    flatten $probe
+    load $probe -silent
+    units microns
+    lassign $outer x0 y0 x1 y1
+    set room $ring_room
+    set sides [dict create \
+        bottom [list [expr {$x0 - $room}] [expr {$y0 - $room}] [expr {$x1 + $room}] [expr {$y0 + $width + $room}]] \
+        top [list [expr {$x0 - $room}] [expr {$y1 - $width - $room}] [expr {$x1 + $room}] [expr {$y1 + $room}]] \
+        left [list [expr {$x0 - $room}] [expr {$y0 - $room}] [expr {$x0 + $width + $room}] [expr {$y1 + $room}]] \
+        right [list [expr {$x1 - $width - $room}] [expr {$y0 - $room}] [expr {$x1 + $room}] [expr {$y1 + $room}]]]
+    set crossing {}
+    dict for {side area} $sides {
+        box values {*}$area
+        select clear
+        select area
+        set types [lsearch -all -inline -not -regexp [lindex [what -list] 0] \
+            {^(nwell|pwell|dnwell|metal[2-9]|via[1-9]|m[2-9]contact|mimcap|mimcapcontact|comment|.*fill|fillblock)$}]
+        select clear
+        if {[llength $types] > 0} {
+            lappend crossing "$side ([join [lsort -unique $types] {, }])"
+        }
+    }
+    load $cell -silent
+    cellname delete $probe
+    units microns
+    if {[llength $crossing] > 0} {
+        error "$name: space $space brings the ring within $room um of what it encloses on the [join $crossing {, }] side; the box must hold every device, gate head and metal1 pad, at least $room um from the ring (M1.e, pSD.j1)"
+    }
+}
+
+# Refuse devices whose diffusion lies further than 20 um from the tie ring at
+# any point (LU.a for p+ diffusion in the n-well, LU.b for n+ diffusion).
+# rects are diffusion boxes inside the ring's inner edge; hint names the
+# parameters that set the distance.
+proc nipra::latchup_check {name inner rects hint} {
+    lassign $inner x0 y0 x1 y1
+    set xmid [expr {($x0 + $x1) / 2.0}]
+    set ymid [expr {($y0 + $y1) / 2.0}]
+    set worst 0.0
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x [expr {min(max($xmid, $a), $c)}]
+        set y [expr {min(max($ymid, $b), $d)}]
+        set reach [expr {min(min($x - $x0, $x1 - $x), min($y - $y0, $y1 - $y))}]
+        if {$reach > $worst} {
+            set worst $reach
+            set at [list $x $y]
+        }
+    }
+    if {$worst > 20.0 + 1e-9} {
+        error [format "%s: %s puts diffusion at (%.3f, %.3f) um %.3f um from the tie ring, further than the 20 um that LU.a and LU.b allow" \
+            $name $hint {*}$at $worst]
+    }
+    return $worst
 }
 
 # Find the ring's outer box around an enclosed box
@@ -256,12 +340,18 @@ proc nipra::ring_paint {xlo ylo xhi yhi width diff contact} {
         nipra::paint_um $x0 $y0 $x1 $y1 m1
     }
 
-    # Keep the contact rows out of the corners, where two rows would cross
+    # Keep the contact rows out of the corners, where two rows would cross.
+    # Magic puts the cuts of a row on a fixed grid, so a row may start right
+    # at its end, and in a ring narrower than 0.415 um the last cuts of two
+    # rows would then be less than 0.18 um apart across the corner (Cnt.b).
+    # Such rows stop further short.
+    set short [expr {max(0.0, ceil((0.18 / sqrt(2.0) - $inset) / 0.005) * 0.005)}]
+    set start [expr {$width + $short}]
     foreach {x0 y0 x1 y1} [list \
-        [expr {$xlo + $width}] [expr {$ylo + $inset}] [expr {$xhi - $width}] [expr {$ylo + $inset + $cut}] \
-        [expr {$xlo + $width}] [expr {$yhi - $inset - $cut}] [expr {$xhi - $width}] [expr {$yhi - $inset}] \
-        [expr {$xlo + $inset}] [expr {$ylo + $width}] [expr {$xlo + $inset + $cut}] [expr {$yhi - $width}] \
-        [expr {$xhi - $inset - $cut}] [expr {$ylo + $width}] [expr {$xhi - $inset}] [expr {$yhi - $width}]] {
+        [expr {$xlo + $start}] [expr {$ylo + $inset}] [expr {$xhi - $start}] [expr {$ylo + $inset + $cut}] \
+        [expr {$xlo + $start}] [expr {$yhi - $inset - $cut}] [expr {$xhi - $start}] [expr {$yhi - $inset}] \
+        [expr {$xlo + $inset}] [expr {$ylo + $start}] [expr {$xlo + $inset + $cut}] [expr {$yhi - $start}] \
+        [expr {$xhi - $inset - $cut}] [expr {$ylo + $start}] [expr {$xhi - $inset}] [expr {$yhi - $start}]] {
         nipra::paint_um $x0 $y0 $x1 $y1 $contact
     }
 }
