@@ -30,6 +30,30 @@ The procedure loads (or creates) the named cell, draws into it and saves it as a
 
 Each size cell has an xschem schematic and symbol under `xschem/` with the same name and port order.
 
+## Limits
+
+Every generator either draws a case clean in the kit's DRC deck and in LVS, or refuses it with an `error` that starts with its own name and names the parameter and its limit. The rules that several generators share are written once in `util.tcl`.
+
+| Rule | Limit | Kit rule |
+| --- | --- | --- |
+| Ring width, thick oxide (`hvpsd`, `hvnsd`) | At least 0.32 um, because the thick-oxide layer grows 0.27 um past each side of the ring and must be 0.86 um wide | TGO.f |
+| Ring width, thin oxide (`psd`) | At least 0.30 um, a 0.16 um contact with 0.07 um of diffusion on each side | Cnt.a, Cnt.c |
+| Contacts at a ring's corners | Magic puts a row's cuts on its own grid, so a row may start right at its end. In a ring narrower than 0.415 um the rows stop further from the corners, so that the last cuts of two rows stay 0.18 um apart. | Cnt.b |
+| Room inside a ring | Nothing of the enclosed devices (diffusion, poly, contacts, metal1) may come within 0.25 um of the ring. Wells, metal2 and the layers above may cross it. | M1.e, pSD.j1 |
+| Latch-up | Every point of a device's diffusion lies within 20 um of the ring that ties its body | LU.a, LU.b |
+
+The room is measured on the cell as drawn when the ring is placed, after flattening it, so a gate head or a metal1 pad that stands outside the box given to the ring counts. Draw anything that the ring must clear before the ring. The latch-up limit is the rule's wording, any portion of the diffusion within 20 um of a tie, which is stricter for n+ diffusion than the kit deck's LU.b check (a whole diffusion out of reach). No generator adds taps between rows, so a size whose middle rows lie further from the ring is refused.
+
+| Generator | Limit at its floor | Refused just past it |
+| --- | --- | --- |
+| `triode_string` | `ring` 0.32, `margin` 0.345 (the gates' poly ends 0.095 um below the box that the ring is drawn around), `w` 37.49 with 30 units of l 1.0 and the default margin | `ring` 0.31, `margin` 0.34, `w` 37.50 |
+| `diff_pair` | `w` 1.56 at `l` 0.40 (pmos) and 0.45 (nmos), `ring` 0.32, `w` 9.96 for three nmos rows of l 6 | `w` 1.55 (a drain via's metal1 comes within 0.18 um of the gate pad beside it, M1.b), `ring` 0.31, `w` 9.97 |
+| `cascode_mirror` | `ring` 0.32 with `space` 0.21, `w` 2.26 for `{ABCCBA CBXXBC ABCCBA}` in pmos with l 8 and a 6/6 cascode | `ring` 0.31, `w` 2.27 |
+| `substrate_ring`, `nwell_ring` | `width` 0.32, and a `space` that leaves 0.25 um to the enclosed devices (0.645 um around the 1/0.5 device of the ring size cells with their diffusion as the box) | `width` 0.31, `space` 0.640 around the same device |
+| `mim_array` | `ring` 0.30 (thin oxide) | `ring` 0.295 |
+
+`tests/test_generator_limits.py` draws each case above, with the nine cells of a random draw that first showed these limits, refuses those past a limit, and signs off the cells at the limits (with rings of 0.32 to 0.41 um around boxes of 5.98, 5.99 and 6.0 um for the corner contacts) in one `signoff run --only drc,lvs` on a configuration that it writes.
+
 ## Primitives
 
 | Procedure | File | Parameters (defaults) |
@@ -60,6 +84,8 @@ The ring is placed 1.0 um from the devices because the p+ implant of a closer ri
 | triode_string_large | 4.0 | 2.0 | 5 | 4/10 | 40 |
 | triode_string_wide | 20.0 | 10.0 | 12 | 20/120 | 2400 |
 
+The generator refuses, with an `error` that starts with `triode_string:`, an option that it does not know or an option without a value, a size that is not a number, a `w` or `l` under 1.0 um, a `units` that is not a whole number of at least 1, a `ring` under 0.32 um, a `margin` under 0.345 um and a `w` whose diffusion lies further than 20 um from the ring.
+
 When the dummies' straps are wider than 5 um (l above 4.32 um), the gap beside each dummy is widened to 0.6 um, because the neighbouring source-drain column then falls under the wide-metal spacing rule M1.f. The three size cells keep the 0.4 um gap. triode_string_wide is signed off in DRC and LVS only, to keep that geometry clean, and has no testbench.
 
 ### mim_array
@@ -70,7 +96,7 @@ A ring of narrow dummy units surrounds the array, one per row and column on each
 
 Every capacitor has one track in each column, at a fixed offset from the slot centre. The tracks are `pitch` apart and centred on the slot, in the order that `tracks` lists them. Each unit's top plate drops a column of TopVia2 onto a TopMetal2 line on its track, and its bottom plate reaches a Metal4 line on the same track through a Via4 on a short Metal5 tab. The tab is needed because Via4 must stay 0.81 um clear of a MIM, and it points towards the capacitor's side. The lines run out over (or under) the dummy ring to that side, given by `sides`, where a Metal5 bus joins the bottom-plate lines and a TopMetal1 bus joins the top-plate lines of every column. A spare slot is tied to the nearer ring row by a TopMetal2 and a Metal4 line on the VSS track, which is drawn only in that column.
 
-The generator refuses, with an `error` that starts with `mim_array:`, any size that is not a number, a unit or cell outside the PDK generator's limits (2 to 30 um) or wider than `unit_w`, a `unit_l` or `dummy` under 2.3 um, a `gap` under 2.4 um, a `pitch` under 4.0 um, an empty pattern, rows of unequal length, a letter that is not in the map, and a cell too narrow to hold its track's TopVia2.
+The generator refuses, with an `error` that starts with `mim_array:`, any size that is not a number, a unit or cell outside the PDK generator's limits (2 to 30 um) or wider than `unit_w`, a `unit_l` or `dummy` under 2.3 um, a `gap` under 2.4 um, a `pitch` under 4.0 um, an empty pattern, rows of unequal length, a letter that is not in the map, a cell too narrow to hold its track's TopVia2, a `ring` under 0.30 um, and an option that it does not know or an option without a value.
 
 | Port | Layer | Net |
 | --- | --- | --- |
@@ -134,7 +160,7 @@ Most of the coupling between the two C1 top plates comes from TopMetal2 lines th
 
 Each procedure draws a closed ring around a box, which is normally the extent of the enclosed diffusion. The ring's inner edge lies `space` outside the box, the ring is `width` wide, and the procedure returns the ring's outer box. The substrate ring is hvpsd with a row of hvpsc contacts under metal1 (psd and psc with `oxide thin`, for a ring that encloses no device). The n-well ring is hvnsd with hvnsc contacts under metal1, inside an n-well that reaches `well` beyond the ring and covers the whole inside. The caller labels the ring's metal1 as a port.
 
-The procedures refuse, with an `error` that starts with the procedure's name, a box corner or size that is not a number, an empty box, a `width` under 0.30 um (a 0.16 um contact with 0.07 um of diffusion on each side, Cnt.a and Cnt.c), a `space` under 0.21 um (Act.b), a `well` under 0.62 um (NW.e1) and an `oxide` other than thick or thin. An option name that they do not know, or an option without a value, is refused too.
+The procedures refuse, with an `error` that starts with the procedure's name, a box corner or size that is not a number, an empty box, a `width` under 0.32 um (0.30 um for a thin-oxide substrate ring), a `space` under 0.21 um (Act.b) or a space that brings the ring within 0.25 um of what it encloses, a `well` under 0.62 um (NW.e1) and an `oxide` other than thick or thin. An option name that they do not know, or an option without a value, is refused too.
 
 #### Size cells
 
@@ -194,7 +220,7 @@ The dummies are covered by a metal1 strap from the bottom to the top of the ring
 | S | metal3 | Shared source (left riser, joined to the right one) |
 | NW | metal1 | N-well ring, body of the pmos pair and the dummies (VSS on the substrate ring for `kind nmos`) |
 
-The generator refuses, with an `error` that starts with `diff_pair:`, an unknown option or device kind, a size that is not a number, a `w` under 0.30 um or an `l` under the kit minimum (0.40 um for sg13_hv_pmos, 0.45 um for sg13_hv_nmos), a `w` or `l` that is not a multiple of 0.01 um, a `gap` under 0.40 um, an empty pattern, rows of unequal length, a letter other than A or B, and unequal finger counts. It also refuses a finger narrower than 1.55 um, because the three source and drain tracks with their vias must fit on the contact column. A dummy strap wider than 5 um raises the gap to 0.60 um for the wide-metal spacing rule M1.f.
+The generator refuses, with an `error` that starts with `diff_pair:`, an unknown option or device kind, a size that is not a number, a `w` under 0.30 um or an `l` under the kit minimum (0.40 um for sg13_hv_pmos, 0.45 um for sg13_hv_nmos), a `w` or `l` that is not a multiple of 0.01 um, a `gap` under 0.40 um, an empty pattern, rows of unequal length, a letter other than A or B, and unequal finger counts. It also refuses a finger narrower than 1.56 um, because the three source and drain tracks with their vias must fit on the contact column with M1.b to the gate pads, a `ring` under 0.32 um and a size whose diffusion lies further than 20 um from the ring. A dummy strap wider than 5 um raises the gap to 0.60 um for the wide-metal spacing rule M1.f.
 
 #### Size cells
 
@@ -277,7 +303,7 @@ The ports are numbered in this order, and only those that the mirror has are dra
 | S | metal3 | Every bottom source |
 | VSS or NW | metal1 | The substrate ring (nmos) or the n-well ring (pmos), the body of every unit and of the end dummies |
 
-The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.32 um or a `space` under 0.21 um, an empty pattern, rows of unequal length, a letter that is not allowed, a pattern with neither an R nor an output, and a cascoded pattern in which more than one letter has an odd count (for example `{ARB}`), because its cascode row cannot read the same from both ends. Inner dummies are not counted. `lc` is not read for a plain mirror.
+The generator refuses, with an `error` that starts with `cascode_mirror:`, an unknown option or device kind, an option without a value, a size that is not a number, a `w` under 1.0 um or an `l` under the kit minimum (0.45 um for sg13_hv_nmos, 0.40 um for sg13_hv_pmos), a `wc` that is negative or between 0 and 1.0 um, an `lc` under the kit minimum when `wc` is above zero, a size that is not a multiple of 0.01 um, a `gap` under 0.40 um, a `ring` under 0.32 um or a `space` under 0.21 um, a size whose diffusion lies further than 20 um from the ring, an empty pattern, rows of unequal length, a letter that is not allowed, a pattern with neither an R nor an output, and a cascoded pattern in which more than one letter has an odd count (for example `{ARB}`), because its cascode row cannot read the same from both ends. Inner dummies are not counted. `lc` is not read for a plain mirror.
 
 #### Size cells
 
