@@ -94,6 +94,25 @@ AT_LIMIT = {
                                  "map": "A {CA 25.8} B {CB 25.8}", "tracks": "CA VSS CB", "ring": 0.30}),
 }
 
+# Extreme sizes that the generator tests draw
+AT_LIMIT.update({
+    "string_least": ("triode_string", {"w": 1.0, "l": 1.0, "units": 1}),
+    "string_dummy_gap": ("triode_string", {"w": 20.0, "l": 4.34, "units": 2}),
+    "pair_wide_dummy": ("diff_pair", {"kind": "pmos", "w": 10.0, "l": 6.0, "pattern": "ABBA"}),
+    "mirror_nmos_least": ("cascode_mirror", {"kind": "nmos", "w": 1.0, "l": 0.45, "wc": 1.0, "lc": 0.45,
+                                             "pattern": "ARA"}),
+    "mirror_pmos_least": ("cascode_mirror", {"kind": "pmos", "w": 1.0, "l": 0.40, "wc": 1.0, "lc": 0.40,
+                                             "pattern": "ARA"}),
+    "mirror_plain": ("cascode_mirror", {"kind": "pmos", "w": 1.0, "l": 20.0, "wc": 0, "pattern": "TTNRCTT"}),
+    "mirror_plain_gate": ("cascode_mirror", {"kind": "nmos", "w": 3.0, "l": 20.0, "wc": 0, "pattern": "FFEFF"}),
+    "mirror_diode": ("cascode_mirror", {"kind": "pmos", "w": 1.0, "l": 16.0, "wc": 0, "pattern": "R"}),
+    "mirror_inner_dummy": ("cascode_mirror", {"kind": "nmos", "w": 1.0, "l": 1.0, "wc": 1.5, "lc": 2.0,
+                                              "pattern": "AXRB BRXA"}),
+    "mirror_gate": ("cascode_mirror", {"kind": "nmos", "w": 1.0, "l": 1.0, "wc": 1.0, "lc": 1.0, "pattern": "ABBA"}),
+    "mirror_ring_wide": ("cascode_mirror", {"kind": "pmos", "w": 1.0, "l": 1.0, "wc": 1.0, "lc": 1.0,
+                                            "pattern": "ABRBA", "ring": 1.0, "space": 3.0, "gap": 1.0}),
+})
+
 # Rings narrower than 0.415 um around boxes of several sizes, whose corner contacts Magic puts on its own grid
 for kind in ("nmos", "pmos"):
     for box in (5.98, 5.99, 6.0):
@@ -147,18 +166,22 @@ def mirror_schematic(cell, p):
     letters = p["pattern"].replace(" ", "")
     outputs = sorted(set(letters) - {"R", "X"})
     reference = "R" in letters
+    cascoded = float(p["wc"]) > 0
     gate = "REF" if reference else "G"
-    ports = [gate] + (["MR"] if reference else [])
+    ports = [gate] + (["MR"] if reference and cascoded else [])
     for letter in outputs:
-        ports += [f"D{letter}", f"M{letter}"]
-    lines = [f".subckt {cell} {' '.join(ports + ['CG', 'S', body])}"]
+        ports += [f"D{letter}", f"M{letter}"] if cascoded else [f"D{letter}"]
+    ports += ["CG", "S", body] if cascoded else ["S", body]
+    lines = [f".subckt {cell} {' '.join(ports)}"]
     device = f"sg13_hv_{p['kind']}"
     for letter in (["R"] if reference else []) + outputs:
         count = letters.count(letter)
         drain = "REF" if letter == "R" else f"D{letter}"
-        lines.append(f"XM{letter}_cascode {drain} CG M{letter} {body} {device} w={micron(count * p['wc'])} "
-                     f"l={micron(p['lc'])} ng={count} m=1")
-        lines.append(f"XM{letter}_bottom M{letter} {gate} S {body} {device} w={micron(count * p['w'])} "
+        bottom = f"M{letter}" if cascoded else drain
+        if cascoded:
+            lines.append(f"XM{letter}_cascode {drain} CG M{letter} {body} {device} w={micron(count * p['wc'])} "
+                         f"l={micron(p['lc'])} ng={count} m=1")
+        lines.append(f"XM{letter}_bottom {bottom} {gate} S {body} {device} w={micron(count * p['w'])} "
                      f"l={micron(p['l'])} ng={count} m=1")
     return lines + [".ends"]
 
@@ -265,20 +288,22 @@ def test_arguments():
                                              "well": 0.78}) == "pmos 1 2 0.5 1 0.78"
 
 
-@pytest.mark.parametrize("pattern, ports, counts", [
-    ("ARRB BRRA", "REF MR DA MA DB MB CG S VSS", {"R": 4, "A": 2, "B": 2}),
-    ("ABCCBA CBXXBC ABCCBA", "G DA MA DB MB DC MC CG S VSS", {"A": 4, "B": 6, "C": 6}),
+@pytest.mark.parametrize("pattern, wc, ports, counts", [
+    ("ARRB BRRA", 1, "REF MR DA MA DB MB CG S VSS", {"R": 4, "A": 2, "B": 2}),
+    ("ABCCBA CBXXBC ABCCBA", 1, "G DA MA DB MB DC MC CG S VSS", {"A": 4, "B": 6, "C": 6}),
+    ("TTNRCTT", 0, "REF DC DN DT S VSS", {"R": 1, "C": 1, "N": 1, "T": 4}),
 ])
-def test_mirror_schematic(pattern, ports, counts):
+def test_mirror_schematic(pattern, wc, ports, counts):
     """The mirror schematic takes the generator's port order, with G where there is no reference, and one
-    bottom and one cascode device per letter with its unit count."""
-    lines = mirror_schematic("cell", {"kind": "nmos", "w": 1.5, "l": 10, "wc": 1, "lc": 1, "pattern": pattern})
+    bottom device per letter with its unit count, and one cascode device in a cascoded mirror."""
+    lines = mirror_schematic("cell", {"kind": "nmos", "w": 1.5, "l": 10, "wc": wc, "lc": 1, "pattern": pattern})
     assert lines[0].split()[2:] == ports.split()
     found = {line.split()[0]: int(re.search(r"ng=(\d+)", line)[1]) for line in lines[1:-1]}
     expected = {}
     for letter, count in counts.items():
         expected[f"XM{letter}_bottom"] = count
-        expected[f"XM{letter}_cascode"] = count
+        if wc:
+            expected[f"XM{letter}_cascode"] = count
     assert found == expected
     bottom = next(line for line in lines if line.startswith(f"XM{max(counts, key=counts.get)}_bottom"))
     assert f"w={1.5 * max(counts.values()):g}u l=10u" in bottom

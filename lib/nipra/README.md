@@ -52,7 +52,7 @@ The room is measured on the cell as drawn when the ring is placed, after flatten
 | `substrate_ring`, `nwell_ring` | `width` 0.32, and a `space` that leaves 0.25 um to the enclosed devices (0.645 um around the 1/0.5 device of the ring size cells with their diffusion as the box) | `width` 0.31, `space` 0.640 around the same device |
 | `mim_array` | `ring` 0.30 (thin oxide) | `ring` 0.295 |
 
-`tests/test_generator_limits.py` draws each case above, with the nine cells of a random draw that first showed these limits, refuses those past a limit, and signs off the cells at the limits (with rings of 0.32 to 0.41 um around boxes of 5.98, 5.99 and 6.0 um for the corner contacts) in one `signoff run --only drc,lvs` on a configuration that it writes.
+`tests/test_generator_limits.py` draws each case above, with the nine cells of a random draw that first showed these limits, refuses those past a limit, and signs off the cells at the limits in one `signoff run --only drc,lvs` on a configuration that it writes. The same run takes rings of 0.32 to 0.41 um around boxes of 5.98, 5.99 and 6.0 um for the corner contacts, and the extreme sizes that the generator tests draw (the least string, pair and mirrors, plain and cascoded, with and without a reference or inner dummies). The test writes each cell's schematic from its parameters. The MIM array's extremes and the rings drawn alone, which hold no device for LVS, are not in that run.
 
 ## Primitives
 
