@@ -15,6 +15,11 @@ ERROR = re.compile(r"(?im)^\s*(error\b|.*\bfatal\b|.*timestep too small|.*simula
                    r".*could not find|.*unable to open|.*no such command|.*undefined parameter)")
 
 
+# Hold ngspice to one thread. Without num_threads it runs the device models on two
+# threads, whatever OMP_NUM_THREADS says.
+ONE_THREAD = "\nset num_threads=1\n"
+
+
 class RunError(RuntimeError):
     pass
 
@@ -41,7 +46,7 @@ def run(deck, folder, expect=()):
     check_kit()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + ONE_THREAD)
     (folder / "deck.spice").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,12 +10,16 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# Hold ngspice to one thread. Without num_threads it runs the device models on two
+# threads, whatever OMP_NUM_THREADS says.
+ONE_THREAD = "\nset num_threads=1\n"
+
 
 def run(deck, folder, timeout=120):
     """Run a deck text in its own folder and return (exit code, output, figures)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + ONE_THREAD)
     (folder / "deck.spice").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     print(f"running ngspice in {folder}", flush=True)

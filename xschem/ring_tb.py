@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -78,7 +77,9 @@ def measure(netlist_path, header_path, cell, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # Hold ngspice to one thread, which OMP_NUM_THREADS alone does not
+    spiceinit = (pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     deck = folder / f"{cell}_body.spice"
     deck.write_text(probe_deck(text, cell, ports, body, Path(header_path).resolve()))
     print(f"ring_tb: {cell} body node {body}, port {tie}, deck {deck}", flush=True)
