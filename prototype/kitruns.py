@@ -15,6 +15,9 @@ ERROR = re.compile(r"(?im)^\s*(error\b|.*\bfatal\b|.*timestep too small|.*simula
                    r".*could not find|.*unable to open|.*no such command|.*undefined parameter)")
 
 
+# Catch a hung ngspice only. Every deck here is bounded by its points, steps and bisection count.
+HANG_GUARD = 1800
+
 # Hold ngspice to one thread. Without num_threads it runs the device models on two
 # threads, whatever OMP_NUM_THREADS says.
 ONE_THREAD = "\nset num_threads=1\n"
@@ -49,8 +52,11 @@ def run(deck, folder, expect=()):
     (folder / ".spiceinit").write_text(SPICEINIT.read_text() + ONE_THREAD)
     (folder / "deck.spice").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=HANG_GUARD)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice hung on {folder / 'deck.spice'} and was stopped after {HANG_GUARD} s") from None
     output = result.stdout + result.stderr
     (folder / "run.txt").write_text(output)
     errors = [line.strip() for line in ERROR.findall(output)]

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import guard
+
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -15,16 +17,17 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ONE_THREAD = "\nset num_threads=1\n"
 
 
-def run(deck, folder, timeout=120):
-    """Run a deck text in its own folder and return (exit code, output, figures)."""
+def run(deck, folder):
+    """Run a deck text in its own folder and return (exit code, output, figures). A hang fails, naming the deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text() + ONE_THREAD)
     (folder / "deck.spice").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     print(f"running ngspice in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=timeout)
+    title = deck.partition("\n")[0].strip()
+    result = guard.run(["ngspice", "-b", "deck.spice"], f"ngspice on {folder / 'deck.spice'} ({title})",
+                       cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = result.stdout + result.stderr
     figures = {}
     for line in output.splitlines():

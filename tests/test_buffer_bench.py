@@ -4,7 +4,6 @@ import cmath
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import replace
@@ -12,6 +11,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+import guard
 import spice
 
 PROTOTYPE = spice.ROOT / "prototype"
@@ -149,8 +149,8 @@ def ideal_deck(tmp_path, temp=0, bench="buffer_tb", **values):
 
 def post(folder):
     """Run the bench's gain error and swing script as signoff does, from the project root."""
-    result = subprocess.run(["python3", "xschem/buffer_tb.py", str(folder)], cwd=spice.ROOT,
-                            capture_output=True, text=True)
+    result = guard.run(["python3", "xschem/buffer_tb.py", str(folder)], f"xschem/buffer_tb.py on {folder}",
+                       cwd=spice.ROOT, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         match = spice.FIGURE.match(line.strip())

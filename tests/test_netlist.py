@@ -2,10 +2,11 @@
 
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import guard
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "xschem"
@@ -48,8 +49,8 @@ def run(tmp_path, *arguments, **settings):
     home.mkdir(exist_ok=True)
     environment = {**os.environ, "HOME": str(home), "PDK": "ihp-sg13g2",
                    "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), **settings}
-    result = subprocess.run([BASH, str(tmp_path / "xschem" / "netlist.sh"), *arguments],
-                            env=environment, capture_output=True, text=True, timeout=120)
+    script = tmp_path / "xschem" / "netlist.sh"
+    result = guard.run([BASH, str(script), *arguments], str(script), env=environment, capture_output=True, text=True)
     print(f"exit {result.returncode}")
     print(result.stdout + result.stderr)
     return result

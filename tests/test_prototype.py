@@ -4,7 +4,6 @@ import importlib.util
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,8 @@ import pytest
 from scipy.integrate import quad
 from scipy.optimize import brentq
 from scipy.special import erfinv
+
+import guard
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "prototype" / "bessel.py"
@@ -32,8 +33,8 @@ bessel = load_script()
 
 
 def run_script(*arguments, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+    return guard.run([sys.executable, str(SCRIPT), *arguments], str(SCRIPT), cwd=ROOT, env=env,
+                     capture_output=True, text=True)
 
 
 def reference_sections():

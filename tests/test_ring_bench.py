@@ -1,12 +1,12 @@
 # Ring body-tie bench against hand values and a nodal solution
 
 import re
-import subprocess
 import sys
 
 import numpy
 import pytest
 
+import guard
 import spice
 
 SCRIPT = spice.ROOT / "xschem/ring_tb.py"
@@ -20,9 +20,9 @@ def run(tmp_path, cell, netlist, header=None):
         header = tmp_path / "header.spice"
         header.write_text("* typical models\n.lib cornerMOShv.lib mos_tt\n")
     print(f"running ring_tb.py {cell} on {netlist}", flush=True)
-    result = subprocess.run([sys.executable, str(SCRIPT), cell, "--netlist", str(netlist),
-                             "--header", str(header), "--dir", str(tmp_path / "run")],
-                            capture_output=True, text=True, timeout=300)
+    result = guard.run([sys.executable, str(SCRIPT), cell, "--netlist", str(netlist),
+                        "--header", str(header), "--dir", str(tmp_path / "run")],
+                       f"ring_tb.py on {netlist}", capture_output=True, text=True)
     output = result.stdout + result.stderr
     match = re.search(r"^body_ohm = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE)
     return result.returncode, output, float(match[1]) if match else None
@@ -32,7 +32,7 @@ def extract(cell):
     """Draw the ring cells and extract one with signoff, as the sign-off run does."""
     print(f"drawing the layouts and extracting {cell}", flush=True)
     for command in (["make", "-s", "layouts", "netlists"], ["signoff", "extract", "signoff/primitives.toml", cell]):
-        result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=600)
+        result = guard.run(command, " ".join(command), cwd=spice.ROOT, capture_output=True, text=True)
         assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
     path = EXTRACTED / f"{cell}.spice"
     assert path.is_file(), f"signoff extract wrote no {path}"

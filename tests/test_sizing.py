@@ -2,13 +2,13 @@
 
 import json
 import math
-import subprocess
 import sys
 import tomllib
 
 import numpy as np
 import pytest
 
+import guard
 import spice
 
 PROTOTYPE = spice.ROOT / "prototype"
@@ -162,8 +162,9 @@ def test_garbled_extracted_figures_fail(tmp_path):
 
 
 def test_script_stops_on_a_missing_input(tmp_path):
-    result = subprocess.run([sys.executable, str(PROTOTYPE / "sizing.py"), "--sections", str(tmp_path / "absent.json"),
-                             "--out", str(tmp_path / "out")], capture_output=True, text=True, timeout=60)
+    script = PROTOTYPE / "sizing.py"
+    result = guard.run([sys.executable, str(script), "--sections", str(tmp_path / "absent.json"),
+                        "--out", str(tmp_path / "out")], str(script), capture_output=True, text=True)
     print(result.stderr)
     assert result.returncode != 0
     assert "sizing.py: error:" in result.stderr and "Traceback" not in result.stderr

@@ -12,6 +12,9 @@ CURRENT = 100e-6
 TIES = ("VSS", "NW")
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
+# Catch a hung ngspice only. The deck is one operating point.
+HANG_GUARD = 1800
+
 
 def fail(message):
     print(f"ring_tb: error: {message}", file=sys.stderr)
@@ -85,8 +88,11 @@ def measure(netlist_path, header_path, cell, folder):
     print(f"ring_tb: {cell} body node {body}, port {tie}, deck {deck}", flush=True)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=HANG_GUARD)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice hung on {deck} and was stopped after {HANG_GUARD} s") from None
     output = result.stdout + result.stderr
     (folder / f"{cell}_body.log").write_text(output)
     values = re.findall(r"^body_ohm\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
@@ -111,7 +117,7 @@ def main():
 
     try:
         value = measure(arguments.netlist, arguments.header, arguments.cell, arguments.dir)
-    except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+    except (ValueError, RuntimeError, OSError) as error:
         fail(str(error))
     print(f"body_ohm = {value:.6g}")
 
