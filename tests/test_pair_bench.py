@@ -199,6 +199,7 @@ def test_offset_sigma_against_pelgrom(tmp_path):
     for seed in range(1, SAMPLES + 1):
         sample = deck.replace("mos_tt\n", "mos_tt_mismatch\n", 1).replace(
             "\n.temp 0", f"\n.temp 0\n.option seed={seed}", 1)
+        assert "mos_tt_mismatch\n" in sample and f".option seed={seed}\n" in sample
         code, output, figures = spice.run(sample, tmp_path / f"seed{seed}")
         assert code == 0, output[-2000:]
         for size in SIZES:

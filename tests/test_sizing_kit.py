@@ -101,6 +101,7 @@ def test_offset_against_mismatch_samples(tmp_path):
                                  analysis=".control\nset noaskquit\nop\nlet offset_mv = 1000*(v(out)-v(in))\n"
                                           "print offset_mv\n.endc\n")
         deck = deck.replace("mos_tt\n", "mos_tt_mismatch\n", 1).replace("\n.include", f"\n.option seed={seed}\n.include", 1)
+        assert "mos_tt_mismatch\n" in deck and f".option seed={seed}\n" in deck
         code, output, figures = spice.run(deck, tmp_path / f"seed{seed}")
         assert code == 0, output[-2000:]
         offsets.append(figures["offset_mv"])
