@@ -39,9 +39,71 @@ proc nipra::port_trial {cellname placement port} {
 """
 
 
-def starts(tmp_path, change=""):
-    """Draw a one-unit string, apply a Tcl change to it, and return (levels by port, output)."""
-    _, output = magic.draw(tmp_path, "stack_trial", f"{{{change}}}", STACK_PRELUDE)
+def stack_case(change=""):
+    return "stack_trial", f"{{{change}}}"
+
+
+def wire_case(steps):
+    return "wire_trial", "{" + " ".join("{" + " ".join(str(item) for item in step) + "}" for step in steps) + "}"
+
+
+def port_case(placement, port="A"):
+    return "port_trial", f"{{{placement}}} {port}"
+
+
+def metal_near_stack(offset):
+    """Tcl that paints metal3 beside port A at an offset from its label."""
+    return ("findlabel A; lassign [box values] x y; "
+            f"nipra::paint_um [expr {{$x + {offset}}}] [expr {{$y - 0.5}}] [expr {{$x + {offset} + 0.3}}] [expr {{$y + 0.5}}] m3")
+
+
+OFF_METAL = ("box values 0.8 0.8 0.8 0.8; paint poly; label OFF c poly; "
+             "select area label; port make 5; select clear")
+
+
+def wire_beside(side, gap):
+    """A wire of net a and one of net b a gap away on one side, on metal4."""
+    first = ("a", "m4", 0, 0, 1, 1)
+    second = {
+        "left": ("b", "m4", -1 - gap, 0, -gap, 1),
+        "right": ("b", "m4", 1 + gap, 0, 2 + gap, 1),
+        "below": ("b", "m4", 0, -1 - gap, 1, -gap),
+        "above": ("b", "m4", 0, 1 + gap, 1, 2 + gap),
+    }[side]
+    return [first, second]
+
+
+OVERLAP = [("a", "m4", 0, 0, 1, 1), ("a", "m4", 0.5, 0, 2, 1)]
+CROSSING = [("a", "m4", 0, 0, 1, 1), ("b", "m5", 0, 0, 1, 1)]
+GOOD_WIRE = ("a", "m4", 5, 5, 6, 6)
+
+# The case of each test, from its parameters
+CASES = {
+    "test_levels_follow_the_labels": lambda params: stack_case(),
+    "test_foreign_metal_near_a_stack": lambda params: stack_case(metal_near_stack(params["offset"])),
+    "test_port_off_metal_is_refused": lambda params: stack_case(OFF_METAL),
+    "test_wire_spacing_to_another_net": lambda params: wire_case(wire_beside(params["side"], params["gap"])),
+    "test_wire_of_the_same_net_may_overlap": lambda params: wire_case(OVERLAP),
+    "test_wire_on_another_layer_may_cross": lambda params: wire_case(CROSSING),
+    "test_garbled_wire_is_refused": lambda params: wire_case([GOOD_WIRE, params["step"]]),
+    "test_port_is_moved_by_the_placement": lambda params: port_case("10 20 1 1"),
+    "test_port_is_mirrored_by_the_placement": lambda params: port_case("10 20 -1 -1"),
+    "test_missing_port_is_refused": lambda params: port_case("0 0 1 1", "Q"),
+    "test_garbled_placement_is_refused": lambda params: port_case(params["placement"]),
+}
+
+
+@pytest.fixture(scope="module")
+def batch(request, tmp_path_factory):
+    """Draw the trials of every test here in one Magic run."""
+    return magic.draw_module(request, tmp_path_factory.mktemp("wiring"),
+                             lambda test, params: CASES[test](params) if test in CASES else None,
+                             STACK_PRELUDE + WIRE_PRELUDE + PORT_PRELUDE)
+
+
+def starts(batch, change=""):
+    """Look up a one-unit string with a Tcl change applied to it, and return (levels by port, output)."""
+    output = batch[stack_case(change)].output
     found = re.search(r"^starts: (.*)$", output, re.M)
     if not found:
         return None, output
@@ -49,17 +111,16 @@ def starts(tmp_path, change=""):
     return {name: int(level) for name, _, _, level in fields}, output
 
 
-def wires(tmp_path, steps):
-    """Paint wires given as (net, layer, x0, y0, x1, y1) and return (wires kept or None, output)."""
-    script = " ".join("{" + " ".join(str(item) for item in step) + "}" for step in steps)
-    _, output = magic.draw(tmp_path, "wire_trial", f"{{{script}}}", WIRE_PRELUDE)
+def wires(batch, steps):
+    """Look up wires painted as (net, layer, x0, y0, x1, y1) and return (wires kept or None, output)."""
+    output = batch[wire_case(steps)].output
     found = re.search(r"^wires: (\d+)$", output, re.M)
     return (int(found.group(1)) if found else None), output
 
 
-def placed(tmp_path, placement, port="A"):
-    """Place a one-unit string's port by a placement and return ((x, y) local, (x, y, level) placed, output)."""
-    _, output = magic.draw(tmp_path, "port_trial", f"{{{placement}}} {port}", PORT_PRELUDE)
+def placed(batch, placement, port="A"):
+    """Look up a one-unit string's port placed by a placement, and return ((x, y) local, (x, y, level) placed, output)."""
+    output = batch[port_case(placement, port)].output
     local = re.search(r"^local: ([-\d.]+) ([-\d.]+) (\d)$", output, re.M)
     found = re.search(r"^placed: ([-\d.]+) ([-\d.]+) (\d)$", output, re.M)
     if not (local and found):
@@ -70,18 +131,16 @@ def placed(tmp_path, placement, port="A"):
 
 # Via stacks
 
-def test_levels_follow_the_labels(tmp_path):
-    levels, output = starts(tmp_path)
+def test_levels_follow_the_labels(batch):
+    levels, output = starts(batch)
     assert levels == {"A": 2, "B": 2, "VC": 2, "VSS": 1}, output[-2000:]
 
 
 # Metal3 beside port A, whose stack passes metal3, closer than 0.35 um
 # (refused) and just beyond it (accepted)
 @pytest.mark.parametrize("offset, refused", [(0.30, True), (0.345, True), (0.36, False), (0.40, False)])
-def test_foreign_metal_near_a_stack(tmp_path, offset, refused):
-    change = ("findlabel A; lassign [box values] x y; "
-              f"nipra::paint_um [expr {{$x + {offset}}}] [expr {{$y - 0.5}}] [expr {{$x + {offset} + 0.3}}] [expr {{$y + 0.5}}] m3")
-    levels, output = starts(tmp_path, change)
+def test_foreign_metal_near_a_stack(batch, offset, refused):
+    levels, output = starts(batch, metal_near_stack(offset))
     if refused:
         assert levels is None, output[-2000:]
         assert "metal3 of trial lies within 0.35 um of the stack on port A" in output
@@ -89,10 +148,8 @@ def test_foreign_metal_near_a_stack(tmp_path, offset, refused):
         assert levels is not None and levels["A"] == 2, output[-2000:]
 
 
-def test_port_off_metal_is_refused(tmp_path):
-    change = ("box values 0.8 0.8 0.8 0.8; paint poly; label OFF c poly; "
-              "select area label; port make 5; select clear")
-    levels, output = starts(tmp_path, change)
+def test_port_off_metal_is_refused(batch):
+    levels, output = starts(batch, OFF_METAL)
     assert levels is None
     assert "port OFF of trial has no metal label of its own" in output
 
@@ -101,15 +158,8 @@ def test_port_off_metal_is_refused(tmp_path):
 
 @pytest.mark.parametrize("gap, refused", [(0.30, False), (0.295, True)])
 @pytest.mark.parametrize("side", ["left", "right", "below", "above"])
-def test_wire_spacing_to_another_net(tmp_path, gap, refused, side):
-    first = ("a", "m4", 0, 0, 1, 1)
-    second = {
-        "left": ("b", "m4", -1 - gap, 0, -gap, 1),
-        "right": ("b", "m4", 1 + gap, 0, 2 + gap, 1),
-        "below": ("b", "m4", 0, -1 - gap, 1, -gap),
-        "above": ("b", "m4", 0, 1 + gap, 1, 2 + gap),
-    }[side]
-    kept, output = wires(tmp_path, [first, second])
+def test_wire_spacing_to_another_net(batch, gap, refused, side):
+    kept, output = wires(batch, wire_beside(side, gap))
     if refused:
         assert kept is None, output[-2000:]
         assert "wire: m4 of b at" in output and "runs into a at" in output
@@ -117,13 +167,13 @@ def test_wire_spacing_to_another_net(tmp_path, gap, refused, side):
         assert kept == 2, output[-2000:]
 
 
-def test_wire_of_the_same_net_may_overlap(tmp_path):
-    kept, output = wires(tmp_path, [("a", "m4", 0, 0, 1, 1), ("a", "m4", 0.5, 0, 2, 1)])
+def test_wire_of_the_same_net_may_overlap(batch):
+    kept, output = wires(batch, OVERLAP)
     assert kept == 2, output[-2000:]
 
 
-def test_wire_on_another_layer_may_cross(tmp_path):
-    kept, output = wires(tmp_path, [("a", "m4", 0, 0, 1, 1), ("b", "m5", 0, 0, 1, 1)])
+def test_wire_on_another_layer_may_cross(batch):
+    kept, output = wires(batch, CROSSING)
     assert kept == 2, output[-2000:]
 
 
@@ -133,28 +183,28 @@ def test_wire_on_another_layer_may_cross(tmp_path):
     (("b", "m4", 1, 0, 1, 1), "wire: m4 of b at 1.0 0.0 1.0 1.0 is empty"),
     (("b", "m4", 0, 0, 1), "wrong # args"),
 ])
-def test_garbled_wire_is_refused(tmp_path, step, message):
-    kept, output = wires(tmp_path, [("a", "m4", 5, 5, 6, 6), step])
+def test_garbled_wire_is_refused(batch, step, message):
+    kept, output = wires(batch, [GOOD_WIRE, step])
     assert kept is None, output[-2000:]
     assert message in output
 
 
 # Port finder
 
-def test_port_is_moved_by_the_placement(tmp_path):
-    local, found, output = placed(tmp_path, "10 20 1 1")
+def test_port_is_moved_by_the_placement(batch):
+    local, found, output = placed(batch, "10 20 1 1")
     assert local is not None, output[-2000:]
     assert found == (pytest.approx(local[0] + 10), pytest.approx(local[1] + 20), 2)
 
 
-def test_port_is_mirrored_by_the_placement(tmp_path):
-    local, found, output = placed(tmp_path, "10 20 -1 -1")
+def test_port_is_mirrored_by_the_placement(batch):
+    local, found, output = placed(batch, "10 20 -1 -1")
     assert local is not None, output[-2000:]
     assert found == (pytest.approx(10 - local[0]), pytest.approx(20 - local[1]), 2)
 
 
-def test_missing_port_is_refused(tmp_path):
-    _, found, output = placed(tmp_path, "0 0 1 1", port="Q")
+def test_missing_port_is_refused(batch):
+    _, found, output = placed(batch, "0 0 1 1", port="Q")
     assert found is None
     assert "placed_port: no port Q (ports: A B VC VSS)" in output
 
@@ -165,7 +215,7 @@ def test_missing_port_is_refused(tmp_path):
     ("10 20 2 1", "placed_port: mirror signs '2 1' are not 1 or -1"),
     ("", "placed_port: placement '' is not dx dy sx sy"),
 ])
-def test_garbled_placement_is_refused(tmp_path, placement, message):
-    _, found, output = placed(tmp_path, placement)
+def test_garbled_placement_is_refused(batch, placement, message):
+    _, found, output = placed(batch, placement)
     assert found is None
     assert message in output

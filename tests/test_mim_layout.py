@@ -9,8 +9,17 @@ MEDIUM = "pattern {AAA fcf AAA} map {A {C1 25.8} f {C1 7.75} c {C2 25.8}} tracks
 SHORT = "pattern {AAA Fc. AAA} map {A {C1 25.8} F {C1 25.8 8.14} c {C2 25.8}} tracks {C2 C1 VSS}"
 
 
-def draw(tmp_path, arguments):
-    return magic.draw(tmp_path, "mim_array", arguments)
+@pytest.fixture(scope="module")
+def batch(request, tmp_path_factory):
+    """Draw the arrays of every test here in one Magic run."""
+    return magic.draw_module(request, tmp_path_factory.mktemp("arrays"),
+                             lambda test, params: ("mim_array", params["arguments"]))
+
+
+def draw(batch, arguments):
+    """Look up one generator case and return (files written, output, GDS path)."""
+    drawn = batch["mim_array", arguments]
+    return drawn.files, drawn.output, drawn.gds
 
 
 @pytest.mark.parametrize("arguments", [
@@ -21,10 +30,10 @@ def draw(tmp_path, arguments):
     "unit_w 6.3 unit_l 2.3 dummy 2.3 gap 2.4 pitch 4.0 pattern {A} map {A {CA 6.3}}",
     SHORT,
 ], ids=["small", "medium", "spare_slots", "largest", "smallest", "short_fraction"])
-def test_accepted_arguments(tmp_path, arguments):
-    written, output = draw(tmp_path, arguments)
-    assert "trial.gds" in written, output[-2000:]
-    assert (tmp_path / "trial.gds").stat().st_size > 0
+def test_accepted_arguments(batch, arguments):
+    written, output, gds = draw(batch, arguments)
+    assert gds.name in written, output[-2000:]
+    assert gds.stat().st_size > 0
     assert "generator error" not in output
 
 
@@ -62,8 +71,8 @@ def test_accepted_arguments(tmp_path, arguments):
         "short_plate", "narrow_unit",
         "empty_map", "short_entry", "short_length", "long_length", "length_not_numeric", "vss_name", "unused_capacitor", "narrow_dummy", "wide_dummy", "narrow_gap",
         "narrow_pitch", "tracks_incomplete", "bad_side", "track_off_cell", "missing_value"])
-def test_refused_arguments(tmp_path, arguments, message):
-    written, output = draw(tmp_path, arguments)
+def test_refused_arguments(batch, arguments, message):
+    written, output, _ = draw(batch, arguments)
     assert written == []
     assert "generator error: mim_array:" in output or "missing value" in output, output[-2000:]
     assert message in output, output[-2000:]

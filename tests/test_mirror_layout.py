@@ -7,16 +7,33 @@ import pytest
 import magic
 
 
-def draw(tmp_path, arguments):
-    """Run the generator once in Magic and return (GDS written, files written, output)."""
-    written, output = magic.draw(tmp_path, "cascode_mirror", arguments)
-    gds = tmp_path / "trial.gds"
-    return "trial.gds" in written and gds.stat().st_size > 0, written, output
+TRACK_TESTS = {"test_plain_rows_carry_their_own_tracks", "test_tracks_of_different_nets_are_apart",
+               "test_gate_track_faces_the_source", "test_cascoded_halves_never_side_by_side"}
+HALVES = "kind nmos w 1.5 l 10.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}"
 
 
-def units(tmp_path):
+def case(test, params):
+    """The procedure and arguments that a test draws."""
+    if test == "test_cascoded_halves_never_side_by_side":
+        return "track_trial", HALVES
+    return ("track_trial" if test in TRACK_TESTS else "cascode_mirror"), params["arguments"]
+
+
+@pytest.fixture(scope="module")
+def batch(request, tmp_path_factory):
+    """Draw the mirrors and track probes of every test here in one Magic run."""
+    return magic.draw_module(request, tmp_path_factory.mktemp("mirrors"), case, TRACK_PRELUDE)
+
+
+def draw(batch, arguments):
+    """Look up one generator case and return (GDS written, files written, output)."""
+    drawn = batch["cascode_mirror", arguments]
+    return drawn.written, drawn.files, drawn.output
+
+
+def units(batch, arguments):
     """Read the unit placements of the saved cell as {instance name: x} in Magic's internal units."""
-    text = (tmp_path / "trial.mag").read_text()
+    text = batch["cascode_mirror", arguments].mag.read_text()
     found = re.findall(r"^use \S+ +(\S+)\n(?:.*\n)*?transform 1 0 (-?\d+) 0 1 (-?\d+)$", text, re.MULTILINE)
     return {name: int(x) for name, x, _ in found}
 
@@ -27,15 +44,15 @@ def cascode_row(placed):
     return "".join(letter for _, letter in row)
 
 
-def ports(tmp_path):
+def ports(batch, arguments):
     """Read the port labels of the saved cell in port order as (name, layer)."""
-    text = (tmp_path / "trial.mag").read_text()
+    text = batch["cascode_mirror", arguments].mag.read_text()
     found = re.findall(r"^rlabel (\S+) .* (\S+)\nport (\d+) ", text, re.MULTILINE)
     return [(name, layer) for layer, name, _ in sorted(found, key=lambda item: int(item[2]))]
 
 
-def drawn_ok(tmp_path, arguments):
-    written, _, output = draw(tmp_path, arguments)
+def drawn_ok(batch, arguments):
+    written, _, output = draw(batch, arguments)
     assert written, output[-2000:]
     assert "generator error" not in output, output[-2000:]
 
@@ -48,8 +65,8 @@ def drawn_ok(tmp_path, arguments):
     "kind pmos w 3.0 l 20.0 wc 2.5 lc 1.0 pattern {RAAR ARRA}",
     "kind nmos w 3.0 l 20.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
 ], ids=["small", "medium", "large"])
-def test_size_cells(tmp_path, arguments):
-    drawn_ok(tmp_path, arguments)
+def test_size_cells(batch, arguments):
+    drawn_ok(batch, arguments)
 
 
 @pytest.mark.parametrize("arguments", [
@@ -62,8 +79,8 @@ def test_size_cells(tmp_path, arguments):
     "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRBA} ring 0.32 space 0.21",
     "kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABRBA} ring 1.0 space 3.0 gap 1.0",
 ], ids=["nmos_least", "pmos_least", "plain", "diode", "inner_dummy", "plain_ignores_lc", "ring_least", "ring_wide"])
-def test_accepted_sizes(tmp_path, arguments):
-    drawn_ok(tmp_path, arguments)
+def test_accepted_sizes(batch, arguments):
+    drawn_ok(batch, arguments)
 
 
 @pytest.mark.parametrize("arguments, expected", [
@@ -75,9 +92,9 @@ def test_accepted_sizes(tmp_path, arguments):
     ("kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {ABBA}", "G DA MA DB MB CG S VSS"),
     ("kind pmos w 1.0 l 16.0 wc 0 pattern {R}", "REF S NW"),
 ], ids=["cascoded", "cascoded_pmos", "plain", "plain_without_reference", "cascoded_without_reference", "diode"])
-def test_ports(tmp_path, arguments, expected):
-    drawn_ok(tmp_path, arguments)
-    found = ports(tmp_path)
+def test_ports(batch, arguments, expected):
+    drawn_ok(batch, arguments)
+    found = ports(batch, arguments)
     print(f"ports: {' '.join(name for name, _ in found)}")
     assert [name for name, _ in found] == expected.split()
     body = found[-1]
@@ -128,8 +145,8 @@ def test_ports(tmp_path, arguments, expected):
         "w_small", "l_small_pmos", "l_small_nmos", "wc_small", "wc_negative", "lc_small_nmos",
         "lc_small_pmos", "w_grid", "l_grid", "wc_grid", "lc_grid", "gap", "ring", "space", "kind",
         "option", "odd_three", "odd_two", "odd_two_with_dummy", "missing_value", "missing_last_value"])
-def test_refused(tmp_path, arguments, message):
-    written, files, output = draw(tmp_path, arguments)
+def test_refused(batch, arguments, message):
+    written, files, output = draw(batch, arguments)
     assert not written and not files, files
     assert "generator error: cascode_mirror" in output, output[-2000:]
     assert message in output, output[-2000:]
@@ -149,9 +166,9 @@ def test_refused(tmp_path, arguments, message):
     ("kind pmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {R}", "R"),
 ], ids=["large", "small", "medium", "inner_dummy", "odd_output", "odd_dummy", "unequal", "no_reference",
        "reference_alone"])
-def test_cascode_order(tmp_path, arguments, expected):
-    drawn_ok(tmp_path, arguments)
-    placed = units(tmp_path)
+def test_cascode_order(batch, arguments, expected):
+    drawn_ok(batch, arguments)
+    placed = units(batch, arguments)
     row = cascode_row(placed)
     print(f"cascode row: {row}")
     assert row == f"D{expected}D"
@@ -169,9 +186,9 @@ def test_cascode_order(tmp_path, arguments, expected):
     "kind nmos w 1.0 l 1.0 wc 1.0 lc 1.0 pattern {AAAB BAAA}",
     "kind nmos w 1.0 l 0.45 wc 1.0 lc 4.0 pattern {ABBA}",
 ], ids=["large", "small", "medium", "unequal", "cascode_row_wider"])
-def test_cascode_row_centred(tmp_path, arguments):
-    drawn_ok(tmp_path, arguments)
-    placed = units(tmp_path)
+def test_cascode_row_centred(batch, arguments):
+    drawn_ok(batch, arguments)
+    placed = units(batch, arguments)
     bottom = [x for name, x in placed.items() if "_cascode_" not in name]
     centre = (min(bottom) + max(bottom)) / 2
 
@@ -217,9 +234,9 @@ proc nipra::track_trial {cellname args} {
 """
 
 
-def tracks(tmp_path, arguments):
-    """Draw a mirror and return its metal2 tracks across the middle column, bottom to top, as (low, high, net)."""
-    _, output = magic.draw(tmp_path, "track_trial", arguments, TRACK_PRELUDE)
+def tracks(batch, arguments):
+    """Look up a drawn mirror's metal2 tracks across the middle column, bottom to top, as (low, high, net)."""
+    output = batch["track_trial", arguments].output
     found = [(float(low), float(high), net)
              for low, high, net in re.findall(r"^track: ([\d.]+) ([\d.]+) (\S+)$", output, re.M)]
     assert found, output[-2000:]
@@ -242,8 +259,8 @@ def tracks(tmp_path, arguments):
     ("kind pmos w 1.0 l 16.0 wc 0 pattern {R}", "REF S"),
     ("kind nmos w 1.0 l 1.0 wc 0 pattern {AB BA}", "G DA DB S G DA DB S"),
 ], ids=["follower_sink", "bias", "diode", "two_outputs"])
-def test_plain_rows_carry_their_own_tracks(tmp_path, arguments, expected):
-    found = tracks(tmp_path, arguments)
+def test_plain_rows_carry_their_own_tracks(batch, arguments, expected):
+    found = tracks(batch, arguments)
     assert [net for _, _, net in found] == expected.split()
 
 
@@ -253,8 +270,8 @@ def test_plain_rows_carry_their_own_tracks(tmp_path, arguments, expected):
     "kind nmos w 1.0 l 1.0 wc 0 pattern {AB BA}",
     "kind nmos w 1.5 l 10.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}",
 ], ids=["follower_sink", "bias", "two_outputs", "sinks"])
-def test_tracks_of_different_nets_are_apart(tmp_path, arguments):
-    found = tracks(tmp_path, arguments)
+def test_tracks_of_different_nets_are_apart(batch, arguments):
+    found = tracks(batch, arguments)
     for (_, high, net), (low, _, other) in zip(found, found[1:]):
         if net != other:
             assert low - high >= 1.0 - 0.05, (net, other, high, low)
@@ -264,15 +281,14 @@ def test_tracks_of_different_nets_are_apart(tmp_path, arguments):
     "kind nmos w 1.5 l 10.0 wc 0 pattern {FFFFF FFEFF}",
     "kind nmos w 1.0 l 1.0 wc 0 pattern {AB BA AB}",
 ], ids=["follower_sink", "three_rows"])
-def test_gate_track_faces_the_source(tmp_path, arguments):
-    found = [net for _, _, net in tracks(tmp_path, arguments)]
+def test_gate_track_faces_the_source(batch, arguments):
+    found = [net for _, _, net in tracks(batch, arguments)]
     below = [found[index - 1] for index, net in enumerate(found) if net == "G" and index > 0]
     assert below and set(below) == {"S"}, found
 
 
-def test_cascoded_halves_never_side_by_side(tmp_path):
-    arguments = "kind nmos w 1.5 l 10.0 wc 1.0 lc 1.0 pattern {ABABABA BABRBAB ABABABA}"
-    found = [net for _, _, net in tracks(tmp_path, arguments)]
+def test_cascoded_halves_never_side_by_side(batch):
+    found = [net for _, _, net in tracks(batch, HALVES)]
     bottom = found[:found.index("DA")]
     assert bottom[:13] == "REF MB S MA REF MA MR S MB REF MB S MA".split(), found
     for net, other in zip(bottom, bottom[1:]):
@@ -284,9 +300,9 @@ def test_cascoded_halves_never_side_by_side(tmp_path):
     "kind pmos w 1.0 l 20.0 wc 0 pattern {TTTTTT TNRXCT TTTTTT}",
     "kind nmos w 1.0 l 1.0 wc 0 pattern {ABAB BRXA ABAB BABA}",
 ], ids=["sinks", "bias", "four_rows"])
-def test_rows_keep_one_pitch(tmp_path, arguments):
-    drawn_ok(tmp_path, arguments)
-    text = (tmp_path / "trial.mag").read_text()
+def test_rows_keep_one_pitch(batch, arguments):
+    drawn_ok(batch, arguments)
+    text = batch["cascode_mirror", arguments].mag.read_text()
     found = re.findall(r"^use \S+ +(\S+)\n(?:.*\n)*?transform 1 0 -?\d+ 0 1 (-?\d+)$", text, re.MULTILINE)
     rows = sorted({int(y) for name, y in found if "_cascode_" not in name})
     steps = {upper - lower for lower, upper in zip(rows, rows[1:])}

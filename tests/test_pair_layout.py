@@ -5,11 +5,17 @@ import pytest
 import magic
 
 
-def draw(tmp_path, arguments):
-    """Run the generator once in Magic and return (GDS written, files written, output)."""
-    written, output = magic.draw(tmp_path, "diff_pair", arguments)
-    gds = tmp_path / "trial.gds"
-    return "trial.gds" in written and gds.stat().st_size > 0, written, output
+@pytest.fixture(scope="module")
+def batch(request, tmp_path_factory):
+    """Draw the pairs of every test here in one Magic run."""
+    return magic.draw_module(request, tmp_path_factory.mktemp("pairs"),
+                             lambda test, params: ("diff_pair", params["arguments"]))
+
+
+def draw(batch, arguments):
+    """Look up one generator case and return (GDS written, files written, output)."""
+    drawn = batch["diff_pair", arguments]
+    return drawn.written, drawn.files, drawn.output
 
 
 @pytest.mark.parametrize("arguments", [
@@ -22,8 +28,8 @@ def draw(tmp_path, arguments):
     "kind nmos w 1.55 l 0.45 pattern BA",
     "w 10.0 l 6.0 pattern ABBA",
 ], ids=["small", "medium", "large", "aabb", "nmos", "pmos_least", "nmos_least", "wide_dummy"])
-def test_accepted_sizes(tmp_path, arguments):
-    written, _, output = draw(tmp_path, arguments)
+def test_accepted_sizes(batch, arguments):
+    written, _, output = draw(batch, arguments)
     assert written, output[-2000:]
     assert "generator error" not in output
 
@@ -54,8 +60,8 @@ def test_accepted_sizes(tmp_path, arguments):
 ], ids=["short_row", "long_row", "letter", "lower_case", "counts", "counts_two_rows", "empty", "empty_row",
         "w_text", "l_text", "w_small", "l_small_pmos", "l_small_nmos", "w_tracks", "w_grid", "gap",
         "kind", "option", "missing_value"])
-def test_refused(tmp_path, arguments, message):
-    written, files, output = draw(tmp_path, arguments)
+def test_refused(batch, arguments, message):
+    written, files, output = draw(batch, arguments)
     assert not written and not files, files
     assert "generator error: diff_pair" in output or "missing value" in output, output[-2000:]
     assert message in output, output[-2000:]

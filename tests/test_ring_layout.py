@@ -14,11 +14,17 @@ proc nipra::ring_trial {cellname ring args} {
 """
 
 
-def draw(tmp_path, ring, arguments):
-    """Draw one ring in a cell of its own and return (GDS written, output)."""
-    written, output = magic.draw(tmp_path, "ring_trial", f"{ring} {arguments}", prelude=WRAPPER)
-    gds = tmp_path / "trial.gds"
-    return "trial.gds" in written and gds.stat().st_size > 0, output
+@pytest.fixture(scope="module")
+def batch(request, tmp_path_factory):
+    """Draw the rings of every test here in one Magic run."""
+    return magic.draw_module(request, tmp_path_factory.mktemp("rings"),
+                             lambda test, params: ("ring_trial", f"{params['ring']} {params['arguments']}"), WRAPPER)
+
+
+def draw(batch, ring, arguments):
+    """Look up one ring, drawn in a cell of its own, and return (GDS written, output)."""
+    drawn = batch["ring_trial", f"{ring} {arguments}"]
+    return drawn.written, drawn.output
 
 
 def ring_box(output):
@@ -36,8 +42,8 @@ def ring_box(output):
     ("nwell_ring", "0 0 2 2 width 0.30 space 0.21 well 0.62", [-0.51, -0.51, 2.51, 2.51]),
     ("nwell_ring", "-3 -3 3 3 width 1.0 well 2.0", [-5.0, -5.0, 5.0, 5.0]),
 ])
-def test_accepted_boxes(tmp_path, ring, arguments, outer):
-    written, output = draw(tmp_path, ring, arguments)
+def test_accepted_boxes(batch, ring, arguments, outer):
+    written, output = draw(batch, ring, arguments)
     assert written, output[-2000:]
     assert "generator error" not in output
     box = ring_box(output)
@@ -59,8 +65,8 @@ REFUSED_BOTH = [
 
 @pytest.mark.parametrize("ring", ["substrate_ring", "nwell_ring"])
 @pytest.mark.parametrize("arguments, message", REFUSED_BOTH)
-def test_refused_boxes(tmp_path, ring, arguments, message):
-    written, output = draw(tmp_path, ring, arguments)
+def test_refused_boxes(batch, ring, arguments, message):
+    written, output = draw(batch, ring, arguments)
     assert not written
     assert "generator error" in output and f"{ring}: " in output and message in output, output[-2000:]
 
@@ -70,8 +76,8 @@ def test_refused_boxes(tmp_path, ring, arguments, message):
     ("nwell_ring", "0 0 2 2 well deep", "well must be a number of at least 0.62"),
     ("substrate_ring", "0 0 2 2 oxide medium", "oxide must be thick or thin"),
 ])
-def test_refused_options(tmp_path, ring, arguments, message):
-    written, output = draw(tmp_path, ring, arguments)
+def test_refused_options(batch, ring, arguments, message):
+    written, output = draw(batch, ring, arguments)
     assert not written
     assert "generator error" in output and message in output, output[-2000:]
 
@@ -81,7 +87,7 @@ def test_refused_options(tmp_path, ring, arguments, message):
     ("nwell_ring", "0 0 2 2 oxide thin"),
     ("substrate_ring", "0 0 2 2 width"),
 ])
-def test_unknown_option_refused(tmp_path, ring, arguments):
-    written, output = draw(tmp_path, ring, arguments)
+def test_unknown_option_refused(batch, ring, arguments):
+    written, output = draw(batch, ring, arguments)
     assert not written and "generator error" in output, output[-2000:]
     assert "unknown option" in output or "pairs" in output, output[-2000:]
