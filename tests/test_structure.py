@@ -1,10 +1,13 @@
 # Layout structure check
 
 import os
+import re
+import struct
 import subprocess
 
 import pytest
 
+import guard
 from magic import MAGICRC
 from spice import ROOT
 
@@ -18,11 +21,11 @@ def drawn(tmp_path_factory):
     """Draw every test layout once and return the folder of their GDS files."""
     folder = tmp_path_factory.mktemp("structure")
     gds = folder / "gds"
+    script = ROOT / "tests/cases/structure_cells.tcl"
     print("drawing the structure test layouts", flush=True)
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "tests/cases/structure_cells.tcl")],
-        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
-        env=dict(os.environ, PDK="ihp-sg13g2", NIPRA_GDS=str(gds)))
+    result = guard.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], f"Magic on {script}",
+                       cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                       env=dict(os.environ, PDK="ihp-sg13g2", NIPRA_GDS=str(gds)))
     for cell in CELLS:
         assert (gds / f"{cell}.gds").stat().st_size > 0, (result.stdout + result.stderr)[-2000:]
     return gds
@@ -33,14 +36,129 @@ def check(tmp_path, layouts, table):
     table_path = tmp_path / "table.txt"
     if table is not None:
         table_path.write_text(table)
+    script = ROOT / "check/structure.tcl"
     print(f"checking {' '.join(os.path.basename(str(path)) for path in layouts)}", flush=True)
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "check/structure.tcl")],
-        cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+    result = guard.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)], f"Magic on {script} in {tmp_path}",
+        cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
         env=dict(os.environ, PDK="ihp-sg13g2", NIPRA_MAGICRC=str(MAGICRC), NIPRA_TABLE=str(table_path),
                  NIPRA_LAYOUTS=" ".join(str(path) for path in layouts), NIPRA_CHECK_DIR=str(tmp_path / "check")))
     lines = [line for line in result.stdout.splitlines() if line.startswith("structure:")]
     return result.returncode, lines
+
+
+# Shared runs
+
+def shared(plan):
+    """Mark a test whose layouts are checked in a run shared with other tests.
+
+    plan(drawn, **parameters) gives the test's (layouts, table, exit status). Every test
+    that expects the same status joins one run, with each of its cells renamed to a cell
+    of its own, and reads back only its own lines. The summary line is the run's own, so
+    a test that reads the summary or the table's errors keeps a run of its own."""
+    def mark(test):
+        test.plan = plan
+        return test
+    return mark
+
+
+def renamed(source, old, new, target):
+    """Copy a GDS file with the structure old renamed to new. A file without old is copied as it is."""
+    data = source.read_bytes()
+    out = bytearray()
+    at = 0
+    while at + 4 <= len(data):
+        length, kind = struct.unpack(">HB", data[at:at + 3])
+        if length < 4:
+            break
+        record = data[at:at + length]
+        # Rename the structure and any reference to it (STRNAME and SNAME)
+        if kind in (0x06, 0x12) and record[4:].rstrip(b"\0").decode("ascii", "replace") == old:
+            name = new.encode("ascii")
+            name += b"\0" * (len(name) % 2)
+            record = struct.pack(">HBB", 4 + len(name), kind, record[3]) + name
+        out += record
+        at += length
+    out += data[at:]
+    target.write_bytes(bytes(out))
+
+
+class Checked:
+    """One test's share of a shared run: the run's status, the test's own lines and its check folders."""
+
+    def __init__(self, status, lines, names, folder, summary, expected):
+        self.status = status
+        self.lines = lines
+        self.names = names
+        self.folder = folder
+        self.summary = summary
+        self.expected = expected
+
+    def __iter__(self):
+        return iter((self.status, self.lines))
+
+    def flat_ext(self, cell):
+        name = self.names[cell]
+        return self.folder / name / f"{name}_flat.ext"
+
+
+@pytest.fixture(scope="module")
+def runs(request, drawn, tmp_path_factory):
+    """Check the layouts of every planned test in one run for each exit status, and return {test id: Checked}."""
+    planned = {}
+    for item in request.session.items:
+        plan = getattr(getattr(item, "function", None), "plan", None)
+        if item.module is request.module and plan:
+            callspec = getattr(item, "callspec", None)
+            planned[item.nodeid] = plan(drawn, **(callspec.params if callspec else {}))
+
+    results = {}
+    for status in sorted({status for _, _, status in planned.values()}):
+        folder = tmp_path_factory.mktemp(f"shared_{status}")
+        layouts = []
+        rows = []
+        names = {}
+        for number, (test, (paths, table, expected)) in enumerate(planned.items()):
+            if expected != status:
+                continue
+
+            # Give each cell of the test a name of its own in the run
+            cells = [path.stem for path in paths] + [line.split()[0] for line in table.splitlines() if line.split()]
+            names[test] = {cell: f"shared{number}_{cell}" for cell in cells}
+            for path in paths:
+                target = folder / f"{names[test][path.stem]}.gds"
+                if path.is_file():
+                    renamed(path, path.stem, target.stem, target)
+                layouts.append(target)
+            for line in table.splitlines():
+                words = line.split()
+                if words:
+                    rows.append(" ".join([names[test][words[0]]] + words[1:]))
+
+        print(f"checking the cells of {len(names)} tests in one run, which must end with status {status}", flush=True)
+        code, lines = check(folder, layouts, "\n".join(rows) + "\n")
+        count = len({name for test in names.values() for name in test.values()})
+        failed = count if status else 0
+        summary = f"structure: {count} cells, {failed} failed, "
+        for test, own in names.items():
+            found = []
+            for line in lines:
+                for cell, name in own.items():
+                    if line.startswith(f"structure: {name} "):
+                        found.append(re.sub(rf"\b{name}\b", cell, line))
+            results[test] = Checked(code, found, own, folder / "check", lines[-1:], summary)
+    return results
+
+
+@pytest.fixture
+def checked(request, runs):
+    """The test's own share of its shared run."""
+    assert request.node.nodeid in runs, f"{request.node.nodeid} has no plan for a shared run"
+    found = runs[request.node.nodeid]
+
+    # Check that the run counted every cell, each failed or passed as its run must
+    assert found.summary and found.summary[0].startswith(found.expected), (found.expected, found.summary)
+    return found
 
 
 def line_of(lines, cell):
@@ -74,14 +192,16 @@ def test_ring_open_by_one_grid_step_fails(drawn, tmp_path, cell, message):
     ("pmos_in_substrate", "sg13_hv_pmos at (5.000, 5.000) um not enclosed by an n-well ring"),
     ("nmos_in_nwell", "sg13_hv_nmos at (5.000, 5.000) um not enclosed by a substrate ring"),
 ])
-def test_ring_of_the_wrong_kind_fails(drawn, tmp_path, cell, message):
-    status, lines = check(tmp_path, [drawn / f"{cell}.gds"], f"{cell} mos\n")
+@shared(lambda drawn, cell, **_: ([drawn / f"{cell}.gds"], f"{cell} mos\n", 1))
+def test_ring_of_the_wrong_kind_fails(checked, cell, message):
+    status, lines = checked
     assert status == 1, lines
     assert message in line_of(lines, cell)
 
 
-def test_device_outside_the_ring_fails(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "one_outside.gds"], "one_outside mos\n")
+@shared(lambda drawn: ([drawn / "one_outside.gds"], "one_outside mos\n", 1))
+def test_device_outside_the_ring_fails(checked):
+    status, lines = checked
     assert status == 1, lines
     assert ("1 of 2 devices outside their rings, first sg13_hv_nmos at (12.000, 5.000) um"
             " not enclosed by a substrate ring") in line_of(lines, "one_outside")
@@ -89,20 +209,23 @@ def test_device_outside_the_ring_fails(drawn, tmp_path):
 
 # Devices expected or not
 
-def test_no_devices_where_expected_fails(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "no_devices.gds"], "no_devices mos\n")
+@shared(lambda drawn: ([drawn / "no_devices.gds"], "no_devices mos\n", 1))
+def test_no_devices_where_expected_fails(checked):
+    status, lines = checked
     assert status == 1, lines
     assert "no MOS device found where devices are expected" in line_of(lines, "no_devices")
 
 
-def test_no_devices_where_none_expected_passes(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "no_devices.gds"], "no_devices none\n")
+@shared(lambda drawn: ([drawn / "no_devices.gds"], "no_devices none\n", 0))
+def test_no_devices_where_none_expected_passes(checked):
+    status, lines = checked
     assert status == 0, lines
     assert line_of(lines, "no_devices") == "structure: no_devices ok, no MOS devices"
 
 
-def test_devices_where_none_expected_fail(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "closed_nmos.gds"], "closed_nmos none\n")
+@shared(lambda drawn: ([drawn / "closed_nmos.gds"], "closed_nmos none\n", 1))
+def test_devices_where_none_expected_fail(checked):
+    status, lines = checked
     assert status == 1, lines
     assert "1 MOS devices found where none are expected" in line_of(lines, "closed_nmos")
 
@@ -124,8 +247,9 @@ def test_centroid_offset_against_tolerance(drawn, tmp_path, tolerance, passes):
     assert lines[-1].endswith("worst pair offset 3.000 um in pair_apart (GA/GB)")
 
 
-def test_common_centroid_pair_has_no_offset(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "pair_abba.gds"], "pair_abba mos GA/GB 0\n")
+@shared(lambda drawn: ([drawn / "pair_abba.gds"], "pair_abba mos GA/GB 0\n", 0))
+def test_common_centroid_pair_has_no_offset(checked):
+    status, lines = checked
     assert status == 0, lines
     assert "GA/GB centroids 0.000 um apart" in line_of(lines, "pair_abba")
 
@@ -151,8 +275,9 @@ def test_worst_pair_over_cells_is_reported(drawn, tmp_path, order):
     ("GX/GB", "GX/GB net GX not found"),
     ("GA/GA", "GA/GA GA and GA are one net"),
 ])
-def test_pair_net_not_found_fails(drawn, tmp_path, pair, message):
-    status, lines = check(tmp_path, [drawn / "pair_apart.gds"], f"pair_apart mos {pair} 5\n")
+@shared(lambda drawn, pair, **_: ([drawn / "pair_apart.gds"], f"pair_apart mos {pair} 5\n", 1))
+def test_pair_net_not_found_fails(checked, pair, message):
+    status, lines = checked
     assert status == 1, lines
     assert f"pair_apart FAIL, {message}" in line_of(lines, "pair_apart")
 
@@ -181,8 +306,10 @@ def test_mirror_in_aabb_fails(drawn, tmp_path):
     ("mirror_aabb", "5.000", "5.000", True),
     ("mirror_aabb", "5.000", "4.995", False),
 ])
-def test_source_drain_offset_against_tolerance(drawn, tmp_path, cell, distance, tolerance, passes):
-    status, lines = check(tmp_path, [drawn / f"{cell}.gds"], f"{cell} mos d:DA/DB {tolerance}\n")
+@shared(lambda drawn, cell, tolerance, passes, **_: ([drawn / f"{cell}.gds"], f"{cell} mos d:DA/DB {tolerance}\n",
+                                                      0 if passes else 1))
+def test_source_drain_offset_against_tolerance(checked, cell, distance, tolerance, passes):
+    status, lines = checked
     line = line_of(lines, cell)
     if passes:
         assert status == 0, lines
@@ -216,42 +343,47 @@ def test_worst_of_gate_and_source_drain_pairs_is_reported(drawn, tmp_path, cell,
     ("d:DA/DA", "d:DA/DA DA and DA are one net"),
     ("DA/DB", "DA/DB no device gated by DA"),
 ])
-def test_source_drain_net_not_found_fails(drawn, tmp_path, pair, message):
-    status, lines = check(tmp_path, [drawn / "mirror_abba.gds"], f"mirror_abba mos {pair} 5\n")
+@shared(lambda drawn, pair, **_: ([drawn / "mirror_abba.gds"], f"mirror_abba mos {pair} 5\n", 1))
+def test_source_drain_net_not_found_fails(checked, pair, message):
+    status, lines = checked
     assert status == 1, lines
     assert f"mirror_abba FAIL, {message}" in line_of(lines, "mirror_abba")
 
 
 # Hierarchical layouts
 
-def test_pair_in_a_subcell_is_found_by_top_labels(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "hier_abba.gds"], "hier_abba mos IN/OUT 0 d:fold_in/fold_fb 0\n")
+@shared(lambda drawn: ([drawn / "hier_abba.gds"], "hier_abba mos IN/OUT 0 d:fold_in/fold_fb 0\n", 0))
+def test_pair_in_a_subcell_is_found_by_top_labels(checked):
+    status, lines = checked
     assert status == 0, lines
     assert line_of(lines, "hier_abba") == (
         "structure: hier_abba ok, 4 devices in rings, IN/OUT centroids 0.000 um apart (tolerance 0.000 um),"
         " d:fold_in/fold_fb centroids 0.000 um apart (tolerance 0.000 um)")
-    extracted = (tmp_path / "check/hier_abba/hier_abba_flat.ext").read_text().splitlines()
+    extracted = checked.flat_ext("hier_abba").read_text().splitlines()
     for name in ["IN", "OUT", "fold_in", "fold_fb"]:
         assert any(line.startswith(f'node "{name}" ') for line in extracted), name
 
 
-def test_pair_in_a_subcell_over_the_tolerance_fails(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "hier_aabb.gds"], "hier_aabb mos d:fold_in/fold_fb 0.050 IN/OUT 0.050\n")
+@shared(lambda drawn: ([drawn / "hier_aabb.gds"], "hier_aabb mos d:fold_in/fold_fb 0.050 IN/OUT 0.050\n", 1))
+def test_pair_in_a_subcell_over_the_tolerance_fails(checked):
+    status, lines = checked
     assert status == 1, lines
     assert line_of(lines, "hier_aabb") == (
         "structure: hier_aabb FAIL, d:fold_in/fold_fb centroids 5.000 um apart, over the tolerance of 0.050 um,"
         " IN/OUT centroids 5.000 um apart, over the tolerance of 0.050 um, 4 devices in rings")
 
 
-def test_subcell_label_is_not_a_top_net(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "hier_abba.gds"], "hier_abba mos d:DA/DB 5\n")
+@shared(lambda drawn: ([drawn / "hier_abba.gds"], "hier_abba mos d:DA/DB 5\n", 1))
+def test_subcell_label_is_not_a_top_net(checked):
+    status, lines = checked
     assert status == 1, lines
     assert "hier_abba FAIL, d:DA/DB net DA not found" in line_of(lines, "hier_abba")
 
 
 @pytest.mark.parametrize("pair", ["d:fold_in/fold_fb", "d:fold_fb/fold_in"])
-def test_top_label_on_two_unconnected_pieces_fails(drawn, tmp_path, pair):
-    status, lines = check(tmp_path, [drawn / "hier_split.gds"], f"hier_split mos {pair} 5\n")
+@shared(lambda drawn, pair: ([drawn / "hier_split.gds"], f"hier_split mos {pair} 5\n", 1))
+def test_top_label_on_two_unconnected_pieces_fails(checked, pair):
+    status, lines = checked
     assert status == 1, lines
     assert f"{pair} net fold_in is split, fold_in is on 2 unconnected nodes" in line_of(lines, "hier_split")
 
@@ -265,8 +397,9 @@ def test_opposite_offsets_of_two_parts_on_one_net_fail(drawn, tmp_path):
 
 # Layout files
 
-def test_missing_layout_fails(drawn, tmp_path):
-    status, lines = check(tmp_path, [tmp_path / "closed_nmos.gds"], "closed_nmos mos\n")
+@shared(lambda drawn: ([drawn / "absent/closed_nmos.gds"], "closed_nmos mos\n", 1))
+def test_missing_layout_fails(checked):
+    status, lines = checked
     assert status == 1, lines
     assert "missing or empty" in line_of(lines, "closed_nmos")
 
@@ -297,14 +430,16 @@ def test_layout_of_another_cell_fails(drawn, tmp_path):
 
 # Table
 
-def test_layout_missing_from_table_fails(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "closed_nmos.gds", drawn / "closed_pmos.gds"], "closed_nmos mos\n")
+@shared(lambda drawn: ([drawn / "closed_pmos.gds"], "", 1))
+def test_layout_missing_from_table_fails(checked):
+    status, lines = checked
     assert status == 1, lines
     assert line_of(lines, "closed_pmos") == "structure: closed_pmos FAIL, built but not in the table"
 
 
-def test_table_row_not_built_fails(drawn, tmp_path):
-    status, lines = check(tmp_path, [drawn / "closed_nmos.gds"], "closed_nmos mos\nclosed_pmos mos\n")
+@shared(lambda drawn: ([], "closed_pmos mos\n", 1))
+def test_table_row_not_built_fails(checked):
+    status, lines = checked
     assert status == 1, lines
     assert line_of(lines, "closed_pmos") == "structure: closed_pmos FAIL, listed in the table but not built"
 
