@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,9 @@ from pathlib import Path
 CURRENT = 100e-6
 TIES = ("VSS", "NW")
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# Catch a hung ngspice only. The deck is one operating point.
+HANG_GUARD = 1800
 
 
 def fail(message):
@@ -78,14 +80,19 @@ def measure(netlist_path, header_path, cell, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # Hold ngspice to one thread, which OMP_NUM_THREADS alone does not
+    spiceinit = (pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     deck = folder / f"{cell}_body.spice"
     deck.write_text(probe_deck(text, cell, ports, body, Path(header_path).resolve()))
     print(f"ring_tb: {cell} body node {body}, port {tie}, deck {deck}", flush=True)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=HANG_GUARD)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice hung on {deck} and was stopped after {HANG_GUARD} s") from None
     output = result.stdout + result.stderr
     (folder / f"{cell}_body.log").write_text(output)
     values = re.findall(r"^body_ohm\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
@@ -110,7 +117,7 @@ def main():
 
     try:
         value = measure(arguments.netlist, arguments.header, arguments.cell, arguments.dir)
-    except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
+    except (ValueError, RuntimeError, OSError) as error:
         fail(str(error))
     print(f"body_ohm = {value:.6g}")
 
