@@ -258,7 +258,8 @@ if {[dict get $tracks cas_n] > $pads - $pitch} {
 }
 
 # Set the tracks over the loads: mirror at the reference, the VDD trunk
-# above the low ports. OUT runs below the loads at the pair's GB pad.
+# above the low ports. OUT and FB share a track below the loads at the
+# pair's GB pad.
 set loads_low [lindex [extent buffer_loads] 1]
 dict set tracks mirror [lindex [spot buffer_loads REF] 1]
 # Keep OUT above the follower's and the compensation device's ports that it
@@ -297,8 +298,14 @@ tag high_z {*}[spine high_z $high_z_x 0.30 [list [pin high_z buffer_sinks DB] [p
 # loads
 tag mirror {*}[trunk mirror [dict get $tracks mirror] 0.30 \
     [list [pin mirror buffer_sinks DA] [pin mirror buffer_loads REF]]] m4
-set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_pair GB] \
-    [pin OUT buffer_follower B] [pin OUT buffer_follower_sink DF]]]
+set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_follower B] \
+    [pin OUT buffer_follower_sink DF]]]
+
+# Run the feedback gate on its own piece of the OUT track, ended 1 um short
+# of OUT. The section closes the gap, and the buffer's testbench breaks the
+# loop there.
+set fb_end [expr {[lindex [spot buffer_follower B] 0] - 0.15 - 1.0 - 0.15}]
+set fb_point [trunk FB [dict get $tracks OUT] 0.30 [list [pin FB buffer_pair GB] [list $fb_end [dict get $tracks OUT]]]]
 
 # Join the n cascode bias and its lower node
 tag cas_n {*}[trunk cas_n [dict get $tracks cas_n] 0.30 [list [pin cas_n buffer_sinks CG] \
@@ -358,8 +365,8 @@ nipra::via_um via4 $x $y
 # Label the ports
 set in_point [pin IN buffer_pair GA]
 set index 0
-foreach {name point layer} [list IN $in_point m4 OUT $out_point m4 IBIAS [list $x [expr {$ibias_top - 0.15}]] m5 \
-        VDD $vdd_point m4 VSS $vss_point m4] {
+foreach {name point layer} [list IN $in_point m4 OUT $out_point m4 FB $fb_point m4 \
+        IBIAS [list $x [expr {$ibias_top - 0.15}]] m5 VDD $vdd_point m4 VSS $vss_point m4] {
     nipra::port_um $name [incr index] {*}$point $layer
 }
 

@@ -91,13 +91,50 @@ def differences(schematic, first_cut):
     return found
 
 
+def feedback_tied(circuit):
+    """The circuit with FB taken off its ports and joined to OUT, as the section ties them."""
+    ports, devices = circuit
+    tied = {name: tuple("out" if word == "fb" else word for word in device) for name, device in devices.items()}
+    return [port for port in ports if port != "fb"], tied
+
+
+def feedback_faults(circuit):
+    """What keeps FB from being the feedback gate alone, as readable lines."""
+    ports, devices = circuit
+    found = []
+    if ports != ["in", "out", "fb", "ibias", "vdd", "vss"]:
+        found.append(f"ports {ports}")
+    on_fb = sorted(f"{name} pin {index}" for name, device in devices.items()
+                   for index, net in enumerate(device[:4]) if net == "fb")
+    if on_fb != ["pair_fb pin 1"]:
+        found.append(f"FB reaches {on_fb or 'nothing'}, not the feedback pair's gate alone")
+    return found
+
+
 def test_schematic_holds_the_first_cut():
-    """Every device of the first cut with the same terminal nets, model, w, l, ng and m."""
+    """Every device of the first cut with the same terminal nets, model, w, l, ng and m, once FB is tied to OUT."""
     schematic = subcircuit(NETLIST.read_text())
     first_cut = subcircuit(FIRST_CUT.read_text(), "x")
     print(f"schematic {len(schematic[1])} devices, first cut {len(first_cut[1])} devices")
     assert len(first_cut[1]) == 23
-    assert differences(schematic, first_cut) == []
+    assert feedback_faults(schematic) == []
+    assert differences(feedback_tied(schematic), first_cut) == []
+
+
+@pytest.mark.parametrize("change", ["gate", "extra", "port"])
+def test_feedback_port_misplaced(change):
+    """The feedback gate left on OUT, FB on a second device, or FB off the ports: the first cut alone would not tell."""
+    edits = {
+        "gate": (r"(XMpair_fb \S+) FB ", r"\1 OUT "),
+        "extra": (r"(XMcomp \S+ \S+ \S+) VSS ", r"\1 FB "),
+        "port": (r"(?m)^(\.subckt buffer IN OUT) FB (IBIAS VDD VSS)", r"\1 \2"),
+    }
+    pattern, replacement = edits[change]
+    changed, count = re.subn(pattern, replacement, NETLIST.read_text())
+    assert count == 1
+    found = feedback_faults(subcircuit(changed))
+    print(found)
+    assert found
 
 
 @pytest.mark.parametrize("change", ["w", "l", "ng", "net", "missing", "extra", "port"])
@@ -110,12 +147,12 @@ def test_changed_schematic_differs(change):
         "net": (r"XMcasn_fb high_z", "XMcasn_fb mirror"),
         "missing": (r"(?m)^XMcomp .*\n", ""),
         "extra": (r"(?m)^(XMcomp .*)$", r"\1\nXMspare VSS high_z VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1"),
-        "port": (r"(?m)^(\.subckt buffer IN OUT) IBIAS VDD VSS", r"\1 VDD IBIAS VSS"),
+        "port": (r"(?m)^(\.subckt buffer IN OUT FB) IBIAS VDD VSS", r"\1 VDD IBIAS VSS"),
     }
     pattern, replacement = edits[change]
     changed, count = re.subn(pattern, replacement, text)
     assert count == 1
-    found = differences(subcircuit(changed), subcircuit(FIRST_CUT.read_text(), "x"))
+    found = differences(feedback_tied(subcircuit(changed)), subcircuit(FIRST_CUT.read_text(), "x"))
     print(found)
     assert found
 
@@ -174,49 +211,118 @@ def run_ideal_op(tmp_path, **values):
 
 
 def stimulus(bench):
-    """The bench's instance, sources and load lines, without the output probe."""
+    """The bench's instance, sources, load and loop-probe voltage lines, without the injected currents."""
     lines = spice.bench(bench).split("\n")
     start = next(index for index, line in enumerate(lines) if line.startswith("Xbuf "))
     stop = next(index for index, line in enumerate(lines) if line.startswith(".lib"))
-    return sorted(line for line in lines[start:stop] if line.strip() and not line.startswith("Iprobe"))
+    return sorted(line for line in lines[start:stop] if line.strip() and not line.startswith(("Iprobe", "Itian")))
 
 
 def test_operating_point_bench_drives_the_buffer_alike():
     """The mismatch samples run the operating-point bench, so it must hold the buffer as the main bench does."""
     print("\n".join(stimulus("buffer_op_tb")))
     assert stimulus("buffer_op_tb") == stimulus("buffer_tb")
+    assert "Vtian fb out dc 0 ac 0" in stimulus("buffer_tb")
 
 
-def ideal_loop(frequency, a0, p1, p2, ro):
-    """The loop gain of the ideal buffer with the section's load on OUT."""
+GRID = np.geomspace(1, 1e9, 200001)
+
+
+def ideal_loop(frequency, a0, p1, p2, ro, cfb=0.0):
+    """The loop gain of the ideal buffer with the section's load and FB's capacitance on OUT, and that load."""
     s = 2j * math.pi * frequency
     parts = load()
     branch = 1 / (s * parts["c1"]) + 1 / (1 / parts["rx"] + s * parts["cx"])
-    return a0 / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2))) * branch / (branch + ro), branch
+    outside = 1 / (1 / branch + s * cfb)
+    return a0 / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2))) * outside / (outside + ro), outside
 
 
-def expected(a0, p1, p2, ro):
-    """fu, phase margin, closed-loop -3 dB, gain at 10 Hz and output impedance at f0 of the ideal buffer."""
-    grid = np.geomspace(1, 1e9, 200001)
-    loop = ideal_loop(grid, a0, p1, p2, ro)[0]
-    crossing = np.flatnonzero(np.abs(loop) < 1)[0]
-    fu = grid[crossing]
-    closed = np.abs(loop / (1 + loop))
-    f3db = grid[np.flatnonzero(closed < 1 / math.sqrt(2))[0]]
-    loop_f0, branch = ideal_loop(F0_HZ, a0, p1, p2, ro)
-    amplifier = loop_f0 * (branch + ro) / branch
-    zout = abs(1 / (1 / branch + (1 + amplifier) / ro))
-    return {"fu_mhz": fu / 1e6, "pm_deg": 180 + math.degrees(cmath.phase(loop[crossing])),
-            "f3db_mhz": f3db / 1e6, "a0_db": 20 * math.log10(abs(ideal_loop(10, a0, p1, p2, ro)[0])), "zout_ohm": zout}
+def crossing(loop):
+    """Crossover in MHz and phase margin in degrees of a loop gain on GRID."""
+    index = np.flatnonzero(np.abs(loop) < 1)[0]
+    return GRID[index] / 1e6, 180 + math.degrees(cmath.phase(loop[index]))
+
+
+def closed_reading(loop, pin):
+    """H/(1 - H) of the closed loop when IN alone passes a pole at pin."""
+    closed = loop / (1 + loop) / (1 + 1j * GRID / pin)
+    return closed, closed / (1 - closed)
+
+
+def expected(a0, p1, p2, ro, cfb=0.0, pin=math.inf):
+    """Closed-loop and loop-break figures, closed-loop -3 dB, gain at 10 Hz and output impedance at f0."""
+    loop = ideal_loop(GRID, a0, p1, p2, ro, cfb)[0]
+    closed, reading = closed_reading(loop, pin)
+    fu, pm = crossing(reading)
+    loop_fu, loop_pm = crossing(loop)
+    f3db = GRID[np.flatnonzero(np.abs(closed) < 1 / math.sqrt(2))[0]]
+    loop_f0, outside = ideal_loop(F0_HZ, a0, p1, p2, ro, cfb)
+    amplifier = loop_f0 * (outside + ro) / outside
+    zout = abs(1 / (1 / outside + (1 + amplifier) / ro))
+    return {"fu_mhz": fu, "pm_deg": pm, "loop_fu_mhz": loop_fu, "loop_pm_deg": loop_pm, "f3db_mhz": f3db / 1e6,
+            "a0_db": 20 * math.log10(abs(ideal_loop(10, a0, p1, p2, ro, cfb)[0])), "zout_ohm": zout}
+
+
+def two_pole(a0, p1, p2):
+    """Crossover in MHz and phase margin of a0/((1 + s/p1)(1 + s/p2)) by hand: |L| = 1 is a quadratic in f^2."""
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2
+    fu = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return fu / 1e6, 180 - math.degrees(math.atan(fu / p1) + math.atan(fu / p2))
 
 
 @pytest.mark.parametrize("a0, p1, p2, ro", [(1000, 40e3, 200e6, 1), (30000, 1.5e3, 60e6, 5000)])
 def test_ideal_buffer_reads_back(tmp_path, a0, p1, p2, ro):
-    """Loop gain from H/(1 - H), phase margin, bandwidth and output impedance of known two-pole buffers."""
+    """Closed-loop and loop-break readings, bandwidth and output impedance of known two-pole buffers."""
     figures, status, text, more = run_ideal(tmp_path, a0=a0, p1=p1, p2=p2, ro=ro)
     for name, value in expected(a0, p1, p2, ro).items():
         print(f"{name}: bench {figures[name]:.5g}, expected {value:.5g}")
         assert figures[name] == pytest.approx(value, rel=0.003, abs=1e-4)
+
+
+@pytest.mark.parametrize("a0, p1, p2", [(1000, 40e3, 200e6), (3000, 10e3, 50e6)])
+def test_loop_break_reads_a_two_pole_loop(tmp_path, a0, p1, p2):
+    """The Tian probe's crossover and phase margin of a two-pole loop with a stiff output, against the hand figures."""
+    figures, status, text, more = run_ideal(tmp_path, a0=a0, p1=p1, p2=p2, ro=1e-3)
+    fu, pm = two_pole(a0, p1, p2)
+    print(f"loop break: {figures['loop_fu_mhz']:.4f} MHz, {figures['loop_pm_deg']:.3f} degrees; "
+          f"hand: {fu:.4f} MHz, {pm:.3f} degrees")
+    assert figures["loop_fu_mhz"] == pytest.approx(fu, rel=0.003)
+    assert figures["loop_pm_deg"] == pytest.approx(pm, abs=0.2)
+
+
+def test_loop_break_reads_the_loop_where_the_closed_loop_does_not(tmp_path):
+    """A pole on IN alone and a capacitive FB: the probe reads the loop, and H/(1 - H) and the voltage run alone do not.
+
+    The voltage run alone, -v(OUT)/v(FB), misses the current that FB draws, which the current run puts back."""
+    values = {"a0": 1000, "p1": 40e3, "p2": 200e6, "ro": 1000, "cfb": 2e-12, "pin": 60e6}
+    figures, status, text, more = run_ideal(tmp_path, **values)
+    wanted = expected(**values)
+    s = 2j * math.pi * GRID
+    branch = ideal_loop(GRID, values["a0"], values["p1"], values["p2"], values["ro"])[1]
+    amplifier = ideal_loop(GRID, values["a0"], values["p1"], values["p2"], 0.0)[0]
+    voltage_only = crossing((s * values["cfb"] + amplifier / values["ro"]) / (1 / values["ro"] + 1 / branch))
+    print(f"loop break: bench {figures['loop_fu_mhz']:.3f} MHz, {figures['loop_pm_deg']:.2f} degrees; "
+          f"expected {wanted['loop_fu_mhz']:.3f} MHz, {wanted['loop_pm_deg']:.2f} degrees")
+    print(f"closed loop: bench {figures['fu_mhz']:.3f} MHz, {figures['pm_deg']:.2f} degrees; "
+          f"expected {wanted['fu_mhz']:.3f} MHz, {wanted['pm_deg']:.2f} degrees")
+    print(f"voltage run alone would read {voltage_only[0]:.3f} MHz, {voltage_only[1]:.2f} degrees")
+    for name in ("loop_fu_mhz", "fu_mhz"):
+        assert figures[name] == pytest.approx(wanted[name], rel=0.003)
+    for name in ("loop_pm_deg", "pm_deg"):
+        assert figures[name] == pytest.approx(wanted[name], abs=0.2)
+    assert abs(wanted["loop_fu_mhz"] / wanted["fu_mhz"] - 1) > 0.1
+    assert abs(wanted["loop_pm_deg"] - wanted["pm_deg"]) > 2
+    assert abs(voltage_only[0] / wanted["loop_fu_mhz"] - 1) > 0.1
+    assert abs(voltage_only[1] - wanted["loop_pm_deg"]) > 2
+
+
+@pytest.mark.parametrize("values", [{"a0": 0.5}, {"a0": 1e5, "p1": 1e5}], ids=["below_unity", "beyond_sweep"])
+def test_loop_break_without_crossover_fails(tmp_path, values):
+    """A loop that never crosses unity inside the sweep prints no loop figure and reports the failed measure."""
+    code, output, figures = spice.run(ideal_deck(tmp_path, **values), tmp_path)
+    print("\n".join(line for line in output.splitlines() if "loop_fu" in line or "tian" in line))
+    assert "loop_fu_mhz" not in figures and "loop_pm_deg" not in figures
+    assert "meas ac loop_fu_hz when tian_db=0 fall=1 failed" in output
 
 
 @pytest.mark.parametrize("vos", [0.004, -0.007])
@@ -523,6 +629,26 @@ def test_fu_against_the_sizing_loop_break(kit_bench, tmp_path):
           f"phase margin {result.phase_margin:.2f} degrees; bench: fu {kit_bench['fu_mhz']:.2f} MHz, "
           f"a0 {kit_bench['a0_db']:.2f} dB, phase margin {kit_bench['pm_deg']:.2f} degrees")
     assert kit_bench["fu_mhz"] == pytest.approx(result.fu / 1e6, rel=0.10)
+
+    # The sizing drives the gate from an ideal source, so OUT loses the gate's load and the margin reads high
+    print(f"probe: fu {kit_bench['loop_fu_mhz']:.2f} MHz, phase margin {kit_bench['loop_pm_deg']:.2f} degrees")
+    assert kit_bench["loop_fu_mhz"] == pytest.approx(result.fu / 1e6, rel=0.03)
+    assert 0 < result.phase_margin - kit_bench["loop_pm_deg"] < 5
+
+
+def test_loop_break_against_the_closed_loop(kit_bench):
+    """The probe's loop against H/(1 - H) on the schematic at typ_cold.
+
+    The crossovers agree, and the closed-loop reading shows a few degrees more margin, because IN reaches the pair
+    through the tail's common-mode path as well as through the loop."""
+    ratio = kit_bench["loop_fu_mhz"] / kit_bench["fu_mhz"]
+    excess = kit_bench["pm_deg"] - kit_bench["loop_pm_deg"]
+    print(f"probe {kit_bench['loop_fu_mhz']:.2f} MHz, {kit_bench['loop_pm_deg']:.2f} degrees, {kit_bench['loop_a0_db']:.2f} dB; "
+          f"H/(1 - H) {kit_bench['fu_mhz']:.2f} MHz, {kit_bench['pm_deg']:.2f} degrees, {kit_bench['a0_db']:.2f} dB; "
+          f"crossover ratio {ratio:.4f}, margin {excess:+.2f} degrees")
+    assert ratio == pytest.approx(1, abs=0.02)
+    assert 2 < excess < 7
+    assert kit_bench["loop_a0_db"] == pytest.approx(kit_bench["a0_db"], abs=1)
 
 
 def test_a0_against_output_resistance(kit_bench, operating_point):

@@ -5,6 +5,7 @@ import re
 import pytest
 
 import magic
+from spice import ROOT
 
 STACK_PRELUDE = """
 proc nipra::stack_trial {cellname change} {
@@ -36,6 +37,21 @@ proc nipra::port_trial {cellname placement port} {
     puts "local: [dict get $starts A]"
     puts "placed: [nipra::placed_port $starts $placement $port]"
 }
+"""
+
+
+EXTRACT = """
+rename quit build_quit
+proc quit {args} {}
+source %s
+load buffer
+extract path [pwd]
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o [file join [pwd] buffer.spice]
+exit 0
 """
 
 
@@ -169,3 +185,45 @@ def test_garbled_placement_is_refused(tmp_path, placement, message):
     _, found, output = placed(tmp_path, placement)
     assert found is None
     assert message in output
+
+
+# Feedback port of the built buffer
+
+@pytest.fixture(scope="module")
+def buffer_devices(tmp_path_factory):
+    """Draw the buffer with its build script, extract it flat in Magic, and return (ports, [(d, g, s, model, w)])."""
+    folder = tmp_path_factory.mktemp("buffer")
+    script = folder / "extract.tcl"
+    script.write_text(EXTRACT % (ROOT / "layout/buffer.tcl"))
+    print(f"drawing and extracting the buffer in {folder}", flush=True)
+    output = magic.magic(script, folder, env={"NIPRA_GDS": str(folder)})
+    netlist = folder / "buffer.spice"
+    assert netlist.is_file(), output[-2000:]
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    header = re.search(r"^\.subckt buffer (.*)$", text, re.M)
+    assert header, text[:2000]
+    devices = [(m[1], m[2], m[3], m[4], float(m[5])) for m in
+               re.finditer(r"^X\S+ (\S+) (\S+) (\S+) \S+ (sg13_hv_[np]mos) .*?\bw=([0-9.]+)u", text, re.M)]
+    assert devices, text[:2000]
+    return header[1].split(), devices
+
+
+def test_buffer_ports_in_schematic_order(buffer_devices):
+    ports, devices = buffer_devices
+    print(f"ports {ports}, {len(devices)} devices")
+    assert ports == ["IN", "OUT", "FB", "IBIAS", "VDD", "VSS"]
+
+
+def test_feedback_gate_is_cut_from_out(buffer_devices):
+    """FB gates the pair's four B fingers and nothing else, OUT gates nothing and stays on the follower, so the loop
+    is open in the cell. Magic may put either diffusion first."""
+    ports, devices = buffer_devices
+    gated = {net: sorted((model, width) for drain, gate, source, model, width in devices if gate == net)
+             for net in ("IN", "FB", "OUT")}
+    print(gated)
+    assert gated["FB"] == [("sg13_hv_pmos", 10.0)] * 4
+    assert gated["IN"] == gated["FB"]
+    assert gated["OUT"] == []
+    assert not any("FB" in (drain, source) for drain, gate, source, model, width in devices)
+    assert any("OUT" in (drain, source) and gate == "high_z" and width == 20.0
+               for drain, gate, source, model, width in devices)

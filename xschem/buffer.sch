@@ -8,7 +8,7 @@ N -20 0 -60 0 {lab=IN}
 N 20 30 20 60 {lab=fold_in}
 N 20 -30 20 -60 {lab=tail}
 N 20 0 60 0 {lab=tail}
-N 380 0 340 0 {lab=OUT}
+N 380 0 340 0 {lab=FB}
 N 420 30 420 60 {lab=fold_fb}
 N 420 -30 420 -60 {lab=tail}
 N 420 0 460 0 {lab=tail}
@@ -108,7 +108,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 0 0 0 {name=l5 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 340 0 0 0 {name=l5 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 420 60 0 1 {name=l6 sig_type=std_logic lab=fold_fb}
 C {lab_pin.sym} 420 -60 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 460 0 0 1 {name=l8 sig_type=std_logic lab=tail}
@@ -374,6 +374,7 @@ spiceprefix=X
 }
 C {ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {opin.sym} -300 40 0 0 {name=p2 lab=OUT}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=IBIAS}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -300 80 0 0 {name=p6 lab=FB}
+C {ipin.sym} -300 120 0 0 {name=p3 lab=IBIAS}
+C {iopin.sym} -300 160 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 200 0 0 {name=p5 lab=VSS}

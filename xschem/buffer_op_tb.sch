@@ -21,6 +21,9 @@ N 300 130 300 100 {lab=x}
 N 300 190 300 220 {lab=0}
 N 400 130 400 100 {lab=x}
 N 400 190 400 220 {lab=0}
+N 120 20 180 20 {lab=fb}
+N 500 170 500 140 {lab=fb}
+N 500 230 500 260 {lab=out}
 C {buffer.sym} 0 0 0 0 {name=Xbuf}
 C {lab_pin.sym} -180 -20 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -180 20 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -45,6 +48,10 @@ C {lab_pin.sym} 300 220 0 0 {name=l15 sig_type=std_logic lab=0}
 C {capa.sym} 400 160 0 0 {name=CX_x m=1 value=95.73f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 100 0 0 {name=l16 sig_type=std_logic lab=x}
 C {lab_pin.sym} 400 220 0 0 {name=l17 sig_type=std_logic lab=0}
+C {lab_pin.sym} 180 20 0 1 {name=l20 sig_type=std_logic lab=fb}
+C {vsource.sym} 500 200 0 0 {name=Vtian value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 500 140 0 0 {name=l21 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 500 260 0 0 {name=l22 sig_type=std_logic lab=out}
 C {code_shown.sym} 700 -200 0 0 {name=commands only_toplevel=false value=".lib cornerMOShv.lib mos_tt
 
 * Bias input at the constant-gm bias's low rise from 50 degC up, as in the buffer testbench

@@ -23,6 +23,11 @@ N 400 130 400 100 {lab=x}
 N 400 190 400 220 {lab=0}
 N 500 -30 500 -60 {lab=0}
 N 500 30 500 60 {lab=out}
+N 120 20 180 20 {lab=fb}
+N 500 170 500 140 {lab=fb}
+N 500 230 500 260 {lab=out}
+N 600 170 600 140 {lab=0}
+N 600 230 600 260 {lab=fb}
 C {buffer.sym} 0 0 0 0 {name=Xbuf}
 C {lab_pin.sym} -180 -20 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -180 20 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -50,6 +55,13 @@ C {lab_pin.sym} 400 220 0 0 {name=l17 sig_type=std_logic lab=0}
 C {isource.sym} 500 0 0 0 {name=Iprobe value="dc 0 ac 0"}
 C {lab_pin.sym} 500 -60 0 0 {name=l18 sig_type=std_logic lab=0}
 C {lab_pin.sym} 500 60 0 0 {name=l19 sig_type=std_logic lab=out}
+C {lab_pin.sym} 180 20 0 1 {name=l20 sig_type=std_logic lab=fb}
+C {vsource.sym} 500 200 0 0 {name=Vtian value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 500 140 0 0 {name=l21 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 500 260 0 0 {name=l22 sig_type=std_logic lab=out}
+C {isource.sym} 600 200 0 0 {name=Itian value="dc 0 ac 0"}
+C {lab_pin.sym} 600 140 0 0 {name=l23 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 260 0 0 {name=l24 sig_type=std_logic lab=fb}
 C {code_shown.sym} 700 -200 0 0 {name=commands only_toplevel=false value=".lib cornerMOShv.lib mos_tt
 
 * Bias input at the constant-gm bias's low rise from 50 degC up, where the pair's gm is least.
@@ -66,10 +78,9 @@ op
 let idd_ua = -1e6*i(vdd)
 print idd_ua
 
-* Take the loop gain from the closed loop, because the feedback stays inside the cell. The pair
-* compares IN with OUT, so H = L/(1 + L) from IN to OUT and L = H/(1 - H). Where the pair also
-* answers the common mode (the tail's capacitance above the load mirror's pole), this reads the
-* single-loop gain that gives the same closed loop, which is what the section's Q sees.
+* Read the closed loop as the single loop that gives it, L = H/(1 - H) with H from IN to OUT.
+* This is what the section's Q sees. Where the pair answers IN and FB unequally (the tail's
+* capacitance above the load mirror's pole), it differs from the loop's own gain below.
 ac dec 40 1 1e9
 let h = v(out)/v(in)
 let h_db = db(h)
@@ -87,6 +98,33 @@ print fu_mhz
 print pm_deg
 print f3db_mhz
 print a0_db
+
+* break the loop at FB with a unit voltage in series, then a unit current into FB
+alter vin ac = 0
+alter vtian ac = 1
+ac dec 40 1 1e9
+set voltage_run = $curplot
+alter vtian ac = 0
+alter itian ac = 1
+ac dec 40 1 1e9
+alter itian ac = 0
+alter vin ac = 1
+
+* combine both runs into the loop gain (Tian), cleared of the current that FB draws
+let out_v = \{$voltage_run\}.out
+let fb_v = \{$voltage_run\}.fb
+let probe_i = i(vtian)
+let tian = (fb_v*(probe_i - 1) - out_v*probe_i)/(fb_v*(2 - probe_i) - out_v*(1 - probe_i))
+let tian_db = db(tian)
+let tian_phase = 180*cph(tian)/pi
+meas ac loop_a0_db find tian_db at=10
+meas ac loop_fu_hz when tian_db=0 fall=1
+meas ac tian_phase_fu find tian_phase at=loop_fu_hz
+let loop_fu_mhz = loop_fu_hz/1e6
+let loop_pm_deg = 180 + tian_phase_fu
+print loop_fu_mhz
+print loop_pm_deg
+print loop_a0_db
 
 * drive a unit current into OUT with IN held for the output impedance at f0
 alter vin ac = 0
