@@ -588,10 +588,13 @@ def kit_bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory):
-    """Devices and kit operating point of the schematic netlist at typ_cold, bench bias."""
+    """Devices and kit operating point of the schematic netlist at typ_cold, bench bias, with FB tied to OUT."""
     folder = tmp_path_factory.mktemp("kit_op")
     netlist = folder / "buffer_first_cut.spice"
-    netlist.write_text(re.sub(r"(?m)^\.subckt buffer ", ".subckt buffer_first_cut ", NETLIST.read_text()))
+    text, count = re.subn(r"(?m)^\.subckt buffer IN OUT FB ", ".subckt buffer_first_cut IN OUT ", NETLIST.read_text())
+    text, ties = re.subn(r"(?m)^(XMpair_fb \S+) FB ", r"\1 OUT ", text)
+    assert (count, ties) == (1, 1)
+    netlist.write_text(text)
     roles = {role: [name.replace("X", "XM", 1) for name in names] for role, names in sizing.BUFFER_ROLES.items()}
     devices = buffers.read_devices(netlist, roles)
     prints = "\n".join(f"print {device.handle}[{figure}]" for device in devices.values() for figure in buffers.OP_FIGURES)
