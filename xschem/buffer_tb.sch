@@ -79,8 +79,8 @@ let idd_ua = -1e6*i(vdd)
 print idd_ua
 
 * Read the closed loop as the single loop that gives it, L = H/(1 - H) with H from IN to OUT.
-* This is what the section's Q sees. Where the pair answers IN and FB unequally (the tail's
-* capacitance above the load mirror's pole), it differs from the loop's own gain below.
+* This is what the section's Q sees. Where IN and FB do not reach OUT alike, it differs from the
+* loop's own gain below.
 ac dec 40 1 1e9
 let h = v(out)/v(in)
 let h_db = db(h)
