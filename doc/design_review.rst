@@ -107,7 +107,7 @@ Findings
      - high
      - The mirror's cascodes sit in one compact palindromic row, so the high-impedance drain tracks are short. The plain mirrors' tracks are 1.0 um apart with each row's own tracks only. The sinks and the follower sink use 1.5/10 units instead of 3/20, which halves the folding nodes' tracks at the cost of 13 uV of section noise in the sizing (257 against 244 uV at fast_hot).
      - Buffer rows buffer_fu and buffer_pm on the extracted buffer at the six corners.
-     - Covered. high_z carries 22.8 fF of wiring, fold_in and fold_fb 75.6 and 76.7 fF, OUT 47.7 fF and tail 105.5 fF, and the rows hold with 31.2 to 31.7 MHz and 63.5 to 65.0 degrees (``.ci/run`` in a clean clone of commit 2e480f1).
+     - Covered. high_z carries 22.8 fF of wiring, fold_in and fold_fb 75.6 and 76.7 fF, OUT 47.7 fF and tail 105.5 fF, and the rows hold with 31.2 to 31.7 MHz and 63.5 to 65.0 degrees (``.ci/run`` in a clean clone of commit 2e480f1). buffer_pm has since moved to the loop's own gain, read by a Tian probe between OUT and FB, which gives 62.3 to 64.1 degrees at a crossover of 37.7 to 38.2 MHz, while buffer_fu still reads the closed loop at 31.2 to 31.7 MHz, and every buffer row holds (``signoff run signoff/section4.toml`` in a working copy of commit 67afd75, not yet run in CI).
 
 Faults of the string
 --------------------

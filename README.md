@@ -272,19 +272,36 @@ Over 30 samples the ratio error lies within 3.33 % at 3 sigma for the large cell
 
 ## Buffer
 
-The buffer of section 4 is a cell of its own, `buffer`, with ports IN, OUT, IBIAS, VDD and VSS. It is a folded cascode with a PMOS input pair, cascoded NMOS folding sinks and cascoded PMOS loads, followed by an NMOS source follower whose output is fed back to the pair, so the cell is a unity-gain voltage buffer. Its devices are those of `prototype/buffer_first_cut.spice`, which the sizing runs, and `tests/test_buffer_bench.py` holds `xschem/buffer.sch` to that netlist device by device. IBIAS sinks 1 uA from the diode-connected input of a PMOS mirror, and every branch, the tail included, is mirrored from it and draws from VDD (design review R13). The cascode gates are biased inside the cell from the same current.
+The buffer of section 4 is a cell of its own, `buffer`. It is a folded cascode with a PMOS input pair, cascoded NMOS folding sinks and cascoded PMOS loads, followed by an NMOS source follower. The gate of the pair's feedback device is a port of its own (FB), so that the testbench can break the loop there. The section ties FB to OUT, and the cell is then a unity-gain voltage buffer.
 
-`layout/buffer.tcl` draws every part with the library's procedures (the pair with `diff_pair`, the sinks, the loads and the three bias mirrors with `cascode_mirror`, the follower, the compensation device and the two cascode-bias diodes as one-unit `triode_string` cells), places them and wires them on metal4 and metal5. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 180.6 by 117.5 um (21,271 um2). The layout check holds the pair's IN/OUT centroids, the folding sinks (fold_in against fold_fb) and the loads (load_in against load_fb) within 0.050 um.
+| Port | Direction | Description |
+| --- | --- | --- |
+| IN | input | Gate of the pair's input device |
+| OUT | output | Source of the follower |
+| FB | input | Gate of the pair's feedback device, tied to OUT by the section |
+| IBIAS | input | Sinks the 1 uA bias current |
+| VDD | supply | 3.3 V |
+| VSS | supply | Ground and substrate |
 
-The testbench `xschem/buffer_tb.sch` runs the extracted buffer in unity gain with the section's load at OUT (C1 of 6.35 pF in series with node X, 23.2 kOhm and 95.7 fF to ground). IBIAS comes from an ideal source of 1 uA, times 1.30 from 50 degC up, the low rise of a constant-gm bias where the pair's gm is least. The feedback is inside the cell, so the loop gain is taken from the closed loop as L = H/(1 - H), where H is the response from IN to OUT. This is the single-loop gain that gives the measured closed loop, which is what the section's Q sees. The loop bandwidth is the crossover of L, and the phase margin is read there. The testbench also reads the gain at 10 Hz, the output impedance at f0 with an AC current into OUT, the gain error 1 - dVout/dVin from a DC sweep of IN (with `xschem/buffer_tb.py`), the input-referred noise density, and the supply current at the low rise and again at the high rise of 1.45. The offset over 30 fixed-seed samples comes from the operating-point testbench `xschem/buffer_op_tb.sch`, which holds the buffer as the main testbench does.
+Its devices are those of `prototype/buffer_first_cut.spice`, which the sizing runs, and `tests/test_buffer_bench.py` holds `xschem/buffer.sch` to that netlist device by device. IBIAS sinks 1 uA from the diode-connected input of a PMOS mirror, and every branch, the tail included, is mirrored from it and draws from VDD (design review R13). The cascode gates are biased inside the cell from the same current.
+
+`layout/buffer.tcl` draws every part with the library's procedures (the pair with `diff_pair`, the sinks, the loads and the three bias mirrors with `cascode_mirror`, the follower, the compensation device and the two cascode-bias diodes as one-unit `triode_string` cells), places them and wires them on metal4 and metal5. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 180.6 by 117.5 um (21,271 um2). FB runs on its own piece of the OUT track and ends 1 um short of OUT, where the section closes the gap. The layout check holds the pair's IN/FB centroids, the folding sinks (fold_in against fold_fb) and the loads (load_in against load_fb) within 0.050 um.
+
+The testbench `xschem/buffer_tb.sch` runs the extracted buffer with the section's load at OUT (C1 of 6.35 pF in series with node X, 23.2 kOhm and 95.7 fF to ground), and with FB tied to OUT through a Tian probe: a 0 V source from FB to OUT and a current source into FB. IBIAS comes from an ideal source of 1 uA, times 1.30 from 50 degC up, the low rise of a constant-gm bias where the pair's gm is least.
+
+Both probe sources are zero except in two AC runs, so every other analysis sees the closed loop through the 0 V source. The closed loop gives H, the response from IN to OUT, and L = H/(1 - H) is the single loop that gives the measured closed loop, which is what the section's Q sees. The crossover of L is the loop bandwidth, and L at 10 Hz is the gain. The loop's own gain T comes from the probe. One AC run puts a unit voltage in the 0 V source and reads v(OUT) and v(FB), and a second puts a unit current into FB and reads the current i from FB to OUT through the source. Tian's formula combines them, and corrects for the current that FB draws:
+
+T = (v(FB) (i - 1) - v(OUT) i) / (v(FB) (2 - i) - v(OUT) (1 - i))
+
+The phase margin is read from T at its own crossover. The two readings would agree if IN and FB reached the output alike. They do not near the crossover, so L crosses lower than T and shows more margin (see the figures below). The testbench also reads the gain at 10 Hz, the output impedance at f0 with an AC current into OUT, the gain error 1 - dVout/dVin from a DC sweep of IN (with `xschem/buffer_tb.py`), the input-referred noise density, and the supply current at the low rise and again at the high rise of 1.45. The offset over 30 fixed-seed samples comes from the operating-point testbench `xschem/buffer_op_tb.sch`, which holds the buffer as the main testbench does.
 
 The rows are the project's own and are named buffer_ROW in `signoff/section4.toml`. Each row's `about` gives its derivation.
 
 | Row | Limit |
 | --- | --- |
-| buffer_fu | at least 26.27 MHz, the sizing's minimum, where Q rises by the 2 % buffer-bandwidth allowance |
-| buffer_a0 | at least 60 dB |
-| buffer_pm | at least 60 degrees |
+| buffer_fu | crossover of L at least 26.27 MHz, the sizing's minimum, where Q rises by the 2 % buffer-bandwidth allowance |
+| buffer_a0 | L at 10 Hz at least 60 dB |
+| buffer_pm | phase margin of T at least 60 degrees |
 | buffer_zout | at most 219 Ohm at f0, a quarter of the buffer-bandwidth allowance |
 | buffer_err_055, _080, _105 | within +-0.174 % at 0.55, 0.80 and 1.05 V, the 0.5 % gain-error allowance of Q |
 | buffer_swing_lo, _hi | the gain error stays in its row from at most 0.55 V to at least 1.05 V |
@@ -293,22 +310,40 @@ The rows are the project's own and are named buffer_ROW in `signoff/section4.tom
 | buffer_idd | at most 34 uA at typ_cold |
 | buffer_idd_max | at most 50 uA at every corner with the high rise |
 
-These figures come from `signoff run signoff/section4.toml` on the extracted buffer, as `.ci/run` ran it in a clean clone of commit 2e480f1 (`build/signoff/section4/spec/values.csv` of that run). Every buffer row holds.
+These figures come from `signoff run signoff/section4.toml` on the extracted buffer, run in a working copy of commit 67afd75 (`build/signoff/section4/spec/values.csv` and the bench's run logs of that run). The run ended in SIGNOFF OPEN, with every buffer row holding and only rows of the pending list failing.
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| Loop bandwidth (MHz) | 31.5 | 31.4 | 31.3 | 31.2 | 31.7 | 31.6 |
-| Phase margin (degrees) | 64.7 | 63.7 | 64.5 | 63.5 | 65.0 | 64.0 |
-| Gain at 10 Hz (dB) | 85.2 | 83.4 | 85.5 | 83.9 | 85.0 | 82.9 |
-| Output impedance at f0 (Ohm) | 97 | 96 | 98 | 97 | 96 | 95 |
+| Loop bandwidth, crossover of L (MHz) | 31.5 | 31.4 | 31.3 | 31.2 | 31.7 | 31.6 |
+| Phase margin of L (degrees) | 64.7 | 63.7 | 64.4 | 63.4 | 64.9 | 64.0 |
+| Crossover of T (MHz) | 38.1 | 37.8 | 37.9 | 37.7 | 38.2 | 37.9 |
+| Phase margin of T (degrees) | 63.9 | 62.6 | 63.6 | 62.3 | 64.1 | 62.9 |
+| Gain, L at 10 Hz (dB) | 85.3 | 83.4 | 85.5 | 83.9 | 85.0 | 82.9 |
+| T at 10 Hz (dB) | 85.8 | 84.2 | 85.9 | 84.3 | 85.8 | 83.9 |
+| Output impedance at f0 (Ohm) | 97 | 96 | 98 | 98 | 96 | 95 |
 | Gain error at 0.55 V (%) | 0.0088 | 0.0138 | 0.0083 | 0.0123 | 0.0094 | 0.0154 |
 | Swing, gain error in its row (V) | 0.24 to 1.77 | 0.31 to 1.67 | 0.23 to 1.72 | 0.29 to 1.61 | 0.26 to 1.83 | 0.32 to 1.72 |
 | Noise at 100 kHz / 1 MHz (nV/rtHz) | 20.8 / 21.4 | 24.2 / 24.9 | 21.2 / 21.6 | 24.7 / 25.1 | 20.4 / 21.2 | 23.8 / 24.7 |
 | Supply current at the high rise (uA) | 33.1 | 48.0 | 33.1 | 48.0 | 33.1 | 48.1 |
 
-The supply current is 33.1 uA at typ_cold, and the offset over 30 samples lies within -3.49 to +4.30 mV at 3 sigma. The schematic reads 43.5 MHz and 73.0 degrees at typ_cold. The extracted wiring of the folding nodes, the tail and OUT takes the difference (design review R15), and the sizing, which centres Q on the schematic first cut, will have to take the extracted buffer when the section is drawn (R1).
+T crosses 1.20 to 1.21 times higher than L in the drawn buffer, and its margin is 0.8 to 1.1 degrees lower. buffer_pm holds with 2.3 degrees to spare at slow_hot.
 
-`tests/test_buffer_bench.py` checks the testbench on ideal two-pole buffers of known loop gain, output resistance, offset, noise and supply current, and compares the schematic figures at typ_cold with second calculations. The loop bandwidth (43.5 MHz) is 1.37 times below half the pair's gm over the high-impedance node's capacitance times the follower's gain (59.4 MHz), because the load mirror's pole-zero pair and the folding nodes' pole are left out of that estimate, and within 2 % of the sizing's own loop-break run. The gain is within 1.06 times gm times the cascoded output resistance times the follower's gain (85.3 against 85.8 dB), and the noise at 1 MHz is 1.41 times the channel noise of the pair with the sinks' and loads' shares (21.7 against 15.4 nV/rtHz, gamma 2/3), which leaves out the sinks' flicker noise that the 1.5/10 units raise.
+The supply current is 33.1 uA at typ_cold, and the offset over 30 samples lies within -3.48 to +4.30 mV at 3 sigma. The schematic reads 43.5 MHz and 73.0 degrees from L and 43.8 MHz and 68.8 degrees from T at typ_cold. The extracted wiring of the folding nodes, the tail and OUT takes the difference (design review R15), and the sizing, which centres Q on the schematic first cut, will have to take the extracted buffer when the section is drawn (R1).
+
+`tests/test_buffer_layout.py` draws the buffer with its build script, extracts it flat in Magic and checks that the ports come in the schematic's order, that FB gates the pair's four feedback fingers and nothing else, and that OUT gates nothing.
+
+`tests/test_buffer_bench.py` checks the testbench on ideal two-pole buffers of known loop gain, output resistance, offset, noise and supply current, and compares the schematic figures at typ_cold with second calculations. The ideal buffer has an FB port too, so both loop readings are checked.
+
+| Case (ideal buffer) | Probe, T | H/(1 - H), L | Expected T |
+| --- | --- | --- | --- |
+| a0 = 1000, poles at 40 kHz and 200 MHz, stiff output | 39.26 MHz, 78.95 degrees | 39.26 MHz, 78.95 degrees with 1 Ohm out | 39.25 MHz, 78.95 degrees by hand |
+| a0 = 3000, poles at 10 kHz and 50 MHz, stiff output | 26.51 MHz, 62.09 degrees | | 26.51 MHz, 62.09 degrees by hand |
+| as above with 1 kOhm out, 2 pF on FB and a 60 MHz pole on IN alone | 34.65 MHz, 56.54 degrees | 23.33 MHz, 61.44 degrees | 34.65 MHz, 56.54 degrees |
+| a0 = 0.5, or a crossover beyond the 1 GHz sweep | no figure, failed measure | no figure | fails |
+
+The probe is held within 0.3 % of the crossover and 0.2 degrees of the margin. In the second case the voltage run alone, -v(OUT)/v(FB), would read 28.41 MHz and 78.25 degrees, because it misses the current that FB draws. These figures were printed by `pytest -s tests/test_buffer_bench.py` at commit 67afd75.
+
+On the schematic at typ_cold the probe reads 43.77 MHz and 68.76 degrees, and H/(1 - H) 43.46 MHz and 73.04 degrees, so the crossovers agree within 0.8 % and the closed-loop reading overstates the margin by 4.3 degrees. The sizing's own loop break, which drives the feedback gate from an ideal source so that OUT does not carry the gate, reads 44.37 MHz and 71.73 degrees. The test holds the probe's crossover within 2 % of L's and within 3 % of the sizing's, L's margin 2 to 7 degrees above the probe's, and the sizing's 0 to 5 degrees above it. The loop bandwidth (43.5 MHz) is 1.37 times below half the pair's gm over the high-impedance node's capacitance times the follower's gain (59.4 MHz), because the load mirror's pole-zero pair and the folding nodes' pole are left out of that estimate, and 2.1 % below the sizing's own loop-break run. The gain is within 1.06 times gm times the cascoded output resistance times the follower's gain (85.3 against 85.8 dB), and the noise at 1 MHz is 1.41 times the channel noise of the pair with the sinks' and loads' shares (21.7 against 15.4 nV/rtHz, gamma 2/3), which leaves out the sinks' flicker noise that the 1.5/10 units raise.
 
 The planted fault `tests/faults/buffer_pair_w.patch` quarters the pair's W in the schematic and the layout. It is caught by buffer_fu at every corner (21.0 to 21.5 MHz) and, in a second entry, by buffer_noise_100k (33.6 to 41.8 nV/rtHz). Design review R6 has the figures.
 

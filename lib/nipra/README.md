@@ -349,7 +349,7 @@ Each part's ports are found from their labels in Magic and reached by a via stac
 | --- | --- |
 | Over the sinks and right of them | bias_n (from the sinks' REF riser to the right), fold_in and fold_fb (one track, either side of the pair), VSS trunk (2 um), cas_n |
 | Over the cas_n diodes | cas_n_low |
-| Below the loads | OUT, at the pair's GB pad |
+| Below the loads | FB from the pair's GB pad, then OUT from the follower to the follower sink, on one track |
 | Over the loads | mirror (at the loads' reference), VDD trunk (2 um, on to the cas_p diode), the cas_p pad's run to the right |
 | Between the loads and the bias mirror | tail |
 | Over the bias mirror | VDD trunk (2 um) |
@@ -360,6 +360,7 @@ high_z runs on one metal5 column from the sinks' DB pad to the loads' DA pad, an
 | --- | --- | --- |
 | IN | metal4 | Over the pair's GA riser |
 | OUT | metal4 | On the OUT track below the loads |
+| FB | metal4 | On its own piece of the OUT track, which ends 1 um short of OUT |
 | IBIAS | metal5 | At the top edge, above the bias mirror's REF riser |
 | VDD | metal4 | On the trunk over the bias mirror |
 | VSS | metal4 | On the trunk over the sinks |
@@ -368,12 +369,12 @@ The internal nets of the first cut (tail, fold_in, fold_fb, mirror, high_z, load
 
 ### Sign-off figures
 
-These figures come from `signoff run` with `--only drc,lvs,pex -j 2`, on a configuration that holds only the buffer, against the netlist of `xschem/buffer.sch` and with the rc parasitics.
+These figures come from `signoff run signoff/section4.toml` in a working copy of commit 67afd75, against the netlist of `xschem/buffer.sch` and with the rc parasitics.
 
 | Figure | Value |
 | --- | --- |
 | DRC (kit KLayout deck) | No violation |
-| LVS | 23 devices and 5 ports match |
+| LVS | 23 devices and 6 ports match |
 | Area | 21,271 um2 |
 | Wiring capacitance | 921.3 fF |
 
@@ -390,8 +391,10 @@ The net totals below are summed from the extracted netlist, with every capacitor
 | bias_n | | 205.9 | 150.1 to VSS, 17.2 to VDD |
 | cas_p | | 46.9 | 27.7 to VDD, 9.7 to VSS |
 
+The OUT row is the old OUT net, before FB was cut from it. In the extracted cell of commit ec873e9 (`signoff extract signoff/section4.toml buffer`, summed the same way) OUT carries 32.3 fF (21.5 fF to VSS, 3.7 fF to cas_p) and FB 15.4 fF (6.7 fF to tail, 4.0 fF to IN, 2.7 fF to fold_fb), and the two couple by 0.015 fF across the gap.
+
 The sizing counts about 113 fF on high_z, and the wiring adds 23 fF to it. Most of the folding nodes' wiring lies inside the sinks, which are drawn as cascode_mirror_large (52.1 and 55.3 fF on MA and MB above). A flat capacitance-only extraction of the pair alone in Magic puts 6.7 fF on each of its drains, and the buffer's own wiring adds the rest, roughly 15 fF. Two trials on the previous row order of the sinks are not kept: moving the folding trunks into the gap above the sinks changed them by at most 1.3 fF, and spacing the sinks' tracks 1.5 um apart took at most 2.7 fF off them for 12 um more height. Note that the folding nodes still couple to each other by 9.5 fF, and to bias_n by 8.2 and 13.0 fF, mostly through the gate tracks of the sinks.
 
 `signoff sim signoff/section4.toml buffer --corner typ_cold --samples 0` on this layout gives a loop bandwidth of 31.53 MHz and a phase margin of 64.72 degrees, against 26.3 MHz and 59.3 degrees on the earlier layout.
 
-The structure check puts the centroids of IN and OUT, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
+The structure check puts the centroids of IN and FB, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
