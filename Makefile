@@ -106,8 +106,10 @@ $(PYTHON): requirements.txt
 unit: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q tests
 
-test: unit
-	$(MAKE) check
+# Run the unit tests beside the prototype and the structure check, which no
+# unit test reads, so that both cores of a CI machine are busy
+test: venv layouts netlists
+	$(MAKE) -j2 --output-sync=line unit prototype check
 	$(MAKE) all
 
 clean:

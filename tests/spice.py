@@ -29,12 +29,23 @@ def run(deck, folder):
     result = guard.run(["ngspice", "-b", "deck.spice"], f"ngspice on {folder / 'deck.spice'} ({title})",
                        cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = result.stdout + result.stderr
+    return result.returncode, output, figures_of(output)
+
+
+def figures_of(output):
+    """The name = value figures that a run printed, less any that ngspice names in an error or a failed measure.
+
+    ngspice can print a figure of 0 after it failed to find the vector behind it, so such a value is never taken."""
+    failed = set()
+    for line in output.splitlines():
+        if re.search(r"error|failed|no such vector", line, re.IGNORECASE):
+            failed.update(word.lower() for word in re.findall(r"\w+", line))
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
-        if match:
+        if match and match[1].lower() not in failed:
             figures[match[1].lower()] = float(match[2])
-    return result.returncode, output, figures
+    return figures
 
 
 def bench(name):

@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+import spice
 from spice import ROOT
 
 LIBRARY = ROOT / "lib/nipra"
@@ -48,3 +49,16 @@ def test_package_sources_every_file():
 ], ids=["one", "two", "comment", "empty"])
 def test_procedures_are_counted(text, expected):
     assert procedures(text) == expected
+
+
+# Figures of an ngspice run
+
+@pytest.mark.parametrize("output, expected", [
+    ("fu_mhz = 31.5\npm_deg = 64.7\n", {"fu_mhz": 31.5, "pm_deg": 64.7}),
+    ("Error: measure  pm_deg  find(AT) : out of interval\n meas ac pm_deg when vp(t)=0 failed!\n"
+     "fu_mhz = 31.5\npm_deg = 0\n", {"fu_mhz": 31.5}),
+    ("Error: no such vector fu_mhz\nfu_mhz = 0\n", {}),
+    ("fu_mhz = \nfu = 1e6x\n", {}),
+], ids=["plain", "failed_measure", "no_such_vector", "garbled"])
+def test_failed_figures_are_dropped(output, expected):
+    assert spice.figures_of(output) == expected
