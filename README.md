@@ -349,33 +349,28 @@ The planted fault `tests/faults/buffer_pair_w.patch` quarters the pair's W in th
 
 ## CI time
 
-`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. The budget is 60 minutes on two cores, of which the unit tests and the builds may take 5, the primitives 12 and section 4 with its bias 25.
+`.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. `make test` builds the layouts and netlists, runs the unit tests beside the prototype and the structure check (`make -j2`, because no unit test reads what those two write), and then signs off both configurations. The budget is 60 minutes on two cores, of which the unit tests and the builds may take 5, the primitives 12 and section 4 with its bias 25.
 
-The unit tests and the builds were timed on 2026-12-21, each target on its own and in this order, in a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1 make venv`, then `layouts`, `netlists`, `prototype`, `unit` and `check`). The first column is commit 27a774a, before the unit tests were batched, and the second is commit b541f82.
+The whole `.ci/run` was timed on 2026-12-21 in a fresh clone of commit e251fd9 with an empty HOME, pinned to two cores (`taskset -c 0,1`). It passed in 1529 s. Each part was timed on its own in a second fresh clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on, in the order of the table.
 
-| Part | 27a774a | b541f82 |
-| --- | --- | --- |
-| Python environment (`make venv`, empty HOME, packages from PyPI) | 54 s | 53 s |
-| Layouts (`make layouts`, 21 cells) | 9 s | 8 s |
-| Netlists (`make netlists`) | 6 s | 5 s |
-| Prototype (`make prototype`, the sizing's kit-model runs included) | 93 s | 105 s |
-| Unit tests (`make unit`, 514 tests) | 423 s | 216 s |
-| Layout structure check (`make check`, 21 cells) | 25 s | 25 s |
-| Unit tests and builds | 611 s | 413 s |
+| Part | Time |
+| --- | --- |
+| Python environment (`make venv`, empty HOME, packages from PyPI) | 48 s |
+| Layouts (`make layouts`, 21 cells) | 7 s |
+| Netlists (`make netlists`) | 4 s |
+| Prototype (`make prototype`, the sizing's kit-model runs included) | 100 s |
+| Unit tests (`make unit`, 667 tests) | 281 s |
+| Layout structure check (`make check`, 21 cells) | 25 s |
+| Unit tests, prototype and structure check together (`make -j2 unit prototype check`) | 344 s |
+| Sign-off of the primitives, faults and mismatch samples included | 472 s |
+| Sign-off of section 4 (the buffer, its faults and mismatch samples) | 583 s |
+| Whole `.ci/run` | 1529 s |
 
-The unit tests and the builds are still over their 5 minutes. Each generator test module draws all its cases in one Magic run, and the structure tests that read only their own line share two runs of the check, one for the cases that must pass and one for those that must fail. The structure tests that read the run's summary or a table error, the strict xfail and the layout of another cell keep a run each, and the check starts one Magic per layout in any case, so the structure tests still take about 71 s. The mirror bench tests take about 39 s and the rest are ngspice and script runs of a few seconds each (from `pytest --durations=0` in the same clone of b541f82). Every ngspice run is held to one thread with `set num_threads=1`, because ngspice runs the device models on two threads without it, whatever `OMP_NUM_THREADS` says. This makes `make prototype` slower (105 s against 93 s) and leaves its outputs unchanged.
+The unit tests and the builds take 403 s with the parallel step, over their 5 minutes. The two sign-offs are inside their 12 and 25 minutes. Each generator test module draws all its cases in one Magic run, and the structure tests that read only their own line share two runs of the check, one for the cases that must pass and one for those that must fail. The structure tests that read the run's summary or a table error, the strict xfail and the layout of another cell keep a run each, and the check starts one Magic per layout in any case, so the structure tests still take about 71 s. The generator limit tests take about 46 s, most of it one `signoff run --only drc,lvs` of the cells at the limits. Batching cut the unit tests from 423 s to 216 s at commit b541f82, before the limit tests were added (same method, `taskset -c 0,1 make unit` in a fresh clone, against commit 27a774a). Every ngspice run is held to one thread with `set num_threads=1`, because ngspice runs the device models on two threads without it, whatever `OMP_NUM_THREADS` says. This makes `make prototype` slower and leaves its outputs unchanged.
 
 Every deck and script that the tests run is bounded by its own points, sweep steps, bisection steps, samples with fixed seeds or cells, and not by time. The only time limit is a guard of 30 minutes against a hung tool (`tests/guard.py`), which stops the tool and fails the test with the name of the deck or script. With two other CPU-bound loops on the same two cores (`taskset -c 0,1 sh -c 'while :; do :; done'`, twice), `make unit` at commit b541f82 passed all 513 tests and the strict xfail in 344 s.
 
 An earlier run of the unit tests with pytest-xdist and two workers took 993 s, three times the single run, so it is not used.
-
-The sign-off was timed on 2026-12-20 in a clean clone of commit 2e480f1 with an empty HOME. The whole `.ci/run` was pinned to two cores (`taskset -c 0,1`), and each sign-off configuration was run on its own in a second clean clone of the same commit, pinned to two other cores (`taskset -c 2,3`), while the whole run went on.
-
-| Part | Time |
-| --- | --- |
-| Sign-off of the primitives, faults and mismatch samples included | 372 s |
-| Sign-off of section 4 (the buffer, its faults and mismatch samples) | 382 s |
-| Whole `.ci/run` | 1201 s |
 
 ## Repository
 
