@@ -2,7 +2,7 @@
 
 Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
 
-This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. A layout structure check guards the rings and the centroids of the pairs and mirrors. The section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. Each generator draws a case clean in DRC and LVS or refuses it, and `lib/nipra/README.md` gives the limits. A layout structure check guards the rings and the centroids of the pairs and mirrors. The section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Set-up
 
