@@ -39,15 +39,8 @@ proc nipra::triode_string {cellname args} {
 
     set dummy_gap [nipra::dummy_gap $diff_half $gap]
 
-    # Check the latch-up distance of every device to the ring
     set x0 [expr {$margin + $ring + $diff_half}]
     set y0 [expr {$margin + $ring + $w / 2.0 + 0.18}]
-    set xlast [expr {$x0 + ($count - 1) * $pitch + 2.0 * ($dummy_gap - $gap)}]
-    set xhi [expr {$xlast + $diff_half + $margin + $ring}]
-    set yhi [expr {$y0 + $gate_hi + $margin + $ring}]
-    nipra::latchup_check triode_string [list $ring $ring [expr {$xhi - $ring}] [expr {$yhi - $ring}]] \
-        [list [list [expr {$x0 - $diff_half}] [expr {$y0 - $w / 2.0}] [expr {$xlast + $diff_half}] [expr {$y0 + $w / 2.0}]]] \
-        "w=$w"
 
     # Place every device, dummies at both ends
     set device [dict merge [sg13g2::sg13_hv_nmos_defaults] \
@@ -70,9 +63,12 @@ proc nipra::triode_string {cellname args} {
     }
     select clear
 
-    # Draw the ring
+    # Check the latch-up distance of the row to the ring, then draw the ring
     set xhi [expr {[lindex $centres end] + $diff_half + $margin + $ring}]
     set yhi [expr {$y0 + $gate_hi + $margin + $ring}]
+    nipra::latchup_check triode_string [list $ring $ring [expr {$xhi - $ring}] [expr {$yhi - $ring}]] \
+        [list [list [expr {[lindex $centres 0] - $diff_half}] [expr {$y0 - $w / 2.0}] \
+            [expr {[lindex $centres end] + $diff_half}] [expr {$y0 + $w / 2.0}]]] "w=$w"
     set edge [expr {$ring + $margin}]
     nipra::substrate_ring $edge $edge [expr {$xhi - $edge}] [expr {$yhi - $edge}] width $ring space $margin
 
