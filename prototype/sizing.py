@@ -763,6 +763,14 @@ def restructured(doc):
     return "\n".join(text)
 
 
+def tune_start(doc):
+    """The sizing's control voltage for each corner, as a deck include for the section's VC search."""
+    names = " ".join(f"vc_{name}={row['vc_extracted']}" for name, row in sorted(doc["corners"].items()))
+    return (f"* {GENERATED}\n"
+            "* Control voltage for each corner from the sizing, where the section's VC search starts\n"
+            f".param {names}\n")
+
+
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
@@ -782,6 +790,9 @@ def main(argv=None):
     progress(f"writing {path}")
     path.write_text(restructured(sizing_report.tidy(doc)))
     tidied = sizing_report.tidy(doc)
+    path = arguments.out / "tune_start.spice"
+    progress(f"writing {path}")
+    path.write_text(tune_start(tidied))
     progress(sizing_report.console(
         ["corner", "R kOhm", "VC kit", "VC extracted", "Q error %", "noise uV", "section uA", "rise"],
         [[name, row["r_kohm"], row["vc_kit"], row["vc_extracted"], row["q_error_pct"], row["noise_uv"],
