@@ -26,7 +26,7 @@ LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS) $(
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all tools layouts netlists prototype signoff check test venv unit clean
+.PHONY: all tools layouts netlists prototype extracted signoff check test venv unit clean
 
 all: signoff
 
@@ -86,6 +86,11 @@ $(NETLISTS) &: $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc xschem/net
 prototype: $(PYTHON)
 	$(PYTHON) prototype/bessel.py --out build/prototype
 	$(PYTHON) prototype/sizing.py --out build/prototype
+
+# Write the figures of the extracted buffer and section that the sizing corrects for
+extracted: layouts netlists $(PYTHON)
+	signoff extract signoff/section4.toml buffer section4
+	$(PYTHON) prototype/extracted.py
 
 # Run sign-off on every configuration
 signoff: layouts netlists prototype
