@@ -23,194 +23,46 @@ nipra::triode_string buffer_cas_n_bottom w 4.0 l 2.0 units 1
 # Find where each part's ports start their via stacks
 set parts {buffer_pair buffer_sinks buffer_loads buffer_bias buffer_follower_sink buffer_cas_p
     buffer_follower buffer_comp buffer_cas_n_top buffer_cas_n_bottom}
-set stacks [dict create]
-set bounds [dict create]
+nipra::parts_clear
 foreach part $parts {
-    dict set stacks $part [nipra::stack_starts $part [nipra::port_spots $part] 4]
-    load $part -silent
-    select top cell
-    dict set bounds $part [box values]
-    select clear
+    nipra::part_read $part
 }
 
 nipra::fresh buffer
 nipra::wires_clear
 
-# Place a part with the lower left corner of its bounding box at x, y,
-# mirrored left to right (h) or top to bottom (v) if asked
-proc place {part x y {orient ""}} {
-    global bounds offsets
-    lassign [dict get $bounds $part] x0 y0 x1 y1
-    set sx [expr {[string first h $orient] >= 0 ? -1 : 1}]
-    set sy [expr {[string first v $orient] >= 0 ? -1 : 1}]
-    set dx [nipra::snap [expr {$sx > 0 ? $x - $x0 : $x + $x1}]]
-    set dy [nipra::snap [expr {$sy > 0 ? $y - $y0 : $y + $y1}]]
-    box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $part child 0 0 parent $dx $dy
-    } else {
-        getcell $part $orient child 0 0 parent $dx $dy
-    }
-    identify ${part}_0
-    select clear
-    dict set offsets $part [list $dx $dy $sx $sy]
-}
-
-# Return a placed part's bounding box in the top cell
-proc extent {part} {
-    global bounds offsets
-    lassign [dict get $bounds $part] x0 y0 x1 y1
-    lassign [dict get $offsets $part] dx dy sx sy
-    set xs [list [expr {$dx + $sx * $x0}] [expr {$dx + $sx * $x1}]]
-    set ys [list [expr {$dy + $sy * $y0}] [expr {$dy + $sy * $y1}]]
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-}
-
-proc width {part} {
-    lassign [dict get $::bounds $part] x0 y0 x1 y1
-    return [expr {$x1 - $x0}]
-}
-
-# Stack vias from a part's port up to metal4 and return the point
-proc pin {net part port} {
-    lassign [nipra::placed_port [dict get $::stacks $part] [dict get $::offsets $part] $port] x y level
-    nipra::stack_um $x $y $level 4
-    nipra::wire $net m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    return [list $x $y]
-}
-
-# Join points on a metal4 trunk at y, dropping to it from each point on
-# metal5
-proc trunk {net y width points} {
-    set half [expr {$width / 2.0}]
-    set xs {}
-    foreach point $points {
-        lassign $point x yp
-        lappend xs $x
-        if {abs($yp - $y) > 0.001} {
-            nipra::wire $net m5 [expr {$x - 0.15}] [expr {min($yp, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($yp, $y) + 0.15}]
-            nipra::via_um via4 $x $yp
-            nipra::via_um via4 $x $y
-        }
-    }
-    set from [expr {[tcl::mathfunc::min {*}$xs] - max($half, 0.15)}]
-    set to [expr {[tcl::mathfunc::max {*}$xs] + max($half, 0.15)}]
-    nipra::wire $net m4 $from [expr {$y - $half}] $to [expr {$y + $half}]
-    return [list [expr {($from + $to) / 2.0}] $y]
-}
-
-# Join points on a metal5 spine at x, reaching it from each point on metal4
-proc spine {net x width points} {
-    set half [expr {$width / 2.0}]
-    set ys {}
-    foreach point $points {
-        lassign $point xp y
-        lappend ys $y
-        if {abs($xp - $x) > 0.001} {
-            nipra::wire $net m4 [expr {min($xp, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($xp, $x) + 0.15}] [expr {$y + 0.15}]
-        }
-        nipra::via_um via4 $x $y
-    }
-    set from [expr {[tcl::mathfunc::min {*}$ys] - max($half, 0.15)}]
-    set to [expr {[tcl::mathfunc::max {*}$ys] + max($half, 0.15)}]
-    nipra::wire $net m5 [expr {$x - $half}] $from [expr {$x + $half}] $to
-    return [list $x [expr {($from + $to) / 2.0}]]
-}
-
 puts "layout: placing and routing buffer"
-
-# Return a port of a placed part in the top cell, without drawing
-proc spot {part port} {
-    return [lrange [nipra::placed_port [dict get $::stacks $part] [dict get $::offsets $part] $port] 0 1]
-}
-
-proc top {part} {
-    return [lindex [extent $part] 3]
-}
-
-proc right {part} {
-    return [lindex [extent $part] 2]
-}
-
-# Return the highest port of a part below y, or below its top if no y is given
-proc highest {part {below ""}} {
-    set high [lindex [extent $part] 1]
-    foreach port [dict keys [dict get $::stacks $part]] {
-        set y [lindex [spot $part $port] 1]
-        if {($below eq "" || $y < $below) && $y > $high} {
-            set high $y
-        }
-    }
-    return $high
-}
-
-proc lowest {part {above ""}} {
-    set low [top $part]
-    foreach port [dict keys [dict get $::stacks $part]] {
-        set y [lindex [spot $part $port] 1]
-        if {($above eq "" || $y > $above) && $y < $low} {
-            set low $y
-        }
-    }
-    return $low
-}
-
-proc tag {name x y layer} {
-    box values [nipra::snap $x] [nipra::snap $y] [nipra::snap $x] [nipra::snap $y]
-    label $name c $layer
-}
-
-# Join a supply trunk and a supply spine where they cross with a 3 by 3 via4 array
-proc joint {x y} {
-    foreach dx {-0.5 0 0.5} {
-        foreach dy {-0.5 0 0.5} {
-            nipra::via_um via4 [expr {$x + $dx}] [expr {$y + $dy}]
-        }
-    }
-}
 
 set rail 2.00
 set pitch 0.70
 set apart 2.00
 
-# Return a port of a part relative to the lower left corner of its bounding
-# box, before it is placed, mirrored left to right if asked
-proc local {part port {orient ""}} {
-    lassign [dict get $::stacks $part $port] x y
-    lassign [dict get $::bounds $part] x0 y0 x1
-    if {[string first h $orient] >= 0} {
-        return [list [expr {$x1 - $x}] [expr {$y - $y0}]]
-    }
-    return [list [expr {$x - $x0}] [expr {$y - $y0}]]
-}
-
 # Put the sinks at the bottom, mirrored so that their high_z pad lies right
 # of the middle, and the pair above them, also mirrored, centred between the
 # two middle-node risers so that fold_in and fold_fb run alike
-place buffer_sinks 0 0 h
-set sinks_top [top buffer_sinks]
+nipra::place buffer_sinks 0 0 h
+set sinks_top [nipra::top buffer_sinks]
 set row [expr {$sinks_top + $apart}]
-set middle [expr {([lindex [spot buffer_sinks MA] 0] + [lindex [spot buffer_sinks MB] 0]) / 2.0}]
-set x [expr {$middle - ([lindex [local buffer_pair DA h] 0] + [lindex [local buffer_pair DB h] 0]) / 2.0}]
-place buffer_pair $x $row h
-lassign [extent buffer_pair] pair_left - pair_right
-if {[lindex [spot buffer_pair DA] 0] < [lindex [spot buffer_pair DB] 0]} {
+set middle [expr {([lindex [nipra::spot buffer_sinks MA] 0] + [lindex [nipra::spot buffer_sinks MB] 0]) / 2.0}]
+set x [expr {$middle - ([lindex [nipra::local buffer_pair DA h] 0] + [lindex [nipra::local buffer_pair DB h] 0]) / 2.0}]
+nipra::place buffer_pair $x $row h
+lassign [nipra::extent buffer_pair] pair_left - pair_right
+if {[lindex [nipra::spot buffer_pair DA] 0] < [lindex [nipra::spot buffer_pair DB] 0]} {
     error "buffer: the pair's DA lies left of its DB, so the folding nodes would cross"
 }
 
 # Put the follower between the pair and the high_z riser of the sinks, and
 # the compensation device right of that riser. The follower's well-less ring
 # may sit 1 um from the pair's well.
-set high_z_x [lindex [spot buffer_sinks DB] 0]
-place buffer_follower [expr {$pair_right + 1.0}] $row
-if {[right buffer_follower] > $high_z_x - 0.30} {
+set high_z_x [lindex [nipra::spot buffer_sinks DB] 0]
+nipra::place buffer_follower [expr {$pair_right + 1.0}] $row
+if {[nipra::right buffer_follower] > $high_z_x - 0.30} {
     error "buffer: the follower runs into the high_z riser"
 }
-place buffer_comp [expr {$high_z_x + 1.0}] $row
+nipra::place buffer_comp [expr {$high_z_x + 1.0}] $row
 foreach part {buffer_follower buffer_comp} {
     foreach port {A B VC VSS} {
-        if {abs([lindex [spot $part $port] 0] - $high_z_x) < $pitch} {
+        if {abs([lindex [nipra::spot $part $port] 0] - $high_z_x) < $pitch} {
             error "buffer: port $port of $part lies on the high_z riser"
         }
     }
@@ -219,14 +71,14 @@ foreach part {buffer_follower buffer_comp} {
 # Put the follower sink right of them, mirrored so that its OUT riser faces
 # the follower, and the cas_p diode above it, mirrored so that its
 # reference faces the follower sink's cas_p riser
-place buffer_follower_sink [expr {[right buffer_comp] + $apart}] $row h
-set x [expr {[right buffer_follower_sink] - [width buffer_cas_p]}]
-place buffer_cas_p $x [expr {[top buffer_follower_sink] + $apart}] h
+nipra::place buffer_follower_sink [expr {[nipra::right buffer_comp] + $apart}] $row h
+set x [expr {[nipra::right buffer_follower_sink] - [nipra::width buffer_cas_p]}]
+nipra::place buffer_cas_p $x [expr {[nipra::top buffer_follower_sink] + $apart}] h
 
 # Put the cas_n diodes at the left end, clear of the pair
-place buffer_cas_n_bottom 0 $row
-place buffer_cas_n_top [expr {[right buffer_cas_n_bottom] + $apart}] $row
-if {[right buffer_cas_n_top] > $pair_left - $apart} {
+nipra::place buffer_cas_n_bottom 0 $row
+nipra::place buffer_cas_n_top [expr {[nipra::right buffer_cas_n_bottom] + $apart}] $row
+if {[nipra::right buffer_cas_n_top] > $pair_left - $apart} {
     error "buffer: the cas_n diodes run into the pair"
 }
 
@@ -235,19 +87,19 @@ if {[right buffer_cas_n_top] > $pair_left - $apart} {
 set row_top $row
 foreach part {buffer_pair buffer_follower_sink buffer_cas_p buffer_follower buffer_comp
         buffer_cas_n_top buffer_cas_n_bottom} {
-    set row_top [expr {max($row_top, [top $part])}]
+    set row_top [expr {max($row_top, [nipra::top $part])}]
 }
-set x [expr {$high_z_x - [lindex [local buffer_loads DA] 0]}]
+set x [expr {$high_z_x - [lindex [nipra::local buffer_loads DA] 0]}]
 if {$x < 0} {
     error "buffer: the loads stand left of the sinks"
 }
-place buffer_loads $x [expr {$row_top + $apart}]
-place buffer_bias 0 [expr {[top buffer_loads] + $apart}]
+nipra::place buffer_loads $x [expr {$row_top + $apart}]
+nipra::place buffer_bias 0 [expr {[nipra::top buffer_loads] + $apart}]
 
 # Set the tracks over the sinks, between their low ports and their pads:
 # bias_n, the folding nodes, the VSS trunk and cas_n
-set pads [lowest buffer_sinks [expr {$sinks_top / 2.0}]]
-set y [expr {[highest buffer_sinks [expr {$sinks_top / 2.0}]] + $pitch}]
+set pads [nipra::lowest buffer_sinks [expr {$sinks_top / 2.0}]]
+set y [expr {[nipra::highest buffer_sinks [expr {$sinks_top / 2.0}]] + $pitch}]
 set tracks [dict create]
 foreach {net step} {bias_n 0 fold 4.0 VSS 3.0 cas_n 3.0} {
     set y [expr {$y + $step}]
@@ -260,25 +112,25 @@ if {[dict get $tracks cas_n] > $pads - $pitch} {
 # Set the tracks over the loads: mirror at the reference, the VDD trunk
 # above the low ports. OUT and FB share a track below the loads at the
 # pair's GB pad.
-set loads_low [lindex [extent buffer_loads] 1]
-dict set tracks mirror [lindex [spot buffer_loads REF] 1]
+set loads_low [lindex [nipra::extent buffer_loads] 1]
+dict set tracks mirror [lindex [nipra::spot buffer_loads REF] 1]
 # Keep OUT above the follower's and the compensation device's ports that it
 # passes, which a shorter pair would otherwise bring it down onto.
-set out_y [lindex [spot buffer_pair GB] 1]
+set out_y [lindex [nipra::spot buffer_pair GB] 1]
 foreach part {buffer_follower buffer_comp} {
-    set out_y [expr {max($out_y, [highest $part] + $pitch)}]
+    set out_y [expr {max($out_y, [nipra::highest $part] + $pitch)}]
 }
 dict set tracks OUT $out_y
 if {[dict get $tracks OUT] > $loads_low - $pitch} {
     error "buffer: the OUT track runs into the loads"
 }
-set vdd_loads [expr {[highest buffer_loads [lowest buffer_loads [expr {$loads_low + 12.0}]]] + $pitch + $rail / 2.0}]
+set vdd_loads [expr {[nipra::highest buffer_loads [nipra::lowest buffer_loads [expr {$loads_low + 12.0}]]] + $pitch + $rail / 2.0}]
 
 # Run tail between the loads and the bias mirror, and the VDD trunk over the
 # bias mirror
-dict set tracks tail [expr {([top buffer_loads] + [lindex [extent buffer_bias] 1]) / 2.0}]
-set vdd_bias [expr {[highest buffer_bias] + $pitch + $rail / 2.0}]
-if {$vdd_bias + $rail / 2.0 > [top buffer_bias]} {
+dict set tracks tail [expr {([nipra::top buffer_loads] + [lindex [nipra::extent buffer_bias] 1]) / 2.0}]
+set vdd_bias [expr {[nipra::highest buffer_bias] + $pitch + $rail / 2.0}]
+if {$vdd_bias + $rail / 2.0 > [nipra::top buffer_bias]} {
     error "buffer: the VDD trunk runs off the bias mirror"
 }
 
@@ -287,83 +139,83 @@ set vdd_x [expr {-0.30 - $rail / 2.0}]
 
 # Join each folding node on one track, either side of the pair
 set y [dict get $tracks fold]
-tag fold_in {*}[trunk fold_in $y 0.30 [list [pin fold_in buffer_pair DA] [pin fold_in buffer_sinks MA]]] m4
-tag fold_fb {*}[trunk fold_fb $y 0.30 [list [pin fold_fb buffer_pair DB] [pin fold_fb buffer_sinks MB]]] m4
+nipra::tag fold_in {*}[nipra::trunk fold_in $y 0.30 [list [nipra::pin fold_in buffer_pair DA] [nipra::pin fold_in buffer_sinks MA]]] m4
+nipra::tag fold_fb {*}[nipra::trunk fold_fb $y 0.30 [list [nipra::pin fold_fb buffer_pair DB] [nipra::pin fold_fb buffer_sinks MB]]] m4
 
 # Run high_z on a short spine from the sinks' pad to the loads' pad
-tag high_z {*}[spine high_z $high_z_x 0.30 [list [pin high_z buffer_sinks DB] [pin high_z buffer_loads DA] \
-    [pin high_z buffer_follower VC] [pin high_z buffer_comp VC]]] m5
+nipra::tag high_z {*}[nipra::spine high_z $high_z_x 0.30 [list [nipra::pin high_z buffer_sinks DB] [nipra::pin high_z buffer_loads DA] \
+    [nipra::pin high_z buffer_follower VC] [nipra::pin high_z buffer_comp VC]]] m5
 
 # Join the load gates at the loads' reference, and the output below the
 # loads
-tag mirror {*}[trunk mirror [dict get $tracks mirror] 0.30 \
-    [list [pin mirror buffer_sinks DA] [pin mirror buffer_loads REF]]] m4
-set out_point [trunk OUT [dict get $tracks OUT] 0.30 [list [pin OUT buffer_follower B] \
-    [pin OUT buffer_follower_sink DF]]]
+nipra::tag mirror {*}[nipra::trunk mirror [dict get $tracks mirror] 0.30 \
+    [list [nipra::pin mirror buffer_sinks DA] [nipra::pin mirror buffer_loads REF]]] m4
+set out_point [nipra::trunk OUT [dict get $tracks OUT] 0.30 [list [nipra::pin OUT buffer_follower B] \
+    [nipra::pin OUT buffer_follower_sink DF]]]
 
 # Run the feedback gate on its own piece of the OUT track, ended 1 um short
 # of OUT. The section closes the gap, and the buffer's testbench breaks the
 # loop there.
-set fb_end [expr {[lindex [spot buffer_follower B] 0] - 0.15 - 1.0 - 0.15}]
-set fb_point [trunk FB [dict get $tracks OUT] 0.30 [list [pin FB buffer_pair GB] [list $fb_end [dict get $tracks OUT]]]]
+set fb_end [expr {[lindex [nipra::spot buffer_follower B] 0] - 0.15 - 1.0 - 0.15}]
+set fb_point [nipra::trunk FB [dict get $tracks OUT] 0.30 [list [nipra::pin FB buffer_pair GB] [list $fb_end [dict get $tracks OUT]]]]
 
 # Join the n cascode bias and its lower node
-tag cas_n {*}[trunk cas_n [dict get $tracks cas_n] 0.30 [list [pin cas_n buffer_sinks CG] \
-    [pin cas_n buffer_bias DC] [pin cas_n buffer_cas_n_top A] [pin cas_n buffer_cas_n_top VC]]] m4
-set points [list [pin cas_n_low buffer_cas_n_top B] [pin cas_n_low buffer_cas_n_bottom A] \
-    [pin cas_n_low buffer_cas_n_bottom VC]]
-set y [expr {max([top buffer_cas_n_top], [top buffer_cas_n_bottom]) + $pitch}]
-tag cas_n_low {*}[trunk cas_n_low $y 0.30 $points] m4
+nipra::tag cas_n {*}[nipra::trunk cas_n [dict get $tracks cas_n] 0.30 [list [nipra::pin cas_n buffer_sinks CG] \
+    [nipra::pin cas_n buffer_bias DC] [nipra::pin cas_n buffer_cas_n_top A] [nipra::pin cas_n buffer_cas_n_top VC]]] m4
+set points [list [nipra::pin cas_n_low buffer_cas_n_top B] [nipra::pin cas_n_low buffer_cas_n_bottom A] \
+    [nipra::pin cas_n_low buffer_cas_n_bottom VC]]
+set y [expr {max([nipra::top buffer_cas_n_top], [nipra::top buffer_cas_n_bottom]) + $pitch}]
+nipra::tag cas_n_low {*}[nipra::trunk cas_n_low $y 0.30 $points] m4
 
 # Join bias_n right of the sinks, away from OUT and tail
-tag bias_n {*}[trunk bias_n [dict get $tracks bias_n] 0.30 [list [pin bias_n buffer_sinks REF] \
-    [pin bias_n buffer_follower_sink G] [pin bias_n buffer_bias DN]]] m4
+nipra::tag bias_n {*}[nipra::trunk bias_n [dict get $tracks bias_n] 0.30 [list [nipra::pin bias_n buffer_sinks REF] \
+    [nipra::pin bias_n buffer_follower_sink G] [nipra::pin bias_n buffer_bias DN]]] m4
 
 # Join cas_p on a spine at the follower sink's riser. The loads' pad is
 # taken right over the top of the loads, away from the high_z spine.
-lassign [pin cas_p buffer_follower_sink DE] x_cas_p y
-lassign [pin cas_p buffer_loads CG] x_pad y_pad
+lassign [nipra::pin cas_p buffer_follower_sink DE] x_cas_p y
+lassign [nipra::pin cas_p buffer_loads CG] x_pad y_pad
 nipra::wire cas_p m4 [expr {$x_pad - 0.15}] [expr {$y_pad - 0.15}] [expr {$x_cas_p + 0.15}] [expr {$y_pad + 0.15}]
-tag cas_p {*}[spine cas_p $x_cas_p 0.30 [list [list $x_cas_p $y] [list $x_cas_p $y_pad] \
-    [pin cas_p buffer_cas_p REF]]] m5
+nipra::tag cas_p {*}[nipra::spine cas_p $x_cas_p 0.30 [list [list $x_cas_p $y] [list $x_cas_p $y_pad] \
+    [nipra::pin cas_p buffer_cas_p REF]]] m5
 
 # Join the tail between the loads and the bias mirror
-tag tail {*}[trunk tail [dict get $tracks tail] 0.30 [list [pin tail buffer_pair S] \
-    [pin tail buffer_pair NW] [pin tail buffer_bias DT]]] m4
+nipra::tag tail {*}[nipra::trunk tail [dict get $tracks tail] 0.30 [list [nipra::pin tail buffer_pair S] \
+    [nipra::pin tail buffer_pair NW] [nipra::pin tail buffer_bias DT]]] m4
 
 # Label the mirrors' inner nodes at their stacks
-tag bias_n_low {*}[pin bias_n_low buffer_sinks MR] m4
-tag load_in {*}[pin load_in buffer_loads MR] m4
-tag load_fb {*}[pin load_fb buffer_loads MA] m4
+nipra::tag bias_n_low {*}[nipra::pin bias_n_low buffer_sinks MR] m4
+nipra::tag load_in {*}[nipra::pin load_in buffer_loads MR] m4
+nipra::tag load_fb {*}[nipra::pin load_fb buffer_loads MA] m4
 
 # Join VSS on one trunk over the sinks
 set points {}
 foreach {part port} {buffer_sinks S buffer_sinks VSS buffer_follower_sink S buffer_follower_sink VSS
         buffer_comp A buffer_comp B buffer_comp VSS buffer_follower VSS
         buffer_cas_n_top VSS buffer_cas_n_bottom B buffer_cas_n_bottom VSS} {
-    lappend points [pin VSS $part $port]
+    lappend points [nipra::pin VSS $part $port]
 }
-set vss_point [trunk VSS [dict get $tracks VSS] $rail $points]
+set vss_point [nipra::trunk VSS [dict get $tracks VSS] $rail $points]
 
 # Join VDD on trunks over the bias mirror and the loads, tied by a spine
 # left of the parts. The loads' trunk runs on right to the cas_p diode.
-set points [list [pin VDD buffer_bias S] [pin VDD buffer_bias NW] [list $vdd_x $vdd_bias]]
-set vdd_point [trunk VDD $vdd_bias $rail $points]
-set points [list [pin VDD buffer_loads S] [pin VDD buffer_loads NW] [pin VDD buffer_follower A] \
-    [pin VDD buffer_cas_p S] [pin VDD buffer_cas_p NW] [list $vdd_x $vdd_loads]]
-trunk VDD $vdd_loads $rail $points
-spine VDD $vdd_x $rail [list [list $vdd_x $vdd_bias] [list $vdd_x $vdd_loads]]
-joint $vdd_x $vdd_bias
-joint $vdd_x $vdd_loads
+set points [list [nipra::pin VDD buffer_bias S] [nipra::pin VDD buffer_bias NW] [list $vdd_x $vdd_bias]]
+set vdd_point [nipra::trunk VDD $vdd_bias $rail $points]
+set points [list [nipra::pin VDD buffer_loads S] [nipra::pin VDD buffer_loads NW] [nipra::pin VDD buffer_follower A] \
+    [nipra::pin VDD buffer_cas_p S] [nipra::pin VDD buffer_cas_p NW] [list $vdd_x $vdd_loads]]
+nipra::trunk VDD $vdd_loads $rail $points
+nipra::spine VDD $vdd_x $rail [list [list $vdd_x $vdd_bias] [list $vdd_x $vdd_loads]]
+nipra::joint $vdd_x $vdd_bias
+nipra::joint $vdd_x $vdd_loads
 
 # Bring the bias input up to the top edge
-lassign [pin IBIAS buffer_bias REF] x y
-set ibias_top [expr {[top buffer_bias] - 0.30}]
+lassign [nipra::pin IBIAS buffer_bias REF] x y
+set ibias_top [expr {[nipra::top buffer_bias] - 0.30}]
 nipra::wire IBIAS m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ibias_top
 nipra::via_um via4 $x $y
 
 # Label the ports
-set in_point [pin IN buffer_pair GA]
+set in_point [nipra::pin IN buffer_pair GA]
 set index 0
 foreach {name point layer} [list IN $in_point m4 OUT $out_point m4 FB $fb_point m4 \
         IBIAS [list $x [expr {$ibias_top - 0.15}]] m5 VDD $vdd_point m4 VSS $vss_point m4] {
@@ -372,7 +224,7 @@ foreach {name point layer} [list IN $in_point m4 OUT $out_point m4 FB $fb_point 
 
 # Report the floor plan
 foreach part $parts {
-    lassign [extent $part] x0 y0 x1 y1
+    lassign [nipra::extent $part] x0 y0 x1 y1
     puts [format "layout: %-22s %8.2f %8.2f %8.2f %8.2f" $part $x0 $y0 [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 select top cell

@@ -387,3 +387,199 @@ proc nipra::cascode_order {counts} {
     }
     return "$half[join $odd {}][string reverse $half]"
 }
+
+# Placement of signed-off or freshly drawn parts in a parent cell, and the
+# via stacks, trunks and spines that wire their ports. The parts' bounding
+# boxes, port stacks and placements are kept here, so that every build
+# script that places parts (the buffer, the section) uses the same code.
+namespace eval nipra {
+    variable bounds [dict create]
+    variable stacks [dict create]
+    variable offsets [dict create]
+}
+
+proc nipra::parts_clear {} {
+    variable bounds
+    variable stacks
+    variable offsets
+    set bounds [dict create]
+    set stacks [dict create]
+    set offsets [dict create]
+}
+
+proc nipra::part_read {part {top 4}} {
+    # Find where each port of a part starts its via stack to metal level top,
+    # and the part's bounding box, wells included
+    variable bounds
+    variable stacks
+    dict set stacks $part [nipra::stack_starts $part [nipra::port_spots $part] $top]
+    load $part -silent
+    select top cell
+    dict set bounds $part [box values]
+    select clear
+}
+
+proc nipra::place {part x y {orient ""}} {
+    # Place a part with the lower left corner of its bounding box at x, y,
+    # mirrored left to right (h) or top to bottom (v) if asked
+    variable bounds
+    variable offsets
+    lassign [dict get $bounds $part] x0 y0 x1 y1
+    set sx [expr {[string first h $orient] >= 0 ? -1 : 1}]
+    set sy [expr {[string first v $orient] >= 0 ? -1 : 1}]
+    set dx [nipra::snap [expr {$sx > 0 ? $x - $x0 : $x + $x1}]]
+    set dy [nipra::snap [expr {$sy > 0 ? $y - $y0 : $y + $y1}]]
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $part child 0 0 parent $dx $dy
+    } else {
+        getcell $part $orient child 0 0 parent $dx $dy
+    }
+    identify ${part}_0
+    select clear
+    dict set offsets $part [list $dx $dy $sx $sy]
+}
+
+proc nipra::extent {part} {
+    # Return a placed part's bounding box in the parent
+    variable bounds
+    variable offsets
+    lassign [dict get $bounds $part] x0 y0 x1 y1
+    lassign [dict get $offsets $part] dx dy sx sy
+    set xs [list [expr {$dx + $sx * $x0}] [expr {$dx + $sx * $x1}]]
+    set ys [list [expr {$dy + $sy * $y0}] [expr {$dy + $sy * $y1}]]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+proc nipra::width {part} {
+    variable bounds
+    lassign [dict get $bounds $part] x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
+}
+
+proc nipra::height {part} {
+    variable bounds
+    lassign [dict get $bounds $part] x0 y0 x1 y1
+    return [expr {$y1 - $y0}]
+}
+
+proc nipra::pin {net part port} {
+    # Stack vias from a placed part's port up to metal4 and return the point
+    variable stacks
+    variable offsets
+    lassign [nipra::placed_port [dict get $stacks $part] [dict get $offsets $part] $port] x y level
+    nipra::stack_um $x $y $level 4
+    nipra::wire $net m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    return [list $x $y]
+}
+
+proc nipra::trunk {net y width points} {
+    # Join points on a metal4 trunk at y, dropping to it from each point on
+    # metal5
+    set half [expr {$width / 2.0}]
+    set xs {}
+    foreach point $points {
+        lassign $point x yp
+        lappend xs $x
+        if {abs($yp - $y) > 0.001} {
+            nipra::wire $net m5 [expr {$x - 0.15}] [expr {min($yp, $y) - 0.15}] [expr {$x + 0.15}] [expr {max($yp, $y) + 0.15}]
+            nipra::via_um via4 $x $yp
+            nipra::via_um via4 $x $y
+        }
+    }
+    set from [expr {[tcl::mathfunc::min {*}$xs] - max($half, 0.15)}]
+    set to [expr {[tcl::mathfunc::max {*}$xs] + max($half, 0.15)}]
+    nipra::wire $net m4 $from [expr {$y - $half}] $to [expr {$y + $half}]
+    return [list [expr {($from + $to) / 2.0}] $y]
+}
+
+proc nipra::spine {net x width points} {
+    # Join points on a metal5 spine at x, reaching it from each point on
+    # metal4
+    set half [expr {$width / 2.0}]
+    set ys {}
+    foreach point $points {
+        lassign $point xp y
+        lappend ys $y
+        if {abs($xp - $x) > 0.001} {
+            nipra::wire $net m4 [expr {min($xp, $x) - 0.15}] [expr {$y - 0.15}] [expr {max($xp, $x) + 0.15}] [expr {$y + 0.15}]
+        }
+        nipra::via_um via4 $x $y
+    }
+    set from [expr {[tcl::mathfunc::min {*}$ys] - max($half, 0.15)}]
+    set to [expr {[tcl::mathfunc::max {*}$ys] + max($half, 0.15)}]
+    nipra::wire $net m5 [expr {$x - $half}] $from [expr {$x + $half}] $to
+    return [list $x [expr {($from + $to) / 2.0}]]
+}
+
+proc nipra::spot {part port} {
+    # Return a port of a placed part in the parent, without drawing
+    variable stacks
+    variable offsets
+    return [lrange [nipra::placed_port [dict get $stacks $part] [dict get $offsets $part] $port] 0 1]
+}
+
+proc nipra::top {part} {
+    return [lindex [nipra::extent $part] 3]
+}
+
+proc nipra::right {part} {
+    return [lindex [nipra::extent $part] 2]
+}
+
+proc nipra::highest {part {below ""}} {
+    # Return the highest port of a placed part below y, or below its top if
+    # no y is given
+    variable stacks
+    set high [lindex [nipra::extent $part] 1]
+    foreach port [dict keys [dict get $stacks $part]] {
+        set y [lindex [nipra::spot $part $port] 1]
+        if {($below eq "" || $y < $below) && $y > $high} {
+            set high $y
+        }
+    }
+    return $high
+}
+
+proc nipra::lowest {part {above ""}} {
+    # Return the lowest port of a placed part above y, or above its bottom
+    variable stacks
+    set low [nipra::top $part]
+    foreach port [dict keys [dict get $stacks $part]] {
+        set y [lindex [nipra::spot $part $port] 1]
+        if {($above eq "" || $y > $above) && $y < $low} {
+            set low $y
+        }
+    }
+    return $low
+}
+
+proc nipra::tag {name x y layer} {
+    # Label a net (not a port) at a point
+    box values [nipra::snap $x] [nipra::snap $y] [nipra::snap $x] [nipra::snap $y]
+    label $name c $layer
+}
+
+proc nipra::joint {x y} {
+    # Join a supply trunk and a supply spine where they cross with a 3 by 3
+    # via4 array
+    foreach dx {-0.5 0 0.5} {
+        foreach dy {-0.5 0 0.5} {
+            nipra::via_um via4 [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+}
+
+proc nipra::local {part port {orient ""}} {
+    # Return a port of a part relative to the lower left corner of its
+    # bounding box, before it is placed, mirrored left to right (h) or top to
+    # bottom (v) if asked
+    variable stacks
+    variable bounds
+    lassign [dict get $stacks $part $port] x y
+    lassign [dict get $bounds $part] x0 y0 x1 y1
+    set u [expr {[string first h $orient] >= 0 ? $x1 - $x : $x - $x0}]
+    set v [expr {[string first v $orient] >= 0 ? $y1 - $y : $y - $y0}]
+    return [list $u $v]
+}

@@ -327,6 +327,26 @@ In each size cell every output and the reference have one centroid, taken over t
 
 In the buffer the large cell's DB is high_z and the medium cell's DA joins it, so high_z carries about 11 fF of mirror wiring. The middle nodes are still long tracks over every bottom row. In the large cell each is loaded mostly by the substrate and the source track (20.0 and 11.1 fF for MA) and by the gate tracks (7.1 fF to REF for MA, 12.3 fF for MB).
 
+## Placing parts
+
+The build scripts of blocks (`layout/buffer.tcl`, `layout/section4.tcl`) place parts as subcells and wire them with shared procedures of `util.tcl`. The parts' bounding boxes, port stacks and placements are kept in the `nipra` namespace, so a script calls `nipra::parts_clear` once and then `nipra::part_read` for each part.
+
+| Procedure | Does |
+| --- | --- |
+| `part_read part ?top?` | Reads the part's bounding box (wells included) and where each port's via stack to metal level `top` (4 unless given) starts |
+| `place part x y ?orient?` | Places the part with the lower left corner of its bounding box at x, y, mirrored left to right (`h`) or top to bottom (`v`) |
+| `extent`, `width`, `height`, `top`, `right` | The placed part's box and its sides |
+| `local part port ?orient?` | A port relative to the part's lower left corner, before the part is placed |
+| `spot part port` | A placed part's port in the parent, without drawing |
+| `highest`, `lowest` | The highest port below a height, the lowest above one |
+| `pin net part port` | Stacks vias from the port to metal4 and returns the point |
+| `trunk net y width points` | Joins points on a metal4 trunk, dropping from each on metal5 |
+| `spine net x width points` | Joins points on a metal5 spine, reaching each on metal4 |
+| `tag name x y layer` | Labels a net (not a port) |
+| `joint x y` | A 3 by 3 via4 array where a supply trunk meets its spine |
+
+Every wire goes through `nipra::wire`, which refuses two nets closer than 0.30 um on one layer among the wires painted since `nipra::wires_clear`.
+
 ## Buffer
 
 `layout/buffer.tcl` draws the section 4 buffer (cell `buffer`) from the library. It is the folded cascode with the follower of `prototype/buffer_first_cut.spice`, and every part is drawn by a procedure into a cell of its own, which the script places in `buffer` and wires on metal4 and metal5. `make layouts` writes `build/gds/buffer.gds`.
