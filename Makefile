@@ -22,7 +22,9 @@ RING_LAYOUTS := $(RINGS:%=build/gds/%.gds)
 PAIR_LAYOUTS := $(PAIRS:%=build/gds/%.gds)
 MIRROR_LAYOUTS := $(MIRRORS:%=build/gds/%.gds)
 BUFFER_LAYOUT := build/gds/buffer.gds
-LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS) $(MIRROR_LAYOUTS) $(BUFFER_LAYOUT)
+SECTION_LAYOUT := build/gds/section4.gds
+LAYOUTS := $(STRING_LAYOUTS) $(ARRAY_LAYOUTS) $(RING_LAYOUTS) $(PAIR_LAYOUTS) $(MIRROR_LAYOUTS) $(BUFFER_LAYOUT) \
+	$(SECTION_LAYOUT)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
@@ -64,6 +66,10 @@ $(MIRROR_LAYOUTS) &: layout/mirrors.tcl lib/nipra/*.tcl
 
 $(BUFFER_LAYOUT): layout/buffer.tcl lib/nipra/*.tcl
 	$(call draw,layout/buffer.tcl,build/mag/buffer,$(BUFFER_LAYOUT))
+
+# The section reads the signed-off buffer and array from their GDS
+$(SECTION_LAYOUT): layout/section4.tcl lib/nipra/*.tcl $(BUFFER_LAYOUT) build/gds/mim_array_large.gds
+	$(call draw,layout/section4.tcl,build/mag/section4,$(SECTION_LAYOUT))
 
 # Check rings and pair centroids in every built layout. Magic's own output goes
 # to build/check/structure.out, and the run fails unless the check exits cleanly

@@ -54,16 +54,26 @@ proc nipra::dummy_gap {diff_half gap} {
     return $gap
 }
 
-proc nipra::port_spots {cellname} {
-    # Find every port label of a cell: name, x, y and metal level, in the
-    # cell's own coordinates
+proc nipra::port_spots {cellname {names {}}} {
+    # Find every port label of a cell, or the labels of the given names in a
+    # cell read from GDS, which has labels but no ports: name, x, y and metal
+    # level, in the cell's own coordinates
     load $cellname -silent
     units microns
     select top cell
+    box values 0 0 0 0
+    if {[llength $names] == 0} {
+        set last [port last]
+        for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+            lappend names [port $index name]
+            if {$index == $last} {
+                break
+            }
+        }
+    }
     set spots [dict create]
-    set last [port last]
-    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
-        set name [port $index name]
+    foreach name $names {
+        box values 0 0 0 0
         findlabel $name
         lassign [box values] x y
         select clear
@@ -72,13 +82,10 @@ proc nipra::port_spots {cellname} {
         set found [setlabel text]
         set layer [lindex [setlabel layer] 0]
         select clear
-        if {[lindex $found 0] ne $name || ![regexp {^metal([1-5])$} $layer -> level]} {
+        if {[lindex $found 0] ne $name || ![regexp {^metal([1-7])$} $layer -> level]} {
             error "port_spots: port $name of $cellname has no metal label of its own"
         }
         dict set spots $name [list $x $y $level]
-        if {$index == $last} {
-            break
-        }
     }
     return $spots
 }
@@ -98,7 +105,9 @@ proc nipra::stack_starts {cellname spots top} {
         2 {metal2 via1 via2}
         3 {metal3 via2 via3}
         4 {metal4 via3 via4}
-        5 {metal5 via4}
+        5 {metal5 via4 via5}
+        6 {metal6 via5 via6}
+        7 {metal7 via6}
     }
     set starts [dict create]
     dict for {name spot} $spots {
@@ -151,10 +160,25 @@ proc nipra::wires_clear {} {
 proc nipra::wire {net layer x0 y0 x1 y1 {space 0.30}} {
     # Paint a wire box and refuse one that comes closer than space to another
     # net's wire on the same layer, among those painted since wires_clear
-    variable wires
     if {$layer ni {m1 m2 m3 m4 m5}} {
         error "wire: unknown layer '$layer' for net $net"
     }
+    nipra::guarded $net $layer $x0 $y0 $x1 $y1 $space
+}
+
+proc nipra::top_wire {net x0 y0 x1 y1} {
+    # Paint a TopMetal1 (metal6) wire, at least 1.64 um wide and 1.64 um from
+    # another net's TopMetal1 (TM1.a, TM1.b), under the same guard as wire
+    foreach {name a b} [list width $x0 $x1 height $y0 $y1] {
+        if {[string is double -strict $a] && [string is double -strict $b] && $b - $a < 1.64 - 1e-9} {
+            error "wire: m6 of $net at $x0 $y0 $x1 $y1 is narrower than 1.64 um (TM1.a)"
+        }
+    }
+    nipra::guarded $net m6 $x0 $y0 $x1 $y1 1.64
+}
+
+proc nipra::guarded {net layer x0 y0 x1 y1 space} {
+    variable wires
     foreach name {x0 y0 x1 y1 space} {
         if {![string is double -strict [set $name]]} {
             error "wire: $name of net $net is not a number: '[set $name]'"
@@ -391,39 +415,73 @@ proc nipra::cascode_order {counts} {
 # Placement of signed-off or freshly drawn parts in a parent cell, and the
 # via stacks, trunks and spines that wire their ports. The parts' bounding
 # boxes, port stacks and placements are kept here, so that every build
-# script that places parts (the buffer, the section) uses the same code.
+# script that places parts (the buffer, the section) uses the same code. A
+# part placed more than once takes an instance name, and the procedures
+# below that take a placed part take that name.
 namespace eval nipra {
     variable bounds [dict create]
     variable stacks [dict create]
     variable offsets [dict create]
+    variable instances [dict create]
+    variable probes {}
 }
 
 proc nipra::parts_clear {} {
     variable bounds
     variable stacks
     variable offsets
+    variable instances
+    variable probes
+    foreach probe $probes {
+        if {[cellname list exists $probe] ne 0} {
+            cellname delete $probe
+        }
+    }
     set bounds [dict create]
     set stacks [dict create]
     set offsets [dict create]
+    set instances [dict create]
+    set probes {}
 }
 
-proc nipra::part_read {part {top 4}} {
+proc nipra::part_read {part {top 4} {names {}}} {
     # Find where each port of a part starts its via stack to metal level top,
-    # and the part's bounding box, wells included
+    # and the part's bounding box, wells included. A part read from GDS has
+    # labels but no ports, so its names are given.
     variable bounds
     variable stacks
-    dict set stacks $part [nipra::stack_starts $part [nipra::port_spots $part] $top]
+    dict set stacks $part [nipra::stack_starts $part [nipra::port_spots $part $names] $top]
     load $part -silent
     select top cell
     dict set bounds $part [box values]
     select clear
 }
 
-proc nipra::place {part x y {orient ""}} {
+proc nipra::part_of {name} {
+    # Return the part of an instance, or the part itself
+    variable instances
+    if {[dict exists $instances $name]} {
+        return [dict get $instances $name]
+    }
+    return $name
+}
+
+proc nipra::place {part x y {orient ""} {name ""}} {
     # Place a part with the lower left corner of its bounding box at x, y,
-    # mirrored left to right (h) or top to bottom (v) if asked
+    # mirrored left to right (h) or top to bottom (v) if asked, under its own
+    # name or an instance name
     variable bounds
     variable offsets
+    variable instances
+    if {$name eq ""} {
+        set name $part
+        set id ${part}_0
+    } else {
+        set id $name
+    }
+    if {[dict exists $offsets $name]} {
+        error "place: $name is placed already"
+    }
     lassign [dict get $bounds $part] x0 y0 x1 y1
     set sx [expr {[string first h $orient] >= 0 ? -1 : 1}]
     set sy [expr {[string first v $orient] >= 0 ? -1 : 1}]
@@ -435,40 +493,41 @@ proc nipra::place {part x y {orient ""}} {
     } else {
         getcell $part $orient child 0 0 parent $dx $dy
     }
-    identify ${part}_0
+    identify $id
     select clear
-    dict set offsets $part [list $dx $dy $sx $sy]
+    dict set offsets $name [list $dx $dy $sx $sy]
+    dict set instances $name $part
 }
 
-proc nipra::extent {part} {
+proc nipra::extent {name} {
     # Return a placed part's bounding box in the parent
     variable bounds
     variable offsets
-    lassign [dict get $bounds $part] x0 y0 x1 y1
-    lassign [dict get $offsets $part] dx dy sx sy
+    lassign [dict get $bounds [nipra::part_of $name]] x0 y0 x1 y1
+    lassign [dict get $offsets $name] dx dy sx sy
     set xs [list [expr {$dx + $sx * $x0}] [expr {$dx + $sx * $x1}]]
     set ys [list [expr {$dy + $sy * $y0}] [expr {$dy + $sy * $y1}]]
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
-proc nipra::width {part} {
+proc nipra::width {name} {
     variable bounds
-    lassign [dict get $bounds $part] x0 y0 x1 y1
+    lassign [dict get $bounds [nipra::part_of $name]] x0 y0 x1 y1
     return [expr {$x1 - $x0}]
 }
 
-proc nipra::height {part} {
+proc nipra::height {name} {
     variable bounds
-    lassign [dict get $bounds $part] x0 y0 x1 y1
+    lassign [dict get $bounds [nipra::part_of $name]] x0 y0 x1 y1
     return [expr {$y1 - $y0}]
 }
 
-proc nipra::pin {net part port} {
+proc nipra::pin {net name port} {
     # Stack vias from a placed part's port up to metal4 and return the point
     variable stacks
     variable offsets
-    lassign [nipra::placed_port [dict get $stacks $part] [dict get $offsets $part] $port] x y level
+    lassign [nipra::placed_port [dict get $stacks [nipra::part_of $name]] [dict get $offsets $name] $port] x y level
     nipra::stack_um $x $y $level 4
     nipra::wire $net m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     return [list $x $y]
@@ -513,28 +572,28 @@ proc nipra::spine {net x width points} {
     return [list $x [expr {($from + $to) / 2.0}]]
 }
 
-proc nipra::spot {part port} {
+proc nipra::spot {name port} {
     # Return a port of a placed part in the parent, without drawing
     variable stacks
     variable offsets
-    return [lrange [nipra::placed_port [dict get $stacks $part] [dict get $offsets $part] $port] 0 1]
+    return [lrange [nipra::placed_port [dict get $stacks [nipra::part_of $name]] [dict get $offsets $name] $port] 0 1]
 }
 
-proc nipra::top {part} {
-    return [lindex [nipra::extent $part] 3]
+proc nipra::top {name} {
+    return [lindex [nipra::extent $name] 3]
 }
 
-proc nipra::right {part} {
-    return [lindex [nipra::extent $part] 2]
+proc nipra::right {name} {
+    return [lindex [nipra::extent $name] 2]
 }
 
-proc nipra::highest {part {below ""}} {
+proc nipra::highest {name {below ""}} {
     # Return the highest port of a placed part below y, or below its top if
     # no y is given
     variable stacks
-    set high [lindex [nipra::extent $part] 1]
-    foreach port [dict keys [dict get $stacks $part]] {
-        set y [lindex [nipra::spot $part $port] 1]
+    set high [lindex [nipra::extent $name] 1]
+    foreach port [dict keys [dict get $stacks [nipra::part_of $name]]] {
+        set y [lindex [nipra::spot $name $port] 1]
         if {($below eq "" || $y < $below) && $y > $high} {
             set high $y
         }
@@ -542,12 +601,12 @@ proc nipra::highest {part {below ""}} {
     return $high
 }
 
-proc nipra::lowest {part {above ""}} {
+proc nipra::lowest {name {above ""}} {
     # Return the lowest port of a placed part above y, or above its bottom
     variable stacks
-    set low [nipra::top $part]
-    foreach port [dict keys [dict get $stacks $part]] {
-        set y [lindex [nipra::spot $part $port] 1]
+    set low [nipra::top $name]
+    foreach port [dict keys [dict get $stacks [nipra::part_of $name]]] {
+        set y [lindex [nipra::spot $name $port] 1]
         if {($above eq "" || $y > $above) && $y < $low} {
             set low $y
         }
@@ -577,9 +636,195 @@ proc nipra::local {part port {orient ""}} {
     # bottom (v) if asked
     variable stacks
     variable bounds
+    set part [nipra::part_of $part]
     lassign [dict get $stacks $part $port] x y
     lassign [dict get $bounds $part] x0 y0 x1 y1
     set u [expr {[string first h $orient] >= 0 ? $x1 - $x : $x - $x0}]
     set v [expr {[string first v $orient] >= 0 ? $y1 - $y : $y - $y0}]
     return [list $u $v]
+}
+
+# Paint types of each metal level, with the vias that carry it, as Magic
+# names them
+namespace eval nipra {
+    variable level_types {
+        m1 {^(metal1|rmetal1|via1|m1fill|.*c|.*cont)$}
+        m2 {^(metal2|rmetal2|via1|via2|m2fill)$}
+        m3 {^(metal3|rmetal3|via2|via3|m3fill)$}
+        m4 {^(metal4|rmetal4|via3|via4|m4fill)$}
+        m5 {^(metal5|rm5|via4|via5|m5fill|mimcap|mimcapcontact)$}
+        m6 {^(metal6|rm6|via5|via6|m6fill|mimcapcontact)$}
+    }
+}
+
+proc nipra::part_types {name layer x0 y0 x1 y1} {
+    # Return the paint types of one metal level that a placed part holds in a
+    # box of the parent. The part is probed flat, once, in a copy of its own.
+    variable offsets
+    variable probes
+    variable level_types
+    set part [nipra::part_of $name]
+    set probe ${part}_flat
+    set here [cellname list self]
+    if {$probe ni $probes} {
+        load $part -silent
+        flatten $probe
+        lappend probes $probe
+    }
+    lassign [dict get $offsets $name] dx dy sx sy
+    set xs [list [expr {($x0 - $dx) * $sx}] [expr {($x1 - $dx) * $sx}]]
+    set ys [list [expr {($y0 - $dy) * $sy}] [expr {($y1 - $dy) * $sy}]]
+    load $probe -silent
+    units microns
+    box values [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+    select clear
+    select area
+    set types [lindex [what -list] 0]
+    select clear
+    load $here -silent
+    units microns
+    return [lsearch -all -inline -regexp $types [dict get $level_types $layer]]
+}
+
+proc nipra::keep_clear {name layer x0 y0 x1 y1 space why} {
+    # Refuse a box of the parent that comes within space of a placed part's
+    # own metal on one level
+    set found [nipra::part_types $name $layer [expr {$x0 - $space + 0.001}] [expr {$y0 - $space + 0.001}] \
+        [expr {$x1 + $space - 0.001}] [expr {$y1 + $space - 0.001}]]
+    if {[llength $found] > 0} {
+        error [format "keep_clear: %s at %.3f %.3f %.3f %.3f comes within %.2f um of %s of %s (%s)" \
+            $why $x0 $y0 $x1 $y1 $space $layer $name [join [lsort -unique $found] {, }]]
+    }
+}
+
+proc nipra::span {name layer x y axis {reach 200.0}} {
+    # Return the ends, lower and upper, of a placed part's metal on one level
+    # along a line through x, y in the parent (axis x or y)
+    return [list [nipra::end_of $name $layer $x $y $axis -1 $reach] [nipra::end_of $name $layer $x $y $axis 1 $reach]]
+}
+
+proc nipra::end_of {name layer x y axis sign {reach 200.0}} {
+    # Return where a placed part's metal on one level ends, going from x, y
+    # in the parent along the axis (x or y) down (sign -1) or up (sign 1).
+    # The line is sampled every 0.2 um, less than the least spacing of
+    # metal4 and above (0.21 um), so no gap between two pieces is stepped
+    # over, and the end is then narrowed down to the grid.
+    if {[llength [nipra::part_types $name $layer $x $y [expr {$x + 0.005}] [expr {$y + 0.005}]]] == 0} {
+        error [format "end_of: %s has no %s at %.3f %.3f" $name $layer $x $y]
+    }
+    set inside 0.0
+    set step 0.2
+    set outside ""
+    for {set d $step} {$d <= $reach} {set d [expr {$d + $step}]} {
+        if {![nipra::covered $name $layer $x $y $axis [expr {$sign * $d}]]} {
+            set outside $d
+            break
+        }
+        set inside $d
+    }
+    if {$outside eq ""} {
+        error "end_of: $layer of $name runs on for more than $reach um from $x $y"
+    }
+    while {$outside - $inside > 0.0051} {
+        set middle [expr {round(($inside + $outside) / 2.0 / 0.005) * 0.005}]
+        if {$middle <= $inside || $middle >= $outside} {
+            break
+        }
+        if {[nipra::covered $name $layer $x $y $axis [expr {$sign * $middle}]]} {
+            set inside $middle
+        } else {
+            set outside $middle
+        }
+    }
+    return [nipra::snap [expr {($axis eq "x" ? $x : $y) + $sign * $outside}]]
+}
+
+proc nipra::covers {name layer x0 y0 x1 y1} {
+    # Tell whether a placed part's metal on one level covers a box of the
+    # parent, sampled every 0.2 um or less and at its edges, on the grid
+    # (Magic reads a box narrower than the grid as empty)
+    set nx [expr {max(1, int(ceil(($x1 - $x0) / 0.2)))}]
+    set ny [expr {max(1, int(ceil(($y1 - $y0) / 0.2)))}]
+    for {set i 0} {$i <= $nx} {incr i} {
+        set x [nipra::snap [expr {min($x0 + $i * ($x1 - $x0) / $nx, $x1 - 0.005)}]]
+        for {set j 0} {$j <= $ny} {incr j} {
+            set y [nipra::snap [expr {min($y0 + $j * ($y1 - $y0) / $ny, $y1 - 0.005)}]]
+            if {[llength [nipra::part_types $name $layer [expr {$x + 0.001}] [expr {$y + 0.001}] \
+                    [expr {$x + 0.004}] [expr {$y + 0.004}]]] == 0} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc nipra::covered {name layer x y axis d} {
+    # Tell whether a placed part has metal on one level in the grid square
+    # that starts d along the axis from x, y, on the far side of the point
+    if {$axis eq "x"} {
+        set a [expr {$d >= 0 ? $x + $d - 0.005 : $x + $d}]
+        return [expr {[llength [nipra::part_types $name $layer [expr {$a + 0.001}] [expr {$y + 0.001}] \
+            [expr {$a + 0.004}] [expr {$y + 0.004}]]] > 0}]
+    }
+    set b [expr {$d >= 0 ? $y + $d - 0.005 : $y + $d}]
+    return [expr {[llength [nipra::part_types $name $layer [expr {$x + 0.001}] [expr {$b + 0.001}] \
+        [expr {$x + 0.004}] [expr {$b + 0.004}]]] > 0}]
+}
+
+proc nipra::via5_um {net x y} {
+    # Paint a TopVia1 from metal5 to TopMetal1. Magic's via5 box holds the
+    # 0.42 um cut with its 0.10 um of metal5 (TV1.a, TV1.c); the TopMetal1
+    # around it is the caller's.
+    nipra::wire $net m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    nipra::paint_um [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] via5
+}
+
+proc nipra::lift {net name port {reach 5.0}} {
+    # Take a placed part's port from its stack on metal4 up to TopMetal1, on
+    # the port's own spot or on a metal4 stub along the port's row to the
+    # nearest spot where the part has no metal5 within 0.52 um of the
+    # TopVia1 and no metal4 within 0.30 um of the stub. Return the lift
+    # point.
+    lassign [nipra::spot $name $port] x0 y
+    set found ""
+    for {set i 0} {$i <= round($reach / 0.05)} {incr i} {
+        foreach sign {1 -1} {
+            set x [nipra::snap [expr {$x0 + $sign * $i * 0.05}]]
+            if {[llength [nipra::part_types $name m5 [expr {$x - 0.52}] [expr {$y - 0.52}] \
+                    [expr {$x + 0.52}] [expr {$y + 0.52}]]] > 0} {
+                continue
+            }
+            if {[llength [nipra::part_types $name m6 [expr {$x - 2.45}] [expr {$y - 2.45}] \
+                    [expr {$x + 2.45}] [expr {$y + 2.45}]]] > 0} {
+                continue
+            }
+            if {$i > 0} {
+                set from [expr {$sign > 0 ? $x0 + 0.45 : $x - 0.45}]
+                set to [expr {$sign > 0 ? $x + 0.45 : $x0 - 0.45}]
+                if {$to > $from && [llength [nipra::part_types $name m4 $from [expr {$y - 0.45}] \
+                        $to [expr {$y + 0.45}]]] > 0} {
+                    continue
+                }
+            }
+            set found $x
+            break
+        }
+        if {$found ne ""} {
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "lift: no spot within $reach um of port $port of $name is clear for a TopVia1"
+    }
+    nipra::pin $net $name $port
+    if {abs($found - $x0) > 0.001} {
+        nipra::wire $net m4 [expr {min($x0, $found) - 0.15}] [expr {$y - 0.15}] \
+            [expr {max($x0, $found) + 0.15}] [expr {$y + 0.15}]
+        nipra::via_um via4 $found $y
+    } else {
+        nipra::via_um via4 $found $y
+    }
+    nipra::via5_um $net $found $y
+    return [list $found $y]
 }

@@ -2,7 +2,7 @@
 
 Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
 
-This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. Each generator draws a case clean in DRC and LVS or refuses it, and `lib/nipra/README.md` gives the limits. A layout structure check guards the rings and the centroids of the pairs and mirrors. The section and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. Each generator draws a case clean in DRC and LVS or refuses it, and `lib/nipra/README.md` gives the limits. A layout structure check guards the rings and the centroids of the pairs and mirrors. The section's layout places the signed-off buffer twice, the large MIM array and four strings, and passes DRC, LVS and extraction. Its benches and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -43,7 +43,7 @@ Other targets:
 | Configuration | Cells | Limits |
 | --- | --- | --- |
 | `signoff/primitives.toml` | The size cells of the string (and one wide geometry), the MIM array, the two guard rings, the differential pair and the cascode mirror | `signoff/primitives.limits.toml` |
-| `signoff/section4.toml` | section4, buffer and bias (only the buffer drawn yet) | `signoff/section4.limits.toml` |
+| `signoff/section4.toml` | section4, buffer and bias (the bias not drawn yet) | `signoff/section4.limits.toml` |
 
 The limits files are equal copies of the locked specification, and are never edited here. `signoff/pending` lists what is open, one row each with its reason.
 
@@ -286,6 +286,8 @@ The buffer of section 4 is a cell of its own, `buffer`. It is a folded cascode w
 Its devices are those of `prototype/buffer_first_cut.spice`, which the sizing runs, and `tests/test_buffer_bench.py` holds `xschem/buffer.sch` to that netlist device by device. IBIAS sinks 1 uA from the diode-connected input of a PMOS mirror, and every branch, the tail included, is mirrored from it and draws from VDD (design review R13). The cascode gates are biased inside the cell from the same current.
 
 `layout/buffer.tcl` draws every part with the library's procedures (the pair with `diff_pair`, the sinks, the loads and the three bias mirrors with `cascode_mirror`, the follower, the compensation device and the two cascode-bias diodes as one-unit `triode_string` cells), places them and wires them on metal4 and metal5. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 180.6 by 117.5 um (21,271 um2). FB runs on its own piece of the OUT track and ends 1 um short of OUT, where the section closes the gap. The layout check holds the pair's IN/FB centroids, the folding sinks (fold_in against fold_fb) and the loads (load_in against load_fb) within 0.050 um.
+
+`layout/section4.tcl` draws the section (cell `section4`, ports INP INN OUTP OUTN VC IBIAS_P IBIAS_N VDD VSS, as `xschem/section4.sch`). It reads the signed-off `buffer` and `mim_array_large` from their GDS, read-only, so that the section holds them exactly as they were signed off, draws the four strings with `triode_string` at the sizing's geometry, and places the array at the centre with one buffer below it and its mirror image above, the strings of each half between them. It closes each buffer's FB gap and labels XP, YP, XN and YN in its top cell. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 185.8 by 400.2 um (74,344 um2), so the 40,000 um2 stretch row misses as expected until the buffer is folded. The layout check holds each buffer's pair (YP against OUTP, YN against OUTN) within 0.050 um.
 
 The testbench `xschem/buffer_tb.sch` runs the extracted buffer with the section's load at OUT (C1 of 6.35 pF in series with node X, 23.2 kOhm and 95.7 fF to ground), and with FB tied to OUT through a Tian probe: a 0 V source from FB to OUT and a current source into FB. IBIAS comes from an ideal source of 1 uA, times 1.30 from 50 degC up, the low rise of a constant-gm bias where the pair's gm is least.
 

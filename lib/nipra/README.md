@@ -24,7 +24,7 @@ The procedure loads (or creates) the named cell, draws into it and saves it as a
 | Ports | Labelled on metal in the top cell and made Magic ports, numbered in the schematic's port order. |
 | Local wiring | metal1 |
 | Wiring inside a primitive | metal2 and metal3 tracks and risers (the MIM array uses Metal4 to TopMetal2) |
-| Routing between primitives | metal4 horizontal, metal5 vertical, over the primitives, as the buffer does |
+| Routing between primitives | metal4 horizontal, metal5 vertical, over the primitives, as the buffer does, and TopMetal1 over a block whose metal4 and metal5 are taken, as the section does over the buffers |
 | Size cells | Named PRIMITIVE_SIZE, for example `triode_string_medium` |
 | Rings | A closed p+ substrate ring with contacts and metal1 surrounds NMOS devices and MIM arrays and is the VSS port. The string draws it in hvpsd with hvpsc contacts, the MIM array in psd with psc contacts. |
 
@@ -347,6 +347,17 @@ The build scripts of blocks (`layout/buffer.tcl`, `layout/section4.tcl`) place p
 
 Every wire goes through `nipra::wire`, which refuses two nets closer than 0.30 um on one layer among the wires painted since `nipra::wires_clear`.
 
+A part placed more than once takes an instance name as the fifth argument of `place` (`nipra::place buffer 0 0 v buf_p`), and the procedures that take a placed part then take that name. A part read from GDS has labels but no ports, so `part_read` takes the names of the labels to use. Where a block routes over its parts, it looks at what each part holds there:
+
+| Procedure | Does |
+| --- | --- |
+| `part_types name layer x0 y0 x1 y1` | The paint of one metal level (with the vias that carry it) that a placed part holds in a box of the parent, from a flat copy of the part made once |
+| `keep_clear name layer x0 y0 x1 y1 space why` | Stops the script when a box comes within space of the part's own metal on that level |
+| `end_of`, `span` | Where the part's metal on one level ends along a line, sampled every 0.2 um (under the 0.21 um spacing of metal4 and above) and narrowed to the grid |
+| `covers name layer x0 y0 x1 y1` | Whether the part's metal covers a box, for a via that lands on it |
+| `lift net name port` | Takes a port from its stack on metal4 up to TopMetal1, on the spot or along a metal4 stub to the nearest spot where the part has no metal5 within 0.52 um of the TopVia1 |
+| `via5_um net x y`, `top_wire net x0 y0 x1 y1` | A TopVia1 (0.62 um of metal5 around the 0.42 um cut) and a TopMetal1 wire, at least 1.64 um wide and 1.64 um from another net's, under the same guard as `wire` |
+
 ## Buffer
 
 `layout/buffer.tcl` draws the section 4 buffer (cell `buffer`) from the library. It is the folded cascode with the follower of `prototype/buffer_first_cut.spice`, and every part is drawn by a procedure into a cell of its own, which the script places in `buffer` and wires on metal4 and metal5. `make layouts` writes `build/gds/buffer.gds`.
@@ -444,3 +455,71 @@ The sizing counts about 113 fF on high_z, and the wiring adds 23 fF to it. Most 
 `signoff sim signoff/section4.toml buffer --corner typ_cold --samples 0` on this layout gives a loop bandwidth of 31.53 MHz and a phase margin of 64.72 degrees, against 26.3 MHz and 59.3 degrees on the earlier layout.
 
 The structure check puts the centroids of IN and FB, of fold_in and fold_fb, and of load_in and load_fb 0.000 um apart.
+
+## Section 4
+
+`layout/section4.tcl` draws the section (cell `section4`) from signed-off cells and one generator call, and `make layouts` writes `build/gds/section4.gds`. Nothing in it is redrawn by hand.
+
+| Instance | Cell | How |
+| --- | --- | --- |
+| buf_p, buf_n | buffer | Read from `build/gds/buffer.gds` with `gds readonly true`, so that Magic writes the signed-off GDS of the cell and its parts unchanged |
+| mim_array_large_0 | mim_array_large | Read from `build/gds/mim_array_large.gds` the same way |
+| ra_p, rb_p, ra_n, rb_n | section4_string | `nipra::triode_string section4_string w 2.0 l 2.0 units 5`, the sizing's string (`prototype/sizing.json`, "string") |
+
+### Floor plan
+
+The array's P buses leave its bottom edge and its N buses its top edge, so the symmetry axis is horizontal, through the array. The P buffer stands below, mirrored top to bottom, and the N buffer above is its mirror image. Mirrored that way, each buffer turns its folding sinks to the array, so IN (36 um from the sinks' edge of the buffer) and OUT (61 um) are as near the array as the buffer allows, and VDD, the bias mirror and IBIAS lie on the section's outer edges, where the bias cell will meet them. The array's centre stands over the point where IN leaves the buffers for TopMetal1, because the array is point-symmetric: C2P_T lies 22.1 um left of its centre and C2N_T 22.1 um right of it, so YP and YN run the same length. Each half's strings stand in a row between its buffer and the array, Rb with its B end under IN's drop and Ra left of it.
+
+| Part | x | y | Width | Height |
+| --- | --- | --- | --- | --- |
+| buf_p (mirrored top to bottom) | 0.00 | 0.00 | 180.58 | 117.65 |
+| ra_p | 18.56 | 119.65 | 24.16 | 5.50 |
+| rb_p | 44.72 | 119.65 | 24.16 | 5.50 |
+| mim_array_large_0 | 1.32 | 127.36 | 125.66 | 145.46 |
+| ra_n (mirrored top to bottom) | 18.56 | 275.01 | 24.16 | 5.50 |
+| rb_n (mirrored top to bottom) | 44.72 | 275.01 | 24.16 | 5.50 |
+| buf_n | 0.00 | 282.52 | 180.58 | 117.65 |
+
+The cell spans 185.78 by 400.17 um (74,344 um2), from x = -5.20 um, where the VSS spine runs outside the buffers. Each channel between a buffer and the array is 9.7 um high. The buffers set the width, and the 51 um right of the VC spine are empty.
+
+### Wiring
+
+The buffer uses metal4 and metal5 all over, so IN and OUT leave each buffer on TopMetal1, which none of the parts has under these routes (`lift` and `keep_clear` check it). In the channel the section routes on metal4 (horizontal) and metal5 (vertical), and reaches the array's plates from outside the dummy ring. Every route of the N half is the mirror image of the P half's, except where it meets the array's buses.
+
+| Net | Route (each half) |
+| --- | --- |
+| Y | TopMetal1 from IN (moved 1.25 um along its metal4 to clear the buffer's metal5) to a TopVia1 1.2 um outside the buffer, metal5 past Rb's B end to a metal4 trunk above the strings, and metal5 to a TopVia1 in the C2 top plate's pad, at the pad's end nearer the array's centre |
+| X | A metal4 trunk from Ra's B end to Rb's A end, and metal5 from Ra's B end to a TopVia1 in the C1 top plates' bus |
+| OUT | A metal4 piece that closes the buffer's 1 um gap between FB and OUT (labelled OUTP or OUTN), TopMetal1 from OUT to a TopVia1 outside the buffer, and metal5 into the C1 bottom plates' bus |
+| C2 bottom plate | Metal5 from the pad's end away from the centre to a via stack on the array's ring |
+| VC | A metal4 trunk over both strings' gate bars to a metal5 spine 2 um right of the array |
+| VSS | Metal4 from the buffer's VSS trunk, the strings' rings and the array's ring corner to a 2 um metal5 spine 3.2 to 5.2 um left of the buffers |
+| VDD | Metal4 from the buffer's bias VDD trunk to a 2 um metal5 spine 0.6 to 2.6 um left of the buffers |
+| IBIAS | The buffer's own metal5 at its outer edge |
+
+| Port | Layer | Where |
+| --- | --- | --- |
+| INP, INN | metal4 | Ra's A end |
+| OUTP, OUTN | metal4 | On the piece that closes the FB gap |
+| VC | metal5 | Middle of the VC spine |
+| IBIAS_P, IBIAS_N | metal5 | The buffer's IBIAS end, at the section's bottom and top edges |
+| VDD, VSS | metal5 | Middle of their spines |
+
+XP and XN are labelled on the X trunks and YP and YN on the Y trunks, so that benches can probe X and Y in the extracted netlist and the structure check can name each buffer's pair (YP/OUTP and YN/OUTN, 0.000 um apart).
+
+### Sign-off figures
+
+`signoff run signoff/section4.toml --only drc,lvs,pex` gives no DRC violation, 72 devices and 9 ports matched in LVS and 2352.5 fF of wiring in the rc extraction: twice the buffer's 921.3 fF, 404.3 fF of the array's own lines and buses, and 105.6 fF of the strings and the section's routing. Drawing the section takes about 5 s in Magic.
+
+The net totals below are summed from `signoff extract signoff/section4.toml section4`, with every capacitor counted on each of its two nets, against the extracted array (`signoff extract signoff/primitives.toml mim_array_large`) and buffer alone.
+
+| Net | Section (fF) | Array alone (fF) | Buffer alone (fF) | The section's own routing (fF) |
+| --- | --- | --- | --- | --- |
+| XP | 103.55 | 100.00 (C1P_T) | | 3.55 |
+| XN | 102.38 | 98.82 (C1N_T) | | 3.56 |
+| YP | 37.24 | 14.63 (C2P_T) | 14.34 (IN) | 8.27 |
+| YN | 42.34 | 19.70 (C2N_T) | 14.34 (IN) | 8.30 |
+| OUTP | 198.52 | 142.10 (C1P_B) | 47.69 (OUT and FB) | 8.76 |
+| OUTN | 194.82 | 138.35 (C1N_B) | 47.69 (OUT and FB) | 8.81 |
+
+XP and XN couple by 36.95 fF and OUTP and OUTN by 37.74 fF, as much as the array alone gives between its C1P and C1N plates, so the section's routing adds nothing to either. The section's routing adds the same to both halves within 0.05 fF. YN carries 5.1 fF more than YP, and all of it is the array's: C2N_T couples 7.91 fF to C1N_T and 5.24 fF to C1P_T, against 6.10 and 1.37 fF for C2P_T, because the pattern has no symmetry that maps the P units onto the N units.
