@@ -1,0 +1,391 @@
+* VC search of section 4, shared by the tune, thd, thd576 and noise benches
+*
+* Include this file in a testbench, outside its .control block and before it, so that the search runs
+* first and the deck's own .control block then runs at the tuned VC. The deck provides:
+* - the section as xdut, with its port nets named inp inn outp outn vc ibias_p ibias_n vdd, and VSS on 0
+* - Vinp and Vinn on inp and inn, each dc {cm} with ac 0.5 and ac 0.5 180, and Vc on vc
+* - the parameters f0_target and q_target (prototype/section4.spice) and vc_<corner>
+*   (prototype/tune_start.spice), from an .include of each
+*
+* The search reads f0 as the -90 degree point of V(Y)/V(IN) of the difference,
+* (V(YP) - V(YN))/(V(INP) - V(INN)), and of each half, V(YP)/V(INP) and V(YN)/V(INN), never at the
+* output, whose buffer phase would put the pole high (design review R5). Q is the gain there over
+* the gain at 1 kHz, read once at the sizing's VC, since no DC current flows in the strings. The search
+* tunes the difference, and reports the worst magnitude of the halves and the difference.
+*
+* A deck sees its temperature and not its process. The search starts from the sizing's typical VC for
+* the deck's temperature (the cold set below 50 degC, the hot set from 50 degC, as the bias feed
+* switches) and then goes to the sizing's fast VC if f0 is high there, or its slow VC if f0 is low,
+* which brackets the target at the sizing's corners. Then come secant steps, at most four AC steps in all,
+* each over the same narrow sweep around the target, kept inside the bracket once there is one and
+* never above 3.3 V. A step whose sweep holds no -90 degree point gives the search only its direction.
+* The run reports the step nearest the target. If no step had a -90 degree point, it prints
+* f0_error_pct and q_error_pct as failed, never as a pass (design review R9).
+*
+* Each AC step solves an operating point again. It does not depend on VC, since no DC current flows in
+* the strings, but ngspice starts every analysis from zero and needs gmin stepping (about 1,000
+* iterations) to find it (design review R16). So after a first operating point the search sets the
+* node sets below to that solution (alterparam, then reset), and every later operating point starts
+* there and takes a dozen iterations. ngspice stops on a node set of a net that the circuit lacks, so
+* the section must hold every net named here (the ideal-element test decks hold them too).
+*
+* Printed: vc (the VC used), f0_error_pct and q_error_pct (worst magnitude), the signed errors
+* f0_err_p_pct, f0_err_n_pct, f0_err_d_pct, q_err_p_pct, q_err_n_pct and q_err_d_pct, f0_start_pct
+* (the difference at the sizing's VC), tune_steps, and for each step tune_step_vc and tune_step_pct
+* (the difference's error in %, or the end of the sweep for f0 outside it). A bench that includes this
+* file lists in its may_fail the names that can print as failed: f0_error_pct, q_error_pct, the six
+* signed errors and f0_start_pct.
+*
+* On return the plot named by $tune_store is current and holds tune_vc, tune_fd (the difference's f0
+* at tune_vc) and tune_ok (1 if the search found a -90 degree point, 0 if not). Vc stays at tune_vc,
+* the node sets stay at the first solution, and the matrix solver is ngspice's default again (sparse),
+* since ngspice 45 refuses a noise analysis under KLU; a deck that wants KLU after the search sets it.
+* The variables tune_ppd, tune_fstart and tune_fstop give the sweep, for a deck's own steps.
+
+* Targets and the sizing's VC, as vectors for the control block
+.csparam tune_f0_target = {f0_target}
+.csparam tune_q_target = {q_target}
+.csparam tune_vc_typ_cold = {vc_typ_cold}
+.csparam tune_vc_fast_cold = {vc_fast_cold}
+.csparam tune_vc_slow_cold = {vc_slow_cold}
+.csparam tune_vc_typ_hot = {vc_typ_hot}
+.csparam tune_vc_fast_hot = {vc_fast_hot}
+.csparam tune_vc_slow_hot = {vc_slow_hot}
+
+* Node sets of the section's nets, set from the first operating point. Until then they are 0, which
+* is where ngspice starts anyway. The list in the .control block below names the same nets in the same
+* order.
+.param tune_ns1=0 tune_ns2=0 tune_ns3=0 tune_ns4=0 tune_ns5=0 tune_ns6=0 tune_ns7=0 tune_ns8=0
++ tune_ns9=0 tune_ns10=0 tune_ns11=0 tune_ns12=0 tune_ns13=0 tune_ns14=0 tune_ns15=0 tune_ns16=0
++ tune_ns17=0 tune_ns18=0 tune_ns19=0 tune_ns20=0 tune_ns21=0 tune_ns22=0 tune_ns23=0 tune_ns24=0
++ tune_ns25=0 tune_ns26=0 tune_ns27=0 tune_ns28=0 tune_ns29=0 tune_ns30=0 tune_ns31=0 tune_ns32=0
++ tune_ns33=0 tune_ns34=0 tune_ns35=0 tune_ns36=0 tune_ns37=0 tune_ns38=0 tune_ns39=0 tune_ns40=0
++ tune_ns41=0 tune_ns42=0 tune_ns43=0 tune_ns44=0 tune_ns45=0 tune_ns46=0 tune_ns47=0 tune_ns48=0
+.nodeset v(outp)={tune_ns1} v(outn)={tune_ns2} v(ibias_p)={tune_ns3} v(ibias_n)={tune_ns4}
++ v(xdut.xp)={tune_ns5} v(xdut.yp)={tune_ns6} v(xdut.xn)={tune_ns7} v(xdut.yn)={tune_ns8}
+.nodeset v(xdut.xbufp.bias_n)={tune_ns9} v(xdut.xbufp.bias_n_low)={tune_ns10}
++ v(xdut.xbufp.cas_n)={tune_ns11} v(xdut.xbufp.cas_n_low)={tune_ns12} v(xdut.xbufp.cas_p)={tune_ns13}
++ v(xdut.xbufp.fold_fb)={tune_ns14} v(xdut.xbufp.fold_in)={tune_ns15} v(xdut.xbufp.high_z)={tune_ns16}
++ v(xdut.xbufp.load_fb)={tune_ns17} v(xdut.xbufp.load_in)={tune_ns18} v(xdut.xbufp.mirror)={tune_ns19}
++ v(xdut.xbufp.tail)={tune_ns20}
+.nodeset v(xdut.xbufn.bias_n)={tune_ns21} v(xdut.xbufn.bias_n_low)={tune_ns22}
++ v(xdut.xbufn.cas_n)={tune_ns23} v(xdut.xbufn.cas_n_low)={tune_ns24} v(xdut.xbufn.cas_p)={tune_ns25}
++ v(xdut.xbufn.fold_fb)={tune_ns26} v(xdut.xbufn.fold_in)={tune_ns27} v(xdut.xbufn.high_z)={tune_ns28}
++ v(xdut.xbufn.load_fb)={tune_ns29} v(xdut.xbufn.load_in)={tune_ns30} v(xdut.xbufn.mirror)={tune_ns31}
++ v(xdut.xbufn.tail)={tune_ns32}
+.nodeset v(xdut.xrap.n1)={tune_ns33} v(xdut.xrap.n2)={tune_ns34} v(xdut.xrap.n3)={tune_ns35}
++ v(xdut.xrap.n4)={tune_ns36} v(xdut.xrbp.n1)={tune_ns37} v(xdut.xrbp.n2)={tune_ns38}
++ v(xdut.xrbp.n3)={tune_ns39} v(xdut.xrbp.n4)={tune_ns40} v(xdut.xran.n1)={tune_ns41}
++ v(xdut.xran.n2)={tune_ns42} v(xdut.xran.n3)={tune_ns43} v(xdut.xran.n4)={tune_ns44}
++ v(xdut.xrbn.n1)={tune_ns45} v(xdut.xrbn.n2)={tune_ns46} v(xdut.xrbn.n3)={tune_ns47}
++ v(xdut.xrbn.n4)={tune_ns48}
+
+.control
+option numdgt=10
+
+* The store plot keeps the search's vectors across the AC plots
+setplot new
+set tune_store = $curplot
+
+* The sizing's VC for the deck's temperature (27 degC when the deck sets none)
+let tune_temp = 27
+if $?temp
+  let tune_temp = $temp
+end
+if tune_temp lt 50
+  let tune_vc_typ = tune_vc_typ_cold
+  let tune_vc_fast = tune_vc_fast_cold
+  let tune_vc_slow = tune_vc_slow_cold
+else
+  let tune_vc_typ = tune_vc_typ_hot
+  let tune_vc_fast = tune_vc_fast_hot
+  let tune_vc_slow = tune_vc_slow_hot
+end
+
+* The sweep: 200 points a decade from the target over 1.4 to the target times 1.4, which holds f0 at
+* the typical VC at every corner. Its crossing is read within 0.002 % and its Q within 0.01 %.
+set tune_ppd = 200
+let tune_span = 1.4
+let tune_fstart = tune_f0_target/tune_span
+let tune_fstop = tune_f0_target*tune_span
+set tune_fstart = $&tune_fstart
+set tune_fstop = $&tune_fstop
+let tune_vc_max = 3.3
+let tune_vc_min = 0.5
+let tune_tol = 1e-4
+
+* KLU nearly halves the time of an operating point with the extracted buffers. reset takes it back, so it is
+* set again after, and the search ends on ngspice's default (sparse), since noise analysis refuses KLU.
+option klu
+
+* Warm start: one operating point from zero, then node sets at its solution
+alter vc dc = tune_vc_typ
+op
+set tune_plot = $curplot
+set tune_nodes = ( outp outn ibias_p ibias_n xdut.xp xdut.yp xdut.xn xdut.yn
++ xdut.xbufp.bias_n xdut.xbufp.bias_n_low xdut.xbufp.cas_n xdut.xbufp.cas_n_low xdut.xbufp.cas_p
++ xdut.xbufp.fold_fb xdut.xbufp.fold_in xdut.xbufp.high_z xdut.xbufp.load_fb xdut.xbufp.load_in
++ xdut.xbufp.mirror xdut.xbufp.tail
++ xdut.xbufn.bias_n xdut.xbufn.bias_n_low xdut.xbufn.cas_n xdut.xbufn.cas_n_low xdut.xbufn.cas_p
++ xdut.xbufn.fold_fb xdut.xbufn.fold_in xdut.xbufn.high_z xdut.xbufn.load_fb xdut.xbufn.load_in
++ xdut.xbufn.mirror xdut.xbufn.tail
++ xdut.xrap.n1 xdut.xrap.n2 xdut.xrap.n3 xdut.xrap.n4 xdut.xrbp.n1 xdut.xrbp.n2 xdut.xrbp.n3
++ xdut.xrbp.n4 xdut.xran.n1 xdut.xran.n2 xdut.xran.n3 xdut.xran.n4 xdut.xrbn.n1 xdut.xrbn.n2
++ xdut.xrbn.n3 xdut.xrbn.n4 )
+let tune_i = 0
+foreach tune_node $tune_nodes
+  let tune_i = tune_i + 1
+  let tune_v = v($tune_node)
+  alterparam tune_ns$&tune_i = $&tune_v
+end
+reset
+option klu
+setplot $tune_store
+destroy $tune_plot
+
+* The gain at 1 kHz, against which Q is read
+alter vc dc = tune_vc_typ
+ac lin 1 1e3 1e3
+let tune_g0p = mag(v(xdut.yp)/v(inp))
+let tune_g0n = mag(v(xdut.yn)/v(inn))
+let tune_g0d = mag((v(xdut.yp) - v(xdut.yn))/(v(inp) - v(inn)))
+set tune_plot = $curplot
+setplot $tune_store
+let tune_g0p = {$tune_plot}.tune_g0p
+let tune_g0n = {$tune_plot}.tune_g0n
+let tune_g0d = {$tune_plot}.tune_g0d
+destroy $tune_plot
+
+* Each step's VC, whether each response had a -90 degree point (1) or lay above (2) or below (3) the
+* sweep, its -90 degree point and Q, and the difference's signed error, at index 1 to 4
+let tune_vcs = vector(5)*0
+let tune_okp = vector(5)*0
+let tune_okn = vector(5)*0
+let tune_okd = vector(5)*0
+let tune_f90p = vector(5)*0
+let tune_f90n = vector(5)*0
+let tune_f90d = vector(5)*0
+let tune_qp = vector(5)*0
+let tune_qn = vector(5)*0
+let tune_qd = vector(5)*0
+let tune_e = vector(5)*0
+let tune_steps = 0
+let tune_next = tune_vc_typ
+let tune_go = 1
+
+foreach tune_k 1 2 3 4
+  setplot $tune_store
+  if tune_go eq 0
+    break
+  end
+  let tune_steps = tune_steps + 1
+  alter vc dc = tune_next
+  let tune_vcs[$tune_k] = @vc[dc]
+  ac dec $tune_ppd $tune_fstart $tune_fstop
+  set tune_plot = $curplot
+
+* Read each response: the -90 degree point and the gain there, or the side of the sweep it lies on
+  let tune_h_p = v(xdut.yp)/v(inp)
+  let tune_h_n = v(xdut.yn)/v(inn)
+  let tune_h_d = (v(xdut.yp) - v(xdut.yn))/(v(inp) - v(inn))
+  let tune_last = length(frequency) - 1
+  foreach tune_half p n d
+    let tune_ph = 180/pi*cph(tune_h_{$tune_half})
+    let tune_mag = mag(tune_h_{$tune_half})
+    let tune_o = 1
+    let tune_f = 0
+    let tune_g = 0
+    if tune_ph[tune_last] ge -90
+      let tune_o = 2
+    end
+    if tune_ph[0] le -90
+      let tune_o = 3
+    end
+    if tune_o eq 1
+      meas ac tune_f when tune_ph=-90
+      meas ac tune_g find tune_mag at=tune_f
+    end
+    let tune_ok_{$tune_half} = tune_o
+    let tune_f_{$tune_half} = tune_f
+    let tune_g_{$tune_half} = tune_g
+  end
+
+* Keep the step in the store
+  setplot $tune_store
+  let tune_okp[$tune_k] = {$tune_plot}.tune_ok_p
+  let tune_okn[$tune_k] = {$tune_plot}.tune_ok_n
+  let tune_okd[$tune_k] = {$tune_plot}.tune_ok_d
+  let tune_f90p[$tune_k] = {$tune_plot}.tune_f_p
+  let tune_f90n[$tune_k] = {$tune_plot}.tune_f_n
+  let tune_f90d[$tune_k] = {$tune_plot}.tune_f_d
+  let tune_qp[$tune_k] = {$tune_plot}.tune_g_p/tune_g0p
+  let tune_qn[$tune_k] = {$tune_plot}.tune_g_n/tune_g0n
+  let tune_qd[$tune_k] = {$tune_plot}.tune_g_d/tune_g0d
+  destroy $tune_plot
+
+* The difference's error, or for a response outside the sweep, the bound that the sweep's end gives
+  if tune_okd[$tune_k] eq 1
+    let tune_e[$tune_k] = tune_f90d[$tune_k]/tune_f0_target - 1
+  end
+  if tune_okd[$tune_k] eq 2
+    let tune_e[$tune_k] = tune_span - 1
+  end
+  if tune_okd[$tune_k] eq 3
+    let tune_e[$tune_k] = 1/tune_span - 1
+  end
+  let tune_step_vc = tune_vcs[$tune_k]
+  let tune_step_pct = 100*tune_e[$tune_k]
+  print tune_step_vc tune_step_pct
+
+* Stop on target, or choose the next VC
+  if (tune_okd[$tune_k] eq 1) and (abs(tune_e[$tune_k]) lt tune_tol)
+    let tune_go = 0
+  end
+  if (tune_go eq 1) and ($tune_k eq 1)
+    if tune_e[1] gt 0
+      let tune_next = tune_vc_fast
+    else
+      let tune_next = tune_vc_slow
+    end
+  end
+  if (tune_go eq 1) and ($tune_k gt 1)
+
+* the nearest steps on each side of the target (the bracket), and the two nearest steps of all
+    let tune_lo = 0
+    let tune_hi = 0
+    let tune_a = 0
+    let tune_b = 0
+    foreach tune_j 1 2 3 4
+      if $tune_j le $tune_k
+        if tune_e[$tune_j] lt 0
+          if tune_lo eq 0
+            let tune_lo = $tune_j
+          else
+            if tune_e[$tune_j] gt tune_e[tune_lo]
+              let tune_lo = $tune_j
+            end
+          end
+        else
+          if tune_hi eq 0
+            let tune_hi = $tune_j
+          else
+            if tune_e[$tune_j] lt tune_e[tune_hi]
+              let tune_hi = $tune_j
+            end
+          end
+        end
+        if tune_a eq 0
+          let tune_a = $tune_j
+        else
+          if abs(tune_e[$tune_j]) lt abs(tune_e[tune_a])
+            let tune_b = tune_a
+            let tune_a = $tune_j
+          else
+            if tune_b eq 0
+              let tune_b = $tune_j
+            else
+              if abs(tune_e[$tune_j]) lt abs(tune_e[tune_b])
+                let tune_b = $tune_j
+              end
+            end
+          end
+        end
+      end
+    end
+
+* secant through the two nearest steps, or false position on the bracket when the secant leaves it
+    let tune_de = tune_e[tune_a] - tune_e[tune_b]
+    if abs(tune_de) lt 1e-9
+
+* two steps alike (both outside the sweep on one side, or a VC that moves nothing): go 0.4 V on
+      if tune_e[tune_a] lt 0
+        let tune_next = tune_vcs[$tune_k] + 0.4
+      else
+        let tune_next = tune_vcs[$tune_k] - 0.4
+      end
+    else
+      let tune_next = tune_vcs[tune_a] - tune_e[tune_a]*(tune_vcs[tune_a] - tune_vcs[tune_b])/tune_de
+    end
+    if (tune_go eq 1) and (tune_lo gt 0) and (tune_hi gt 0)
+      let tune_vlo = tune_vcs[tune_lo]
+      let tune_vhi = tune_vcs[tune_hi]
+      let tune_inside = (tune_next - tune_vlo)*(tune_next - tune_vhi)
+      if tune_inside ge 0
+        let tune_next = tune_vlo - tune_e[tune_lo]*(tune_vhi - tune_vlo)/(tune_e[tune_hi] - tune_e[tune_lo])
+      end
+    end
+
+* never above 3.3 V, nor far below the window; a step that would repeat the last one ends the search
+    if tune_next gt tune_vc_max
+      let tune_next = tune_vc_max
+    end
+    if tune_next lt tune_vc_min
+      let tune_next = tune_vc_min
+    end
+    if abs(tune_next - tune_vcs[$tune_k]) lt 1e-5
+      let tune_go = 0
+    end
+  end
+end
+
+* Report the step nearest the target among those with a -90 degree point of the difference
+setplot $tune_store
+let tune_best = 0
+foreach tune_j 1 2 3 4
+  if $tune_j le tune_steps
+    if tune_okd[$tune_j] eq 1
+      if tune_best eq 0
+        let tune_best = $tune_j
+      else
+        if abs(tune_e[$tune_j]) lt abs(tune_e[tune_best])
+          let tune_best = $tune_j
+        end
+      end
+    end
+  end
+end
+let tune_ok = tune_best gt 0
+if tune_ok eq 0
+  let tune_best = tune_steps
+end
+let tune_vc = tune_vcs[tune_best]
+let tune_fd = tune_f90d[tune_best]
+alter vc dc = tune_vc
+option sparse
+let vc = tune_vc
+print vc
+print tune_steps
+if tune_okd[1] eq 1
+  let f0_start_pct = 100*tune_e[1]
+  print f0_start_pct
+else
+  echo "f0_start_pct = failed"
+end
+
+* Signed errors of each half and the difference, and the worst magnitude
+let tune_fmax = 0
+let tune_qmax = 0
+let tune_all = 1
+foreach tune_half p n d
+  let tune_o = tune_ok{$tune_half}[tune_best]
+  if tune_o eq 1
+    let f0_err_{$tune_half}_pct = 100*(tune_f90{$tune_half}[tune_best]/tune_f0_target - 1)
+    let q_err_{$tune_half}_pct = 100*(tune_q{$tune_half}[tune_best]/tune_q_target - 1)
+    print f0_err_{$tune_half}_pct q_err_{$tune_half}_pct
+    let tune_fmax = (tune_fmax + abs(f0_err_{$tune_half}_pct) + abs(tune_fmax - abs(f0_err_{$tune_half}_pct)))/2
+    let tune_qmax = (tune_qmax + abs(q_err_{$tune_half}_pct) + abs(tune_qmax - abs(q_err_{$tune_half}_pct)))/2
+  else
+    let tune_all = 0
+    echo "f0_err_{$tune_half}_pct = failed"
+    echo "q_err_{$tune_half}_pct = failed"
+  end
+end
+if tune_all eq 1
+  let f0_error_pct = tune_fmax
+  let q_error_pct = tune_qmax
+  print f0_error_pct q_error_pct
+else
+  echo "f0_error_pct = failed"
+  echo "q_error_pct = failed"
+end
+.endc

@@ -347,6 +347,26 @@ On the schematic at typ_cold the probe reads 43.77 MHz and 68.76 degrees, and H/
 
 The planted fault `tests/faults/buffer_pair_w.patch` quarters the pair's W in the schematic and the layout. It is caught by buffer_fu at every corner (21.0 to 21.5 MHz) and, in a second entry, by buffer_noise_100k (33.6 to 41.8 nV/rtHz). Design review R6 has the figures.
 
+## Tuning bench of section 4
+
+The testbench `xschem/tune_tb.sch` drives the section differentially (0.5 V of AC on each input, common mode 0.8 V), feeds IBIAS_P and IBIAS_N from the buffer testbench's sources (1 uA, times 1.30 from 50 degC up) and includes the VC search, `xschem/tune_search.ctl`, which the thd, thd576 and noise benches include too, so that no deck holds its own copy. The fragment is included outside the deck's `.control` block and before it: its own `.control` block runs first and leaves VC at the tuned value for the deck's. Its header lists what a deck must provide. signoff reads an `.include` anywhere in a deck, inside `.control` too, after putting the project's root for `$ROOT`, and drops its comments, its `.end` and any kit model file. A `source` inside `.control` is not read in, and ngspice loads the sourced file as a new circuit, so it is not used.
+
+The search reads f0 as the -90 degree point of V(Y)/V(IN) for each half and for the difference, never at the output (design review R5), and Q as the gain there over the gain at 1 kHz. A deck sees its temperature and not its process, so the search starts at the sizing's typical VC for the temperature (`prototype/tune_start.spice`) and goes on to the sizing's fast VC if f0 reads high or its slow VC if it reads low, which brackets the target. Secant steps follow, at most four AC steps in all, each over 200 points a decade from f0/1.4 to 1.4 f0, never above 3.3 V. It tunes the difference and prints vc, f0_error_pct and q_error_pct (the worst magnitude of the halves and the difference) and the signed errors of each. A search whose sweep never holds a -90 degree point prints these as failed (design review R9), and the bench lists them in its `may_fail`. The deck also prints the shift of f0 with the input common mode at 0.79 V and 0.81 V (design review R11).
+
+The operating point does not depend on VC, but ngspice starts every analysis from zero and needs about 1,000 gmin-stepping iterations (design review R16). After the first operating point the fragment sets its `.nodeset` cards, one for each of the section's 48 nets, to that solution (`alterparam`, then `reset`), and every later one takes about a dozen iterations. KLU is on during the search. ngspice 45 refuses a noise analysis under KLU, so the fragment turns it off at the end. A `.nodeset` on a net that the circuit lacks stops ngspice, so the ideal test decks hold the same nets.
+
+| Run, typ_cold, one core | Time |
+| --- | --- |
+| Schematic | 1.5 to 1.8 s |
+| Schematic, every step solved cold | 5.0 s |
+| Schematic section with the extracted buffers (`signoff sim signoff/section4.toml tune`) | 11.4 to 13.3 s |
+| Extracted buffers, strings and array, no top-level wiring, warm start | 11.1 to 12.7 s |
+| The same, every step solved cold | 42.5 s |
+
+The first operating point takes about 6 s of the extracted run, the `reset` about 1.5 s and each AC step about 0.45 s. On the schematic the search lands within 0.001 % of f0 at every corner in four steps, at VC from 2.189 V (fast_cold) to 2.811 V (slow_hot), with Q 0.09 to 0.69 % off. There, 10 mV of common mode moves f0 by 1.0 to 2.4 %.
+
+`tests/test_tune_bench.py` runs the bench on ideal sections (`tests/cases/ideal_section.spice`: resistors whose conductance follows VC, ideal capacitors and one-pole buffers). It holds the figures to the closed-form transfer functions, solved numerically. With 50 MHz buffers and the resistors set so that the output's -90 degree point is on target, the pole pair lies 0.94 % high and the bench reads +1.00 % at Y, then tunes and reads Q = 1.2617, as design review R5 has it (1.2625 within 0.1 %). The tests also cover a crossing outside the sweep on both sides, the target just inside and just past 3.3 V, unequal halves in both orders, missing or garbled targets, start values or Y, the node sets against the section's nets, and the schematic at typ_cold.
+
 ## CI time
 
 `.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. `make test` builds the layouts and netlists, runs the unit tests beside the prototype and the structure check (`make -j2`, because no unit test reads what those two write), and then signs off both configurations. The budget is 60 minutes on two cores, of which the unit tests and the builds may take 5, the primitives 12 and section 4 with its bias 25.
