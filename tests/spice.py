@@ -38,6 +38,9 @@ def figures_of(output):
     ngspice can print a figure of 0 after it failed to find the vector behind it, so such a value is never taken."""
     failed = set()
     for line in output.splitlines():
+        # A figure's own line names no failure, whatever its name holds (f0_error_pct)
+        if FIGURE.match(line.strip()):
+            continue
         if re.search(r"error|failed|no such vector", line, re.IGNORECASE):
             failed.update(word.lower() for word in re.findall(r"\w+", line))
     figures = {}

@@ -59,6 +59,8 @@ def test_procedures_are_counted(text, expected):
      "fu_mhz = 31.5\npm_deg = 0\n", {"fu_mhz": 31.5}),
     ("Error: no such vector fu_mhz\nfu_mhz = 0\n", {}),
     ("fu_mhz = \nfu = 1e6x\n", {}),
-], ids=["plain", "failed_measure", "no_such_vector", "garbled"])
+    ("f0_error_pct = 0.4\nq_error_pct = 2.1\n", {"f0_error_pct": 0.4, "q_error_pct": 2.1}),
+    ("Error: no such vector q_error_pct\nf0_error_pct = 0.4\nq_error_pct = 0\n", {"f0_error_pct": 0.4}),
+], ids=["plain", "failed_measure", "no_such_vector", "garbled", "error_in_name", "error_in_name_failed"])
 def test_failed_figures_are_dropped(output, expected):
     assert spice.figures_of(output) == expected

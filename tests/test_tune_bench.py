@@ -109,15 +109,9 @@ def deck(tmp_path, temp=0, **values):
     return f"{title}\n.param vdd=3.3\n.temp {temp}\n{rest}"
 
 
-def figures_of(output):
-    """The last value printed under each name. spice.figures_of drops f0_error_pct, whose name holds "error"."""
-    return {match[1].lower(): float(match[2]) for match in map(spice.FIGURE.match, output.splitlines()) if match}
-
-
 def run(tmp_path, text):
     """Run a deck and return its exit code, output, figures and the (VC, error in %) of each search step."""
-    code, output, _ = spice.run(text, tmp_path)
-    figures = figures_of(output)
+    code, output, figures = spice.run(text, tmp_path)
     steps = list(zip((float(value) for value in re.findall(r"(?m)^tune_step_vc = (\S+)", output)),
                      (float(value) for value in re.findall(r"(?m)^tune_step_pct = (\S+)", output))))
     print("\n".join(line for line in output.splitlines() if re.match(r"\w+ = ", line)))
@@ -263,8 +257,7 @@ def test_missing_or_garbled_input_fails(tmp_path, damage):
     else:
         case = (tmp_path / "ideal.spice").read_text()
         (tmp_path / "ideal.spice").write_text(re.sub(r"\bYP\b", "ZP", case))
-    code, output, _ = spice.run(text, tmp_path)
-    figures = figures_of(output)
+    code, output, figures = spice.run(text, tmp_path)
     print(output[-1500:])
     assert re.search(r"(?im)^\s*error|no such vector|undefined|could not|cannot", output)
     assert "f0_error_pct" not in figures and "q_error_pct" not in figures
