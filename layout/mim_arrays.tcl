@@ -4,8 +4,8 @@ lappend auto_path [file normalize [file join [file dirname [info script]] .. lib
 package require nipra
 
 set unit 25.8
-set fraction 7.48
-set half_fraction 3.74
+set fraction 24.34
+set half_fraction 12.17
 set dummy 3.0
 
 set out $env(NIPRA_GDS)

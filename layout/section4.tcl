@@ -75,18 +75,16 @@ set centre_y [expr {($array_y0 + $array_y1) / 2.0}]
 # to bottom.
 set x_rb [expr {$centre_x - [lindex [nipra::local section4_string B] 0]}]
 set x_ra [expr {$x_rb - $apart - $width_s}]
-if {$x_ra < 0} {
-    error "section4: the strings run off the left edge"
-}
 nipra::place section4_string $x_ra [expr {$height_b + $apart}] "" ra_p
 nipra::place section4_string $x_rb [expr {$height_b + $apart}] "" rb_p
 set y_n [expr {$total - $height_b - $apart - $height_s}]
 nipra::place section4_string $x_ra $y_n v ra_n
 nipra::place section4_string $x_rb $y_n v rb_n
 
-# Run the supplies on metal5 spines left of the buffers, VDD inside VSS, and
-# VC on a spine right of the array
-set vdd_x [expr {-0.60 - $rail / 2.0}]
+# Run the supplies on metal5 spines left of the buffers and of Ra, which
+# longer strings take past the buffers' left edge, VDD inside VSS, and VC on
+# a spine right of the array
+set vdd_x [expr {min(0.0, $x_ra) - 0.60 - $rail / 2.0}]
 set vss_x [expr {$vdd_x - $rail - 0.60}]
 set vc_x [expr {$array_x1 + $apart}]
 
@@ -185,12 +183,15 @@ foreach {half buf ra rb sign} {P buf_p ra_p rb_p 1 N buf_n ra_n rb_n -1} {
         [expr {$x_tie + 0.15}] [expr {max($ring_y, $plate_y)}]
 
     # X: Ra's B end and Rb's A end on a trunk, and a riser from Ra's B end to
-    # the C1 top plates' bus
+    # the C1 top plates' bus, moved along the trunk to the bus's end where
+    # longer strings take Ra past it
     set x_a [nipra::pin X$half $ra B]
     set x_b [nipra::pin X$half $rb A]
-    set x_point [nipra::trunk X$half [lindex $x_a 1] 0.30 [list $x_a $x_b]]
     lassign $x_a x y
     lassign [nipra::spot mim_array_large C1${half}_T] bus_x bus_y
+    lassign [nipra::span mim_array_large m6 $bus_x $bus_y x] bus_lo bus_hi
+    set x [expr {min(max($x, $bus_lo + 1.0), $bus_hi - 1.0)}]
+    set x_point [nipra::trunk X$half $y 0.30 [list $x_a $x_b [list $x $y]]]
     nipra::via_um via4 $x $y
     clear_of mim_array_large m5 [expr {$x - 0.15}] [expr {min($y, $bus_y)}] \
         [expr {$x + 0.15}] [expr {max($y, $bus_y)}] 0.30 "the metal5 of X$half"

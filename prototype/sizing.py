@@ -84,11 +84,12 @@ def parse_arguments(argv):
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff/section4.limits.toml")
     parser.add_argument("--strings", type=Path, default=HERE / "string_figures.csv")
     parser.add_argument("--buffer", type=Path, default=HERE / "buffer_first_cut.spice")
+    parser.add_argument("--extracted", type=Path, default=HERE / "extracted.json")
     parser.add_argument("--out", type=Path, default=ROOT / "build/prototype")
     arguments = parser.parse_args(argv)
 
     # Resolve every path, because the decks run in folders of their own
-    for name in ("sections", "limits", "strings", "buffer", "out"):
+    for name in ("sections", "limits", "strings", "buffer", "extracted", "out"):
         setattr(arguments, name, getattr(arguments, name).resolve())
     return arguments
 
@@ -129,6 +130,29 @@ def read_corners(path):
         if needed not in names:
             raise SizingError(f"{path} has no corner {needed}")
     return corners
+
+
+def read_extracted(path, corner_names):
+    """Section wiring (c_x, c_y, c_out, c_x_out in F) for the differential mode, and the extracted buffer's loop
+    bandwidth in Hz for each corner.
+
+    A coupling between the two halves' nodes carries twice the node's own voltage in the differential mode, so it
+    counts twice."""
+    try:
+        document = json.loads(Path(path).read_text())
+        halves, couplings = document["halves"], document["couplings"]
+        wiring = {}
+        for node in ("x", "y", "out"):
+            own = [float(halves[half][f"{node}_ff"]) for half in ("p", "n")]
+            wiring[f"c_{node}"] = 1e-15 * (sum(own) / 2 + 2 * float(couplings[f"{node}_ff"]))
+        wiring["c_x_out"] = 1e-15 * sum(float(halves[half]["x_out_ff"]) for half in ("p", "n")) / 2
+        bandwidth = {name: 1e6 * float(document["buffer"][name]["fu_mhz"]) for name in corner_names}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SizingError(f"cannot read the extracted figures from {path}: {error}")
+    values = list(wiring.values()) + list(bandwidth.values())
+    if not all(math.isfinite(value) and value >= 0 for value in values) or not all(bandwidth.values()):
+        raise SizingError(f"{path}: the extracted figures hold a negative, zero or unreadable value")
+    return wiring, bandwidth
 
 
 def rise(corner, which):
@@ -180,10 +204,12 @@ def half_at(setup, corner, fraction_um, buffer_model, r=None):
     """One half at one corner, with the line capacitance of the strings at the VC that r needs."""
     data = setup["corners"][corner]
     unit = capacitance(data["capacitor"], setup["unit_um"])
-    c1 = setup["whole"] * unit + capacitance(data["capacitor"], fraction_um)
+    wiring = setup.get("wiring") or {}
+    c1 = setup["whole"] * unit + capacitance(data["capacitor"], fraction_um) + wiring.get("c_x_out", 0.0)
     vc = data["curves"].vc_for(r) if r else 2.5
     line = data["curves"].line_at(vc) + data["wiring_c"]
-    return network.Half(r=r or 50e3, c1=c1, c2=unit, c_line=line, buffer=buffer_model)
+    return network.Half(r=r or 50e3, c1=c1, c2=unit, c_line=line, c_x=wiring.get("c_x", 0.0),
+                        c_y=wiring.get("c_y", 0.0), c_out=wiring.get("c_out", 0.0), buffer=buffer_model)
 
 
 def tuned(setup, corner, fraction_um, buffer_model):
@@ -431,6 +457,9 @@ def characterise(arguments):
             "wiring_c": measured_gate - kit_gate,
             "extraction_vc": extracted[f"vc_design_{size}"][name] - curves.vc_for(design_r),
         }
+    setup["extracted_wiring"], setup["extracted_fu"] = read_extracted(arguments.extracted, [c["name"] for c in corners])
+    progress("section wiring from the extracted section: " + ", ".join(
+        f"{name} {value * 1e15:.1f} fF" for name, value in setup["extracted_wiring"].items()))
     return setup
 
 
@@ -439,23 +468,35 @@ def evaluate(setup, buffer_corners, buffer_netlist, runs):
 
     The single-pole buffer of the model misses the load mirror's pole-zero pair, so the fraction is centred once
     with the model alone, the section is then run with the transistor-level buffer at typ_cold, and the fraction is
-    centred again with the model's Q scaled to that run."""
-    models = {name: result.model() for name, result in buffer_corners.items()}
+    centred again with the model's Q scaled to that run. The drawn fraction is centred a third time with the
+    extracted buffer's loop bandwidth and the extracted section's wiring."""
+    first_cut = {name: result.model() for name, result in buffer_corners.items()}
+    models = {name: replace(model, fu=setup["extracted_fu"][name]) for name, model in first_cut.items()}
     ideal = network.Buffer()
+
+    # Calibrate the model against the kit-model section, which has the first-cut buffer and no section wiring
+    setup["wiring"] = None
     setup["calibration"] = 0.0
-    first = centre_fraction(setup, models)
-    half = tuned(setup, "typ_cold", first, models["typ_cold"])
+    first = centre_fraction(setup, first_cut)
+    half = tuned(setup, "typ_cold", first, first_cut["typ_cold"])
     q_kit, _ = kit_section_q(setup, first, buffer_netlist, half, runs / "section_first")
     setup["calibration"] = q_kit / network.f0_and_q(half)[1] - 1
     progress(f"fraction of C1 with the model: {first:.2f} um; the transistor-level buffer gives "
              f"{100 * setup['calibration']:+.2f} % of Q against it")
-    width = centre_fraction(setup, models)
-    half = tuned(setup, "typ_cold", width, models["typ_cold"])
+    width = centre_fraction(setup, first_cut)
+    half = tuned(setup, "typ_cold", width, first_cut["typ_cold"])
     q_kit, vc_kit = kit_section_q(setup, width, buffer_netlist, half, runs / "section")
+    kit_width = width
+
+    # Centre the fraction again with the extracted buffer and the section's wiring
+    setup["wiring"] = setup["extracted_wiring"]
+    width = centre_fraction(setup, models)
     setup["kit_section"] = {"q": q_kit, "vc": vc_kit, "q_error_pct": 100 * (q_kit / setup["q"] - 1),
-                            "calibration_pct": 100 * setup["calibration"], "first_fraction_um": first}
-    progress(f"fraction of C1: {width:.2f} um wide; typ_cold with the transistor-level buffer: Q {q_kit:.4f}, "
-             f"VC {vc_kit:.3f} V")
+                            "calibration_pct": 100 * setup["calibration"], "first_fraction_um": first,
+                            "fraction_um": kit_width}
+    progress(f"fraction of C1 without wiring: {kit_width:.2f} um wide; typ_cold with the transistor-level buffer: "
+             f"Q {q_kit:.4f}, VC {vc_kit:.3f} V")
+    progress(f"fraction of C1 with the extracted buffer and wiring: {width:.2f} um wide")
     rows = {}
     for name, data in setup["corners"].items():
         corner = data["corner"]
@@ -466,6 +507,7 @@ def evaluate(setup, buffer_corners, buffer_netlist, runs):
         bare = network.tune(replace(ideal_half, c_line=0.0), setup["f0"])
         infinite = tuned(setup, name, width, replace(models[name], a0=math.inf))
         uncorrected = tuned(setup, name, 0.0, models[name])
+        unwired = tuned(dict(setup, wiring=None), name, width, models[name])
         result = buffer_corners[name]
         total, resistors, buffer_part = noise_rms(setup, half, corner["temp"], result.noise_frequency,
                                                   result.noise_density)
@@ -490,7 +532,9 @@ def evaluate(setup, buffer_corners, buffer_netlist, runs):
             "noise_uv": total,
             "noise_resistors_uv": resistors,
             "noise_buffers_uv": buffer_part,
+            "wiring_shift_pct": 100 * (q / network.f0_and_q(unwired)[1] - 1),
             "fu_mhz": result.fu / 1e6,
+            "fu_extracted_mhz": setup["extracted_fu"][name] / 1e6,
             "a0_db": 20 * math.log10(result.a0),
             "phase_margin": result.phase_margin,
             "closed_3db_mhz": result.closed_3db / 1e6,
@@ -537,14 +581,14 @@ def q_budget(setup, rows, width, unit_um):
         "buffer bandwidth": spread("buffer_shift_pct"),
         "buffer gain error": abs(sizing_report.worst({name: row["gain_shift_pct"] for name, row in rows.items()})[1]),
         "triode gate capacitance": spread("line_shift_pct"),
-        "wiring parasitics": None,
+        "wiring parasitics": spread("wiring_shift_pct"),
         "unit rounding and mismatch": rounding + mismatch,
     }
     how = {
         "buffer bandwidth": "half the spread over corners of the Q shift from the buffer",
         "buffer gain error": "largest Q shift from the finite open-loop gain",
         "triode gate capacitance": "half the spread over corners of the Q shift from the strings' capacitance",
-        "wiring parasitics": "open until the section is extracted (release step 5)",
+        "wiring parasitics": "half the spread over corners of the Q shift from the extracted section's wiring",
         "unit rounding and mismatch": f"half a {WIDTH_STEP_UM} um width step of the fraction, and 3 sigma of "
                                       f"C1/C2 from the kit's {CAP_MISMATCH_PCT_UM} %/sqrt(um2) per unit, halved for Q",
     }
@@ -558,7 +602,9 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
     point = typical.devices
     bandwidth = buffers.predicted_bandwidth(devices, point, load)
     node, follower_gain = buffers.node_capacitance(devices, point, load)
-    typical_half = tuned(setup, "typ_cold", width, typical.model())
+    # Derive the buffer's rows from the schematic section as before the section was extracted, so that the
+    # extracted figures move the fraction and never the rows
+    typical_half = tuned(dict(setup, wiring=None), "typ_cold", setup["kit_section"]["fraction_um"], typical.model())
     fu_min = min_bandwidth(setup, typical_half, Q_BUDGET_PCT["buffer bandwidth"])
     sensitivity = gain_sensitivity(setup, typical_half)
     gain_error_max = Q_BUDGET_PCT["buffer gain error"] / abs(sensitivity)
@@ -620,6 +666,7 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
                    "units": setup["geometry"].units, "total_l_um": setup["geometry"].total_l,
                    "gate_um2": setup["geometry"].area, "ideal_kohm": setup["ideal_r"] / 1e3},
         "corners": rows,
+        "wiring": {f"{name}_ff": value * 1e15 for name, value in setup["extracted_wiring"].items()},
         "buffer": {
             "ibias_ua": IBIAS_A * 1e6,
             "load": {"c1_pf": load["c1"] * 1e12, "rx_kohm": load["rx"] / 1e3, "cx_ff": load["cx"] * 1e15},
@@ -638,6 +685,8 @@ def document(setup, devices, load, buffer_results, currents, width, rows):
             "follower_gain": follower_gain,
             "fu_predicted_mhz": bandwidth / 1e6,
             "fu_min_mhz": fu_min / 1e6,
+            "section_half": {"r_kohm": typical_half.r / 1e3, "c1_pf": typical_half.c1 * 1e12,
+                             "c2_pf": typical_half.c2 * 1e12, "line_ff": typical_half.c_line * 1e15},
             "a0_min_db": a0_min_db,
             "q_per_gain_error": sensitivity,
             "noise_split": {name: {role: value / sum(result.noise_parts.values())
@@ -675,6 +724,18 @@ def restructured(doc):
             "devices, the string wiring comes from the extracted string figures in ``prototype/string_figures.csv``, "
             "and the buffer is the first cut in ``prototype/buffer_first_cut.spice``. The committed copy of "
             "``prototype/sizing.json`` holds every figure below.", "",
+            "The fraction of C1 is centred three times. The first centring uses the model alone, and the second "
+            "scales the model's Q to a kit-model run of the section with the transistor-level first cut at "
+            f"typ_cold ({doc['kit_section']['fraction_um']:g} um). The third, which sets the drawn fraction, "
+            "replaces the first cut's loop bandwidth with that of the extracted buffer at each corner and adds the "
+            "wiring of the extracted section at X, Y and OUT (``prototype/extracted.json``, written by ``make "
+            "extracted``). A coupling between the two halves counts twice there, because the section is driven "
+            "differentially. The buffer's rows are derived from the section of the second centring, without the "
+            "extracted wiring.", "",
+            fmt(["Extracted wiring, differential mode", "Value (fF)"],
+                [["At X (c_x)", f"{doc['wiring']['c_x_ff']:.1f}"], ["At Y (c_y)", f"{doc['wiring']['c_y_ff']:.1f}"],
+                 ["At OUT (c_out)", f"{doc['wiring']['c_out_ff']:.1f}"],
+                 ["From X to OUT, beside C1 (c_x_out)", f"{doc['wiring']['c_x_out_ff']:.1f}"]]), "",
             "Design point", "------------", "",
             fmt(["Item", "Value"], [
                 ["C2, one unit", f"{caps['unit_w_um']:g} x {caps['unit_l_um']:g} um, {caps['c2_pf']:.4g} pF"],

@@ -501,7 +501,8 @@ def test_error_rows_must_agree(tmp_path, damage):
 # Rows against the sizing and the section's model
 
 def typical_half(buffer_model=network.Buffer()):
-    row = SIZING["corners"]["typ_cold"]
+    """The schematic section at typ_cold, from which the sizing derives the buffer's rows."""
+    row = SIZING["buffer"]["section_half"]
     half = network.Half(r=row["r_kohm"] * 1e3, c1=row["c1_pf"] * 1e-12, c2=row["c2_pf"] * 1e-12,
                         c_line=row["line_ff"] * 1e-15, buffer=buffer_model)
     return network.tune(half, SIZING["section"]["f0_hz"])

@@ -30,14 +30,18 @@ def study_deck(corner, settings, controls, strings):
     return f"{title}\n{header}{rest}"
 
 
-def settings_for(name, fraction=None, buffer=None):
+def settings_for(name, fraction=None, buffer=None, wired=True):
+    """The sizing's design point at a corner: its extracted buffer's bandwidth and its section wiring."""
     caps = SIZING["capacitors"]
     row = SIZING["corners"][name]
-    a0, fu, ro = buffer or (10 ** (row["a0_db"] / 20), row["fu_mhz"] * 1e6, row["ro_ohm"])
+    a0, fu, ro = buffer or (10 ** (row["a0_db"] / 20), row["fu_extracted_mhz"] * 1e6, row["ro_ohm"])
+    wiring = {name: max(1e-15 * SIZING["wiring"][f"c_{name}_ff"] if wired else 0, 1e-21)
+              for name in ("x", "y", "out", "x_out")}
     return (f".param f0_target={SIZING['section']['f0_hz']}\n"
             f".param unit_um={caps['unit_w_um']} fraction_um={caps['fraction_l_um'] if fraction is None else fraction} "
             f"whole={caps['c1_whole_units']}\n"
-            f".param a0={a0:.6g} fu={fu:.6g} ro={ro:.6g}\n")
+            f".param a0={a0:.6g} fu={fu:.6g} ro={ro:.6g}\n"
+            f".param cx={wiring['x']:.6g} cy={wiring['y']:.6g} cout={wiring['out']:.6g} cxo={wiring['x_out']:.6g}\n")
 
 
 def controls_for(low, high):
@@ -73,7 +77,7 @@ def test_f0_of_ideal_section_by_hand(tmp_path):
     strings = (".subckt triode_string_medium A B VC VSS\n"
                f"R1 A B {resistance}\n"
                ".ends\n")
-    deck = study_deck(CORNERS["typ_cold"], settings_for("typ_cold", fraction=0, buffer=(1e9, 1e12, 1e-3)),
+    deck = study_deck(CORNERS["typ_cold"], settings_for("typ_cold", fraction=0, buffer=(1e9, 1e12, 1e-3), wired=False),
                       controls_for(2.0, 2.1), strings)
     code, output, figures = spice.run(deck, tmp_path)
     assert code == 0, output[-2000:]

@@ -30,7 +30,7 @@ spiceprefix=X
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1PF
 model=cap_cmim
 w=25.8u
-l=7.48u
+l=24.34u
 m=1
 spiceprefix=X
 }
@@ -51,7 +51,7 @@ spiceprefix=X
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1NF
 model=cap_cmim
 w=25.8u
-l=7.48u
+l=24.34u
 m=1
 spiceprefix=X
 }

@@ -22,7 +22,7 @@ spiceprefix=X
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1F
 model=cap_cmim
 w=25.8u
-l=3.74u
+l=12.17u
 m=2
 spiceprefix=X
 }

@@ -128,7 +128,7 @@ C {gnd.sym} 2040 420 0 0 {name=l51 lab=0}
 C {code_shown.sym} -400 560 0 0 {name=commands only_toplevel=false value=".lib cornerCAP.lib cap_typ
 
 * drawn sizes in um
-.param unit_w=25.8 unit_l=25.8 fraction_l=7.48 half_l=3.74
+.param unit_w=25.8 unit_l=25.8 fraction_l=24.34 half_l=12.17
 
 * drawn plate area of each capacitor in units
 .csparam units_ca_small=2

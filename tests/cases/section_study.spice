@@ -5,6 +5,7 @@
 .param f0_target=1260706.3
 .param unit_um=25.8 fraction_um=8.14 whole=6
 .param a0=3000 fu=60e6 ro=8e3
+.param cx=1e-21 cy=1e-21 cout=1e-21 cxo=1e-21
 * end of the lines set by the test
 
 .param vd=1m cm=0.8
@@ -18,7 +19,8 @@ Ecopy copy 0 pole 0 1
 Rout copy out {ro}
 .ends
 
-* One half: Ra from IN to X, Rb from X to Y, C1 from X to OUT, C2 from Y to ground
+* One half: Ra from IN to X, Rb from X to Y, C1 from X to OUT, C2 from Y to ground, and the section's
+* wiring at X, Y and OUT, the halves' couplings counted twice for the differential drive
 .subckt study_half in y out vc
 Xra in x vc 0 triode_string_medium
 Xrb x y vc 0 triode_string_medium
@@ -26,6 +28,10 @@ Xc1 x out cap_cmim w={unit_um*1u} l={unit_um*1u} m={whole}
 Xc1f x out cap_cmim w={unit_um*1u} l={fraction_um*1u}
 Xc2 y 0 cap_cmim w={unit_um*1u} l={unit_um*1u}
 Xbuf y out study_buffer
+Cx x 0 {cx}
+Cy y 0 {cy}
+Cout out 0 {cout}
+Cxo x out {cxo}
 .ends
 
 VP inp 0 dc {cm} ac {vd/2}
