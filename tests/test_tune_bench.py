@@ -189,7 +189,7 @@ def test_crossing_outside_the_sweep_fails(tmp_path, side):
     assert {"f0_error_pct", "q_error_pct", "f0_err_d_pct", "q_err_d_pct"} <= failed(output)
     assert "f0_error_pct" not in figures and "q_error_pct" not in figures
     assert failed(output) <= set(FAILABLE)
-    assert len(steps) == 4 and all(vc <= 3.3 for vc, _ in steps) and figures["vc"] <= 3.3
+    assert 1 <= len(steps) <= 4 and all(vc <= 3.3 for vc, _ in steps) and figures["vc"] <= 3.3
     if side == "below":
         assert steps[-1][0] == pytest.approx(3.3)
 
@@ -211,6 +211,19 @@ def test_vc_limit_just_inside_and_past(tmp_path, root, at_limit):
         assert figures["vc"] == pytest.approx(root, abs=3.3e-4)
         assert figures["f0_error_pct"] < 0.01
 
+
+
+def test_far_start_is_found(tmp_path):
+    """Strings that need 3.08 V, as the L-doubled ones do at typ_cold, put f0 at the typical start below the sweep. The
+    coarse wide reading gives the secant its steps, and the search meets the target at 3.08 V, where the
+    conductance per volt puts it, within four steps."""
+    r = 1 / (2 * np.pi * F0 * C2 * math.sqrt(M))
+    code, output, figures, steps = run(tmp_path, deck(tmp_path, m=M, fu=1e12, gk=gk_for(r, 3.08)))
+    assert_clean(code, output)
+    print(f"steps {steps}")
+    assert steps[0][1] < 100 * (1 / 1.4 - 1) and len(steps) <= 4
+    assert figures["vc"] == pytest.approx(3.08, abs=3.3e-3)
+    assert figures["f0_error_pct"] < 0.1
 
 # The worst of the halves and the difference
 

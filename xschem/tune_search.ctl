@@ -18,7 +18,8 @@
 * switches) and then goes to the sizing's fast VC if f0 is high there, or its slow VC if f0 is low,
 * which brackets the target at the sizing's corners. Then come secant steps, at most four AC steps in all,
 * each over the same narrow sweep around the target, kept inside the bracket once there is one and
-* never above 3.3 V. A step whose sweep holds no -90 degree point gives the search only its direction.
+* never above 3.3 V. A step whose sweep holds no -90 degree point is read again on a coarse sweep ten
+* times wider, for the secant alone, and gives only its direction if that holds none either.
 * The run reports the step nearest the target. If no step had a -90 degree point, it prints
 * f0_error_pct and q_error_pct as failed, never as a pass (design review R9).
 *
@@ -110,6 +111,10 @@ let tune_fstart = tune_f0_target/tune_span
 let tune_fstop = tune_f0_target*tune_span
 set tune_fstart = $&tune_fstart
 set tune_fstop = $&tune_fstop
+let tune_wstart = tune_f0_target/10
+let tune_wstop = tune_f0_target*10
+set tune_wstart = $&tune_wstart
+set tune_wstop = $&tune_wstop
 let tune_vc_max = 3.3
 let tune_vc_min = 0.5
 let tune_tol = 1e-4
@@ -232,6 +237,26 @@ foreach tune_k 1 2 3 4
   end
   if tune_okd[$tune_k] eq 3
     let tune_e[$tune_k] = 1/tune_span - 1
+  end
+
+* Locate a difference outside the sweep on a coarse sweep ten times wider, so that the secant has a
+* reading and not only a bound. Only a design far from its sizing (the L-doubled strings) gets here.
+  if tune_okd[$tune_k] ne 1
+    ac dec 20 $tune_wstart $tune_wstop
+    set tune_plot = $curplot
+    let tune_ph = 180/pi*cph((v(xdut.yp) - v(xdut.yn))/(v(inp) - v(inn)))
+    let tune_last = length(frequency) - 1
+    let tune_fw = 0
+    if (tune_ph[0] gt -90) and (tune_ph[tune_last] lt -90)
+      meas ac tune_fw when tune_ph=-90
+    end
+    let tune_wide = tune_fw
+    setplot $tune_store
+    let tune_wide = {$tune_plot}.tune_wide
+    destroy $tune_plot
+    if tune_wide gt 0
+      let tune_e[$tune_k] = tune_wide/tune_f0_target - 1
+    end
   end
   let tune_step_vc = tune_vcs[$tune_k]
   let tune_step_pct = 100*tune_e[$tune_k]
