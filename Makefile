@@ -113,8 +113,8 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	@touch $(PYTHON)
 
-# Run unit tests, then the build
-unit: $(PYTHON) netlists
+# Run the unit tests, which read the built layouts and netlists
+unit: $(PYTHON) layouts netlists
 	$(PYTHON) -m pytest -q tests
 
 # Run the unit tests beside the prototype and the structure check, which no

@@ -194,6 +194,17 @@ def test_crossing_outside_the_sweep_fails(tmp_path, side):
         assert steps[-1][0] == pytest.approx(3.3)
 
 
+@pytest.mark.parametrize("inside", [1.0002, 1.003])
+def test_crossing_in_the_first_interval_fails(tmp_path, inside):
+    """f0 just inside the sweep's low end at every VC, where ngspice's meas finds no crossing: the search reports
+    a failure, and never the 0 that a failed measure leaves behind (f0 read as -100 %)."""
+    r = 1 / (2 * np.pi * F0 * C2 * math.sqrt(M))
+    code, output, figures, steps = run(tmp_path, deck(tmp_path, m=M, fu=1e12, rfix=r * 1.4 / inside))
+    assert_clean(code, output)
+    assert {"f0_error_pct", "q_error_pct", "f0_err_p_pct", "f0_err_d_pct"} <= failed(output)
+    assert "f0_error_pct" not in figures and "f0_err_p_pct" not in figures
+
+
 @pytest.mark.parametrize("root, at_limit", [(3.29, False), (3.31, True)])
 def test_vc_limit_just_inside_and_past(tmp_path, root, at_limit):
     """The target just inside 3.3 V is met there. Just past it, the search stops at 3.3 V and reports the error

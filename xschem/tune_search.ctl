@@ -203,7 +203,8 @@ foreach tune_k 1 2 3 4
     if tune_ph[tune_last] ge -90
       let tune_o = 2
     end
-    if tune_ph[0] le -90
+* ngspice's meas finds no crossing in the first interval of a sweep, so such a point counts as below it
+    if tune_ph[1] le -90
       let tune_o = 3
     end
     if tune_o eq 1
@@ -247,7 +248,7 @@ foreach tune_k 1 2 3 4
     let tune_ph = 180/pi*cph((v(xdut.yp) - v(xdut.yn))/(v(inp) - v(inn)))
     let tune_last = length(frequency) - 1
     let tune_fw = 0
-    if (tune_ph[0] gt -90) and (tune_ph[tune_last] lt -90)
+    if (tune_ph[1] gt -90) and (tune_ph[tune_last] lt -90)
       meas ac tune_fw when tune_ph=-90
     end
     let tune_wide = tune_fw
