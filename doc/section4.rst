@@ -1,7 +1,7 @@
 Section 4 and its bias
 ======================
 
-Section 4 is the highest-Q section (f0 = 1260.7 kHz, Q = 1.2257) of the eighth-order Bessel pulse shaper. Each half is a unity-gain Sallen-Key low-pass with two triode MOS-resistor strings (Ra and Rb), C1 = 6 C2 from the MIM array, and a folded-cascode buffer with a source-follower output. The two halves are driven differentially. The constant-gm bias is a separate cell with its own supply. Neither the section nor the bias is drawn yet, and every one of their rows is on the pending list.
+Section 4 is the highest-Q section (f0 = 1260.7 kHz, Q = 1.2257) of the eighth-order Bessel pulse shaper. Each half is a unity-gain Sallen-Key low-pass with two triode MOS-resistor strings (Ra and Rb), C1 = 6 C2 from the MIM array, and a folded-cascode buffer with a source-follower output. The two halves are driven differentially. The constant-gm bias is a separate cell with its own supply. The section is drawn (``layout/section4.tcl``) and its tuning testbench meets the f0 and Q rows after extraction with ideal bias sources. The bias is not drawn yet, and the section's other rows wait on their testbenches, which ``signoff/pending`` lists.
 
 Bias connection
 ---------------

@@ -2,7 +2,7 @@
 
 Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
 
-This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. Each generator draws a case clean in DRC and LVS or refuses it, and `lib/nipra/README.md` gives the limits. A layout structure check guards the rings and the centroids of the pairs and mirrors. The section's layout places the signed-off buffer twice, the large MIM array and four strings, and passes DRC, LVS and extraction. Its benches and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. Each generator draws a case clean in DRC and LVS or refuses it, and `lib/nipra/README.md` gives the limits. A layout structure check guards the rings and the centroids of the pairs and mirrors. Section 4 is drawn from the signed-off buffer, the large MIM array and four strings, passes DRC, LVS and extraction, and meets its f0 and Q rows at the six corners after extraction, with its bias inputs fed by ideal sources. Its distortion, noise, operating-point and supply testbenches and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -109,22 +109,22 @@ The script models each half as a Sallen-Key with the strings as uniform RC lines
 | Item | Design point |
 | --- | --- |
 | C2 | One unit, 25.8 x 25.8 um, 1.002 pF |
-| C1 | Six units and a fraction of 25.8 x 7.48 um, 6.307 pF |
-| Ra and Rb | triode_string_medium (W/L 2/10), 42.3 to 51.3 kOhm tuned |
-| Buffer | 33.0 uA each at typ_cold, 1 uA bias input |
+| C1 | Six units and a fraction of 25.8 x 24.34 um, 6.961 pF |
+| Ra and Rb | triode_string_medium (W/L 2/10), 38.6 to 46.6 kOhm tuned |
+| Buffer | 33.1 uA each at typ_cold, 1 uA bias input |
 
-These figures come from `make prototype` in the commit that gave the first cut its drawn unit devices (`prototype/sizing.json`).
+The fraction of C1 is centred on the extracted buffer's loop bandwidth and the drawn section's wiring (`prototype/extracted.json`, see Section 4 below). These figures come from `make prototype` with that table, in the commit that added it (`prototype/sizing.json`).
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| VC of the extracted string (V) | 2.348 | 2.608 | 2.505 | 2.840 | 2.200 | 2.399 |
-| Q error (%) | +0.08 | +0.02 | +0.66 | +0.60 | -0.61 | -0.66 |
-| Differential noise, 10 Hz to 5 MHz (uV) | 208 | 240 | 205 | 236 | 212 | 244 |
-| Section current (uA), bias rise 1.0 cold and 1.45 hot | 66.09 | 95.83 | 66.07 | 95.79 | 66.11 | 95.88 |
-| Buffer loop bandwidth (MHz) | 44.2 | 44.2 | 44.3 | 44.3 | 44.1 | 44.0 |
-| Buffer phase margin (degrees) | 69.9 | 68.9 | 69.7 | 68.8 | 70.1 | 69.0 |
+| VC of the extracted string (V) | 2.411 | 2.713 | 2.579 | 2.972 | 2.253 | 2.484 |
+| Q error (%) | +0.11 | +0.07 | +1.26 | +1.21 | -1.22 | -1.26 |
+| Differential noise, 10 Hz to 5 MHz (uV) | 217 | 250 | 215 | 248 | 219 | 253 |
+| Section current (uA), bias rise 1.0 cold and 1.45 hot | 66.14 | 95.93 | 66.11 | 95.87 | 66.17 | 96.00 |
+| First cut's loop bandwidth (MHz) | 44.4 | 44.4 | 44.5 | 44.5 | 44.2 | 44.2 |
+| Extracted buffer's loop bandwidth (MHz) | 31.5 | 31.4 | 31.3 | 31.2 | 31.7 | 31.6 |
 
-The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.22 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.43 mV from the kit's Pelgrom coefficients. The section is estimated at 38,760 um2 against the 40,000 um2 stretch row. The current is the tightest figure, with 4.1 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
+The design point meets Q, noise and current together at fast_hot. The buffer must hold a loop bandwidth of at least 26.27 MHz, where Q rises 2 % over its typical value, and a gain of at least 60 dB. These two and the buffer's other rows are derived from the section before extraction, with the first cut, so that the extracted figures move the fraction and no row. The offset budget allows 4.71 mV of sigma per buffer, and the first cut has 1.46 mV from the kit's Pelgrom coefficients. The current is the tightest figure, with 4.0 uA left at the hot corners under a 1.45 times rise of a constant-gm bias.
 
 The tests hold these figures against second calculations. `tests/test_section_study.py` runs a study deck of both halves with kit strings, kit capacitors and the sizing's single-pole buffer, searches VC until f0 at Y is on target at typ_cold, slow_hot and fast_cold, and holds the sizing's VC within 20 mV and its Q within 1 %. In the commit that added it the study deck lands within 1.3 mV and 0.15 % of the model. It also checks f0 = 1/(2 pi R C2 sqrt(m)) on an ideal section. `tests/test_sizing_kit.py` holds the unit capacitance to the kit's area and perimeter terms, the pair's gm to a finite difference, the predicted loop bandwidth to the loop run, the buffer's noise to the channel noise of its pair, sinks and loads, the supply current to the sum of its branches and the offset to 30 fixed-seed mismatch samples. It also runs the study deck with the buffer slowed to the minimum loop bandwidth and checks that Q rises by the 2 % allowance.
 
@@ -142,17 +142,17 @@ The testbench `xschem/mim_tb.sch` reads each capacitor as the coupling between i
 
 The planted fault `tests/faults/c1_unit_removed.patch` removes one C1P unit from the large array in layout and schematic, and must fail the row ratio_err_large_p.
 
-These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit 1a81506 (`build/signoff/primitives/spec/values.csv` of that run).
+These figures come from `signoff run signoff/primitives.toml` on the extracted cells, as `.ci/run` ran it in a clean clone of commit 24ac253, with the fraction of C1 at 24.34 um (`build/signoff/primitives/spec/values.csv` of that run).
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
 | ratio_err_small (%) | 0.004 | 0.004 | 0.004 | 0.004 | 0.005 | 0.005 |
-| ratio_err_medium (%) | 0.110 | 0.110 | 0.100 | 0.100 | 0.122 | 0.122 |
-| ratio_err_large_p (%) | 0.053 | 0.053 | 0.049 | 0.049 | 0.059 | 0.059 |
-| ratio_err_large_n (%) | 0.054 | 0.054 | 0.049 | 0.049 | 0.060 | 0.060 |
-| c1p_kit_large (% over the kit value) | 0.22 | 0.25 | 0.20 | 0.23 | 0.24 | 0.27 |
+| ratio_err_medium (%) | 0.072 | 0.072 | 0.065 | 0.065 | 0.080 | 0.080 |
+| ratio_err_large_p (%) | 0.021 | 0.021 | 0.019 | 0.019 | 0.024 | 0.024 |
+| ratio_err_large_n (%) | 0.021 | 0.021 | 0.019 | 0.019 | 0.024 | 0.024 |
+| c1p_kit_large (% over the kit value) | 0.20 | 0.24 | 0.19 | 0.22 | 0.23 | 0.26 |
 
-Over 30 mismatch samples the large array's ratio error spans -0.067 to +0.175 % (P) and -0.082 to +0.191 % (N) at 3 sigma. The bottom plate adds 18.7, 19.4 and 22.5 fF per unit area to the substrate in the small, medium and large cells, the same at every corner because the extracted wiring capacitance does not follow the kit's capacitor corner. The fault reads -15.78 to -15.79 % on ratio_err_large_p at all six corners in the same run.
+Over 30 mismatch samples the large array's ratio error spans -0.094 to +0.146 % (P) and -0.121 to +0.163 % (N) at 3 sigma. The bottom plate adds 18.7, 19.7 and 23.1 fF per unit area to the substrate in the small, medium and large cells, the same at every corner because the extracted wiring capacitance does not follow the kit's capacitor corner. The fault reads -14.38 to -14.39 % on ratio_err_large_p at all six corners in the same run.
 
 ## Triode MOS-resistor string
 
@@ -287,8 +287,6 @@ Its devices are those of `prototype/buffer_first_cut.spice`, which the sizing ru
 
 `layout/buffer.tcl` draws every part with the library's procedures (the pair with `diff_pair`, the sinks, the loads and the three bias mirrors with `cascode_mirror`, the follower, the compensation device and the two cascode-bias diodes as one-unit `triode_string` cells), places them and wires them on metal4 and metal5. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 180.6 by 117.5 um (21,271 um2). FB runs on its own piece of the OUT track and ends 1 um short of OUT, where the section closes the gap. The layout check holds the pair's IN/FB centroids, the folding sinks (fold_in against fold_fb) and the loads (load_in against load_fb) within 0.050 um.
 
-`layout/section4.tcl` draws the section (cell `section4`, ports INP INN OUTP OUTN VC IBIAS_P IBIAS_N VDD VSS, as `xschem/section4.sch`). It reads the signed-off `buffer` and `mim_array_large` from their GDS, read-only, so that the section holds them exactly as they were signed off, draws the four strings with `triode_string` at the sizing's geometry, and places the array at the centre with one buffer below it and its mirror image above, the strings of each half between them. It closes each buffer's FB gap and labels XP, YP, XN and YN in its top cell. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 185.8 by 400.2 um (74,344 um2), so the 40,000 um2 stretch row misses as expected until the buffer is folded. The layout check holds each buffer's pair (YP against OUTP, YN against OUTN) within 0.050 um.
-
 The testbench `xschem/buffer_tb.sch` runs the extracted buffer with the section's load at OUT (C1 of 6.35 pF in series with node X, 23.2 kOhm and 95.7 fF to ground), and with FB tied to OUT through a Tian probe: a 0 V source from FB to OUT and a current source into FB. IBIAS comes from an ideal source of 1 uA, times 1.30 from 50 degC up, the low rise of a constant-gm bias where the pair's gm is least.
 
 Both probe sources are zero except in two AC runs, so every other analysis sees the closed loop through the 0 V source. The closed loop gives H, the response from IN to OUT, and L = H/(1 - H) is the single loop that gives the measured closed loop, which is what the section's Q sees. The crossover of L is the loop bandwidth, and L at 10 Hz is the gain. The loop's own gain T comes from the probe. One AC run puts a unit voltage in the 0 V source and reads v(OUT) and v(FB), and a second puts a unit current into FB and reads the current i from FB to OUT through the source. Tian's formula combines them, and corrects for the current that FB draws:
@@ -349,25 +347,70 @@ On the schematic at typ_cold the probe reads 43.77 MHz and 68.76 degrees, and H/
 
 The planted fault `tests/faults/buffer_pair_w.patch` quarters the pair's W in the schematic and the layout. It is caught by buffer_fu at every corner (21.0 to 21.5 MHz) and, in a second entry, by buffer_noise_100k (33.6 to 41.8 nV/rtHz). Design review R6 has the figures.
 
-## Tuning bench of section 4
+## Section 4
 
-The testbench `xschem/tune_tb.sch` drives the section differentially (0.5 V of AC on each input, common mode 0.8 V), feeds IBIAS_P and IBIAS_N from the buffer testbench's sources (1 uA, times 1.30 from 50 degC up) and includes the VC search, `xschem/tune_search.ctl`, which the thd, thd576 and noise benches include too, so that no deck holds its own copy. The fragment is included outside the deck's `.control` block and before it: its own `.control` block runs first and leaves VC at the tuned value for the deck's. Its header lists what a deck must provide. signoff reads an `.include` anywhere in a deck, inside `.control` too, after putting the project's root for `$ROOT`, and drops its comments, its `.end` and any kit model file. A `source` inside `.control` is not read in, and ngspice loads the sourced file as a new circuit, so it is not used.
+Section 4 (cell `section4`, `xschem/section4.sch`) is two unity-gain Sallen-Key halves driven differentially. In each half Ra runs from the input to X, Rb from X to Y, C1 from X to the buffer's output and C2 from Y to VSS, and the buffer follows Y. Ra and Rb are strings of five sg13_hv_nmos devices of W/L 2/2 (`xschem/section4_string.sch`, the sizing's string), with every gate on VC. C1 and C2 of both halves come from one `mim_array_large`, and the buffer is the signed-off `buffer` cell with FB tied to OUT. The schematic holds no ideal element.
 
-The search reads f0 as the -90 degree point of V(Y)/V(IN) for each half and for the difference, never at the output (design review R5), and Q as the gain there over the gain at 1 kHz. A deck sees its temperature and not its process, so the search starts at the sizing's typical VC for the temperature (`prototype/tune_start.spice`) and goes on to the sizing's fast VC if f0 reads high or its slow VC if it reads low, which brackets the target. Secant steps follow, at most four AC steps in all, each over 200 points a decade from f0/1.4 to 1.4 f0, never above 3.3 V. It tunes the difference and prints vc, f0_error_pct and q_error_pct (the worst magnitude of the halves and the difference) and the signed errors of each. A search whose sweep never holds a -90 degree point prints these as failed (design review R9), and the bench lists them in its `may_fail`. The deck also prints the shift of f0 with the input common mode at 0.79 V and 0.81 V (design review R11).
+| Port | Direction | Description |
+| --- | --- | --- |
+| INP, INN | input | Differential input, common mode 0.8 V |
+| OUTP, OUTN | output | Differential output, unity DC gain |
+| VC | input | Gate voltage of every string device, 0 to 3.3 V |
+| IBIAS_P, IBIAS_N | input | Bias current of each buffer, 1 uA sunk from a diode-connected PMOS input |
+| VDD | supply | 3.3 V, the section's own branches only |
+| VSS | supply | Ground and substrate |
 
-The operating point does not depend on VC, but ngspice starts every analysis from zero and needs about 1,000 gmin-stepping iterations (design review R16). After the first operating point the fragment sets its `.nodeset` cards, one for each of the section's 48 nets, to that solution (`alterparam`, then `reset`), and every later one takes about a dozen iterations. KLU is on during the search. ngspice 45 refuses a noise analysis under KLU, so the fragment turns it off at the end. A `.nodeset` on a net that the circuit lacks stops ngspice, so the ideal test decks hold the same nets.
+The inner nets XP, YP, XN and YN are labelled in the top cell of the layout, so that testbenches probe Y on the extracted section and the layout check names the section's pairs.
+
+### Layout
+
+`layout/section4.tcl` reads the signed-off `buffer` and `mim_array_large` from their GDS, read-only, so that the section holds them exactly as they were signed off, and draws the four strings with `triode_string` at the sizing's geometry. The array stands at the centre with one buffer below it and its mirror image above, and the strings of each half lie between them. IN and OUT leave each buffer on TopMetal1, because the buffer's metal4 and metal5 are taken. The script closes each buffer's FB gap in its top cell. `lib/nipra/README.md` gives the floor plan, the wiring and the extracted net capacitances. The cell is 185.8 by 400.2 um (74,344 um2), so the 40,000 um2 stretch row misses until the buffer is folded. The layout check holds each buffer's pair (YP against OUTP, YN against OUTN) within 0.050 um. The section is clean in DRC, LVS (72 devices) and extraction, with 2361 fF of wiring.
+
+### Sizing from the extracted parts
+
+The sizing centres the fraction of C1 on the extracted parts. `make extracted` runs `signoff extract signoff/section4.toml buffer section4` and `prototype/extracted.py`, which writes `prototype/extracted.json`: the extracted buffer's loop bandwidth at each corner, read as in the buffer's testbench (31.2 to 31.7 MHz), and the section's wiring at X, Y and each output, with the couplings between the halves. The sizing reads that table, replaces the first cut's loop bandwidth (44.2 MHz) with the extracted one, and adds the wiring to its model of a half. A coupling between the halves counts twice, because the section is driven differentially. The largest is the 40 fF between the C1P and C1N top plates. `tests/test_extracted.py` holds the committed table within 2 % of a fresh extraction of the built cells, and checks the sums on a small hand-made netlist and the loop reading on a one-pole buffer of 30 MHz.
+
+The fraction grew from 7.48 to 24.34 um (0.95 pF), and the array and both MIM schematics were redrawn with it. The buffer's rows are still derived from the schematic section before extraction, so the extracted figures move the fraction and no row. `doc/sizing.rst` has the figures.
+
+### Tuning testbench
+
+The testbench `xschem/tune_tb.sch` drives the section differentially (0.5 V of AC on each input, common mode 0.8 V) and feeds IBIAS_P and IBIAS_N from ideal sources at the buffer testbench's rise (1 uA, 1.30 times from 50 degC up). Until the bias cell is drawn, no section row is signed off that way, and `unbuilt:feed:section_bias` stays on the pending list. The VC search is one ngspice fragment, `xschem/tune_search.ctl`, which the distortion and noise testbenches will include too. A deck includes it with `.include` ahead of its own `.control` block. The fragment's `.control` block runs first and leaves VC at the tuned value. Note that signoff reads `.include` lines in a deck but not a `source` inside `.control`.
+
+The search reads f0 at the -90 degree point of V(Y)/V(IN) for each half and for the difference, never at the output (design review R5), and Q as the gain there over the gain at 1 kHz. A deck sees its temperature and not its process, so the search starts at the sizing's typical VC for the temperature (`prototype/tune_start.spice`, written by the sizing) and then goes to the sizing's fast VC if f0 reads high or its slow VC if it reads low, which brackets the target. Secant steps follow, at most four AC steps in all, over 200 points a decade from f0/1.4 to 1.4 f0, never above 3.3 V. A step whose sweep holds no -90 degree point is read again on a coarse sweep ten times wider, which gives the secant a reading but is never reported, so that a design far from its sizing (the L-doubled strings) is still searched. The search tunes the difference. It prints vc, f0_error_pct and q_error_pct (the largest magnitude of the two halves and the difference) and the signed error of each. A search whose sweep never holds a -90 degree point prints these as failed (design review R9), and the bench lists them in its `may_fail`. The deck then reads f0 at the tuned VC with the input common mode at 0.79 V and 0.81 V (design review R11).
+
+The operating point does not depend on VC, because no DC current flows in the strings, but ngspice solves every analysis from zero and needs about 1,000 gmin steps for it (design review R16). After the first operating point the fragment sets its `.nodeset` cards, one for each of the section's 48 nets, to that solution (`alterparam`, then `reset`), and every later operating point takes about a dozen iterations. KLU is on during the search and off at the end, because ngspice refuses a noise analysis under KLU. A `.nodeset` on a net that the circuit lacks stops ngspice, so the ideal test decks hold the same nets.
+
+These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a clean clone of commit 24ac253, pinned to two cores (`build/signoff/section4/spec/values.csv` and the runs' logs).
+
+| Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| VC (V) | 2.385 | 2.671 | 2.548 | 2.918 | 2.232 | 2.451 |
+| f0_error_pct, worst half | 0.17 | 0.17 | 0.16 | 0.16 | 0.19 | 0.19 |
+| Q error P / N / difference (%) | +1.01 / +1.13 / +1.07 | +1.04 / +1.16 / +1.10 | +2.10 / +2.21 / +2.15 | +2.13 / +2.24 / +2.18 | -0.26 / -0.12 / -0.19 | -0.22 / -0.08 / -0.16 |
+| Q error predicted by the sizing (%) | +0.11 | +0.07 | +1.26 | +1.21 | -1.22 | -1.26 |
+| f0 shift at 0.79 / 0.81 V common mode (%) | +1.82 / -1.79 | +1.09 / -1.08 | +1.54 / -1.52 | +0.88 / -0.87 | +2.16 / -2.11 | +1.35 / -1.34 |
+
+f0 holds within 0.19 % and Q within 2.24 % at every corner, inside the 2.5 % that the section aims at, and both rows are met with the ideal bias feed. The halves' f0 differ by 0.3 to 0.4 %, because YN carries 5 fF more of the array's own wiring than YP. The difference's Q reads 0.9 to 1.1 % above the sizing's prediction at every corner, so the section shows the sizing's spread of 2.5 %, shifted up. The sizing calibrates its single-pole buffer against the schematic first cut, and that calibration does not carry the drawn buffer's own poles. The common-mode shift is 0.9 to 2.2 % per 10 mV, so f0 holds its 1 % row only with the common mode within about 5 mV of 0.8 V.
+
+`tests/test_tune_bench.py` runs the bench on ideal sections (`tests/cases/ideal_section.spice`: resistors whose conductance follows VC, ideal capacitors and one-pole buffers) against the closed-form transfer functions. With 50 MHz buffers and the resistors set so that the output's -90 degree point is on target, the pole pair lies 0.94 % high and the bench reads +1.00 % at Y. It then tunes and reads Q = 1.2617, within 0.1 % of design review R5's 1.2625. The tests also cover a crossing outside the sweep on either side, a target just inside and just past 3.3 V, unequal halves in both orders, a missing or garbled target, start value or Y, and the node sets against the section's nets.
 
 | Run, typ_cold, one core | Time |
 | --- | --- |
 | Schematic | 1.5 to 1.8 s |
 | Schematic, every step solved cold | 5.0 s |
-| Schematic section with the extracted buffers (`signoff sim signoff/section4.toml tune`) | 11.4 to 13.3 s |
-| Extracted buffers, strings and array, no top-level wiring, warm start | 11.1 to 12.7 s |
-| The same, every step solved cold | 42.5 s |
+| Extracted section, every step warm-started but the first | 12.3 to 15.5 s |
 
-The first operating point takes about 6 s of the extracted run, the `reset` about 1.5 s and each AC step about 0.45 s. On the schematic the search lands within 0.001 % of f0 at every corner in four steps, at VC from 2.189 V (fast_cold) to 2.811 V (slow_hot), with Q 0.09 to 0.69 % off. There, 10 mV of common mode moves f0 by 1.0 to 2.4 %.
+### Planted faults
 
-`tests/test_tune_bench.py` runs the bench on ideal sections (`tests/cases/ideal_section.spice`: resistors whose conductance follows VC, ideal capacitors and one-pole buffers). It holds the figures to the closed-form transfer functions, solved numerically. With 50 MHz buffers and the resistors set so that the output's -90 degree point is on target, the pole pair lies 0.94 % high and the bench reads +1.00 % at Y, then tunes and reads Q = 1.2617, as design review R5 has it (1.2625 within 0.1 %). The tests also cover a crossing outside the sweep on both sides, the target just inside and just past 3.3 V, unequal halves in both orders, missing or garbled targets, start values or Y, the node sets against the section's nets, and the schematic at typ_cold.
+The section carries three planted faults of its own. Each is judged by the tune testbench at the six corners on the extracted copy.
+
+| Fault | Patch | Entry | Result |
+| --- | --- | --- | --- |
+| One C1P unit removed | `tests/faults/c1_unit_removed.patch` | c1_unit_removed, q_error | Caught at every corner. The P half's Q error reads -5.2 to -7.3 % |
+| Strings' L doubled in schematic and layout | `tests/faults/resistor_l_double.patch` | resistor_l_double, f0_error | Caught at slow_cold and fast_hot (14.97 and 13.20 % at 3.3 V) and at typ_cold (1.02 %), where four steps end 0.87 % short at 3.23 V. typ_hot and slow_hot read no value, because f0 lies below the sweep at 3.3 V. Missed at fast_cold (0.28 % at 2.90 V) |
+| Buffer pair's W quartered | `tests/faults/buffer_pair_w.patch` | buffer_pair_w_q, q_error | Caught at slow_cold and slow_hot (5.30 %), missed at the other four (2.70 to 4.09 %) |
+
+The first and last come from the same run as the figures above, and the L-doubled copy from `signoff sim signoff/section4.toml tune` on a copy of commit 8d23a96 with the patch applied. The design review table (R6, R7 and R19) has the figures at every corner. The L-doubled strings are 44 um long, and the section's build script takes Ra past the buffers' left edge and moves the X riser along its trunk to the C1 bus, so that the faulted copy is still drawn clean in DRC and LVS.
 
 ## CI time
 

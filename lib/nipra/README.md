@@ -116,7 +116,7 @@ The dummy ring is 3.0 um wide. Full-size dummy units add 22.8 um to each side: d
 
 #### Size cells
 
-The unit is 25.8 by 25.8 um (about 1.002 pF). The fraction of C1 is a cell of full width and 7.48 um length (about 0.29 pF), and the half-fraction is 3.74 um long. Both lengths come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A fraction is drawn short rather than narrow because a narrow cell cannot reach a track 4 um off the slot centre with its TopVia2.
+The unit is 25.8 by 25.8 um (about 1.002 pF). The fraction of C1 is a cell of full width and 24.34 um length (about 0.95 pF), and the half-fraction is 12.17 um long. Both lengths come from the sizing of section 4 (`prototype/sizing.json`, written by `make prototype`) and are kept at the top of `layout/mim_arrays.tcl`. A fraction is drawn short rather than narrow because a narrow cell cannot reach a track 4 um off the slot centre with its TopVia2.
 
 | Size cell | Pattern (top row first) | Letters | tracks | sides |
 | --- | --- | --- | --- | --- |
@@ -142,19 +142,19 @@ The six units of C1P and of C1N each have their centroid at the array centre, an
 
 #### Extracted wiring
 
-`signoff run signoff/primitives.toml`, as `.ci/run` ran it in a clean clone of commit 1a81506 (parasitics "c"), gives 107.4 fF of wiring capacitance for mim_array_small, 169.6 fF for mim_array_medium and 404.8 fF for mim_array_large. The couplings of the large cell that load the top plates are listed below, in fF, summed from its extracted netlist.
+`signoff run signoff/primitives.toml`, as `.ci/run` ran it in a clean clone of commit 24ac253 (parasitics "c"), with the fraction of C1 at 24.34 um, gives 107.4 fF of wiring capacitance for mim_array_small, 175.4 fF for mim_array_medium and 410.7 fF for mim_array_large. The couplings of the large cell that load the top plates are listed below, in fF, summed from its extracted netlist (`signoff extract signoff/primitives.toml mim_array_large` on the same layout).
 
 | Between | P half | N half |
 | --- | --- | --- |
-| C1 top plate and VSS | 35.6 | 36.5 |
-| C2 top plate and VSS | 4.7 | 4.1 |
-| C1 top plate and bottom plate (parallel to C1) | 14.3 | 14.3 |
+| C1 top plate and VSS | 32.8 | 33.3 |
+| C2 top plate and VSS | 3.4 | 2.8 |
+| C1 top plate and bottom plate (parallel to C1) | 14.9 | 14.9 |
 | C2 top plate and bottom plate (parallel to C2) | 1.95 | 1.95 |
-| C1 top plate and C2 top plate of the same half | 6.1 | 8.0 |
-| C1 top plate and C2 top plate of the other half | 5.2 | 1.4 |
-| C1P top plate and C1N top plate | 37.0 | 37.0 |
+| C1 top plate and C2 top plate of the same half | 7.0 | 8.8 |
+| C1 top plate and C2 top plate of the other half | 6.3 | 2.5 |
+| C1P top plate and C1N top plate | 40.3 | 40.3 |
 
-Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, about 74 fF, which is of the order of the strings' own load at X. The sizing leaves the wiring share of its Q budget open, so the section must correct for these figures from its own extracted netlist.
+Most of the coupling between the two C1 top plates comes from TopMetal2 lines that cross units of the other half, at about 3 fF for each crossing. In differential operation it loads each C1 top plate with about twice its value, about 81 fF, which is of the order of the strings' own load at X. The sizing corrects for it, with the rest of the section's extracted wiring, through `prototype/extracted.json`.
 
 ### substrate_ring and nwell_ring
 
@@ -509,17 +509,17 @@ XP and XN are labelled on the X trunks and YP and YN on the Y trunks, so that be
 
 ### Sign-off figures
 
-`signoff run signoff/section4.toml --only drc,lvs,pex` gives no DRC violation, 72 devices and 9 ports matched in LVS and 2352.5 fF of wiring in the rc extraction: twice the buffer's 921.3 fF, 404.3 fF of the array's own lines and buses, and 105.6 fF of the strings and the section's routing. Drawing the section takes about 5 s in Magic.
+`signoff run signoff/section4.toml --only drc,lvs,pex` gives no DRC violation, 72 devices and 9 ports matched in LVS and 2361.0 fF of wiring in the rc extraction: twice the buffer's 921.3 fF, 410.7 fF of the array's own lines and buses, and 107.7 fF of the strings and the section's routing. Drawing the section takes about 5 s in Magic.
 
-The net totals below are summed from `signoff extract signoff/section4.toml section4`, with every capacitor counted on each of its two nets, against the extracted array (`signoff extract signoff/primitives.toml mim_array_large`) and buffer alone.
+The net totals below are summed from `signoff extract signoff/section4.toml section4`, with every capacitor counted on each of its two nets, against the extracted array (`signoff extract signoff/primitives.toml mim_array_large`) and buffer alone. They are those of the array with the 24.34 um fraction of C1, as committed.
 
 | Net | Section (fF) | Array alone (fF) | Buffer alone (fF) | The section's own routing (fF) |
 | --- | --- | --- | --- | --- |
-| XP | 103.55 | 100.00 (C1P_T) | | 3.55 |
-| XN | 102.38 | 98.82 (C1N_T) | | 3.56 |
-| YP | 37.24 | 14.63 (C2P_T) | 14.34 (IN) | 8.27 |
-| YN | 42.34 | 19.70 (C2N_T) | 14.34 (IN) | 8.30 |
-| OUTP | 198.52 | 142.10 (C1P_B) | 47.69 (OUT and FB) | 8.76 |
-| OUTN | 194.82 | 138.35 (C1N_B) | 47.69 (OUT and FB) | 8.81 |
+| XP | 106.84 | 103.29 (C1P_T) | | 3.55 |
+| XN | 105.24 | 101.68 (C1N_T) | | 3.56 |
+| YP | 38.07 | 15.46 (C2P_T) | 14.34 (IN) | 8.26 |
+| YN | 43.11 | 20.47 (C2N_T) | 14.34 (IN) | 8.29 |
+| OUTP | 205.53 | 149.10 (C1P_B) | 47.68 (OUT and FB) | 8.75 |
+| OUTN | 200.97 | 144.49 (C1N_B) | 47.68 (OUT and FB) | 8.80 |
 
-XP and XN couple by 36.95 fF and OUTP and OUTN by 37.74 fF, as much as the array alone gives between its C1P and C1N plates, so the section's routing adds nothing to either. The section's routing adds the same to both halves within 0.05 fF. YN carries 5.1 fF more than YP, and all of it is the array's: C2N_T couples 7.91 fF to C1N_T and 5.24 fF to C1P_T, against 6.10 and 1.37 fF for C2P_T, because the pattern has no symmetry that maps the P units onto the N units.
+XP and XN couple by 40.28 fF and OUTP and OUTN by 41.22 fF, as much as the array alone gives between its C1P and C1N plates, so the section's routing adds nothing to either. The section's routing adds the same to both halves within 0.05 fF. YN carries 5.0 fF more than YP, and all of it is the array's: C2N_T couples 8.77 fF to C1N_T and 6.31 fF to C1P_T, against 6.97 and 2.48 fF for C2P_T, because the pattern has no symmetry that maps the P units onto the N units.
