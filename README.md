@@ -416,22 +416,23 @@ The first and last come from the same run as the figures above, and the L-double
 
 `.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. `make test` builds the layouts and netlists, runs the unit tests beside the prototype and the structure check (`make -j2`, because no unit test reads what those two write), and then signs off both configurations. The budget is 60 minutes on two cores, of which the unit tests and the builds may take 5, the primitives 12 and section 4 with its bias 25.
 
-The whole `.ci/run` was timed on 2026-12-21 in a fresh clone of commit e251fd9 with an empty HOME, pinned to two cores (`taskset -c 0,1`). It passed in 1529 s. Each part was timed on its own in a second fresh clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on, in the order of the table.
+The whole `.ci/run` was timed on 2026-12-21 in a fresh clone of commit 8a389f6 with an empty HOME, pinned to two cores (`taskset -c 0,1`). It passed in 2003 s. Each part was timed on its own in a second fresh clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on, in the order of the table.
 
 | Part | Time |
 | --- | --- |
-| Python environment (`make venv`, empty HOME, packages from PyPI) | 48 s |
-| Layouts (`make layouts`, 21 cells) | 7 s |
-| Netlists (`make netlists`) | 4 s |
-| Prototype (`make prototype`, the sizing's kit-model runs included) | 100 s |
-| Unit tests (`make unit`, 667 tests) | 281 s |
-| Layout structure check (`make check`, 21 cells) | 25 s |
-| Unit tests, prototype and structure check together (`make -j2 unit prototype check`) | 344 s |
-| Sign-off of the primitives, faults and mismatch samples included | 472 s |
-| Sign-off of section 4 (the buffer, its faults and mismatch samples) | 583 s |
-| Whole `.ci/run` | 1529 s |
+| Python environment (`make venv`, empty HOME, packages from PyPI) | 49 s |
+| Layouts (`make layouts`, 22 cells) | 17 s |
+| Netlists (`make netlists`) | 6 s |
+| Prototype (`make prototype`, the sizing's kit-model runs included) | 112 s |
+| Unit tests (`make unit`, 717 tests) | 340 s |
+| Layout structure check (`make check`, 22 cells) | 31 s |
+| Unit tests, prototype and structure check together (`make -j2 unit prototype check`) | 387 s |
+| Sign-off of the primitives, faults and mismatch samples included | 540 s |
+| Sign-off of section 4 (the section and the buffer, their five faults and the buffer's mismatch samples) | 893 s |
+| One tune run on the extracted section, one core, typ_cold | 12.3 to 15.5 s |
+| Whole `.ci/run` | 2003 s |
 
-The unit tests and the builds take 403 s with the parallel step, over their 5 minutes. The two sign-offs are inside their 12 and 25 minutes. Each generator test module draws all its cases in one Magic run, and the structure tests that read only their own line share two runs of the check, one for the cases that must pass and one for those that must fail. The structure tests that read the run's summary or a table error, the strict xfail and the layout of another cell keep a run each, and the check starts one Magic per layout in any case, so the structure tests still take about 71 s. The generator limit tests take about 46 s, most of it one `signoff run --only drc,lvs` of the cells at the limits. Batching cut the unit tests from 423 s to 216 s at commit b541f82, before the limit tests were added (same method, `taskset -c 0,1 make unit` in a fresh clone, against commit 27a774a). Every ngspice run is held to one thread with `set num_threads=1`, because ngspice runs the device models on two threads without it, whatever `OMP_NUM_THREADS` says. This makes `make prototype` slower and leaves its outputs unchanged.
+The unit tests and the builds take 410 s with the parallel step, over their 5 minutes. The primitives' sign-off is inside its 12 minutes, and the section's takes 14.9 of the 25 minutes that the section and its bias share. In the section's sign-off the five fault copies take 518 s and the rows at six corners 401 s of check time (`.ci/run` above), so the bias and the section's other testbenches have about 10 minutes left. The tests added with the section take about 65 s on two cores, 57 s of it the fresh extraction of the buffer and the section that `tests/test_extracted.py` holds the committed table against (`pytest --durations` on commit 8a389f6). Each generator test module draws all its cases in one Magic run, and the structure tests that read only their own line share two runs of the check, one for the cases that must pass and one for those that must fail. Batching cut the unit tests from 423 s to 216 s at commit b541f82, before the limit tests were added (same method, `taskset -c 0,1 make unit` in a fresh clone, against commit 27a774a). Every ngspice run is held to one thread with `set num_threads=1`, because ngspice runs the device models on two threads without it, whatever `OMP_NUM_THREADS` says.
 
 Every deck and script that the tests run is bounded by its own points, sweep steps, bisection steps, samples with fixed seeds or cells, and not by time. The only time limit is a guard of 30 minutes against a hung tool (`tests/guard.py`), which stops the tool and fails the test with the name of the deck or script. With two other CPU-bound loops on the same two cores (`taskset -c 0,1 sh -c 'while :; do :; done'`, twice), `make unit` at commit b541f82 passed all 513 tests and the strict xfail in 344 s.
 
