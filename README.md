@@ -424,7 +424,7 @@ The whole `.ci/run` was timed on 2026-12-21 in a fresh clone of commit 8a389f6 w
 | Layouts (`make layouts`, 22 cells) | 17 s |
 | Netlists (`make netlists`) | 6 s |
 | Prototype (`make prototype`, the sizing's kit-model runs included) | 112 s |
-| Unit tests (`make unit`, 717 tests) | 340 s |
+| Unit tests (`make unit`, 719 tests) | 340 s |
 | Layout structure check (`make check`, 22 cells) | 31 s |
 | Unit tests, prototype and structure check together (`make -j2 unit prototype check`) | 387 s |
 | Sign-off of the primitives, faults and mismatch samples included | 540 s |
