@@ -118,6 +118,16 @@ proc via_into_array {net x y} {
     nipra::via5_um $net $x $y
 }
 
+# Run a metal5 riser at x from y up or down to one of the array's TopMetal1
+# plates or buses at y_array, clear of the array's own metal5
+proc rise_into_array {net x y y_array} {
+    clear_of mim_array_large m5 [expr {$x - 0.15}] [expr {min($y, $y_array)}] \
+        [expr {$x + 0.15}] [expr {max($y, $y_array)}] 0.30 "the metal5 of $net"
+    nipra::wire $net m5 [expr {$x - 0.15}] [expr {min($y, $y_array) - 0.15}] \
+        [expr {$x + 0.15}] [expr {max($y, $y_array) + 0.15}]
+    via_into_array $net $x $y_array
+}
+
 set strings {ra_p rb_p ra_n rb_n}
 set points [dict create VC {} VSS {} VDD {}]
 foreach {half buf ra rb sign} {P buf_p ra_p rb_p 1 N buf_n ra_n rb_n -1} {
@@ -155,11 +165,7 @@ foreach {half buf ra rb sign} {P buf_p ra_p rb_p 1 N buf_n ra_n rb_n -1} {
     nipra::wire Y$half m4 [expr {min($x, $x_pad) - 0.15}] [expr {$y_jog - 0.15}] \
         [expr {max($x, $x_pad) + 0.15}] [expr {$y_jog + 0.15}]
     nipra::via_um via4 $x_pad $y_jog
-    clear_of mim_array_large m5 [expr {$x_pad - 0.15}] [expr {min($y_jog, $pad_y)}] \
-        [expr {$x_pad + 0.15}] [expr {max($y_jog, $pad_y)}] 0.30 "the metal5 of Y$half"
-    nipra::wire Y$half m5 [expr {$x_pad - 0.15}] [expr {min($y_jog, $pad_y) - 0.15}] \
-        [expr {$x_pad + 0.15}] [expr {max($y_jog, $pad_y) + 0.15}]
-    via_into_array Y$half $x_pad $pad_y
+    rise_into_array Y$half $x_pad $y_jog $pad_y
     nipra::tag Y$half [expr {($x + $x_pad) / 2.0}] $y_jog m4
 
     # Tie the C2 bottom plate to the ring on the side away from the centre
@@ -193,11 +199,7 @@ foreach {half buf ra rb sign} {P buf_p ra_p rb_p 1 N buf_n ra_n rb_n -1} {
     set x [expr {min(max($x, $bus_lo + 1.0), $bus_hi - 1.0)}]
     set x_point [nipra::trunk X$half $y 0.30 [list $x_a $x_b [list $x $y]]]
     nipra::via_um via4 $x $y
-    clear_of mim_array_large m5 [expr {$x - 0.15}] [expr {min($y, $bus_y)}] \
-        [expr {$x + 0.15}] [expr {max($y, $bus_y)}] 0.30 "the metal5 of X$half"
-    nipra::wire X$half m5 [expr {$x - 0.15}] [expr {min($y, $bus_y) - 0.15}] \
-        [expr {$x + 0.15}] [expr {max($y, $bus_y) + 0.15}]
-    via_into_array X$half $x $bus_y
+    rise_into_array X$half $x $y $bus_y
     nipra::tag X$half {*}$x_point m4
 
     # OUT: close the buffer's FB gap, and run from the drop to the C1 bottom
