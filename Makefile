@@ -88,10 +88,11 @@ netlists: tools $(NETLISTS)
 $(NETLISTS) &: $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc xschem/netlist.sh
 	bash xschem/netlist.sh build/xschem
 
-# Rebuild the filter prototype and the sizing of section 4
-prototype: $(PYTHON)
+# Rebuild the filter prototype, the sizing of section 4 and the section's node sets
+prototype: $(PYTHON) netlists
 	$(PYTHON) prototype/bessel.py --out build/prototype
 	$(PYTHON) prototype/sizing.py --out build/prototype
+	$(PYTHON) prototype/op_start.py --out build/prototype
 
 # Write the figures of the extracted buffer and section that the sizing corrects for
 extracted: layouts netlists $(PYTHON)

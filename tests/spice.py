@@ -78,3 +78,29 @@ def read_params(path):
         if match:
             values[match[1]] = float(match[2])
     return values
+
+
+SECTION_CELLS = ("section4", "section4_string", "buffer", "mim_array_large")
+
+
+def ideal_deck(name, case, folder, temp=0, **values):
+    """A section testbench on an ideal-element section, as signoff would run it at temp.
+
+    case is the text of a deck that defines section4, and each keyword replaces the first name=value of that
+    name in it. xschem's copies of the section's cells and the testbench's .lib lines are dropped."""
+    for key, value in values.items():
+        case, count = re.subn(rf"\b{key}=\S+", f"{key}={value:.12g}", case, count=1)
+        if count != 1:
+            raise ValueError(f"the case has no parameter {key}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ideal.spice").write_text(case)
+    text = bench(name)
+    for cell in SECTION_CELLS:
+        text, count = re.subn(rf"(?ims)^\.subckt {cell} .*?^\.ends\s*$", "", text)
+        if count != 1:
+            raise ValueError(f"{name} holds no single copy of {cell}")
+    text = re.sub(r"(?m)^\.lib .*\n", "", text)
+    text = with_include(text, folder / "ideal.spice")
+    title, _, rest = text.partition("\n")
+    return f"{title}\n.param vdd=3.3\n.temp {temp}\n{rest}"

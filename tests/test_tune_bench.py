@@ -14,6 +14,7 @@ import spice
 sys.path.insert(0, str(spice.ROOT / "prototype"))
 
 import kitruns  # noqa: E402
+import op_start  # noqa: E402
 
 CASE = spice.ROOT / "tests/cases/ideal_section.spice"
 CONFIG = spice.ROOT / "signoff/section4.toml"
@@ -31,7 +32,6 @@ M = 4 * Q0 ** 2
 VT = 1.0
 FU = 50e6
 A0 = 1e6
-CELLS = ("section4", "section4_string", "buffer", "mim_array_large")
 FAILABLE = ("f0_error_pct", "q_error_pct", "f0_err_p_pct", "f0_err_n_pct", "f0_err_d_pct", "q_err_p_pct",
             "q_err_n_pct", "q_err_d_pct", "f0_start_pct", "f0_cm079_pct", "f0_cm081_pct")
 
@@ -94,19 +94,7 @@ def gk_for(r, vc, vt=VT):
 
 def deck(tmp_path, temp=0, **values):
     """The tune bench on the ideal section with the given parameters, as signoff would run it at temp."""
-    case = CASE.read_text()
-    for name, value in values.items():
-        case, count = re.subn(rf"\b{name}=\S+", f"{name}={value:.12g}", case, count=1)
-        assert count == 1, name
-    (tmp_path / "ideal.spice").write_text(case)
-    text = spice.bench("tune_tb")
-    for cell in CELLS:
-        text, count = re.subn(rf"(?ims)^\.subckt {cell} .*?^\.ends\s*$", "", text)
-        assert count == 1, cell
-    text = re.sub(r"(?m)^\.lib .*\n", "", text)
-    text = spice.with_include(text, tmp_path / "ideal.spice")
-    title, _, rest = text.partition("\n")
-    return f"{title}\n.param vdd=3.3\n.temp {temp}\n{rest}"
+    return spice.ideal_deck("tune_tb", CASE.read_text(), tmp_path, temp, **values)
 
 
 def run(tmp_path, text):
@@ -287,7 +275,7 @@ def test_missing_or_garbled_input_fails(tmp_path, damage):
     assert "f0_error_pct" not in figures and "q_error_pct" not in figures
 
 
-# The fragment's node sets against the section's nets
+# The node sets against the section's nets
 
 def nets(text, name, prefix=""):
     """The nets of a subckt and of the subckts that it holds, as ngspice names them from the top, less its ports."""
@@ -308,20 +296,19 @@ def nets(text, name, prefix=""):
 
 
 def test_node_sets_cover_the_section():
-    """Every inner net of the section's schematic, and the port nets that the bench names, has a node set, the
-    .nodeset cards and the .control list name the same nets in the same order, and each has its own parameter.
-    Without any one of them the operating point falls back to gmin stepping, and a net that the section lacks
-    voids the run."""
-    fragment = re.sub(r"\n\+", " ", FRAGMENT.read_text())
-    cards = re.findall(r"v\(([\w.]+)\)=\{tune_ns(\d+)\}", fragment)
-    listed = re.search(r"set tune_nodes = \(([^)]*)\)", fragment)[1].split()
-    params = re.findall(r"\btune_ns(\d+)=0\b", fragment)
+    """Every inner net of the section's schematic, and the port nets that the bench names, has a node set in the
+    committed include, in the generator's order. Without one of them an operating point can fall back to gmin
+    stepping, and a net that the section lacks voids the run."""
+    text = re.sub(r"\n\+", " ", (spice.ROOT / "prototype/op_start.spice").read_text())
+    cards = re.findall(r"v\(([\w.]+)\)=\{op_ns(\d+)\}", text)
+    values = dict(re.findall(r"\bop_ns(\d+)=([-+0-9.]+)", text))
     print(f"{len(cards)} node sets")
-    assert [node for node, _ in cards] == listed
+    assert [node for node, _ in cards] == op_start.NETS
     assert [int(index) for _, index in cards] == list(range(1, len(cards) + 1))
-    assert [int(index) for index in params] == list(range(1, len(cards) + 1))
+    assert sorted(map(int, values)) == list(range(1, len(cards) + 1))
     inner = [f"xdut.{net}" for net in nets(SECTION.read_text(), "section4")]
-    assert sorted(listed) == sorted(["outp", "outn", "ibias_p", "ibias_n"] + inner)
+    assert sorted(op_start.NETS) == sorted(["outp", "outn", "ibias_p", "ibias_n"] + inner)
+    assert all(0 <= float(value) <= 3.3 for value in values.values())
 
 
 def test_bench_names_what_may_fail():
@@ -338,15 +325,15 @@ def test_bench_names_what_may_fail():
 # The section's schematic on the kit models
 
 def test_schematic_at_typ_cold(tmp_path):
-    """The bench on the section's schematic at typ_cold: one operating point needs gmin stepping and the node sets
-    spare every later one, the search meets the target within its four steps near the sizing's VC, and 10 mV of
-    input common mode moves f0 by 1 to 3 % against the sign of the change, as the strings' body effect does
-    (architecture: 1.2 to 2.4 % per 10 mV on the extracted strings)."""
+    """The bench on the section's schematic at typ_cold: the node sets spare every operating point gmin stepping,
+    the search meets the target within its four steps near the sizing's VC, and 10 mV of input common mode moves
+    f0 by 1 to 3 % against the sign of the change, as the strings' body effect does (architecture: 1.2 to 2.4 %
+    per 10 mV on the extracted strings)."""
     text = spice.bench("tune_tb").replace(".lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n",
                                           kitruns.corner_models(CORNERS["typ_cold"]) + ".param vdd=3.3\n", 1)
     code, output, figures, steps = run(tmp_path, text)
     assert_clean(code, output)
-    assert output.count("Starting dynamic gmin stepping") == 1
+    assert output.count("Starting dynamic gmin stepping") == 0
     assert len(steps) <= 4 and figures["f0_error_pct"] < 0.01
     assert figures["vc"] == pytest.approx(START["vc_typ_cold"], abs=0.05)
     assert 1 < figures["f0_cm079_pct"] < 3 and -3 < figures["f0_cm081_pct"] < -1

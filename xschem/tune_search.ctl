@@ -5,7 +5,7 @@
 * - the section as xdut, with its port nets named inp inn outp outn vc ibias_p ibias_n vdd, and VSS on 0
 * - Vinp and Vinn on inp and inn, each dc {cm} with ac 0.5 and ac 0.5 180, and Vc on vc
 * - the parameters f0_target and q_target (prototype/section4.spice) and vc_<corner>
-*   (prototype/tune_start.spice), from an .include of each
+*   (prototype/tune_start.spice), and the node sets of prototype/op_start.spice, from an .include of each
 *
 * The search reads f0 as the -90 degree point of V(Y)/V(IN) of the difference,
 * (V(YP) - V(YN))/(V(INP) - V(INN)), and of each half, V(YP)/V(INP) and V(YN)/V(INN), never at the
@@ -24,11 +24,9 @@
 * f0_error_pct and q_error_pct as failed, never as a pass (design review R9).
 *
 * Each AC step solves an operating point again. It does not depend on VC, since no DC current flows in
-* the strings, but ngspice starts every analysis from zero and needs gmin stepping (about 1,000
-* iterations) to find it (design review R16). So after a first operating point the search sets the
-* node sets below to that solution (alterparam, then reset), and every later operating point starts
-* there and takes a dozen iterations. ngspice stops on a node set of a net that the circuit lacks, so
-* the section must hold every net named here (the ideal-element test decks hold them too).
+* the strings, but from zero ngspice needs gmin stepping (about 1,000 iterations) to find it (design
+* review R16). So the deck includes the node sets of prototype/op_start.spice, the section's typical
+* operating point, from which every operating point takes about a dozen iterations at any corner.
 *
 * Printed: vc (the VC used), f0_error_pct and q_error_pct (worst magnitude), the signed errors
 * f0_err_p_pct, f0_err_n_pct, f0_err_d_pct, q_err_p_pct, q_err_n_pct and q_err_d_pct, f0_start_pct
@@ -39,7 +37,7 @@
 *
 * On return the plot named by $tune_store is current and holds tune_vc, tune_fd (the difference's f0
 * at tune_vc) and tune_ok (1 if the search found a -90 degree point, 0 if not). Vc stays at tune_vc,
-* the node sets stay at the first solution, and the matrix solver is ngspice's default again (sparse),
+* and the matrix solver is ngspice's default again (sparse),
 * since ngspice 45 refuses a noise analysis under KLU; a deck that wants KLU after the search sets it.
 * The variables tune_ppd, tune_fstart and tune_fstop give the sweep, for a deck's own steps.
 
@@ -52,34 +50,6 @@
 .csparam tune_vc_typ_hot = {vc_typ_hot}
 .csparam tune_vc_fast_hot = {vc_fast_hot}
 .csparam tune_vc_slow_hot = {vc_slow_hot}
-
-* Node sets of the section's nets, set from the first operating point. Until then they are 0, which
-* is where ngspice starts anyway. The list in the .control block below names the same nets in the same
-* order.
-.param tune_ns1=0 tune_ns2=0 tune_ns3=0 tune_ns4=0 tune_ns5=0 tune_ns6=0 tune_ns7=0 tune_ns8=0
-+ tune_ns9=0 tune_ns10=0 tune_ns11=0 tune_ns12=0 tune_ns13=0 tune_ns14=0 tune_ns15=0 tune_ns16=0
-+ tune_ns17=0 tune_ns18=0 tune_ns19=0 tune_ns20=0 tune_ns21=0 tune_ns22=0 tune_ns23=0 tune_ns24=0
-+ tune_ns25=0 tune_ns26=0 tune_ns27=0 tune_ns28=0 tune_ns29=0 tune_ns30=0 tune_ns31=0 tune_ns32=0
-+ tune_ns33=0 tune_ns34=0 tune_ns35=0 tune_ns36=0 tune_ns37=0 tune_ns38=0 tune_ns39=0 tune_ns40=0
-+ tune_ns41=0 tune_ns42=0 tune_ns43=0 tune_ns44=0 tune_ns45=0 tune_ns46=0 tune_ns47=0 tune_ns48=0
-.nodeset v(outp)={tune_ns1} v(outn)={tune_ns2} v(ibias_p)={tune_ns3} v(ibias_n)={tune_ns4}
-+ v(xdut.xp)={tune_ns5} v(xdut.yp)={tune_ns6} v(xdut.xn)={tune_ns7} v(xdut.yn)={tune_ns8}
-.nodeset v(xdut.xbufp.bias_n)={tune_ns9} v(xdut.xbufp.bias_n_low)={tune_ns10}
-+ v(xdut.xbufp.cas_n)={tune_ns11} v(xdut.xbufp.cas_n_low)={tune_ns12} v(xdut.xbufp.cas_p)={tune_ns13}
-+ v(xdut.xbufp.fold_fb)={tune_ns14} v(xdut.xbufp.fold_in)={tune_ns15} v(xdut.xbufp.high_z)={tune_ns16}
-+ v(xdut.xbufp.load_fb)={tune_ns17} v(xdut.xbufp.load_in)={tune_ns18} v(xdut.xbufp.mirror)={tune_ns19}
-+ v(xdut.xbufp.tail)={tune_ns20}
-.nodeset v(xdut.xbufn.bias_n)={tune_ns21} v(xdut.xbufn.bias_n_low)={tune_ns22}
-+ v(xdut.xbufn.cas_n)={tune_ns23} v(xdut.xbufn.cas_n_low)={tune_ns24} v(xdut.xbufn.cas_p)={tune_ns25}
-+ v(xdut.xbufn.fold_fb)={tune_ns26} v(xdut.xbufn.fold_in)={tune_ns27} v(xdut.xbufn.high_z)={tune_ns28}
-+ v(xdut.xbufn.load_fb)={tune_ns29} v(xdut.xbufn.load_in)={tune_ns30} v(xdut.xbufn.mirror)={tune_ns31}
-+ v(xdut.xbufn.tail)={tune_ns32}
-.nodeset v(xdut.xrap.n1)={tune_ns33} v(xdut.xrap.n2)={tune_ns34} v(xdut.xrap.n3)={tune_ns35}
-+ v(xdut.xrap.n4)={tune_ns36} v(xdut.xrbp.n1)={tune_ns37} v(xdut.xrbp.n2)={tune_ns38}
-+ v(xdut.xrbp.n3)={tune_ns39} v(xdut.xrbp.n4)={tune_ns40} v(xdut.xran.n1)={tune_ns41}
-+ v(xdut.xran.n2)={tune_ns42} v(xdut.xran.n3)={tune_ns43} v(xdut.xran.n4)={tune_ns44}
-+ v(xdut.xrbn.n1)={tune_ns45} v(xdut.xrbn.n2)={tune_ns46} v(xdut.xrbn.n3)={tune_ns47}
-+ v(xdut.xrbn.n4)={tune_ns48}
 
 .control
 option numdgt=10
@@ -119,34 +89,9 @@ let tune_vc_max = 3.3
 let tune_vc_min = 0.5
 let tune_tol = 1e-4
 
-* KLU nearly halves the time of an operating point with the extracted buffers. reset takes it back, so it is
-* set again after, and the search ends on ngspice's default (sparse), since noise analysis refuses KLU.
+* KLU nearly halves the time of an operating point with the extracted buffers. The search ends on ngspice's
+* default (sparse), since noise analysis refuses KLU.
 option klu
-
-* Warm start: one operating point from zero, then node sets at its solution
-alter vc dc = tune_vc_typ
-op
-set tune_plot = $curplot
-set tune_nodes = ( outp outn ibias_p ibias_n xdut.xp xdut.yp xdut.xn xdut.yn
-+ xdut.xbufp.bias_n xdut.xbufp.bias_n_low xdut.xbufp.cas_n xdut.xbufp.cas_n_low xdut.xbufp.cas_p
-+ xdut.xbufp.fold_fb xdut.xbufp.fold_in xdut.xbufp.high_z xdut.xbufp.load_fb xdut.xbufp.load_in
-+ xdut.xbufp.mirror xdut.xbufp.tail
-+ xdut.xbufn.bias_n xdut.xbufn.bias_n_low xdut.xbufn.cas_n xdut.xbufn.cas_n_low xdut.xbufn.cas_p
-+ xdut.xbufn.fold_fb xdut.xbufn.fold_in xdut.xbufn.high_z xdut.xbufn.load_fb xdut.xbufn.load_in
-+ xdut.xbufn.mirror xdut.xbufn.tail
-+ xdut.xrap.n1 xdut.xrap.n2 xdut.xrap.n3 xdut.xrap.n4 xdut.xrbp.n1 xdut.xrbp.n2 xdut.xrbp.n3
-+ xdut.xrbp.n4 xdut.xran.n1 xdut.xran.n2 xdut.xran.n3 xdut.xran.n4 xdut.xrbn.n1 xdut.xrbn.n2
-+ xdut.xrbn.n3 xdut.xrbn.n4 )
-let tune_i = 0
-foreach tune_node $tune_nodes
-  let tune_i = tune_i + 1
-  let tune_v = v($tune_node)
-  alterparam tune_ns$&tune_i = $&tune_v
-end
-reset
-option klu
-setplot $tune_store
-destroy $tune_plot
 
 * The gain at 1 kHz, against which Q is read
 alter vc dc = tune_vc_typ

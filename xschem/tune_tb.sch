@@ -55,6 +55,7 @@ C {lab_pin.sym} -400 140 0 0 {name=l20 sig_type=std_logic lab=ibias_n}
 C {lab_pin.sym} -400 260 0 0 {name=l21 sig_type=std_logic lab=0}
 C {code_shown.sym} 400 -300 0 0 {name=commands only_toplevel=false value=".include $ROOT/prototype/section4.spice
 .include $ROOT/prototype/tune_start.spice
+.include $ROOT/prototype/op_start.spice
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 
