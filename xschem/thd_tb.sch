@@ -1,0 +1,74 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -160 -40 -220 -40 {lab=inp}
+N -160 40 -220 40 {lab=inn}
+N -160 0 -220 0 {lab=vc}
+N 160 -40 220 -40 {lab=outp}
+N 160 40 220 40 {lab=outn}
+N 0 -120 0 -160 {lab=vdd}
+N -40 120 -40 160 {lab=ibias_p}
+N 40 120 40 160 {lab=ibias_n}
+N 0 120 0 200 {lab=0}
+N -600 -230 -600 -260 {lab=inp}
+N -600 -170 -600 -140 {lab=0}
+N -500 -230 -500 -260 {lab=inn}
+N -500 -170 -500 -140 {lab=0}
+N -400 -230 -400 -260 {lab=vc}
+N -400 -170 -400 -140 {lab=0}
+N -300 -230 -300 -260 {lab=vdd}
+N -300 -170 -300 -140 {lab=0}
+N -500 170 -500 140 {lab=ibias_p}
+N -500 230 -500 260 {lab=0}
+N -400 170 -400 140 {lab=ibias_n}
+N -400 230 -400 260 {lab=0}
+C {section4.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -220 -40 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -220 40 0 0 {name=l2 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -220 0 0 0 {name=l3 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 220 -40 0 1 {name=l4 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 220 40 0 1 {name=l5 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 0 -160 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -40 160 0 0 {name=l7 sig_type=std_logic lab=ibias_p}
+C {lab_pin.sym} 40 160 0 1 {name=l8 sig_type=std_logic lab=ibias_n}
+C {lab_pin.sym} 0 200 0 0 {name=l9 sig_type=std_logic lab=0}
+C {vsource.sym} -600 -200 0 0 {name=Vinp value="dc \{cm\} ac 0.5 sin(\{cm\} \{vpp/4\} \{fin\})" savecurrent=false}
+C {lab_pin.sym} -600 -260 0 0 {name=l10 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -600 -140 0 0 {name=l11 sig_type=std_logic lab=0}
+C {vsource.sym} -500 -200 0 0 {name=Vinn value="dc \{cm\} ac 0.5 180 sin(\{cm\} \{-vpp/4\} \{fin\})" savecurrent=false}
+C {lab_pin.sym} -500 -260 0 0 {name=l12 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -500 -140 0 0 {name=l13 sig_type=std_logic lab=0}
+C {vsource.sym} -400 -200 0 0 {name=Vc value="dc 2.5" savecurrent=false}
+C {lab_pin.sym} -400 -260 0 0 {name=l14 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -400 -140 0 0 {name=l15 sig_type=std_logic lab=0}
+C {vsource.sym} -300 -200 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -300 -260 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -300 -140 0 0 {name=l17 sig_type=std_logic lab=0}
+C {bsource.sym} -500 200 0 0 {name=Bibias_p VAR=I FUNC="\{ibias_cold\}*(temper >= \{hot_c\} ? \{rise\} : 1)" m=1}
+C {lab_pin.sym} -500 140 0 0 {name=l18 sig_type=std_logic lab=ibias_p}
+C {lab_pin.sym} -500 260 0 0 {name=l19 sig_type=std_logic lab=0}
+C {bsource.sym} -400 200 0 0 {name=Bibias_n VAR=I FUNC="\{ibias_cold\}*(temper >= \{hot_c\} ? \{rise\} : 1)" m=1}
+C {lab_pin.sym} -400 140 0 0 {name=l20 sig_type=std_logic lab=ibias_n}
+C {lab_pin.sym} -400 260 0 0 {name=l21 sig_type=std_logic lab=0}
+C {code_shown.sym} 400 -300 0 0 {name=commands only_toplevel=false value=".include $ROOT/prototype/section4.spice
+.include $ROOT/prototype/tune_start.spice
+.include $ROOT/prototype/op_start.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+
+* Input common mode, and the bias at the buffer testbench's low rise from 50 degC up
+.param cm=0.8 ibias_cold=1u rise=1.30 hot_c=50
+
+* 1 Vpp differential at 50 kHz, one settling period and one measured period, 16 steps in
+* each period of the 9th harmonic
+.param fin=50k vpp=1 settling=1 periods=1 steps=16
+
+* Search VC, then print vc, f0_error_pct, q_error_pct and the signed errors
+.include $ROOT/xschem/tune_search.ctl
+
+* Run the transient at the tuned VC and write the measured periods for the post script
+.include $ROOT/xschem/thd_run.ctl
+"}
