@@ -391,3 +391,13 @@ def test_offset_sigma_against_the_buffers(tmp_path):
           f"{statistics.mean(buffer):.4f} mV sigma {sigma_buffer:.4f} mV; ratio {ratio:.4f} inside "
           f"{1 / bound:.3f} to {bound:.3f}")
     assert 1 / bound < ratio < bound
+
+
+@pytest.mark.xfail(strict=True, reason="an output on C1 with no buffer driving it solves through ngspice's transient "
+                   "operating point, with warnings that signoff does not read as errors, so psrr_db is printed")
+def test_psrr_undriven_output_fails(tmp_path):
+    """A section whose N buffer drives another net, so that OUTN hangs on C1N alone, must void the run."""
+    case = case_text().replace("XBUFN YN OUTN VSS", "XBUFN YN OUTQ VSS")
+    code, output, figures = run(tmp_path, ideal("psrr_tb", tmp_path, case=case, kdd_p=1e-2))
+    print("\n".join(line for line in output.splitlines() if "singular" in line or "gmin" in line or "op " in line))
+    assert "psrr_db" not in figures
