@@ -1,7 +1,7 @@
 Section 4 and its bias
 ======================
 
-Section 4 is the highest-Q section (f0 = 1260.7 kHz, Q = 1.2257) of the eighth-order Bessel pulse shaper. Each half is a unity-gain Sallen-Key low-pass with two triode MOS-resistor strings (Ra and Rb), C1 = 6 C2 from the MIM array, and a folded-cascode buffer with a source-follower output. The two halves are driven differentially. The constant-gm bias is a separate cell with its own supply. The section is drawn (``layout/section4.tcl``) and its tuning testbench meets the f0 and Q rows after extraction with ideal bias sources. The bias is not drawn yet, and the section's other rows wait on their testbenches, which ``signoff/pending`` lists.
+Section 4 is the highest-Q section (f0 = 1260.7 kHz, Q = 1.2257) of the eighth-order Bessel pulse shaper. Each half is a unity-gain Sallen-Key low-pass with two triode MOS-resistor strings (Ra and Rb), C1 = 6 C2 from the MIM array, and a folded-cascode buffer with a source-follower output. The two halves are driven differentially. The constant-gm bias is a separate cell with its own supply. The section is drawn (``layout/section4.tcl``), and its testbenches (tune, thd, thd576, noise, op and psrr) meet every binding row after extraction with ideal bias sources. The bias is not drawn yet, so ``signoff/pending`` keeps the section from being signed off until the bias cell feeds it.
 
 Bias connection
 ---------------
@@ -10,6 +10,6 @@ The section draws its bias from the bias cell through the IBIAS_* pins. The foll
 
 * An IBIAS_* pin sinks or sources a fixed nominal current only into a diode-connected mirror input inside the section. Every buffer branch, the input-pair tails included, is mirrored from that input and draws its current from the section's own VDD. The supply-current row therefore sees the whole current of both buffers.
 * The current that the IBIAS_* pins carry is reported by the op testbench beside idd_ua, so that a branch fed straight from the bias shows up.
-* While the bias cell is not drawn, the section testbenches may feed IBIAS_* from ideal current sources. A row judged that way is not met. From the release that draws the bias (release step 6) every section testbench (tune, thd, noise, op, psrr) feeds IBIAS_* from the extracted bias cell on its own supply, at the same corner as the section, and the section rows stay on the pending list until they pass that way.
+* While the bias cell is not drawn, the section testbenches may feed IBIAS_* from ideal current sources. A row that passes that way is not signed off, because the locked pending row ``unbuilt:feed:section_bias`` stays open. From the release that draws the bias (release step 6) every section testbench (tune, thd, thd576, noise, op, psrr) feeds IBIAS_* from the extracted bias cell on its own supply, at the same corner as the section, the feed row is dropped, and a row that then fails goes on the pending list with its figure.
 
 The constant-gm current rises 1.30 to 1.45 times from typ_cold to fast_hot, so an ideal source hides up to 45 % of the section's current at the fast and hot corner.

@@ -2,7 +2,7 @@
 
 Nipra is a library of Magic layout generators for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and the analog blocks that are drawn only from it. The first block is section 4, the highest-Q section of an eighth-order Bessel low-pass that approximates a Gaussian pulse shaper for GFSK at BT = 0.5 and 1.152 Mb/s (A Baseband Pulse Shaping Filter for Gaussian Minimum Shift Keying, section 5). Its -3 dB point is 576 kHz. The section is built from two single-ended Sallen-Key halves driven differentially, with triode MOS resistors tuned by a control voltage (VC) and folded-cascode unity-gain buffers, and it comes with a constant-gm bias.
 
-This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. Each generator draws a case clean in DRC and LVS or refuses it, and `lib/nipra/README.md` gives the limits. A layout structure check guards the rings and the centroids of the pairs and mirrors. Section 4 is drawn from the signed-off buffer, the large MIM array and four strings, passes DRC, LVS and extraction, and meets its f0 and Q rows at the six corners after extraction, with its bias inputs fed by ideal sources. Its distortion, noise, operating-point and supply testbenches and the bias follow. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
+This release holds the filter prototype, the sizing of section 4, all six primitives signed off at three sizes each (the triode MOS-resistor string, the cap_cmim unit array, the substrate and n-well guard rings, the common-centroid differential pair and the cascode current mirror), and the section's buffer, drawn from them and signed off with its own testbench. Each generator draws a case clean in DRC and LVS or refuses it, and `lib/nipra/README.md` gives the limits. A layout structure check guards the rings and the centroids of the pairs and mirrors. Section 4 is drawn from the signed-off buffer, the large MIM array and four strings, passes DRC, LVS and extraction, and meets every binding row (f0, Q, distortion, noise, supply current and offset) at the six corners after extraction, with its bias inputs fed by ideal sources. The bias follows. Every part that is not built yet, and every figure that is not met yet, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -32,7 +32,7 @@ Other targets:
 | --- | --- |
 | `make layouts` | Runs the generators in Magic and writes `build/gds/*.gds` |
 | `make netlists` | Netlists every schematic and testbench into `build/xschem/` |
-| `make prototype` | Recomputes the Bessel sections, the Gaussian comparison and the sizing of section 4 into `build/prototype/` |
+| `make prototype` | Recomputes the Bessel sections, the Gaussian comparison, the sizing of section 4 and the section's node sets into `build/prototype/` |
 | `make unit` | Runs the unit tests only |
 | `make check` | Runs the layout structure check on every built layout |
 
@@ -374,11 +374,11 @@ The fraction grew from 7.48 to 24.34 um (0.95 pF), and the array and both MIM sc
 
 ### Tuning testbench
 
-The testbench `xschem/tune_tb.sch` drives the section differentially (0.5 V of AC on each input, common mode 0.8 V) and feeds IBIAS_P and IBIAS_N from ideal sources at the buffer testbench's rise (1 uA, 1.30 times from 50 degC up). Until the bias cell is drawn, no section row is signed off that way, and `unbuilt:feed:section_bias` stays on the pending list. The VC search is one ngspice fragment, `xschem/tune_search.ctl`, which the distortion and noise testbenches will include too. A deck includes it with `.include` ahead of its own `.control` block. The fragment's `.control` block runs first and leaves VC at the tuned value. Note that signoff reads `.include` lines in a deck but not a `source` inside `.control`.
+The testbench `xschem/tune_tb.sch` drives the section differentially (0.5 V of AC on each input, common mode 0.8 V) and feeds IBIAS_P and IBIAS_N from ideal sources at the buffer testbench's rise (1 uA, 1.30 times from 50 degC up). Until the bias cell is drawn, no section row is signed off that way, and `unbuilt:feed:section_bias` stays on the pending list. The VC search is one ngspice fragment, `xschem/tune_search.ctl`, which the distortion and noise testbenches include too. A deck includes it with `.include` ahead of its own `.control` block. The fragment's `.control` block runs first and leaves VC at the tuned value. Note that signoff reads `.include` lines in a deck but not a `source` inside `.control`.
 
 The search reads f0 at the -90 degree point of V(Y)/V(IN) for each half and for the difference, never at the output (design review R5), and Q as the gain there over the gain at 1 kHz. A deck sees its temperature and not its process, so the search starts at the sizing's typical VC for the temperature (`prototype/tune_start.spice`, written by the sizing) and then goes to the sizing's fast VC if f0 reads high or its slow VC if it reads low, which brackets the target. Secant steps follow, at most four AC steps in all, over 200 points a decade from f0/1.4 to 1.4 f0, never above 3.3 V. A step whose sweep holds no -90 degree point is read again on a coarse sweep ten times wider, which gives the secant a reading but is never reported, so that a design far from its sizing (the L-doubled strings) is still searched. The search tunes the difference. It prints vc, f0_error_pct and q_error_pct (the largest magnitude of the two halves and the difference) and the signed error of each. A search whose sweep never holds a -90 degree point prints these as failed (design review R9), and the bench lists them in its `may_fail`. The deck then reads f0 at the tuned VC with the input common mode at 0.79 V and 0.81 V (design review R11).
 
-The operating point does not depend on VC, because no DC current flows in the strings, but ngspice solves every analysis from zero and needs about 1,000 gmin steps for it (design review R16). After the first operating point the fragment sets its `.nodeset` cards, one for each of the section's 48 nets, to that solution (`alterparam`, then `reset`), and every later operating point takes about a dozen iterations. KLU is on during the search and off at the end, because ngspice refuses a noise analysis under KLU. A `.nodeset` on a net that the circuit lacks stops ngspice, so the ideal test decks hold the same nets.
+The operating point does not depend on VC, because no DC current flows in the strings, but from zero ngspice needs about 1,000 gmin steps to find it on the extracted section (design review R16). Every section testbench therefore includes `prototype/op_start.spice`, which sets a `.nodeset` card on each of the section's 48 nets at its typical operating point. `prototype/op_start.py` (run by `make prototype`) writes it from one operating point of the section's schematic at tt and 0 degC, and the sign-off checks that the committed copy equals the built one. From these node sets an operating point of the extracted section takes about a dozen iterations at any corner (13 at fast_hot and slow_cold, 0.15 s against 6.8 s cold with KLU). KLU is on during the search and off at the end, because ngspice refuses a noise analysis under KLU. Each node set goes through a parameter, because ngspice then stops on a node set of a net that the circuit lacks, where a plain value would be dropped with a warning. The ideal test decks hold the same nets.
 
 These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a clean clone of commit 24ac253, pinned to two cores (`build/signoff/section4/spec/values.csv` and the runs' logs).
 
@@ -394,11 +394,69 @@ f0 holds within 0.19 % and Q within 2.24 % at every corner, inside the 2.5 % tha
 
 `tests/test_tune_bench.py` runs the bench on ideal sections (`tests/cases/ideal_section.spice`: resistors whose conductance follows VC, ideal capacitors and one-pole buffers) against the closed-form transfer functions. With 50 MHz buffers and the resistors set so that the output's -90 degree point is on target, the pole pair lies 0.94 % high and the bench reads +1.00 % at Y. It then tunes and reads Q = 1.2617, within 0.1 % of design review R5's 1.2625. The tests also cover a crossing outside the sweep on either side, a target just inside and just past 3.3 V, unequal halves in both orders, a missing or garbled target, start value or Y, and the node sets against the section's nets.
 
-| Run, typ_cold, one core | Time |
+
+### Distortion, noise, operating-point and supply testbenches
+
+Four more testbenches judge the section's other rows on the extracted section at the six corners. thd, thd576 and noise include the same search as the tune testbench and run at the VC that it finds, and each reports that VC. op and psrr run with no search, because no DC current flows in the strings and the operating point does not depend on VC (design review R16). A deck sees its temperature and not its process, so op and psrr hold VC at the sizing's typical VC for the temperature, where the search starts. Every deck feeds IBIAS_P and IBIAS_N from ideal sources at the buffer testbench's rise, as the tune testbench does.
+
+| Testbench | Figures | Method |
+| --- | --- | --- |
+| `xschem/thd_tb.sch` | thd_db, hd2_db to hd9_db, fund_vpp | Transient at the tuned VC with 1 Vpp differential at 50 kHz around 0.8 V. One settling period and one measured period, at a fixed step of a sixteenth of the 9th harmonic's period (144 steps a period). `xschem/thd_tb.py` takes the DFT of V(OUTP) - V(OUTN) over the measured period and sums harmonics 2 to 9 |
+| `xschem/thd576_tb.sch` | as thd | As thd, with 0.5 Vpp at 576 kHz and two settling periods (stretch row) |
+| `xschem/noise_tb.sch` | out_uvrms, out_nv_1k, out_nv_1m | Noise analysis of V(OUTP, OUTN) at the tuned VC, 20 points a decade from 10 Hz, and one more point at 5 MHz, where the decade grid does not land. `xschem/noise_tb.py` integrates the spectrum from 10 Hz to 5 MHz as a power law between points |
+| `xschem/op_tb.sch` | idd_ua, idd_max_ua, ibias_ua, ibias_p_ua, ibias_n_ua, offset_mv, vc | Operating point with both inputs at 0.8 V. idd_ua is all the current that the section draws from VDD, the 2 uA (2.6 uA from 50 degC) that leaves through the bias pins included. The bias pins' currents are read through 0 V sources (design review R13). idd_max_ua is read again with the feed at the high rise of 1.45 from 50 degC |
+| `xschem/psrr_tb.sch` | psrr_db, psrr_p_db, psrr_n_db | AC of 1 V on VDD at 100 kHz, with no AC on the inputs. Each figure is clipped at 200 dB, so that a perfectly symmetric deck reads 200 and never infinity |
+
+The thd transient is one shared fragment, `xschem/thd_run.ctl`, which both decks include after the search. It runs on KLU, writes the measured periods and the conditions (frequency, counts and whether the search found a -90 degree point), and the post script fails unless the window holds whole periods at the declared step, with the strongest bin at the fundamental. A run whose search found no -90 degree point runs no transient and writes no spectrum, so thd and noise then fail instead of reading an untuned section. The noise deck leaves the solver on sparse, because ngspice refuses a noise analysis under KLU.
+
+These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a clean clone of commit CICOMMIT, pinned to two cores (the runs' logs under `build/signoff/section4/spec/`).
+
+| Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot | Row |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| thd_db at 50 kHz, 1 Vpp (dB) | -53.04 | -61.69 | -56.03 | -65.21 | -49.88 | -58.15 | at most -40 |
+| hd3_db at 50 kHz (dB) | -53.06 | -61.69 | -56.04 | -65.22 | -49.92 | -58.16 | |
+| thd_db at 576 kHz, 0.5 Vpp (dB) | -30.35 | -38.66 | -32.92 | -42.17 | -27.88 | -35.35 | at most -40, stretch |
+| out_uvrms, 10 Hz to 5 MHz (uV) | 227.0 | 261.8 | 224.3 | 259.4 | 229.7 | 264.7 | at most 300 |
+| Sizing's noise prediction (uV) | 216.8 | 250.1 | 215.1 | 248.2 | 219.0 | 252.7 | |
+| idd_ua (uA) | 66.20 | 86.10 | 66.18 | 86.05 | 66.24 | 86.17 | at most 100 |
+| idd_max_ua, high rise (uA) | 66.20 | 96.03 | 66.18 | 95.97 | 66.24 | 96.11 | |
+| ibias_ua, both pins (uA) | 2.0 | 2.6 | 2.0 | 2.6 | 2.0 | 2.6 | |
+| psrr_db at 100 kHz (dB) | 142.2 | 148.8 | 133.8 | 149.8 | 148.2 | 151.2 | at least 40, stretch |
+| psrr_p_db, one output (dB) | 72.2 | 71.9 | 71.9 | 71.6 | 72.4 | 72.1 | |
+
+| Offset over 30 samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row |
+| --- | --- | --- | --- | --- | --- |
+| typ_cold (offset) | 0.136 mV | 2.692 mV | -7.94 mV | +8.21 mV | -20 to 20 mV |
+| typ_hot (section_offset_hot) | 0.142 mV | 2.638 mV | -7.77 mV | +8.05 mV | -20 to 20 mV |
+
+Every binding row of the section is met with the ideal bias feed, so none of them is on the pending list, while `unbuilt:feed:section_bias` keeps the section from being signed off until the bias cell feeds it (design review R12). The distortion is almost all third harmonic and is worst at the cold corners, where VC is lowest and the strings are least linear. It is 9.9 dB inside the row at fast_cold, as the design review's -49 dB with ideal buffers foresaw. At 576 kHz the stretch row is met only at slow_hot. The noise reads 4.3 to 4.9 % above the sizing's prediction at every corner, and 35 uV inside the row at fast_hot. The supply current is 86.2 uA at fast_hot with the 1.30 rise, and 96.1 uA with the 1.45 rise, 3.9 uA inside the row. The nominal rejection only shows what is left of the drawn symmetry, because psrr has no mismatch samples. Each output alone rejects the supply by about 72 dB. The area row (74,344 um2 against 40,000 um2) misses until the buffer is folded.
+
+The locked offset row names no corners, and signoff then samples it at typ_cold alone. The plan samples mismatch at both typical corners, so the configuration adds its own row, section_offset_hot, with the same limits at typ_hot.
+
+Each kind of figure has a second calculation in the unit tests:
+
+| Figure | Test | Against |
+| --- | --- | --- |
+| thd_db | `tests/test_thd_bench.py` | An ideal section with a cubic term on both outputs and a square term on OUTP alone, outside the Sallen-Key loop, through the thd testbench: the harmonics by hand within 0.1 dB at the testbench's step and 0.01 dB at four times finer |
+| out_uvrms | `tests/test_noise_bench.py` | Ideal sections of real resistors at 27 C (design review R2): 243.7 uV at C2 = 0.5 pF and 172.3 uV at 1 pF, against 244 and 173 uV, and ngspice's own integral within 0.083 % |
+| idd_ua | `tests/test_op_bench.py` | The section's schematic at typ_cold draws 66.137 uA, twice the buffer testbench's 33.068 uA within 0.1 % |
+| offset_mv | `tests/test_op_bench.py` | +5 mV in the P buffer of an ideal section reads +5.000 mV and in the N buffer -5.000 mV. Over 30 samples on the schematics at typ_cold, the section's sigma of 2.435 mV is 1.22 times the square root of two times the buffer's 1.414 mV, inside the 0.61 to 1.64 that sampling allows |
+| psrr_db | `tests/test_op_bench.py` | An ideal section with a known coupling from VDD into one half, by hand within 0.01 dB |
+
+The post scripts are tested on written waveforms and spectra, with cases just past each row, harmonics in both orders and damaged files, which must fail. The thd and noise decks report the same VC as the tune deck on the section's schematic at typ_cold, and op reads the same figures at VC of 2.2 and 2.9 V there.
+
+On the extracted section the same 30 samples at typ_cold read by hand in one ngspice process (`setseed`, then `reset`) give signoff's own mean and sigma. The section's sigma there is 1.46 times the square root of two times the buffer's (buffer_op, 1.30 mV at typ_cold). A run of 100 samples by hand gave 2.381 mV against 1.452 mV (1.16 times), with the P buffer's own share at 1.87 mV and the N buffer's at 1.51 mV, a gap whose cause was not found.
+
+| Run on the extracted section, typ_cold, one core | Time |
 | --- | --- |
-| Schematic | 1.5 to 1.8 s |
-| Schematic, every step solved cold | 5.0 s |
-| Extracted section, every step warm-started but the first | 12.3 to 15.5 s |
+| tune (search of four AC steps, then two common-mode steps) | 5.6 s |
+| thd | 9.8 s |
+| thd576 | 12.8 s |
+| noise | 7.3 s |
+| op, one run or one mismatch sample | 3.0 s |
+| psrr | 2.0 s |
+
+Each run is the `run.sp` of the sign-off run above, run again by `ngspice -b` alone on one core. The node sets took the tune run from 11.7 to 7.7 s at fast_hot (one run each, before and after). At 64 steps a 9th-harmonic period instead of 16, thd moves by 0.010 dB and thd576 by 0.025 dB at fast_cold, and one more settling period moves either by under 0.001 dB. Noise at 40 points a decade reads 0.12 % above 20 points at fast_hot.
 
 ### Planted faults
 
