@@ -29,7 +29,7 @@ Findings
      - high
      - C2 is one unit of 1 pF or more and C1 six units. The sizing script computes the full noise at fast_hot.
      - Noise testbench method on an ideal-element deck (244 uV at 0.5 pF, 173 uV at 1 pF), and the noise row at fast_hot. ``tests/test_sizing.py`` holds the sizing's section model to those two figures within 2 %.
-     - Covered with the ideal bias feed. C2 is one unit of 1.002 pF and C1 six units and a fraction. The sizing, centred on the extracted buffer and the section's wiring, predicts 215 to 253 uV, worst at fast_hot, where the strings give 178 uV and the two buffers 179 uV. ``tests/test_noise_bench.py`` runs the noise testbench on ideal sections of real resistors at 27 C and reads 243.7 uV at C2 = 0.5 pF and 172.3 uV at 1 pF. On the extracted section the noise row reads 224.3 to 264.7 uV, worst at fast_hot, 4.3 to 4.9 % above the sizing at every corner (``.ci/run`` in a clean clone of commit CICOMMIT). The row is judged again with the extracted bias at step 6 (R12).
+     - Covered with the ideal bias feed. C2 is one unit of 1.002 pF and C1 six units and a fraction. The sizing, centred on the extracted buffer and the section's wiring, predicts 215 to 253 uV, worst at fast_hot, where the strings give 178 uV and the two buffers 179 uV. ``tests/test_noise_bench.py`` runs the noise testbench on ideal sections of real resistors at 27 C and reads 243.7 uV at C2 = 0.5 pF and 172.3 uV at 1 pF. On the extracted section the noise row reads 224.3 to 264.7 uV, worst at fast_hot, 4.3 to 4.9 % above the sizing at every corner (``.ci/run`` in a clean clone of commit 9eb84b7). The row is judged again with the extracted bias at step 6 (R12).
    * - R3
      - Triode gate capacitance loads X and Y. A 40 um2 string costs about 15 % of Q and the spread after correction is over 1 %.
      - medium
@@ -41,7 +41,7 @@ Findings
      - high
      - The section draws at most about 68 uA at typ_cold, 32 uA per buffer.
      - op testbench with the bias connected at fast_hot and typ_cold.
-     - Open until the bias (step 6). See also R12. The sizing budgets two first-cut buffers at 67.1 uA at typ_cold and 97.1 uA under a bias rise of 1.45 times, 2.9 uA inside the limit. The op testbench on the extracted section with the ideal feed reads 66.20 uA at typ_cold and 86.17 uA at fast_hot with the 1.30 rise, and 96.11 uA with the 1.45 rise (idd_max_ua), 3.9 uA inside the limit (``.ci/run`` in a clean clone of commit CICOMMIT).
+     - Open until the bias (step 6). See also R12. The sizing budgets two first-cut buffers at 67.1 uA at typ_cold and 97.1 uA under a bias rise of 1.45 times, 2.9 uA inside the limit. The op testbench on the extracted section with the ideal feed reads 66.20 uA at typ_cold and 86.17 uA at fast_hot with the 1.30 rise, and 96.11 uA with the 1.45 rise (idd_max_ua), 3.9 uA inside the limit (``.ci/run`` in a clean clone of commit 9eb84b7).
    * - R5
      - Reading f0 at the output includes the buffer's phase, so a search tuned there puts the pole 0.5 to 1 % high.
      - medium
@@ -89,13 +89,13 @@ Findings
      - high
      - From release step 6, every section testbench feeds IBIAS_* from the extracted bias cell on its own supply at the same corner, and the section rows stay pending until they pass that way.
      - The section testbenches with the bias connected (step 6). The rule is in ``doc/section4.rst`` and in the reasons of the section rows in ``signoff/pending``.
-     - Open until the bias (step 6). Every section testbench exists and meets its binding row with the ideal feed (``.ci/run`` in a clean clone of commit CICOMMIT): thd_50k -49.9 dB at fast_cold, noise 264.7 uV at fast_hot, supply current 86.2 uA at fast_hot, and an offset of -7.9 to +8.2 mV at 3 sigma over 30 samples. The locked row ``unbuilt:feed:section_bias`` keeps the section open until the bias cell feeds these testbenches.
+     - Open until the bias (step 6). Every section testbench exists and meets its binding row with the ideal feed (``.ci/run`` in a clean clone of commit 9eb84b7): thd_50k -49.9 dB at fast_cold, noise 264.7 uV at fast_hot, supply current 86.2 uA at fast_hot, and an offset of -7.9 to +8.2 mV at 3 sigma over 30 samples. The locked row ``unbuilt:feed:section_bias`` keeps the section open until the bias cell feeds these testbenches.
    * - R13
      - Current fed straight from an IBIAS_* pin into a buffer branch (an input-pair tail, say) is drawn from the bias supply, which the supply-current row excludes. A section that uses 94 uA reads 64 uA.
      - high
      - IBIAS_* feeds only diode-connected mirror inputs inside the section, every buffer branch draws from section VDD, and the op testbench also reports the IBIAS_* current.
      - op testbench and the buffer schematic (steps 4 and 5). The rule is in ``doc/section4.rst`` and in the reason of the supply-current row in ``signoff/pending``.
-     - Covered. The buffer cell (release step 4) feeds IBIAS only into the diode-connected input of its pmos bias mirror, and every branch, the tail included, is mirrored from it and draws from VDD. Its testbench reads the supply current with the 1 uA of IBIAS included, 33.1 uA at typ_cold. The section's op testbench reads each bias pin's current through a 0 V source (1.0 uA, and 1.3 uA from 50 degC) beside idd_ua at every corner (``.ci/run`` in a clean clone of commit CICOMMIT). ``tests/test_op_bench.py`` shunts either pin's feed on an ideal section and the testbench reads 2.15 uA at that pin and 1 uA at the other, and on the schematic at typ_cold the section's 66.137 uA is twice the buffer's 33.068 uA within 0.1 %.
+     - Covered. The buffer cell (release step 4) feeds IBIAS only into the diode-connected input of its pmos bias mirror, and every branch, the tail included, is mirrored from it and draws from VDD. Its testbench reads the supply current with the 1 uA of IBIAS included, 33.1 uA at typ_cold. The section's op testbench reads each bias pin's current through a 0 V source (1.0 uA, and 1.3 uA from 50 degC) beside idd_ua at every corner (``.ci/run`` in a clean clone of commit 9eb84b7). ``tests/test_op_bench.py`` shunts either pin's feed on an ideal section and the testbench reads 2.15 uA at that pin and 1 uA at the other, and on the schematic at typ_cold the section's 66.137 uA is twice the buffer's 33.068 uA within 0.1 %.
    * - R14
      - The sizing estimates the buffer's offset from the kit's threshold mismatch alone (A_VT over the square root of the gate area), which gives 1.43 mV of sigma. The kit also varies L by 3 nm per device, which is not scaled by area and adds about 1.1 mV to a pair of L = 0.5 um.
      - low
@@ -113,7 +113,7 @@ Findings
      - high
      - op and psrr run at the sizing's VC with no search. The search starts from the sizing's VC and takes a secant of at most four steps over a narrow sweep, with the operating point warm-started. The THD step is set by its highest harmonic and its periods by count.
      - Time of one tune run on one core, and the section's sign-off time in ``.ci/run`` pinned to two cores, both in the README.
-     - Covered for release step 5. Every section testbench includes ``prototype/op_start.spice``, node sets at the section's typical operating point written from its schematic, and every operating point then takes about a dozen iterations at any corner. op and psrr run with no search, and the THD transient runs at a sixteenth of the 9th harmonic's period for one or two settling periods and one measured period. On one core at typ_cold a tune run takes 5.6 s, thd 9.8 s, thd576 12.8 s, noise 7.3 s, op 3.0 s and psrr 2.0 s on the extracted section, and the section's sign-off took SECTIONTIME in ``.ci/run`` in a clean clone of commit CICOMMIT pinned to two cores. The README has the times. The bias shares the 25 minutes from step 6.
+     - Covered for release step 5. Every section testbench includes ``prototype/op_start.spice``, node sets at the section's typical operating point written from its schematic, and every operating point then takes about a dozen iterations at any corner. op and psrr run with no search, and the THD transient runs at a sixteenth of the 9th harmonic's period for one or two settling periods and one measured period. On one core at typ_cold a tune run takes 5.6 s, thd 9.8 s, thd576 12.8 s, noise 7.3 s, op 3.0 s and psrr 2.0 s on the extracted section, and the section's sign-off took 878 s on two cores in a clean clone of commit 9eb84b7, while ``.ci/run`` passed in 1826 s on two other cores. The README has the times. The bias shares the 25 minutes from step 6.
    * - R17
      - The ideal feed of 1.0 below 50 degC and 1.30 or 1.45 above is not what a beta multiplier gives, and centring Q on it widens the spread from 2.2 to about 3.2 % over corners.
      - medium

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import guard
@@ -49,6 +50,20 @@ def figures_of(output):
         if match and match[1].lower() not in failed:
             figures[match[1].lower()] = float(match[2])
     return figures
+
+
+def post(script, folder):
+    """Run a bench's post script on a run folder as signoff does, from the project root with the system python3.
+    Return (exit code, stdout, stderr, figures)."""
+    result = guard.run(["python3", script, str(folder)], f"{script} on {folder}", cwd=ROOT, capture_output=True,
+                       text=True)
+    print(result.stdout + result.stderr, end="")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    return result.returncode, result.stdout, result.stderr, figures
 
 
 def bench(name):
@@ -104,3 +119,18 @@ def ideal_deck(name, case, folder, temp=0, **values):
     text = with_include(text, folder / "ideal.spice")
     title, _, rest = text.partition("\n")
     return f"{title}\n.param vdd=3.3\n.temp {temp}\n{rest}"
+
+
+def section_start():
+    """The sizing's VC for each corner, as the section's testbenches include it."""
+    text = (ROOT / "prototype/tune_start.spice").read_text()
+    return {name: float(value) for name, value in re.findall(r"\b(vc_\w+)=(\S+)", text)}
+
+
+# Corners, targets and the search's figures that can print as failed
+SECTION_CORNERS = {corner["name"]: corner for corner in
+                   tomllib.loads((ROOT / "signoff/section4.limits.toml").read_text())["corner"]}
+SECTION_TARGET = read_params(ROOT / "prototype/section4.spice")
+SECTION_START = section_start()
+SEARCH_FAILABLE = ("f0_error_pct", "q_error_pct", "f0_err_p_pct", "f0_err_n_pct", "f0_err_d_pct", "q_err_p_pct",
+                   "q_err_n_pct", "q_err_d_pct", "f0_start_pct")

@@ -11,7 +11,6 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-import guard
 import spice
 
 PROTOTYPE = spice.ROOT / "prototype"
@@ -185,15 +184,9 @@ def ideal_deck(tmp_path, temp=0, bench="buffer_tb", **values):
 
 
 def post(folder):
-    """Run the bench's gain error and swing script as signoff does, from the project root."""
-    result = guard.run(["python3", "xschem/buffer_tb.py", str(folder)], f"xschem/buffer_tb.py on {folder}",
-                       cwd=spice.ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = spice.FIGURE.match(line.strip())
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    return result.returncode, result.stdout + result.stderr, figures
+    """Run the bench's gain error and swing script as signoff does."""
+    code, out, err, figures = spice.post("xschem/buffer_tb.py", folder)
+    return code, out + err, figures
 
 
 def run_ideal(tmp_path, temp=0, **values):

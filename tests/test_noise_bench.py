@@ -9,7 +9,6 @@ from pathlib import Path
 import pytest
 from scipy.integrate import quad
 
-import guard
 import spice
 
 sys.path.insert(0, str(spice.ROOT / "prototype"))
@@ -22,8 +21,8 @@ CASE = spice.ROOT / "tests/cases/noise_section.spice"
 CONFIG = spice.ROOT / "signoff/section4.toml"
 LIMITS = spice.ROOT / "signoff/section4.limits.toml"
 FRAGMENT = spice.ROOT / "xschem/tune_search.ctl"
-CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-TARGET = spice.read_params(spice.ROOT / "prototype/section4.spice")
+CORNERS = spice.SECTION_CORNERS
+TARGET = spice.SECTION_TARGET
 F0 = TARGET["f0_target"]
 Q0 = TARGET["q_target"]
 M = 4 * Q0 ** 2
@@ -32,8 +31,7 @@ KELVIN = 273.15
 LOW, HIGH = 10.0, 5e6
 PPD = 20
 STEP = math.log(10) / PPD
-FAILABLE = ("f0_error_pct", "q_error_pct", "f0_err_p_pct", "f0_err_n_pct", "f0_err_d_pct", "q_err_p_pct",
-            "q_err_n_pct", "q_err_d_pct", "f0_start_pct")
+FAILABLE = spice.SEARCH_FAILABLE
 
 
 def noise_row():
@@ -61,16 +59,9 @@ def write_spectrum(folder, density, frequencies=None):
 
 
 def post(folder):
-    """Run the post script as signoff does, from the project root."""
-    result = guard.run(["python3", "xschem/noise_tb.py", str(folder)], f"xschem/noise_tb.py on {folder}",
-                       cwd=spice.ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = spice.FIGURE.match(line.strip())
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    print(result.stdout + result.stderr, end="")
-    return result.returncode, result.stdout + result.stderr, figures
+    """Run the post script as signoff does."""
+    code, out, err, figures = spice.post("xschem/noise_tb.py", folder)
+    return code, out + err, figures
 
 
 def power_law_rms(scale, exponent):

@@ -7,7 +7,6 @@ import tomllib
 
 import pytest
 
-import guard
 import spice
 
 sys.path.insert(0, str(spice.ROOT / "prototype"))
@@ -18,11 +17,9 @@ CASE = spice.ROOT / "tests/cases/ideal_section.spice"
 CONFIG = spice.ROOT / "signoff/section4.toml"
 SEARCH = spice.ROOT / "xschem/tune_search.ctl"
 RUN = spice.ROOT / "xschem/thd_run.ctl"
-CORNERS = {corner["name"]: corner for corner in
-           tomllib.loads((spice.ROOT / "signoff/section4.limits.toml").read_text())["corner"]}
-TARGET = spice.read_params(spice.ROOT / "prototype/section4.spice")
-START = {name: float(value) for name, value in
-         re.findall(r"\b(vc_\w+)=(\S+)", (spice.ROOT / "prototype/tune_start.spice").read_text())}
+CORNERS = spice.SECTION_CORNERS
+TARGET = spice.SECTION_TARGET
+START = spice.SECTION_START
 F0 = TARGET["f0_target"]
 Q0 = TARGET["q_target"]
 C2 = 1e-12
@@ -30,8 +27,7 @@ M = 4 * Q0 ** 2
 VT = 1.0
 FU = 50e6
 A0 = 1e6
-FAILABLE = ("f0_error_pct", "q_error_pct", "f0_err_p_pct", "f0_err_n_pct", "f0_err_d_pct", "q_err_p_pct",
-            "q_err_n_pct", "q_err_d_pct", "f0_start_pct")
+FAILABLE = spice.SEARCH_FAILABLE
 
 
 # Synthetic records in the deck's file formats
@@ -63,16 +59,8 @@ def write_window(folder, **values):
 
 
 def post(folder):
-    """Run the post script as signoff does: from the project root, with the system python3."""
-    result = guard.run(["python3", "xschem/thd_tb.py", str(folder)], f"xschem/thd_tb.py on {folder}",
-                       cwd=spice.ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = spice.FIGURE.match(line.strip())
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    print(result.stdout + result.stderr)
-    return result.returncode, result.stdout, result.stderr, figures
+    """Run the post script as signoff does."""
+    return spice.post("xschem/thd_tb.py", folder)
 
 
 def total_db(levels):

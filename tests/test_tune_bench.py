@@ -20,11 +20,9 @@ CASE = spice.ROOT / "tests/cases/ideal_section.spice"
 CONFIG = spice.ROOT / "signoff/section4.toml"
 FRAGMENT = spice.ROOT / "xschem/tune_search.ctl"
 SECTION = spice.ROOT / "build/xschem/section4.spice"
-CORNERS = {corner["name"]: corner for corner in
-           tomllib.loads((spice.ROOT / "signoff/section4.limits.toml").read_text())["corner"]}
-TARGET = spice.read_params(spice.ROOT / "prototype/section4.spice")
-START = {name: float(value) for name, value in
-         re.findall(r"\b(vc_\w+)=(\S+)", (spice.ROOT / "prototype/tune_start.spice").read_text())}
+CORNERS = spice.SECTION_CORNERS
+TARGET = spice.SECTION_TARGET
+START = spice.SECTION_START
 F0 = TARGET["f0_target"]
 Q0 = TARGET["q_target"]
 C2 = 1e-12
@@ -32,8 +30,7 @@ M = 4 * Q0 ** 2
 VT = 1.0
 FU = 50e6
 A0 = 1e6
-FAILABLE = ("f0_error_pct", "q_error_pct", "f0_err_p_pct", "f0_err_n_pct", "f0_err_d_pct", "q_err_p_pct",
-            "q_err_n_pct", "q_err_d_pct", "f0_start_pct", "f0_cm079_pct", "f0_cm081_pct")
+FAILABLE = spice.SEARCH_FAILABLE + ("f0_cm079_pct", "f0_cm081_pct")
 
 
 # Second calculation: the ideal section's transfer functions in closed form

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import wrdata
+
 CONFIG = Path("signoff/section4.toml")
 POINTS = {"055": 0.55, "080": 0.80, "105": 1.05}
 MIDDLE = 0.80
@@ -19,19 +21,7 @@ def fail(message):
 
 def read_sweep(path):
     """The (vin, vout) points that the bench wrote, in rising vin."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    points = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: expected vin and vout, found '{line.strip()}'")
-        try:
-            points.append((float(words[0]), float(words[1])))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    points = wrdata.read_pairs(path, "vin", "vout")
     if len(points) < 3:
         raise ValueError(f"{path} holds {len(points)} points, too few for a slope")
     if any(b[0] <= a[0] for a, b in zip(points, points[1:])):

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import wrdata
+
 SPECTRUM = "noise_spectrum.txt"
 BAND = (10.0, 5e6)
 SPOTS = {"out_nv_1k": 1e3, "out_nv_1m": 1e6}
@@ -25,24 +27,12 @@ def fail(message):
 
 def read_spectrum(path):
     """The (frequency, density in V/rtHz) points that the bench wrote."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    points = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: expected frequency and density, found '{line.strip()}'")
-        try:
-            frequency, density = float(words[0]), float(words[1])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not math.isfinite(frequency) or frequency <= 0:
-            raise ValueError(f"{path}:{number}: frequency {words[0]} is not finite and positive")
-        if not math.isfinite(density) or density <= 0:
-            raise ValueError(f"{path}:{number}: density {words[1]} at {frequency:g} Hz is not finite and positive")
-        points.append((frequency, density))
+    points = wrdata.read_pairs(path, "frequency", "density")
+    for frequency, density in points:
+        if frequency <= 0:
+            raise ValueError(f"{path}: frequency {frequency:g} Hz is not positive")
+        if density <= 0:
+            raise ValueError(f"{path}: density {density:g} at {frequency:g} Hz is not positive")
     if len(points) < 2:
         raise ValueError(f"{path} holds {len(points)} points, too few for a band")
     for (low, _), (high, _) in zip(points, points[1:]):

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import wrdata
+
 WAVE = "thd_wave.txt"
 WINDOW = "thd_window.txt"
 CONDITIONS = ("fin_hz", "settling", "periods", "steps", "tuned")
@@ -59,23 +61,7 @@ def read_window(path):
 
 def read_wave(path):
     """The (time, value) points that wrdata wrote."""
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    points = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: expected time and value, found '{line.strip()}'")
-        try:
-            point = (float(words[0]), float(words[1]))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(map(math.isfinite, point)):
-            raise ValueError(f"{path}:{number}: not a finite number in '{line.strip()}'")
-        points.append(point)
-    return points
+    return wrdata.read_pairs(path, "time", "value")
 
 
 def check_window(points, window):

@@ -409,7 +409,7 @@ Four more testbenches judge the section's other rows on the extracted section at
 
 The thd transient is one shared fragment, `xschem/thd_run.ctl`, which both decks include after the search. It runs on KLU, writes the measured periods and the conditions (frequency, counts and whether the search found a -90 degree point), and the post script fails unless the window holds whole periods at the declared step, with the strongest bin at the fundamental. A run whose search found no -90 degree point runs no transient and writes no spectrum, so thd and noise then fail instead of reading an untuned section. The noise deck leaves the solver on sparse, because ngspice refuses a noise analysis under KLU.
 
-These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a clean clone of commit CICOMMIT, pinned to two cores (the runs' logs under `build/signoff/section4/spec/`).
+These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a clean clone of commit 9eb84b7, pinned to two cores (the runs' logs under `build/signoff/section4/spec/`).
 
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot | Row |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -421,7 +421,7 @@ These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a cl
 | idd_ua (uA) | 66.20 | 86.10 | 66.18 | 86.05 | 66.24 | 86.17 | at most 100 |
 | idd_max_ua, high rise (uA) | 66.20 | 96.03 | 66.18 | 95.97 | 66.24 | 96.11 | |
 | ibias_ua, both pins (uA) | 2.0 | 2.6 | 2.0 | 2.6 | 2.0 | 2.6 | |
-| psrr_db at 100 kHz (dB) | 142.2 | 148.8 | 133.8 | 149.8 | 148.2 | 151.2 | at least 40, stretch |
+| psrr_db at 100 kHz (dB) | 142.2 | 148.8 | 133.9 | 149.7 | 148.1 | 150.8 | at least 40, stretch |
 | psrr_p_db, one output (dB) | 72.2 | 71.9 | 71.9 | 71.6 | 72.4 | 72.1 | |
 
 | Offset over 30 samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row |
@@ -429,7 +429,7 @@ These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a cl
 | typ_cold (offset) | 0.136 mV | 2.692 mV | -7.94 mV | +8.21 mV | -20 to 20 mV |
 | typ_hot (section_offset_hot) | 0.142 mV | 2.638 mV | -7.77 mV | +8.05 mV | -20 to 20 mV |
 
-Every binding row of the section is met with the ideal bias feed, so none of them is on the pending list, while `unbuilt:feed:section_bias` keeps the section from being signed off until the bias cell feeds it (design review R12). The distortion is almost all third harmonic and is worst at the cold corners, where VC is lowest and the strings are least linear. It is 9.9 dB inside the row at fast_cold, as the design review's -49 dB with ideal buffers foresaw. At 576 kHz the stretch row is met only at slow_hot. The noise reads 4.3 to 4.9 % above the sizing's prediction at every corner, and 35 uV inside the row at fast_hot. The supply current is 86.2 uA at fast_hot with the 1.30 rise, and 96.1 uA with the 1.45 rise, 3.9 uA inside the row. The nominal rejection only shows what is left of the drawn symmetry, because psrr has no mismatch samples. Each output alone rejects the supply by about 72 dB. The area row (74,344 um2 against 40,000 um2) misses until the buffer is folded.
+Every binding row of the section is met with the ideal bias feed, so none of them is on the pending list, while `unbuilt:feed:section_bias` keeps the section from being signed off until the bias cell feeds it (design review R12). The distortion is almost all third harmonic and is worst at the cold corners, where VC is lowest and the strings are least linear. It is 9.9 dB inside the row at fast_cold, as the design review's -49 dB with ideal buffers foresaw. At 576 kHz the stretch row is met only at slow_hot. The noise reads 4.3 to 4.9 % above the sizing's prediction at every corner, and 35 uV inside the row at fast_hot. The supply current is 86.2 uA at fast_hot with the 1.30 rise, and 96.1 uA with the 1.45 rise, 3.9 uA inside the row. The nominal rejection only shows what is left of the drawn symmetry, because psrr has no mismatch samples, and it moves by up to 0.4 dB from one extraction to the next, whose net order differs. Each output alone rejects the supply by about 72 dB. The area row (74,344 um2 against 40,000 um2) misses until the buffer is folded.
 
 The locked offset row names no corners, and signoff then samples it at typ_cold alone. The plan samples mismatch at both typical corners, so the configuration adds its own row, section_offset_hot, with the same limits at typ_hot.
 
@@ -445,7 +445,7 @@ Each kind of figure has a second calculation in the unit tests:
 
 The post scripts are tested on written waveforms and spectra, with cases just past each row, harmonics in both orders and damaged files, which must fail. The thd and noise decks report the same VC as the tune deck on the section's schematic at typ_cold, and op reads the same figures at VC of 2.2 and 2.9 V there.
 
-On the extracted section the same 30 samples at typ_cold read by hand in one ngspice process (`setseed`, then `reset`) give signoff's own mean and sigma. The section's sigma there is 1.46 times the square root of two times the buffer's (buffer_op, 1.30 mV at typ_cold). A run of 100 samples by hand gave 2.381 mV against 1.452 mV (1.16 times), with the P buffer's own share at 1.87 mV and the N buffer's at 1.51 mV, a gap whose cause was not found.
+On the extracted section the same 30 samples at typ_cold, run outside signoff in one ngspice process (`setseed`, then `reset`), give signoff's own mean and sigma. The section's sigma there is 1.46 times the square root of two times the buffer's (buffer_op, 1.30 mV at typ_cold). A run of 100 samples the same way gave 2.381 mV against 1.452 mV (1.16 times), with the P buffer's own share at 1.87 mV and the N buffer's at 1.51 mV, a gap whose cause was not found.
 
 | Run on the extracted section, typ_cold, one core | Time |
 | --- | --- |
@@ -474,23 +474,22 @@ The first and last come from the same run as the figures above, and the L-double
 
 `.ci/run` installs its system packages, calls `make test` and prints `signoff/pending`. `make test` builds the layouts and netlists, runs the unit tests beside the prototype and the structure check (`make -j2`, because no unit test reads what those two write), and then signs off both configurations. The budget is 60 minutes on two cores, of which the unit tests and the builds may take 5, the primitives 12 and section 4 with its bias 25.
 
-The whole `.ci/run` was timed on 2026-12-21 in a fresh clone of commit 8a389f6 with an empty HOME, pinned to two cores (`taskset -c 0,1`). It passed in 2003 s. Each part was timed on its own in a second fresh clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on, in the order of the table.
+The whole `.ci/run` was timed on 2026-12-21 in a fresh clone of commit 9eb84b7 with an empty HOME, pinned to two cores (`taskset -c 0,1`). It passed in 1826 s. Each part was timed on its own in a second fresh clone of the same commit, pinned to two other cores (`taskset -c 2,3`) while the whole run went on, in the order of the table.
 
 | Part | Time |
 | --- | --- |
-| Python environment (`make venv`, empty HOME, packages from PyPI) | 49 s |
-| Layouts (`make layouts`, 22 cells) | 17 s |
-| Netlists (`make netlists`) | 6 s |
-| Prototype (`make prototype`, the sizing's kit-model runs included) | 112 s |
-| Unit tests (`make unit`, 719 tests) | 340 s |
-| Layout structure check (`make check`, 22 cells) | 31 s |
-| Unit tests, prototype and structure check together (`make -j2 unit prototype check`) | 387 s |
-| Sign-off of the primitives, faults and mismatch samples included | 540 s |
-| Sign-off of section 4 (the section and the buffer, their five faults and the buffer's mismatch samples) | 893 s |
-| One tune run on the extracted section, one core, typ_cold | 12.3 to 15.5 s |
-| Whole `.ci/run` | 2003 s |
+| Python environment (`make venv`, empty HOME, packages from PyPI) | 39 s |
+| Layouts (`make layouts`, 22 cells) | 14 s |
+| Netlists (`make netlists`) | 5 s |
+| Prototype (`make prototype`, the sizing's kit-model runs and the section's node sets included) | 98 s |
+| Unit tests (`make unit`, 806 tests and 2 strict xfails) | 371 s |
+| Layout structure check (`make check`, 22 cells) | 37 s |
+| Unit tests, prototype and structure check together (`make -j2 unit prototype check`) | 355 s |
+| Sign-off of the primitives, faults and mismatch samples included | 417 s |
+| Sign-off of section 4 (the section and the buffer at six corners, the section's 60 and the buffer's 60 mismatch samples, and five faults) | 878 s |
+| Whole `.ci/run` | 1826 s |
 
-The unit tests and the builds take 410 s with the parallel step, over their 5 minutes. The primitives' sign-off is inside its 12 minutes, and the section's takes 14.9 of the 25 minutes that the section and its bias share. In the section's sign-off the five fault copies take 518 s and the rows at six corners 401 s of check time (`.ci/run` above), so the bias and the section's other testbenches have about 10 minutes left. The tests added with the section take about 65 s on two cores, 57 s of it the fresh extraction of the buffer and the section that `tests/test_extracted.py` holds the committed table against (`pytest --durations` on commit 8a389f6). Each generator test module draws all its cases in one Magic run, and the structure tests that read only their own line share two runs of the check, one for the cases that must pass and one for those that must fail. Batching cut the unit tests from 423 s to 216 s at commit b541f82, before the limit tests were added (same method, `taskset -c 0,1 make unit` in a fresh clone, against commit 27a774a). Every ngspice run is held to one thread with `set num_threads=1`, because ngspice runs the device models on two threads without it, whatever `OMP_NUM_THREADS` says.
+The unit tests and the builds take 413 s with the parallel step, over their 5 minutes. The primitives' sign-off is inside its 12 minutes, and the section's takes 14.6 of the 25 minutes that the section and its bias share. In the section's sign-off in `.ci/run` the rows took 472 s and the five fault copies 386 s of check time, so the bias has about 10 minutes left. The section's run times on one core are in Section 4 above. `make unit` took 340 s at commit 8a389f6 (719 tests), so the new testbenches' tests added about 31 s. Each generator test module draws all its cases in one Magic run, and the structure tests that read only their own line share two runs of the check, one for the cases that must pass and one for those that must fail. Batching cut the unit tests from 423 s to 216 s at commit b541f82, before the limit tests were added (same method, `taskset -c 0,1 make unit` in a fresh clone, against commit 27a774a). Every ngspice run is held to one thread with `set num_threads=1`, because ngspice runs the device models on two threads without it, whatever `OMP_NUM_THREADS` says.
 
 Every deck and script that the tests run is bounded by its own points, sweep steps, bisection steps, samples with fixed seeds or cells, and not by time. The only time limit is a guard of 30 minutes against a hung tool (`tests/guard.py`), which stops the tool and fails the test with the name of the deck or script. With two other CPU-bound loops on the same two cores (`taskset -c 0,1 sh -c 'while :; do :; done'`, twice), `make unit` at commit b541f82 passed all 513 tests and the strict xfail in 344 s.
 
