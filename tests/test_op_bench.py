@@ -393,7 +393,7 @@ def test_offset_sigma_against_the_buffers(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="an output on C1 with no buffer driving it solves through ngspice's transient "
-                   "operating point, with warnings that signoff does not read as errors, so psrr_db is printed")
+                   "operating point with warnings only, so psrr_db is printed")
 def test_psrr_undriven_output_fails(tmp_path):
     """A section whose N buffer drives another net, so that OUTN hangs on C1N alone, must void the run."""
     case = case_text().replace("XBUFN YN OUTN VSS", "XBUFN YN OUTQ VSS")

@@ -443,7 +443,7 @@ Each kind of figure has a second calculation in the unit tests:
 | offset_mv | `tests/test_op_bench.py` | +5 mV in the P buffer of an ideal section reads +5.000 mV and in the N buffer -5.000 mV. Over 30 samples on the schematics at typ_cold, the section's sigma of 2.435 mV is 1.22 times the square root of two times the buffer's 1.414 mV, inside the 0.61 to 1.64 that sampling allows |
 | psrr_db | `tests/test_op_bench.py` | An ideal section with a known coupling from VDD into one half, by hand within 0.01 dB |
 
-The post scripts are tested on written waveforms and spectra, with cases just past each row, harmonics in both orders and damaged files, which must fail. The thd and noise decks report the same VC as the tune deck on the section's schematic at typ_cold, and op reads the same figures at VC of 2.2 and 2.9 V there.
+The post scripts are tested on written waveforms and spectra, with cases just past each row, harmonics in both orders and damaged files, which must fail. One case is a known miss, kept as a strict xfail in `tests/test_op_bench.py`: a section whose OUTN hangs on C1N with no buffer driving it still prints psrr_db (39.5 dB on the ideal deck), because ngspice solves it through its transient operating point with warnings only, and op reads an offset near zero for it. The thd and noise decks report the same VC as the tune deck on the section's schematic at typ_cold, and op reads the same figures at VC of 2.2 and 2.9 V there.
 
 On the extracted section the same 30 samples at typ_cold, run outside signoff in one ngspice process (`setseed`, then `reset`), give signoff's own mean and sigma. The section's sigma there is 1.46 times the square root of two times the buffer's (buffer_op, 1.30 mV at typ_cold). A run of 100 samples the same way gave 2.381 mV against 1.452 mV (1.16 times), with the P buffer's own share at 1.87 mV and the N buffer's at 1.51 mV, a gap whose cause was not found.
 
