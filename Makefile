@@ -88,11 +88,20 @@ netlists: tools $(NETLISTS)
 $(NETLISTS) &: $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc xschem/netlist.sh
 	bash xschem/netlist.sh build/xschem
 
-# Rebuild the filter prototype, the sizing of section 4 and the section's node sets
-prototype: $(PYTHON) netlists
+# Rebuild the filter prototype, the sizing of section 4 and the section's node sets. A stamp on the
+# scripts and their inputs keeps make test from running them a second time before the sign-off.
+PROTOTYPE_STAMP := build/prototype/.built
+PROTOTYPE_INPUTS := $(wildcard prototype/*.py prototype/*.json prototype/*.csv prototype/*.spice) \
+	signoff/section4.limits.toml build/xschem/section4.spice
+
+prototype: tools $(PROTOTYPE_STAMP)
+
+$(PROTOTYPE_STAMP): $(PYTHON) $(PROTOTYPE_INPUTS)
+	@rm -f $@
 	$(PYTHON) prototype/bessel.py --out build/prototype
 	$(PYTHON) prototype/sizing.py --out build/prototype
 	$(PYTHON) prototype/op_start.py --out build/prototype
+	@touch $@
 
 # Write the figures of the extracted buffer and section that the sizing corrects for
 extracted: layouts netlists $(PYTHON)

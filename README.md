@@ -32,7 +32,7 @@ Other targets:
 | --- | --- |
 | `make layouts` | Runs the generators in Magic and writes `build/gds/*.gds` |
 | `make netlists` | Netlists every schematic and testbench into `build/xschem/` |
-| `make prototype` | Recomputes the Bessel sections, the Gaussian comparison, the sizing of section 4 and the section's node sets into `build/prototype/` |
+| `make prototype` | Recomputes the Bessel sections, the Gaussian comparison, the sizing of section 4 and the section's node sets into `build/prototype/`, when a script, a committed input, the limits or the section's netlist has changed since the last run |
 | `make unit` | Runs the unit tests only |
 | `make check` | Runs the layout structure check on every built layout |
 
