@@ -47,7 +47,7 @@ Findings
      - medium
      - f0 and Q are read at node Y, which is labelled in the top cell.
      - Ideal-element deck with a one-pole 50 MHz buffer, where the testbench must report the pole at +0.94 % and Q = 1.2625 within 0.1 %.
-     - Covered. ``tests/test_tune_bench.py`` runs the tune testbench on ideal sections with one-pole 50 MHz buffers and resistors set so that the output's -90 degree point is on target. The closed-form transfer functions put the pole pair 0.94 % high, and the bench reads +1.00 % at Y, 0.06 % above it, because the third-order response's -90 degree point is not exactly its pole pair's f0. Tuned, it reads Q = 1.2617 against 1.2625. Y is labelled in the top cell of the section and probed on the extracted section at every corner.
+     - Covered on ideal sections only. ``tests/test_tune_bench.py`` runs the tune testbench on ideal sections with one-pole 50 MHz buffers and resistors set so that the output's -90 degree point is on target. The closed-form transfer functions put the pole pair 0.94 % high, and the bench reads +1.00 % at Y, 0.06 % above it, because the third-order response's -90 degree point is not exactly its pole pair's f0. Tuned, it reads Q = 1.2617 against 1.2625. Y is labelled in the top cell of the section and probed on the extracted section at every corner. On the drawn section the -90 degree point at Y lies below the pole pair of the section's response by more than the row's 1 %, and no test or run compares the reading with the pole pair.
    * - R6
      - With the buffer's input pair W quartered, Q moves only 1.5 to 2.7 % in a sound low-impedance buffer, so q_error alone misses the fault.
      - high

@@ -13,3 +13,5 @@ The section draws its bias from the bias cell through the IBIAS_* pins. The foll
 * While the bias cell is not drawn, the section testbenches may feed IBIAS_* from ideal current sources. A row that passes that way is not signed off, because the locked pending row ``unbuilt:feed:section_bias`` stays open. From the release that draws the bias (release step 6) every section testbench (tune, thd, thd576, noise, op, psrr) feeds IBIAS_* from the extracted bias cell on its own supply, at the same corner as the section, the feed row is dropped, and a row that then fails goes on the pending list with its figure.
 
 The constant-gm current rises 1.30 to 1.45 times from typ_cold to fast_hot, so an ideal source hides up to 45 % of the section's current at the fast and hot corner.
+
+The section's rows are met with 1 uA per IBIAS_* pin below 50 degC and 1.30 to 1.45 uA from 50 degC, and Q needs that rise. With 1 uA held on each pin at 85 degC and a like section's input network as the load of each output, the Q row fails at slow_hot.

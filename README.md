@@ -279,7 +279,7 @@ The buffer of section 4 is a cell of its own, `buffer`. It is a folded cascode w
 | IN | input | Gate of the pair's input device |
 | OUT | output | Source of the follower |
 | FB | input | Gate of the pair's feedback device, tied to OUT by the section |
-| IBIAS | input | Sinks the 1 uA bias current |
+| IBIAS | input | Sinks the bias current. The rows are met with 1 uA below 50 degC and 1.30 to 1.45 uA from 50 degC. With 1 uA held at 85 degC and a like section's input as load, the section's Q row fails at slow_hot |
 | VDD | supply | 3.3 V |
 | VSS | supply | Ground and substrate |
 
@@ -356,7 +356,7 @@ Section 4 (cell `section4`, `xschem/section4.sch`) is two unity-gain Sallen-Key 
 | INP, INN | input | Differential input, common mode 0.8 V |
 | OUTP, OUTN | output | Differential output, unity DC gain |
 | VC | input | Gate voltage of every string device, 0 to 3.3 V |
-| IBIAS_P, IBIAS_N | input | Bias current of each buffer, 1 uA sunk from a diode-connected PMOS input |
+| IBIAS_P, IBIAS_N | input | Bias current of each buffer, sunk from a diode-connected PMOS input. The rows are met with 1 uA per pin below 50 degC and 1.30 to 1.45 uA from 50 degC. With 1 uA held at 85 degC and a like section's input as load, the Q row fails at slow_hot |
 | VDD | supply | 3.3 V, the section's own branches only |
 | VSS | supply | Ground and substrate |
 
@@ -376,7 +376,7 @@ The fraction grew from 7.48 to 24.34 um (0.95 pF), and the array and both MIM sc
 
 The testbench `xschem/tune_tb.sch` drives the section differentially (0.5 V of AC on each input, common mode 0.8 V) and feeds IBIAS_P and IBIAS_N from ideal sources at the buffer testbench's rise (1 uA, 1.30 times from 50 degC up). Until the bias cell is drawn, no section row is signed off that way, and `unbuilt:feed:section_bias` stays on the pending list. The VC search is one ngspice fragment, `xschem/tune_search.ctl`, which the distortion and noise testbenches include too. A deck includes it with `.include` ahead of its own `.control` block. The fragment's `.control` block runs first and leaves VC at the tuned value. Note that signoff reads `.include` lines in a deck but not a `source` inside `.control`.
 
-The search reads f0 at the -90 degree point of V(Y)/V(IN) for each half and for the difference, never at the output (design review R5), and Q as the gain there over the gain at 1 kHz. A deck sees its temperature and not its process, so the search starts at the sizing's typical VC for the temperature (`prototype/tune_start.spice`, written by the sizing) and then goes to the sizing's fast VC if f0 reads high or its slow VC if it reads low, which brackets the target. Secant steps follow, at most four AC steps in all, over 200 points a decade from f0/1.4 to 1.4 f0, never above 3.3 V. A step whose sweep holds no -90 degree point is read again on a coarse sweep ten times wider, which gives the secant a reading but is never reported, so that a design far from its sizing (the L-doubled strings) is still searched. The search tunes the difference. It prints vc, f0_error_pct and q_error_pct (the largest magnitude of the two halves and the difference) and the signed error of each. A search whose sweep never holds a -90 degree point prints these as failed (design review R9), and the bench lists them in its `may_fail`. The deck then reads f0 at the tuned VC with the input common mode at 0.79 V and 0.81 V (design review R11).
+The search reads f0 at the -90 degree point of V(Y)/V(IN) for each half and for the difference, never at the output (design review R5), and Q as the gain there over the gain at 1 kHz. On the drawn section this point lies below the pole pair of the section's response, because the strings' distributed gate capacitance and the buffer's own poles add phase at Y. f0_error_pct and q_error_pct are therefore errors of the -90 degree reading, not of the pole pair. A deck sees its temperature and not its process, so the search starts at the sizing's typical VC for the temperature (`prototype/tune_start.spice`, written by the sizing) and then goes to the sizing's fast VC if f0 reads high or its slow VC if it reads low, which brackets the target. Secant steps follow, at most four AC steps in all, over 200 points a decade from f0/1.4 to 1.4 f0, never above 3.3 V. A step whose sweep holds no -90 degree point is read again on a coarse sweep ten times wider, which gives the secant a reading but is never reported, so that a design far from its sizing (the L-doubled strings) is still searched. The search tunes the difference. It prints vc, f0_error_pct and q_error_pct (the largest magnitude of the two halves and the difference) and the signed error of each. A search whose sweep never holds a -90 degree point prints these as failed (design review R9), and the bench lists them in its `may_fail`. The deck then reads f0 at the tuned VC with the input common mode at 0.79 V and 0.81 V (design review R11).
 
 The operating point does not depend on VC, because no DC current flows in the strings, but from zero ngspice needs about 1,000 gmin steps to find it on the extracted section (design review R16). Every section testbench therefore includes `prototype/op_start.spice`, which sets a `.nodeset` card on each of the section's 48 nets at its typical operating point. `prototype/op_start.py` (run by `make prototype`) writes it from one operating point of the section's schematic at tt and 0 degC, and the sign-off checks that the committed copy equals the built one. From these node sets an operating point of the extracted section takes about a dozen iterations at any corner (13 at fast_hot and slow_cold, 0.15 s against 6.8 s cold with KLU). KLU is on during the search and off at the end, because ngspice refuses a noise analysis under KLU. Each node set goes through a parameter, because ngspice then stops on a node set of a net that the circuit lacks, where a plain value would be dropped with a warning. The ideal test decks hold the same nets.
 
@@ -385,12 +385,12 @@ These figures come from `signoff run signoff/section4.toml` in `.ci/run` on a cl
 | Figure | typ_cold | typ_hot | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
 | VC (V) | 2.385 | 2.671 | 2.548 | 2.918 | 2.232 | 2.451 |
-| f0_error_pct, worst half | 0.17 | 0.17 | 0.16 | 0.16 | 0.19 | 0.19 |
+| f0_error_pct, -90 degree reading at Y, worst half | 0.17 | 0.17 | 0.16 | 0.16 | 0.19 | 0.19 |
 | Q error P / N / difference (%) | +1.01 / +1.13 / +1.07 | +1.04 / +1.16 / +1.10 | +2.10 / +2.21 / +2.15 | +2.13 / +2.24 / +2.18 | -0.26 / -0.12 / -0.19 | -0.22 / -0.08 / -0.16 |
 | Q error predicted by the sizing (%) | +0.11 | +0.07 | +1.26 | +1.21 | -1.22 | -1.26 |
 | f0 shift at 0.79 / 0.81 V common mode (%) | +1.82 / -1.79 | +1.09 / -1.08 | +1.54 / -1.52 | +0.88 / -0.87 | +2.16 / -2.11 | +1.35 / -1.34 |
 
-f0 holds within 0.19 % and Q within 2.24 % at every corner, inside the 2.5 % that the section aims at, and both rows are met with the ideal bias feed. The halves' f0 differ by 0.3 to 0.4 %, because YN carries 5 fF more of the array's own wiring than YP. The difference's Q reads 0.9 to 1.1 % above the sizing's prediction at every corner, so the section shows the sizing's spread of 2.5 %, shifted up. The sizing calibrates its single-pole buffer against the schematic first cut, and that calibration does not carry the drawn buffer's own poles. The common-mode shift is 0.9 to 2.2 % per 10 mV, so f0 holds its 1 % row only with the common mode within about 5 mV of 0.8 V.
+The -90 degree reading holds f0 within 0.19 % and Q within 2.24 % at every corner, inside the 2.5 % that the section aims at, and both rows are met as the testbench reads them, with the ideal bias feed. At these VCs, however, the pole pair of the section's response lies more than 1 % above the computed f0, so f0 read as the pole frequency fails the row's 1 % at these VCs. The halves' f0 differ by 0.3 to 0.4 %, because YN carries 5 fF more of the array's own wiring than YP. The difference's Q reads 0.9 to 1.1 % above the sizing's prediction at every corner, so the section shows the sizing's spread of 2.5 %, shifted up. The sizing calibrates its single-pole buffer against the schematic first cut, and that calibration does not carry the drawn buffer's own poles. The common-mode shift is 0.9 to 2.2 % per 10 mV, so f0 holds its 1 % row only with the common mode within about 5 mV of 0.8 V.
 
 `tests/test_tune_bench.py` runs the bench on ideal sections (`tests/cases/ideal_section.spice`: resistors whose conductance follows VC, ideal capacitors and one-pole buffers) against the closed-form transfer functions. With 50 MHz buffers and the resistors set so that the output's -90 degree point is on target, the pole pair lies 0.94 % high and the bench reads +1.00 % at Y. It then tunes and reads Q = 1.2617, within 0.1 % of design review R5's 1.2625. The tests also cover a crossing outside the sweep on either side, a target just inside and just past 3.3 V, unequal halves in both orders, a missing or garbled target, start value or Y, and the node sets against the section's nets.
 
